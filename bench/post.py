@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# post.py   Figures of the benches from their raw results
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from recalsense import measure  # noqa: E402
+from recalsense.measure import MeasureError  # noqa: E402
+
+LOAD = 10e3
+GAIN = 20.0
+
+
+def folder():
+    place = os.environ.get("SIGNOFF_DIR")
+    if not place:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(place)
+
+
+def log_text(place):
+    try:
+        return (place / "run.log").read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the deck's log: {error}") from None
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------- benches
+
+def transfer(place):
+    keys = [f"{side}_{part}" for side in ("low", "mid", "top") for part in ("in1", "out1", "in2", "out2")]
+    raw = measure.read_raw(log_text(place), keys)
+    points = [tuple(raw[f"{side}_{part}"] for part in ("in1", "out1", "in2", "out2")) for side in ("low", "mid", "top")]
+    say("gain_error_pct", measure.gain_error_pct(points, GAIN))
+
+
+def ota_ac(place):
+    files = sorted(place.glob("ota_*.dat"))
+    if len(files) < 2:
+        raise MeasureError("ota_ac wrote fewer than two common modes")
+    crossings, products, gains = [], [], []
+    for path in files:
+        table = measure.read_table(path)
+        crossings.append(measure.unity_gain(table["frequency"], table["mag"]))
+        products.append(measure.gain_bandwidth(table["frequency"], table["mag"], 600e3))
+        gains.append(20 * math.log10(table["mag"][0]))
+    variation = max(measure.variation_pct(crossings), measure.variation_pct(products))
+    say("ugf_variation_pct", variation)
+    say("ugf_min_mhz", min(crossings) / 1e6)
+    say("gbw_min_mhz", min(products) / 1e6)
+    say("gain_db", min(gains))
+
+
+def noise(place):
+    files = sorted(place.glob("noise_*.dat"))
+    if len(files) < 3:
+        raise MeasureError("noise wrote fewer than three common modes")
+    at_100k, at_1k = [], []
+    for path in files:
+        table = measure.read_table(path)
+        at_100k.append(measure.value_at(table["frequency"], table["inoise_spectrum"], 100e3))
+        at_1k.append(measure.value_at(table["frequency"], table["inoise_spectrum"], 1e3))
+    say("vn_100k_nv", max(at_100k) * 1e9)
+    say("vn_1k_nv", max(at_1k) * 1e9)
+
+
+def dac(place):
+    codes = [0, 127, 63, 64, 1, 2, 4, 8, 16, 32]
+    raw = measure.read_raw(log_text(place), [f"offset_{code}" for code in codes])
+    offsets = {code: raw[f"offset_{code}"] * 1e3 for code in codes}
+    span, step, dnl = measure.dac_figures(offsets)
+    say("span_mv", span)
+    say("step_mv", step)
+    say("dnl_max_lsb", dnl)
+
+
+def cmrr(place):
+    table = measure.read_table(place / "cmrr.dat")
+    say("cmrr_db", measure.cmrr_db(table["v(sp)"], table["v(out)"], GAIN))
+
+
+def loop(place):
+    bands, margins, gains = [], [], []
+    for point in (1, 2, 3):
+        voltage = measure.read_table(place / f"loop_{point}_v.dat")
+        current = measure.read_table(place / f"loop_{point}_i.dat")
+        closed = measure.read_table(place / f"loop_{point}_c.dat")
+        loop_gain = measure.middlebrook(voltage["tvre"] + 1j * voltage["tvim"], current["tire"] + 1j * current["tiim"])
+        _, margin, gain_margin = measure.loop_margins(voltage["frequency"], loop_gain.real, loop_gain.imag)
+        bands.append(measure.bandwidth(closed["frequency"], closed["closed"]))
+        margins.append(margin)
+        gains.append(gain_margin)
+    say("bw_khz", min(bands) / 1e3)
+    say("pm_deg", min(margins))
+    say("gm_db", min(gains))
+
+
+def idle(place):
+    table = measure.window(measure.read_table(place / "idle.dat"), 40e-6, 60e-6)
+    say("idd_ua", measure.idle_current(table["time"], table["supply"], table["v(out)"], LOAD) * 1e6)
+
+
+# Transient windows of the start-up deck: supply ramp ends, EN edges
+FAST_START, EN_LOW, EN_HIGH, FAST_STOP = 2e-6, 100e-6, 150.01e-6, 250e-6
+SLOW_START, SLOW_STOP = 1001e-6, 1100e-6
+
+
+def startup(place):
+    raw = measure.read_raw(log_text(place), ["target", "idd_pd"])
+    fast = measure.read_table(place / "startup_fast.dat")
+    slow = measure.window(measure.read_table(place / "startup_slow.dat"), 0.0, SLOW_STOP)
+    ramp = measure.window(fast, 0.0, EN_LOW - 5e-6)
+    wake = measure.window(fast, EN_HIGH - 1e-6, FAST_STOP)
+    settle = measure.settle_time
+    say("settle_fast_us", settle(ramp["time"], ramp["v(out)"], FAST_START, raw["target"]) * 1e6)
+    say("settle_slow_us", settle(slow["time"], slow["v(out)"], SLOW_START, raw["target"]) * 1e6)
+    say("settle_en_us", settle(wake["time"], wake["v(out)"], EN_HIGH, raw["target"]) * 1e6)
+    say("idd_pd_ua", abs(raw["idd_pd"]) * 1e6)
+
+
+BENCHES = {"transfer": transfer, "ota_ac": ota_ac, "noise": noise, "dac": dac, "cmrr": cmrr,
+           "loop": loop, "idle": idle, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder())
+    except MeasureError as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,129 @@
+Design review
+=============
+
+1. Review of the plan
+---------------------
+
+The plan of recalsense was reviewed by reading before any circuit was designed.
+Concrete cases were worked through it at the worst corner with the real loads
+and parasitics (headroom, input range, stability, start-up, power-down, the
+planted faults and the CPU time of the longest run), and its budgets were
+recomputed. A fault was kept only where a failing case showed it. Every finding
+was fixed in the recalsense architecture, revision 2, and no requirement of the
+specification was eased. A second reading of the revised plan found three more
+cases, which are given in section 3.
+
+2. Findings
+-----------
+
+The findings of the review are listed below with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 32 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A 2σ sample trimmed at 27 °C and read at −40 °C and 3.0 V had 22 % of its offset back, because the trim step scaled with absolute temperature while every modelled offset term is flat.
+     - serious
+     - The step is made flat. The bias sets gm1 as a multiple of 1/RB, and Iu = VREF/RT with RT of the same res_high_po. Untrimmed sigma is budgeted at 0.6 mV.
+     - trim (offset_trimmed at its four points), dac (step at every corner)
+   * - DR2
+     - A bias that never starts leaves VOUT flat near 38 mV, so both settling rows passed at once.
+     - serious
+     - A settling time counts only once VOUT is within 50 mV of 20·(VSP − VSN) + VREF, otherwise the measure fails.
+     - startup at every corner, planted fault with the start-up device's gate tied off
+   * - DR3
+     - Moving Cc to the other output gate cost only 1° to 4° of phase margin, because the floating class-AB pair ties the two gates together.
+     - serious
+     - The circuit fault draws the compensation capacitor at one unit instead of its full size.
+     - loop, planted fault (phase_margin)
+   * - DR4
+     - The layout fault lived in a configuration of kind models, which runs no DRC, LVS or extraction.
+     - serious
+     - The drawn core gets its own configuration of kind analog (signoff/core.toml), and the layout fault must fail its lvs.
+     - drc, lvs and pex of signoff/core.toml, planted layout fault
+   * - DR5
+     - With EN low at ff, 85 °C and 3.6 V the output gates floated, and leakage alone could turn the output PMOS on into the load.
+     - major
+     - The ota takes EN and pulls both output gates off in power-down.
+     - startup (idd_pd_ua, settle_en_us)
+   * - DR6
+     - The MSB fault escaped whenever every fixed-seed sample had an offset above −0.4 mV, since such samples still trim with the MSB swapped.
+     - major
+     - The dac bench reads the step at every single-bit code and at 63/64 and reports dnl_max_lsb, which the MSB fault targets.
+     - dac (dac_dnl), planted MSB fault
+   * - DR7
+     - The unity-gain frequency moved with common mode through the slope factor (1.25 to 1.14 at tt) and through the tail's VDS (0.14 V to 3 V), and neither was budgeted.
+     - major
+     - A 13 % budget: 7 % slope factor, 4 % tail (VA ≥ 70 V, L ≥ 4 µm) and 2 % poles.
+     - ota_ac at every corner, pair_char before the stage is sized
+   * - DR8
+     - A unity-gain DC loop put VOUT at the input common mode, so at 2.9 V to 3.5 V the ota_ac bench measured an output PMOS in triode.
+     - major
+     - VOUT is held at 1.5 V at DC through the feedback network, and a large inductor opens the loop for AC.
+     - ota_ac
+   * - DR9
+     - At −40 °C a 6 µA full scale spanned only ±7.8 mV at the input against the ±10 mV required.
+     - major
+     - A flat 0.19 mV step and a 7 µA full scale span ±12 mV at every corner, held by the row trim_span.
+     - dac at every corner
+   * - DR10
+     - At ff_lv a 0.2 V drop across the folding sources cannot keep gm_p below gm1/2, which needs at least 0.25 V of overdrive.
+     - minor
+     - The folding sources are budgeted 0.30 V, which the pair's 0.30 V to 0.38 V gate-source voltage at the top of the range allows.
+     - ota_ac and transfer at ff_lv
+   * - DR11
+     - During slewing one folding node must carry the whole tail and half the DAC, more than a 38 µA folding source gives.
+     - minor
+     - 55 µA per folding source, 260 µA supply in all.
+     - function, startup settling
+   * - DR12
+     - Every model draw inside the span trims to 0.1 mV at 27 °C, so the model's trim yield was 100 % by construction.
+     - minor
+     - The model carries the step's and the offset's temperature and supply laws and evaluates each draw at the row's four points.
+     - model
+   * - DR13
+     - Taking the shunt common mode as the midpoint puts the core at VDD − 0.07 V, and VREF through 2.65 kΩ alone limits CMRR to 70 dB.
+     - minor
+     - The shunt common mode is VSP with 0.3 V ≤ VSN ≤ VSP ≤ VDD. Benches use 1 Ω on the sense pins, 10 Ω on VREF, and 1 kΩ with 10 ns edges on digital pins.
+     - every bench, cmrr in particular
+   * - DR14
+     - At ff with a pair length of 2 µm the input node costs 16° and the phase margin falls to 56°.
+     - minor
+     - The pair keeps L near 1 µm. A matched feed-forward MIM capacitor is placed across each R2 if the margin falls below 60°.
+     - loop at every corner
+
+3. Further cases
+----------------
+
+The cases found by the second reading are listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 32 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The drawn core closes its feedback loop inside the cell, because R2a's far end joins the ota output there and VOUT is the only output pin. The extracted phase margin therefore cannot be measured.
+     - serious
+     - recalsense_core gets a feedback pin FB for R2a's far end, which is joined to VOUT at the top level, where the loop bench inserts its probe.
+     - loop (probe between VOUT and FB)
+   * - R2
+     - The VREF/RT converter in the trim DAC is a feedback amplifier. No DC or AC bench would show it oscillating, and the start-up transient at code 64 hides it.
+     - major
+     - A project row holds the converter's loop phase margin at every corner with its real gate load, and a transient checks its current after EN rises.
+     - dacconv (dac_conv_pm, dac_conv_settle)
+   * - R3
+     - The open-loop crossing in ota_ac understates how far the unity-gain frequency moves with common mode. The output pole (gm_out near 1 mS into 20 pF, about 8 MHz) compresses the crossing, while the closed loop crosses near 0.6 MHz where the whole movement of gm1 shows.
+     - major
+     - ota_ac also computes gain times frequency near 600 kHz at each common mode and reports the larger of the two variations as ugf_variation_pct.
+     - ota_ac

@@ -1,0 +1,83 @@
+* ----------------------------------------------------------------------------
+* recalsense_ota.spice   Native-pair folded cascode, class-AB output
+* ----------------------------------------------------------------------------
+
+* FOLDP is the folding node of the INP device and carries the output branch,
+* so current drawn from FOLDP raises OUT (the trim DAC relies on this sign).
+* Junction areas assume 0.58 um of diffusion per single-finger side.
+
+.subckt recalsense_ota VDD VSS EN INP INN OUT NB PB PC NC FOLDP FOLDN
+
+* --------------------------------------------------------------- enable
+XIP  enb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XIN  enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+
+* --------------------------------------------------------------- input pair
+* Native devices with the body on the substrate: the threshold rises with
+* the common mode, which keeps the pair saturated up to VDD - 0.1 V. Four
+* 100 um fingers a side put the pair near weak inversion (17.5 uA a side)
+* for the smallest VGS, which is the tail's headroom at 0.3 V.
+XM1A FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM1B FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM1C FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM1D FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM2A FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM2B FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM2C FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM2D FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+
+* Tail, 7 NB units (35 uA); long channel for output resistance
+XMT  tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=700 l=4 nf=7 ad=210 as=240 pd=720 ps=760
+
+* --------------------------------------------------------------- folded cascode
+* Folding sources, 11 PB units (55 uA): one side can take the whole tail
+* plus half the DAC while slewing.
+XMF1 FOLDP PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=220 l=4 nf=4 ad=66 as=99 pd=226 ps=340
+XMF2 FOLDN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=220 l=4 nf=4 ad=66 as=99 pd=226 ps=340
+
+* PMOS cascodes, 37.5 uA each
+XMC1 ga PC FOLDP VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=17.4 as=34.8 pd=61.2 ps=122.3
+XMC2 xm PC FOLDN VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=17.4 as=34.8 pd=61.2 ps=122.3
+
+* Wide-swing NMOS cascode mirror, input on the FOLDN side
+XMN9  xm NC ym VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=11.6 as=11.6 pd=41.16 ps=41.16
+XMN11 ym xm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
+XMN10 gb NC yo VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=11.6 as=11.6 pd=41.16 ps=41.16
+XMN12 yo xm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
+
+* --------------------------------------------------------------- class-AB control
+* Floating pair between the output gates. With vbp = VDD - 2 VSG and
+* vbn = 2 VGS from the diode stacks below, the translinear loops set the
+* output devices' quiescent current near 100 uA.
+XMFP gb vbp ga VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 ad=8.7 as=8.7 pd=31.16 ps=31.16
+XMFN ga vbn gb VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=1 ad=4.35 as=4.35 pd=16.16 ps=16.16
+
+* PMOS stack, 5 uA: MD1 matches MP's density, MD2 matches MFP's
+XMD1 pd1 pd1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5.8 as=5.8 pd=21.16 ps=21.16
+XMD2 vbp vbp pd1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
+XMS1 vbp NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=58 as=58 pd=201.16 ps=201.16
+
+* NMOS stack, 5 uA: MD3 matches MN's density, MD4 matches MFN's
+XMD3 nd1 nd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=1.45 as=1.45 pd=6.16 ps=6.16
+XMD4 vbn vbn nd1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XMS2 vbn PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
+
+* --------------------------------------------------------------- output stage
+* MP sources 250 uA at VOUT = 2.5 V with 0.5 V across it at VDD = 3.0 V
+XMP OUT ga VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=60 as=90 pd=206 ps=306
+XMN OUT gb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=2 ad=14.5 as=29 pd=51.2 ps=102.3
+
+* Miller capacitors, 3 pF each on the MIM (top plate on the gate)
+XCC1 ga OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+XCC2 gb OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* --------------------------------------------------------------- power-down
+* EN low pulls both output gates off and parks the inner bias nodes, so
+* VOUT is held only by its load.
+XPA  ga  EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPB  gb  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPX  xm  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPVN vbn enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPVP vbp EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+
+.ends recalsense_ota

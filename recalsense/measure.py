@@ -1,0 +1,234 @@
+# ----------------------------------------------------------------------------
+# measure.py   Bench figures from ngspice results
+# ----------------------------------------------------------------------------
+
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A result that is missing, garbled or out of its valid range."""
+
+
+# ---------------------------------------------------------------- reading
+
+RAW = re.compile(r"^raw\s+(\S+)\s+(\S+)\s*$")
+
+
+def read_raw(text, keys):
+    """Values of the deck's 'raw KEY VALUE' lines; every key must appear once."""
+    found = {}
+    for line in text.splitlines():
+        match = RAW.match(line.strip())
+        if not match:
+            if line.strip().startswith("raw"):
+                raise MeasureError(f"unreadable raw line: {line.strip()!r}")
+            continue
+        key, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"raw {key} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"raw {key} is {word}")
+        if key in found:
+            raise MeasureError(f"raw {key} appears twice")
+        found[key] = value
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise MeasureError(f"missing raw values: {', '.join(missing)}")
+    return found
+
+
+def read_table(path):
+    """Columns of a file that ngspice's wrdata wrote with wr_vecnames and wr_singlescale."""
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names, rows = lines[0], lines[1:]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path} has rows of the wrong length")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds nan or inf")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# ---------------------------------------------------------------- DC
+
+def gain_error_pct(points, nominal=20.0):
+    """Worst error of the two-point slope against the nominal gain, in percent."""
+    if not points:
+        raise MeasureError("no transfer points")
+    worst = 0.0
+    for vin1, vout1, vin2, vout2 in points:
+        if vin2 == vin1:
+            raise MeasureError("transfer points share one input")
+        error = abs((vout2 - vout1) / (vin2 - vin1) / nominal - 1) * 100
+        worst = max(worst, error)
+    return worst
+
+
+def cmrr_db(common, output, gain=20.0):
+    """DC CMRR from the output's spread over a common-mode sweep."""
+    common, output = np.asarray(common, float), np.asarray(output, float)
+    if common.size < 2 or common.size != output.size:
+        raise MeasureError("common-mode sweep needs matching points")
+    span = common.max() - common.min()
+    if span <= 0:
+        raise MeasureError("common-mode sweep has no span")
+    spread = output.max() - output.min()
+    # A spread below a microvolt is numerical noise: hold it there, so the
+    # figure stays finite.
+    spread = max(spread, 1e-6)
+    return 20 * math.log10(gain * span / spread)
+
+
+def variation_pct(values):
+    """(max - min) / min of positive values, in percent."""
+    values = np.asarray(values, float)
+    if values.size < 2 or np.any(values <= 0):
+        raise MeasureError("variation needs two or more positive values")
+    return (values.max() - values.min()) / values.min() * 100
+
+
+def dac_figures(offsets):
+    """Span, step and worst DNL from input-referred offsets (mV) by code."""
+    needed = [0, 127, 63, 64] + [1 << bit for bit in range(7)]
+    missing = [code for code in needed if code not in offsets]
+    if missing:
+        raise MeasureError(f"missing DAC codes: {missing}")
+    step = (offsets[127] - offsets[0]) / 127
+    if step <= 0:
+        raise MeasureError("the offset does not rise with the code")
+    span = min(offsets[127] - offsets[64], offsets[64] - offsets[0])
+    dnl = [abs((offsets[1 << bit] - offsets[0]) / ((1 << bit) * step) - 1) for bit in range(7)]
+    dnl.append(abs((offsets[64] - offsets[63]) / step - 1))
+    return span, step, max(dnl)
+
+
+# ---------------------------------------------------------------- AC
+
+def _log_interp(x, x1, x2, y1, y2):
+    return y1 + (y2 - y1) * (math.log(x) - math.log(x1)) / (math.log(x2) - math.log(x1))
+
+
+def falling_crossing(freq, value, level):
+    """First frequency where value falls through level, interpolated on log f."""
+    freq, value = np.asarray(freq, float), np.asarray(value, float)
+    if freq.size < 2 or freq.size != value.size:
+        raise MeasureError("sweep needs matching points")
+    if value[0] <= level:
+        raise MeasureError("the sweep starts below the level")
+    for index in range(1, freq.size):
+        if value[index] <= level:
+            f1, f2 = freq[index - 1], freq[index]
+            v1, v2 = value[index - 1], value[index]
+            fraction = (v1 - level) / (v1 - v2)
+            return math.exp(math.log(f1) + fraction * (math.log(f2) - math.log(f1)))
+    raise MeasureError("the sweep never falls through the level")
+
+
+def value_at(freq, value, at):
+    """value at one frequency, interpolated on log f."""
+    freq, value = np.asarray(freq, float), np.asarray(value, float)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz is outside the sweep")
+    index = int(np.searchsorted(freq, at))
+    if freq[index] == at:
+        return float(value[index])
+    return _log_interp(at, freq[index - 1], freq[index], value[index - 1], value[index])
+
+
+def unity_gain(freq, magnitude):
+    """Unity-gain frequency of a magnitude in V/V."""
+    return falling_crossing(freq, 20 * np.log10(magnitude), 0.0)
+
+
+def gain_bandwidth(freq, magnitude, at):
+    """|A| times f at one frequency, the unity-gain frequency of a one-pole fit."""
+    return math.exp(value_at(freq, np.log(magnitude), at)) * at
+
+
+def bandwidth(freq, magnitude):
+    """-3 dB frequency against the sweep's first point."""
+    decibels = 20 * np.log10(magnitude)
+    return falling_crossing(freq, decibels, decibels[0] - 3.0)
+
+
+def middlebrook(voltage_gain, current_gain):
+    """Loop gain from the voltage and current injections of one probe."""
+    tv, ti = np.asarray(voltage_gain, complex), np.asarray(current_gain, complex)
+    if tv.shape != ti.shape:
+        raise MeasureError("the two injections have different sweeps")
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def loop_margins(freq, real, imag):
+    """Crossover, phase margin (deg) and gain margin (dB) of a loop gain T."""
+    loop = np.asarray(real, float) + 1j * np.asarray(imag, float)
+    decibels = 20 * np.log10(np.abs(loop))
+    crossover = falling_crossing(freq, decibels, 0.0)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    margin = 180 + value_at(freq, phase, crossover)
+    try:
+        flip = falling_crossing(freq, phase, -180.0)
+        gain_margin = -value_at(freq, decibels, flip)
+    except MeasureError:
+        gain_margin = -decibels[-1]
+    return crossover, margin, gain_margin
+
+
+# ---------------------------------------------------------------- transient
+
+def settle_time(time, value, start, target, band=0.01, window=0.05):
+    """Time from start until value stays within band of its final value.
+
+    The final value must lie within window of target, because a dead circuit
+    sits still and would otherwise settle at once.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or time.size != value.size:
+        raise MeasureError("transient needs matching points")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the transient")
+    final = value[-1]
+    if abs(final - target) > window:
+        raise MeasureError(f"final value {final:.4f} V is not within {window} V of {target:.4f} V")
+    outside = np.nonzero(np.abs(value - final) > band)[0]
+    if outside.size == 0 or time[outside[-1]] <= start:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise MeasureError("the value never settles")
+    return float(time[last + 1] - start)
+
+
+def window(table, start, stop):
+    """The rows of a transient table from start to stop."""
+    time = table["time"]
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the transient holds no points from {start:g} s to {stop:g} s")
+    return {name: column[keep] for name, column in table.items()}
+
+
+def time_average(time, value):
+    """Average of a transient value over its own time steps."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or time[-1] <= time[0]:
+        raise MeasureError("an average needs a time span")
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
+def idle_current(time, supply, output, load):
+    """Supply current less the load's share, averaged over the window."""
+    return time_average(time, supply) - time_average(time, output) / load
