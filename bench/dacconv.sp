@@ -44,12 +44,14 @@ xdut   vddd 0 en vref nb t6 t5 t4 t3 t2 t1 t0 foldp foldn recalsense_trimdac
 
 .control
 set num_threads=1
-save all
+save v(vddd) v(foldp) v(vref) v(xdut.rtop) i(vdut) i(vfp) i(vfn)
 
 * ---------------------------------------------------------------- code 0 and 127
 op
 let vhigh = v(vddd)
+let vfold = v(foldp)
 set vh = "$&vhigh"
+set vfold_low = "$&vfold"
 alter vt6 dc = 0
 op
 let dfold0 = i(vfn) - i(vfp)
@@ -65,9 +67,27 @@ op
 let dfold127 = i(vfn) - i(vfp)
 let iu = (dfold127 - $dfold0) / 254
 let iu_na = iu * 1e9
+set iu = "$&iu"
 echo "iu_na = $&iu_na"
 
-* ---------------------------------------------------------------- code 64
+* ---------------------------------------------------------------- folding-node sensitivity
+* full scale into FOLDP with the node at VDD - 0.5 V and VDD - 0.25 V
+alter vfp dc = $vfold_low - 0.15
+op
+let ifold_low = -i(vfp)
+set ifold_low = "$&ifold_low"
+alter vfp dc = $vfold_low + 0.1
+op
+let ifold_shift_pct = 100 * (-i(vfp) / $ifold_low - 1)
+echo "ifold_shift_pct = $&ifold_shift_pct"
+alter vfp dc = $vfold_low
+
+* ---------------------------------------------------------------- carry 63 to 64
+alter vt6 dc = 0
+op
+let dfold63 = i(vfn) - i(vfp)
+set dfold63 = "$&dfold63"
+alter vt6 dc = $vh
 alter vt5 dc = 0
 alter vt4 dc = 0
 alter vt3 dc = 0
@@ -75,12 +95,17 @@ alter vt2 dc = 0
 alter vt1 dc = 0
 alter vt0 dc = 0
 op
+let dfold64 = i(vfn) - i(vfp)
+let dnl_carry_lsb = (dfold64 - $dfold63) / (2 * $iu) - 1
+echo "dnl_carry_lsb = $&dnl_carry_lsb"
+
+* ---------------------------------------------------------------- supply current at code 64
 let idd_ua = -i(vdut) * 1e6
 echo "idd_ua = $&idd_ua"
 
 * ---------------------------------------------------------------- loop gain
-* The amplifier compares VREF with RTOP, so the closed-loop response
-* H = RTOP/VREF gives the loop gain exactly as T = H/(1 - H).
+* The loop can't be opened from outside the cell. The amplifier compares
+* VREF with RTOP at unity feedback, so T = H/(1 - H) with H = RTOP/VREF.
 ac dec 40 10 1g
 let hcl = v(xdut.rtop) / v(vref)
 let tloop = hcl / (1 - hcl)
@@ -96,6 +121,13 @@ echo "conv_ugf_mhz = $&conv_ugf_mhz"
 echo "conv_dc_gain_db = $&conv_dc_gain_db"
 echo "conv_pm_deg = $&conv_pm_deg"
 
+* ---------------------------------------------------------------- power-down current
+alter ven dc = 0
+op
+let idd_off_ua = -i(vdut) * 1e6
+echo "idd_off_ua = $&idd_off_ua"
+alter ven dc = $vh
+
 * ---------------------------------------------------------------- enable settling at code 100
 alter vt5 dc = $vh
 alter vt2 dc = $vh
@@ -105,10 +137,12 @@ meas tran i_final avg ifp from = 29u to = 30u
 meas tran i_pp pp ifp from = 28u to = 30u
 let band = abs(ifp - i_final) - 0.01 * abs(i_final)
 meas tran t_enter when band = 0 fall = last
-let i_nominal = 100 * 52e-9
-let final_error = abs(i_final / i_nominal - 1)
+* The final current is held to 100 units of the operating-point Iu, and
+* that Iu to 52 nA within the resistor's corner and temperature spread.
+let iu_error = abs($iu / 52e-9 - 1)
+let final_error = abs(i_final / (100 * $iu) - 1)
 let ripple = i_pp / abs(i_final)
-if final_error < 0.2 & ripple < 0.01
+if iu_error < 0.4 & final_error < 0.2 & ripple < 0.01
   let conv_settle_us = (t_enter - 1u) * 1e6
   echo "conv_settle_us = $&conv_settle_us"
 else

@@ -4,7 +4,7 @@
 
 * The 8:1 pair runs in weak inversion, so the core current is
 * n UT ln(8) / RB, about 5 uA. NB and PB are unit gates (NMOS w=100 l=4 and
-* PMOS w=20 l=4 each carry 5 uA), PC and NC are the cascode gates.
+* PMOS w=40 l=4 each carry 5 uA), PC and NC are the cascode gates.
 
 .subckt recalsense_bias VDD VSS EN NB PB PC NC
 
@@ -22,22 +22,22 @@ XMB3 PB  nbc rs  VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=2 nf=8 ad=240 as=280 p
 XRB  rs  VSS VSS sky130_fd_pr__res_high_po w=1 l=48
 
 * PMOS mirror, PB unit devices
-XMP1 nbc PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
-XMP2 PB  PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
+XMP1 nbc PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
+XMP2 PB  PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
 
 * --------------------------------------------------------------- bias legs
 * NB reference diode, the unit that the tail and sinks copy
-XMP3 NB  PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
+XMP3 NB  PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
 XMN3 NB  NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=58 as=58 pd=201.16 ps=201.16
 
 * PC: a narrow PMOS diode whose VSG is the cascode's plus the folding
 * sources' 0.35 V
 XMN4 PC  NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=58 as=58 pd=201.16 ps=201.16
-XMP4 PC  PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+XMP4 PC  PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=7.54 as=7.54 pd=27.16 ps=27.16
 
 * NC: a narrow NMOS diode one VDS,sat above the cascode's VGS
-XMP5 NC  PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
-XMN5 NC  NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XMP5 NC  PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
+XMN5 NC  NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=4 ad=0.81 as=0.81 pd=3.96 ps=3.96
 
 * --------------------------------------------------------------- start-up
 * While NB is low, su rises through the long pull-up and XMS3 pulls PB down,

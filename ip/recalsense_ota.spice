@@ -14,26 +14,45 @@ XIN  enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.
 
 * --------------------------------------------------------------- input pair
 * Native devices with the body on the substrate: the threshold rises with
-* the common mode, which keeps the pair saturated up to VDD - 0.1 V. Four
-* 100 um fingers a side put the pair near weak inversion (17.5 uA a side)
+* the common mode, which keeps the pair saturated up to VDD - 0.1 V. Eight
+* 100 um fingers a side hold the pair in weak inversion (17.5 uA a side)
 * for the smallest VGS, which is the tail's headroom at 0.3 V.
 XM1A FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 XM1B FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 XM1C FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 XM1D FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM1E FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM1F FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM1G FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM1H FOLDP INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 XM2A FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 XM2B FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 XM2C FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 XM2D FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM2E FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM2F FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM2G FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XM2H FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 
-* Tail, 7 NB units (35 uA); long channel for output resistance
-XMT  tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=700 l=4 nf=7 ad=210 as=240 pd=720 ps=760
+* Tail, 35 uA, long channel for output resistance
+XMTA tail gt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=350 l=4 nf=4 ad=105 as=158 pd=358 ps=540
+XMTB tail gt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=350 l=4 nf=4 ad=105 as=158 pd=358 ps=540
+
+* Tail reference, an eighth of the tail. Its drain is held near the tail
+* node by two native fingers that copy the pair's VGS, so at a low common
+* mode, where the tail has only 0.1 V to 0.2 V, the reference sees the same
+* drain voltage and the tail current stays put. Above about 0.6 V the
+* natives are fully on and the reference is a plain diode.
+XMR  td   gt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=87.5 l=4 ad=50.75 as=50.75 pd=176.2 ps=176.2
+XMXA gt   INP td  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XMXB gt   INN td  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XMRI gt   PB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=35 l=4 ad=20.3 as=20.3 pd=71.16 ps=71.16
 
 * --------------------------------------------------------------- folded cascode
 * Folding sources, 11 PB units (55 uA): one side can take the whole tail
 * plus half the DAC while slewing.
-XMF1 FOLDP PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=220 l=4 nf=4 ad=66 as=99 pd=226 ps=340
-XMF2 FOLDN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=220 l=4 nf=4 ad=66 as=99 pd=226 ps=340
+XMF1 FOLDP PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=440 l=4 nf=8 ad=132 as=165 pd=450 ps=560
+XMF2 FOLDN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=440 l=4 nf=8 ad=132 as=165 pd=450 ps=560
 
 * PMOS cascodes, 37.5 uA each
 XMC1 ga PC FOLDP VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=17.4 as=34.8 pd=61.2 ps=122.3
@@ -60,7 +79,7 @@ XMS1 vbp NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=58 as=58 pd=201.16
 * NMOS stack, 5 uA: MD3 matches MN's density, MD4 matches MFN's
 XMD3 nd1 nd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=1.45 as=1.45 pd=6.16 ps=6.16
 XMD4 vbn vbn nd1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XMS2 vbn PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
+XMS2 vbn PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
 
 * --------------------------------------------------------------- output stage
 * MP sources 250 uA at VOUT = 2.5 V with 0.5 V across it at VDD = 3.0 V
@@ -76,6 +95,7 @@ XCC2 gb OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 * VOUT is held only by its load.
 XPA  ga  EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XPB  gb  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPGT gt  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XPX  xm  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XPVN vbn enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XPVP vbp EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16

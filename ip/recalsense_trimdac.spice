@@ -5,6 +5,7 @@
 .subckt recalsense_trimdac VDD VSS EN VREF NB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOLDP FOLDN
 
 * ---------------------------------------------------------------- enable decode
+* minimum 5 V inverters, static inputs
 XENN   ENB   EN    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENP   ENB   EN    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XENTN  ENT   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,8 +18,8 @@ XNBS   NB    ENT   NBL   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   ad=0.29 a
 XNBD   NBL   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- amplifier tail
-* w=10 l=4 on NB is a fifth of the bias block's 50/4 diode, 1 uA
-XTB    PBT   NBL   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=4   ad=2.9  as=2.9  pd=20.6 ps=20.6
+* w=20 l=4 on NB is a fifth of the bias block's 100/4 diode, 1 uA
+XTB    PBT   NBL   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=4   ad=5.8  as=5.8  pd=40.6 ps=40.6
 * 1:1 PMOS mirror, long L for a stiff tail
 XTPD   PBT   PBT   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP    TAIL  PBT   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,10 +27,10 @@ XTPU   PBT   ENT   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29 a
 XTD    TAIL  ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- converter amplifier
-* PMOS pair, body on VDD
+* PMOS pair, body on VDD, 20/8 for gain and a 0.5 V input
 XPA    NA    VREF  TAIL  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=8   ad=5.8  as=5.8  pd=40.6 ps=40.6
 XPB    VG0   RTOP  TAIL  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=8   ad=5.8  as=5.8  pd=40.6 ps=40.6
-* mirror load, l=4 for gain
+* mirror load, l=4 for output resistance
 XNA    NA    NA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB    VG0   NA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dominant pole, about 1.8 pF
@@ -76,6 +77,7 @@ XNR    NG    NG    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=768 l=20  nf=96 ad=
 XNGD   NG    ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- trim decode
+* minimum 5 V inverters, static inputs
 XT6N   TB6   TRIM6 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT6P   TB6   TRIM6 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT6BN  TT6   TB6   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,80 @@
+=====================================
+recalsense_trimdac offset trim DAC
+=====================================
+
+1. Design
+=========
+
+The block sinks a binary-weighted current from the two folding nodes of the
+amplifier. A voltage-to-current converter holds VREF across RT, a string of
+20 res_high_po units (400 kOhm), so that 1.25 uA flows in RT. The converter
+amplifier is a PMOS pair with a mirror load and a 1.8 pF MIM capacitor at its
+output, which drives a native NMOS follower into RT. The follower current is
+copied 1:4 by a PMOS mirror into a reference of 96 NMOS units, and each unit
+of the array then carries Iu = 52 nA nominal.
+
+Bit k is one NMOS sink of 2^k units (w = 8·2^k um, nf = 2^k, l = 20 um). Its
+current is steered to FOLDP when TRIMk is high and to FOLDN when it is low by
+a pair of NMOS switches. The conducting switch stays saturated, so it cascodes
+the sink against the folding-node voltage. The unit is 8 um wide because the
+5 V NMOS model bins on total width, and narrower units put the low bits in
+other bins. The amplifier tail is the only load on NB.
+
+With EN low, NB is disconnected, the converter and sink gates are grounded,
+the PMOS mirror gates are pulled to VDD and RT is disconnected from the native
+follower.
+
+2. Pins
+=======
+
+The block has the following pins.
+
+=========== ========= ==========================================
+Pin         Direction Function
+=========== ========= ==========================================
+VDD, VSS    supply    3.0 V to 3.6 V, 0 V
+EN          input     high enables, VDD-referred CMOS
+VREF        input     0.5 V reference
+NB          input     NMOS bias line, 5 uA diode of 50/4
+TRIM6..0    input     trim code, VDD-referred CMOS
+FOLDP/FOLDN output    current sinks into the folding nodes
+=========== ========= ==========================================
+
+3. Performance
+==============
+
+The figures below come from the dacconv testbench on the schematic, run by
+``signoff sim`` at each corner. FOLDP and FOLDN are held at VDD - 0.35 V.
+
+============================== ====== ====== ====== ====== ======
+Figure                         tt     ss     ff     ff_lv  unit
+============================== ====== ====== ====== ====== ======
+Unit current Iu                53.4   48.2   60.4   59.8   nA
+Converter loop phase margin    87.3   87.5   87.0   87.0   deg
+Converter loop crossover       0.50   0.51   0.51   0.50   MHz
+Converter low-frequency gain   44.1   44.8   43.2   43.2   dB
+Settling after EN, code 100    12.9   14.8   11.0   11.1   us
+DNL at the 63/64 carry         -0.03  0.06   -0.08  -0.09  LSB
+Supply current, code 64        8.38   7.75   9.22   9.17   uA
+Supply current, EN low         <0.001 <0.001 0.002  0.002  uA
+============================== ====== ====== ====== ====== ======
+
+Iu follows VREF/RT, so it moves with the resistor corner and its temperature
+coefficient. The trim step 2·Iu/gm1 does not, because gm1 scales with 1/RB of
+the same resistor. The full-scale current moves by less than 0.001 % as the
+folding node goes from VDD - 0.5 V to VDD - 0.25 V.
+
+With 10 mismatch samples at tt (schematic, dacconv, ``--samples 10``), the
+DNL at the 63/64 carry ranged from -0.20 LSB to +0.13 LSB (sigma 0.12 LSB),
+and the phase margin from 87.2 deg to 87.3 deg.
+
+4. Verification
+===============
+
+The loop can't be opened from outside the cell, so the testbench takes the
+closed-loop response H from VREF to the top of RT and computes the loop gain
+as T = H/(1 - H). The settling time counts from the start of the EN edge
+until the FOLDP current stays within 1 % of its final value. The run fails
+when the final current is more than 20 % away from 100 units of the
+operating-point Iu, when that Iu is more than 40 % away from 52 nA, or when
+the current moves by 1 % or more over the last 2 us.
