@@ -2,16 +2,26 @@
 * recalsense_diffnet.spice   Matched res_high_po difference network
 * ----------------------------------------------------------------------------
 
-* Every resistor is the same 20 kOhm unit (w = 1 um, l = 60.4 um), so the
-* ratio R2/R1 = 20 rests on matching alone. R2a and R2b are 20 units in
-* series, written out as repeated instances because m= on copies shares one
+* Every resistor is built of the same 20 kOhm unit (w = 1 um, l = 60.4 um),
+* so the ratio R2/R1 = 20 rests on matching alone. R2a and R2b are 20 units
+* in series. R1a and R1b, whose mismatch sets the CMRR, are two parallel
+* strings of two units each, four times the area of one unit at the same
+* value. Units are repeated instances because m= on copies shares one
 * mismatch draw. Bodies sit on VSS, the substrate.
 
 .subckt recalsense_diffnet VSS VSP VSN VREF OUT INP INN
 
-* R1a and R1b, one unit each
-XR1A VSP INP VSS sky130_fd_pr__res_high_po w=1 l=60.4
-XR1B VSN INN VSS sky130_fd_pr__res_high_po w=1 l=60.4
+* R1a, VSP to INP
+XR1A1 VSP  pa1  VSS sky130_fd_pr__res_high_po w=1 l=60.4
+XR1A2 pa1  INP  VSS sky130_fd_pr__res_high_po w=1 l=60.4
+XR1A3 VSP  pa2  VSS sky130_fd_pr__res_high_po w=1 l=60.4
+XR1A4 pa2  INP  VSS sky130_fd_pr__res_high_po w=1 l=60.4
+
+* R1b, VSN to INN
+XR1B1 VSN  pb1  VSS sky130_fd_pr__res_high_po w=1 l=60.4
+XR1B2 pb1  INN  VSS sky130_fd_pr__res_high_po w=1 l=60.4
+XR1B3 VSN  pb2  VSS sky130_fd_pr__res_high_po w=1 l=60.4
+XR1B4 pb2  INN  VSS sky130_fd_pr__res_high_po w=1 l=60.4
 
 * R2b, INP to VREF
 XR2B01 INP   nb01  VSS sky130_fd_pr__res_high_po w=1 l=60.4

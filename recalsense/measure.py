@@ -189,11 +189,12 @@ def loop_margins(freq, real, imag):
 
 # ---------------------------------------------------------------- transient
 
-def settle_time(time, value, start, target, band=0.01, window=0.05):
+def settle_time(time, value, start, target, band=0.01, window=0.05, hold=5e-6):
     """Time from start until value stays within band of its final value.
 
     The final value must lie within window of target, because a dead circuit
-    sits still and would otherwise settle at once.
+    sits still and would otherwise settle at once, and the value must then
+    stay settled for at least hold before the record ends.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.size < 2 or time.size != value.size:
@@ -206,10 +207,10 @@ def settle_time(time, value, start, target, band=0.01, window=0.05):
     outside = np.nonzero(np.abs(value - final) > band)[0]
     if outside.size == 0 or time[outside[-1]] <= start:
         return 0.0
-    last = outside[-1]
-    if last + 1 >= time.size:
+    settled = time[outside[-1] + 1] if outside[-1] + 1 < time.size else time[-1]
+    if time[-1] - settled < hold:
         raise MeasureError("the value never settles")
-    return float(time[last + 1] - start)
+    return float(settled - start)
 
 
 def window(table, start, stop):

@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# test_post.py   Bench post-processing on made-up runs
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("post", ROOT / "bench" / "post.py")
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+
+def run(monkeypatch, folder, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return post.main(["post.py", bench])
+
+
+def transfer_log(slopes):
+    lines = []
+    for side, slope in zip(("low", "mid", "top"), slopes):
+        lines += [f"raw {side}_in1 0.005", f"raw {side}_out1 0.6",
+                  f"raw {side}_in2 0.1", f"raw {side}_out2 {0.6 + slope * 0.095}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_transfer_prints_worst_error(monkeypatch, tmp_path, capsys):
+    (tmp_path / "run.log").write_text(transfer_log([20.0, 19.9, 20.04]))
+    assert run(monkeypatch, tmp_path, "transfer") == 0
+    assert capsys.readouterr().out.strip() == "gain_error_pct = 0.5"
+
+
+def test_transfer_with_a_missing_point_fails(monkeypatch, tmp_path):
+    (tmp_path / "run.log").write_text(transfer_log([20.0, 19.9, 20.04]).replace("raw top_out2", "top_out2"))
+    assert run(monkeypatch, tmp_path, "transfer") == 1
+
+
+def test_every_bench_fails_on_an_empty_run(monkeypatch, tmp_path):
+    (tmp_path / "run.log").write_text("")
+    for bench in post.BENCHES:
+        assert run(monkeypatch, tmp_path, bench) == 1, bench
+
+
+def test_no_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post.py", "transfer"]) == 1
+
+
+def test_unknown_bench_fails():
+    assert post.main(["post.py", "nokit"]) == 2
+
+
+def test_ota_ac_takes_the_larger_variation(monkeypatch, tmp_path, capsys):
+    # Two one-pole amplifiers, 10 MHz and 11 MHz; a second pole at 8 MHz
+    # compresses the crossing but not the product at 600 kHz.
+    freq = np.logspace(1, 8.3, 200)
+    for index, unity in enumerate((10e6, 11e6), 1):
+        magnitude = unity / freq / np.sqrt(1 + (freq / 8e6) ** 2)
+        rows = "\n".join(f"{f:.9e} {m:.9e}" for f, m in zip(freq, magnitude))
+        (tmp_path / f"ota_{index}.dat").write_text(" frequency mag\n" + rows + "\n")
+    assert run(monkeypatch, tmp_path, "ota_ac") == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["ugf_variation_pct"]) == pytest.approx(10.0, abs=0.1)
+    pole, unity = 8e6, 10e6
+    crossing = ((-pole**2 + (pole**4 + 4 * pole**2 * unity**2) ** 0.5) / 2) ** 0.5
+    assert float(figures["ugf_min_mhz"]) == pytest.approx(crossing / 1e6, rel=0.01)
