@@ -43,7 +43,9 @@ meas tran v2 avg v(out) from=130u to=138u
 let vd = v(sp) - v(sn)
 meas tran d1 avg vd from=50u to=58u
 meas tran d2 avg vd from=130u to=138u
-let gain = (v2 - v1)/(d2 - d1)
-echo "gain = $&gain"
+echo "raw out1 $&v1"
+echo "raw out2 $&v2"
+echo "raw in1 $&d1"
+echo "raw in2 $&d2"
 .endc
 .end

@@ -37,6 +37,11 @@ def say(name, value):
 
 # ---------------------------------------------------------------- benches
 
+def function(place):
+    raw = measure.read_raw(log_text(place), ["in1", "out1", "in2", "out2"])
+    say("gain", measure.two_point_gain(raw["in1"], raw["out1"], raw["in2"], raw["out2"]))
+
+
 def transfer(place):
     keys = [f"{side}_{part}" for side in ("low", "mid", "top") for part in ("in1", "out1", "in2", "out2")]
     raw = measure.read_raw(log_text(place), keys)
@@ -84,6 +89,36 @@ def dac(place):
     say("dnl_max_lsb", dnl)
 
 
+UNIT_CURRENT = 52e-9
+
+
+def dacconv(place):
+    raw = measure.read_raw(log_text(place), ["dfold_0", "dfold_127", "dfold_63", "dfold_64",
+                                             "ifold_low", "ifold_high", "idd", "idd_off"])
+    unit = (raw["dfold_127"] - raw["dfold_0"]) / 254
+    if not 0.6 * UNIT_CURRENT < unit < 1.4 * UNIT_CURRENT:
+        raise MeasureError(f"unit current {unit * 1e9:.1f} nA is more than 40 % from 52 nA")
+    ac = measure.read_table(place / "dacconv_ac.dat")
+    closed = ac["hre"] + 1j * ac["him"]
+    loop_gain = closed / (1 - closed)
+    crossover, margin, _ = measure.loop_margins(ac["frequency"], loop_gain.real, loop_gain.imag)
+    tran = measure.read_table(place / "dacconv_tran.dat")
+    settle = measure.current_settle(tran["time"], tran["ifp"], EN_RISE, 100 * unit)
+    say("iu_na", unit * 1e9)
+    say("ifold_shift_pct", 100 * (raw["ifold_high"] / raw["ifold_low"] - 1))
+    say("dnl_carry_lsb", (raw["dfold_64"] - raw["dfold_63"]) / (2 * unit) - 1)
+    say("idd_ua", raw["idd"] * 1e6)
+    say("idd_off_ua", raw["idd_off"] * 1e6)
+    say("conv_ugf_mhz", crossover / 1e6)
+    say("conv_dc_gain_db", 20 * math.log10(abs(loop_gain[0])))
+    say("conv_pm_deg", margin)
+    say("conv_settle_us", settle * 1e6)
+
+
+# EN rises at 1 us in the converter's transient
+EN_RISE = 1e-6
+
+
 def cmrr(place):
     table = measure.read_table(place / "cmrr.dat")
     say("cmrr_db", measure.cmrr_db(table["v(sp)"], table["v(out)"], GAIN))
@@ -128,7 +163,7 @@ def startup(place):
     say("idd_pd_ua", abs(raw["idd_pd"]) * 1e6)
 
 
-BENCHES = {"transfer": transfer, "ota_ac": ota_ac, "noise": noise, "dac": dac, "cmrr": cmrr,
+BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise, "dac": dac, "dacconv": dacconv, "cmrr": cmrr,
            "loop": loop, "idle": idle, "startup": startup}
 
 

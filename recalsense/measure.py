@@ -64,17 +64,18 @@ def read_table(path):
 
 # ---------------------------------------------------------------- DC
 
+def two_point_gain(vin1, vout1, vin2, vout2):
+    """Slope of the transfer between two points."""
+    if vin2 == vin1:
+        raise MeasureError("transfer points share one input")
+    return (vout2 - vout1) / (vin2 - vin1)
+
+
 def gain_error_pct(points, nominal=20.0):
     """Worst error of the two-point slope against the nominal gain, in percent."""
     if not points:
         raise MeasureError("no transfer points")
-    worst = 0.0
-    for vin1, vout1, vin2, vout2 in points:
-        if vin2 == vin1:
-            raise MeasureError("transfer points share one input")
-        error = abs((vout2 - vout1) / (vin2 - vin1) / nominal - 1) * 100
-        worst = max(worst, error)
-    return worst
+    return max(abs(two_point_gain(*point) / nominal - 1) * 100 for point in points)
 
 
 def cmrr_db(common, output, gain=20.0):
@@ -228,6 +229,24 @@ def time_average(time, value):
     if time.size < 2 or time[-1] <= time[0]:
         raise MeasureError("an average needs a time span")
     return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
+def current_settle(time, current, start, target, band=0.01, window=0.2, ripple_time=2e-6):
+    """Time from start until a current stays within band (relative) of its final value.
+
+    The final value must lie within window (relative) of target, and its
+    peak-to-peak over the last ripple_time must stay inside the band.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if target <= 0:
+        raise MeasureError("the target current must be positive")
+    tail = current[time >= time[-1] - ripple_time]
+    if tail.size < 2:
+        raise MeasureError("the transient ends too soon for a ripple check")
+    final = current[-1]
+    if np.ptp(tail) >= band * abs(final):
+        raise MeasureError("the current still moves at the end of the transient")
+    return settle_time(time, current, start, target, band * abs(final), window * target, hold=ripple_time)
 
 
 def idle_current(time, supply, output, load):

@@ -226,3 +226,26 @@ def test_window_without_points_fails():
     table = {"time": TIME, "v": TIME}
     with pytest.raises(MeasureError):
         measure.window(table, 200e-6, 300e-6)
+
+
+def test_two_point_gain_sign():
+    assert measure.two_point_gain(0.01, 0.7, 0.09, 2.3) == pytest.approx(20.0)
+    assert measure.two_point_gain(0.09, 2.3, 0.01, 0.7) == pytest.approx(20.0)
+    assert measure.two_point_gain(0.01, 2.3, 0.09, 0.7) == pytest.approx(-20.0)
+
+
+def test_current_settle_known_answer():
+    time = np.linspace(0, 30e-6, 3001)
+    target = 5.2e-6
+    current = np.where(time < 1e-6, 0.0, target * (1 - np.exp(-(time - 1e-6) / 2e-6)))
+    # within 1 % once exp(-t/tau) < 0.01 of the final value
+    assert measure.current_settle(time, current, 1e-6, target) == pytest.approx(2e-6 * math.log(100), abs=0.05e-6)
+
+
+def test_current_settle_rejects_a_dead_or_ringing_converter():
+    time = np.linspace(0, 30e-6, 3001)
+    with pytest.raises(MeasureError):
+        measure.current_settle(time, np.full(time.size, 1e-9), 1e-6, 5.2e-6)
+    ringing = 5.2e-6 * (1 + 0.05 * np.sin(2 * np.pi * time / 1e-6))
+    with pytest.raises(MeasureError):
+        measure.current_settle(time, ringing, 1e-6, 5.2e-6)
