@@ -50,7 +50,7 @@ def test_no_folder_fails(monkeypatch):
 
 
 def test_unknown_bench_fails():
-    assert post.main(["post.py", "nokit"]) == 2
+    assert post.main(["post.py", "nobench"]) == 2
 
 
 def test_ota_ac_takes_the_larger_variation(monkeypatch, tmp_path, capsys):
