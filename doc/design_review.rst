@@ -127,3 +127,29 @@ The cases found by the second reading are listed below in the same form.
      - major
      - ota_ac also computes gain times frequency near 600 kHz at each common mode and reports the larger of the two variations as ugf_variation_pct.
      - ota_ac
+
+The three cases were checked against the design as built. R1 holds for the
+plan, because the drawn core would have had no node at which to break the
+loop. The loop bench now breaks it at FB and gives 78 ° to 81 ° over the
+corners. R2 holds for the plan, because no bench exercised the converter's
+loop. The dacconv bench gives 87 ° and 11 µs to 15 µs of settling at every
+corner. In a copy of the project whose converter tail had its gate grounded,
+the bench gave no figure and both rows failed (signoff sim at tt).
+R3 holds for a design whose output pole is near 8 MHz. In this design the
+class-AB output has about 4 mS of transconductance at tt, so the open-loop crossing moved a little
+more than the product at 600 kHz (10.9 % against 9.9 % at tt), and the bench
+reports the larger of the two.
+
+4. Changes after simulation
+---------------------------
+
+Simulation changed the plan in four places, each recorded with its runs in
+doc/failures.rst. The tail is mirrored from a reference whose drain follows
+the tail voltage at a low common mode, because the tail had only 80 mV to
+140 mV at ss and lost up to 8 % of its current there. The pair has eight
+100 µm fingers a side instead of four. The folding sources take 0.16 V to
+0.29 V, not 0.30 V, to keep the pair saturated at the top of the range, so
+gm_p/gm1 is about 1.1 rather than 0.6. The noise at 100 kHz (31 nV/√Hz worst)
+and the untrimmed offset (0.67 mV sigma) still meet their rows. R1a and R1b
+are two parallel strings of two units, because one unit gave 0.4 % of ratio
+error one sigma and a CMRR of 69.6 dB in one sample.

@@ -194,3 +194,15 @@ and flicker-noise budgets of the recalsense architecture (sections 4.2 and 4.3)
 take 1000 µm² per side, so with this sizing the pair's share of the untrimmed
 offset rises from 0.27 mV to about 0.42 mV one sigma (6 mV·µm), and its flicker
 noise by the same ratio.
+
+5. Sizing that followed
+-----------------------
+
+The stage as built uses eight instances a side (800 µm² of gate, 2.19 µA per
+instance) after the first circuit missed the unity-gain-frequency row at ss
+and ff_lv. The tail then has 141 mV at ss, −40 °C and 0.30 V, and its
+current is held flat at the bottom of the range by a reference whose drain
+follows the tail voltage. The folding sources take 0.16 V to 0.29 V, which
+leaves the pair 0.18 V at ff_lv and 2.90 V. These figures come from operating
+points of the whole amplifier, not from this bench, and doc/failures.rst
+(section 4) gives the runs.

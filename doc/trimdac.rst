@@ -35,7 +35,7 @@ Pin         Direction Function
 VDD, VSS    supply    3.0 V to 3.6 V, 0 V
 EN          input     high enables, VDD-referred CMOS
 VREF        input     0.5 V reference
-NB          input     NMOS bias line, 5 uA diode of 50/4
+NB          input     NMOS bias line, 5 uA diode of 100/4
 TRIM6..0    input     trim code, VDD-referred CMOS
 FOLDP/FOLDN output    current sinks into the folding nodes
 =========== ========= ==========================================
