@@ -174,7 +174,11 @@ def middlebrook(voltage_gain, current_gain):
 
 
 def loop_margins(freq, real, imag):
-    """Crossover, phase margin (deg) and gain margin (dB) of a loop gain T."""
+    """Crossover, phase margin (deg) and gain margin (dB) of a loop gain T.
+
+    Where the phase never reaches -180 deg within the sweep, the gain margin
+    is taken at the last point, which is then a lower bound.
+    """
     loop = np.asarray(real, float) + 1j * np.asarray(imag, float)
     decibels = 20 * np.log10(np.abs(loop))
     crossover = falling_crossing(freq, decibels, 0.0)
