@@ -49,13 +49,14 @@ def transfer(place):
     say("gain_error_pct", measure.gain_error_pct(points, GAIN))
 
 
+# Common modes written by the ota_ac and noise decks, one file each
+OTA_POINTS, NOISE_POINTS = 5, 3
+
+
 def ota_ac(place):
-    files = sorted(place.glob("ota_*.dat"))
-    if len(files) < 2:
-        raise MeasureError("ota_ac wrote fewer than two common modes")
     crossings, products, gains = [], [], []
-    for path in files:
-        table = measure.read_table(path)
+    for point in range(1, OTA_POINTS + 1):
+        table = measure.read_table(place / f"ota_{point}.dat")
         crossings.append(measure.unity_gain(table["frequency"], table["mag"]))
         products.append(measure.gain_bandwidth(table["frequency"], table["mag"], 600e3))
         gains.append(20 * math.log10(table["mag"][0]))
@@ -67,12 +68,9 @@ def ota_ac(place):
 
 
 def noise(place):
-    files = sorted(place.glob("noise_*.dat"))
-    if len(files) < 3:
-        raise MeasureError("noise wrote fewer than three common modes")
     at_100k, at_1k = [], []
-    for path in files:
-        table = measure.read_table(path)
+    for point in range(1, NOISE_POINTS + 1):
+        table = measure.read_table(place / f"noise_{point}.dat")
         at_100k.append(measure.value_at(table["frequency"], table["inoise_spectrum"], 100e3))
         at_1k.append(measure.value_at(table["frequency"], table["inoise_spectrum"], 1e3))
     say("vn_100k_nv", max(at_100k) * 1e9)

@@ -54,10 +54,10 @@ def test_unknown_bench_fails():
 
 
 def test_ota_ac_takes_the_larger_variation(monkeypatch, tmp_path, capsys):
-    # Two one-pole amplifiers, 10 MHz and 11 MHz; a second pole at 8 MHz
+    # Five amplifiers from 10 MHz to 11 MHz; a second pole at 8 MHz
     # compresses the crossing but not the product at 600 kHz.
     freq = np.logspace(1, 8.3, 200)
-    for index, unity in enumerate((10e6, 11e6), 1):
+    for index, unity in enumerate((10e6, 10.5e6, 11e6, 10.2e6, 10.8e6), 1):
         magnitude = unity / freq / np.sqrt(1 + (freq / 8e6) ** 2)
         rows = "\n".join(f"{f:.9e} {m:.9e}" for f, m in zip(freq, magnitude))
         (tmp_path / f"ota_{index}.dat").write_text(" frequency mag\n" + rows + "\n")
@@ -67,3 +67,11 @@ def test_ota_ac_takes_the_larger_variation(monkeypatch, tmp_path, capsys):
     pole, unity = 8e6, 10e6
     crossing = ((-pole**2 + (pole**4 + 4 * pole**2 * unity**2) ** 0.5) / 2) ** 0.5
     assert float(figures["ugf_min_mhz"]) == pytest.approx(crossing / 1e6, rel=0.01)
+
+
+def test_ota_ac_with_a_common_mode_missing_fails(monkeypatch, tmp_path):
+    freq = np.logspace(1, 8.3, 200)
+    rows = "\n".join(f"{f:.9e} {1e7 / f:.9e}" for f in freq)
+    for index in (1, 2, 3, 5):
+        (tmp_path / f"ota_{index}.dat").write_text(" frequency mag\n" + rows + "\n")
+    assert run(monkeypatch, tmp_path, "ota_ac") == 1
