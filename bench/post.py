@@ -87,7 +87,9 @@ def dac(place):
     say("dnl_max_lsb", dnl)
 
 
+# Nominal trim unit, and the converter transient's EN edge
 UNIT_CURRENT = 52e-9
+EN_RISE = 1e-6
 
 
 def dacconv(place):
@@ -111,10 +113,6 @@ def dacconv(place):
     say("conv_dc_gain_db", 20 * math.log10(abs(loop_gain[0])))
     say("conv_pm_deg", margin)
     say("conv_settle_us", settle * 1e6)
-
-
-# EN rises at 1 us in the converter's transient
-EN_RISE = 1e-6
 
 
 def cmrr(place):
@@ -161,8 +159,9 @@ def startup(place):
     say("idd_pd_ua", abs(raw["idd_pd"]) * 1e6)
 
 
-BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise, "dac": dac, "dacconv": dacconv, "cmrr": cmrr,
-           "loop": loop, "idle": idle, "startup": startup}
+BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise,
+           "dac": dac, "dacconv": dacconv, "cmrr": cmrr, "loop": loop, "idle": idle,
+           "startup": startup}
 
 
 def main(argv):

@@ -26,12 +26,13 @@ XMP1 nbc PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.
 XMP2 PB  PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
 
 * --------------------------------------------------------------- bias legs
-* NB reference diode, the unit that the tail and sinks copy
+* NB reference diode, the unit that the DAC converter and the class-AB
+* stack copy
 XMP3 NB  PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
 XMN3 NB  NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=58 as=58 pd=201.16 ps=201.16
 
-* PC: a narrow PMOS diode whose VSG is the cascode's plus the folding
-* sources' 0.35 V
+* PC: a PMOS diode of higher current density than the cascodes, so the
+* folding sources get about 1.4 times their saturation voltage
 XMN4 PC  NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=58 as=58 pd=201.16 ps=201.16
 XMP4 PC  PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=7.54 as=7.54 pd=27.16 ps=27.16
 

@@ -212,7 +212,8 @@ def settle_time(time, value, start, target, band=0.01, window=0.05, hold=5e-6):
     outside = np.nonzero(np.abs(value - final) > band)[0]
     if outside.size == 0 or time[outside[-1]] <= start:
         return 0.0
-    settled = time[outside[-1] + 1] if outside[-1] + 1 < time.size else time[-1]
+    # The last sample equals the final value, so a later sample always exists.
+    settled = time[outside[-1] + 1]
     if time[-1] - settled < hold:
         raise MeasureError("the value never settles")
     return float(settled - start)
