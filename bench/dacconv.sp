@@ -15,11 +15,16 @@ xnb    nb     nb     0      0      sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 
 vref   vrefs  0      dc 0.5 ac 1
 rref   vrefs  vref   10
 
-* ---------------------------------------------------------------- digital pins
-* EN holds its DC value (high) for the operating points and rises at 1 us in
-* the transient.
-ven    ens    0      dc {vdd} pwl(0 0 1u 0 1.01u {vdd})
-ren    ens    en     1k
+* ---------------------------------------------------------------- enable
+* The buffered enable pair that the bias cell hands the DAC. It holds its DC
+* value (enabled) for the operating points and switches at 1 us in the
+* transient.
+vent   ents   0      dc {vdd} pwl(0 0 1u 0 1.01u {vdd})
+venb   enbs   0      dc 0     pwl(0 {vdd} 1u {vdd} 1.01u 0)
+rent   ents   ent    1k
+renb   enbs   enb    1k
+
+* ---------------------------------------------------------------- trim pins
 vt6    t6s    0      dc {vdd}
 vt5    t5s    0      dc 0
 vt4    t4s    0      dc 0
@@ -40,7 +45,7 @@ vfp    foldp  0      {vdd-0.35}
 vfn    foldn  0      {vdd-0.35}
 
 * ---------------------------------------------------------------- device under test
-xdut   vddd 0 en vref nb t6 t5 t4 t3 t2 t1 t0 foldp foldn recalsense_trimdac
+xdut   vddd 0 ent enb vref nb t6 t5 t4 t3 t2 t1 t0 foldp foldn recalsense_trimdac
 
 .control
 set num_threads=1
@@ -111,11 +116,13 @@ let him = imag(v(xdut.rtop) / v(vref))
 wrdata dacconv_ac.dat hre him
 
 * ---------------------------------------------------------------- power-down current
-alter ven dc = 0
+alter vent dc = 0
+alter venb dc = $vh
 op
 let idd = -i(vdut)
 echo "raw idd_off $&idd"
-alter ven dc = $vh
+alter vent dc = $vh
+alter venb dc = 0
 
 * ---------------------------------------------------------------- enable settling at code 100
 alter vt5 dc = $vh

@@ -35,10 +35,10 @@ RT2  t20  t2 1k
 RT1  t10  t1 1k
 RT0  t00  t0 1k
 
-XBIAS vdd 0 en nb pb pc nc recalsense_bias
-XDAC  vdd 0 en ref nb t6 t5 t4 t3 t2 t1 t0 fp fn recalsense_trimdac
-XCORE vdd 0 en sp sn ref out fb nb pb pc nc fp fn recalsense_core
-XWIRE 0 nb pb pc nc recalsense_wireload_bias
+XBIAS vdd 0 en nb pb pc nc ent enb recalsense_bias
+XDAC  vdd 0 ent enb ref nb t6 t5 t4 t3 t2 t1 t0 fp fn recalsense_trimdac
+XCORE vdd 0 ent enb sp sn ref out fb nb pb pc nc fp fn recalsense_core
+XWIRE 0 nb pb pc nc ent enb recalsense_wireload_bias
 LFB  out  fb 1e9
 CFB  fb   0  1
 

@@ -141,15 +141,17 @@ def idle(place):
     say("idd_ua", measure.idle_current(table["time"], table["supply"], table["v(out)"], LOAD) * 1e6)
 
 
-# Transient windows of the start-up deck: supply ramp ends, EN edges
+# Transient windows of the start-up deck: supply ramp ends, EN edges, and
+# the settled stretches where the start-up devices are read
 FAST_START, EN_LOW, EN_HIGH, FAST_STOP = 2e-6, 100e-6, 150.01e-6, 250e-6
 SLOW_START, SLOW_STOP = 1001e-6, 1100e-6
+FAST_SETTLED, SLOW_SETTLED = (80e-6, 98e-6), (1080e-6, SLOW_STOP)
 
 
 def startup(place):
     raw = measure.read_raw(log_text(place), ["target", "idd_pd"])
-    fast = measure.read_table(place / "startup_fast.dat")
-    slow = measure.window(measure.read_table(place / "startup_slow.dat"), 0.0, SLOW_STOP)
+    fast = measure.read_table(place / "startup_fast.dat", ["time", "v(out)", "su_bias"])
+    slow = measure.window(measure.read_table(place / "startup_slow.dat", ["time", "v(out)", "su_bias"]), 0.0, SLOW_STOP)
     ramp = measure.window(fast, 0.0, EN_LOW - 5e-6)
     wake = measure.window(fast, EN_HIGH - 1e-6, FAST_STOP)
     settle = measure.settle_time
@@ -158,10 +160,53 @@ def startup(place):
     say("settle_en_us", settle(wake["time"], wake["v(out)"], EN_HIGH, raw["target"]) * 1e6)
     say("idd_pd_ua", abs(raw["idd_pd"]) * 1e6)
 
+    # Start-up device currents once settled
+    settled_fast = measure.window(fast, *FAST_SETTLED)
+    settled_slow = measure.window(slow, *SLOW_SETTLED)
+    su_fast = abs(measure.time_average(settled_fast["time"], settled_fast["su_bias"])) * 1e9
+    su_slow = abs(measure.time_average(settled_slow["time"], settled_slow["su_bias"])) * 1e9
+    say("su_bias_fast_na", su_fast)
+    say("su_bias_slow_na", su_slow)
+    say("su_worst_na", max(su_fast, su_slow))
+
+
+# Phases of the pins deck, each read over 10 us that end 1 us before the
+# next edge: code 85 at the input levels, code 85 at the rails, code 42 at
+# the rails, code 42 at the input levels, and EN at VIL
+PIN_PHASES = {"85_levels": (29e-6, 39e-6), "85_rails": (49e-6, 59e-6),
+              "42_rails": (69e-6, 79e-6), "42_levels": (89e-6, 99e-6)}
+PIN_OFF = (109e-6, 119e-6)
+PINS_STOP = 120e-6
+REFERENCE = 0.5
+SETTLED_BAND = 1e-3
+
+
+def pins(place):
+    table = measure.read_table(place / "pins.dat", ["time", "supply", "v(out)"])
+    if table["time"][-1] < PINS_STOP * (1 - 1e-6):
+        raise MeasureError(f"the transient ends at {table['time'][-1] * 1e6:.3g} us, before {PINS_STOP * 1e6:g} us")
+    output, current = {}, {}
+    for phase, (start, stop) in PIN_PHASES.items():
+        part = measure.window(table, start, stop)
+        output[phase] = measure.settled_average(part["time"], part["v(out)"], SETTLED_BAND)
+        current[phase] = measure.idle_current(part["time"], part["supply"], part["v(out)"], LOAD)
+    if output["85_rails"] <= output["42_rails"]:
+        raise MeasureError("VOUT does not rise from code 42 to code 85")
+    shift = measure.pin_level_shift([output["85_levels"], output["42_levels"]],
+                                    [output["85_rails"], output["42_rails"]], REFERENCE)
+    say("vout_shift_mv", shift * 1e3)
+    say("idd_ua", max(current["85_levels"], current["42_levels"]) * 1e6)
+    say("idd_rails_ua", max(current["85_rails"], current["42_rails"]) * 1e6)
+
+    # The output is held by the network when disabled, so the supply current
+    # is taken whole.
+    off = measure.window(table, *PIN_OFF)
+    say("idd_off_ua", measure.time_average(off["time"], off["supply"]) * 1e6)
+
 
 BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise,
            "dac": dac, "dacconv": dacconv, "cmrr": cmrr, "loop": loop, "idle": idle,
-           "startup": startup}
+           "startup": startup, "pins": pins}
 
 
 def main(argv):

@@ -50,7 +50,7 @@ The findings of the review are listed below with the run that covers each.
    * - DR5
      - With EN low at ff, 85 °C and 3.6 V the output gates floated, and leakage alone could turn the output PMOS on into the load.
      - major
-     - The ota takes EN and pulls both output gates off in power-down.
+     - The ota pulls both output gates off in power-down, from the enable that the bias cell buffers (ENT, ENB).
      - startup (idd_pd_ua, settle_en_us)
    * - DR6
      - The MSB fault escaped whenever every fixed-seed sample had an offset above −0.4 mV, since such samples still trim with the MSB swapped.

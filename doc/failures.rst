@@ -16,6 +16,12 @@ The sense device was widened to w = 10 and the pull-up made two w = 0.42,
 l = 20 devices in series. The start-up node now sits at 10 mV and RB sets the
 current (5.2 µA with RB at l = 48).
 
+VOUT settled to the right value while the start-up device was stuck on, so the
+settling rows could not see this failure. The startup testbench therefore
+prints the start-up device's drain current once VOUT has settled after each
+supply ramp (su_bias_fast_na, su_bias_slow_na), and the row startup_released
+holds the worst of them to 10 nA at every corner.
+
 2. Tail headroom at the bottom of the range
 -------------------------------------------
 
@@ -116,3 +122,69 @@ VREF/RT converter left the amplifier's output device 0.36 V and the loop only
 The converter's tail device (w = 10, l = 4) was sized against an NB diode of
 w = 50, while the bias cell's NB diode is w = 100, l = 4, so the tail ran at
 0.5 µA instead of 1 µA. The device is now w = 20.
+
+8. Enable and trim pins at CMOS input levels
+--------------------------------------------
+
+pin_levels (pins, limit 10 mV) missed at three corners when EN and TRIM6..TRIM0
+were driven at VIH = 0.7 VDD and VIL = 0.3 VDD. The runs were ``signoff sim
+signoff/recalsense.toml pins`` at each corner on the circuit before the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+     - ff_lv
+   * - VOUT shift, before the fix
+     - 62.6 mV
+     - 0.30 mV
+     - 365 mV
+     - 109 mV
+   * - supply less load, before the fix
+     - 290 µA
+     - 181 µA
+     - 447 µA
+     - 358 µA
+   * - supply less load, pins at the rails, before and after
+     - 270 µA
+     - 179 µA
+     - 384 µA
+     - 352 µA
+   * - VOUT shift, after the fix
+     - < 0.001 mV
+     - < 0.001 mV
+     - < 0.001 mV
+     - < 0.001 mV
+   * - supply less load, after the fix
+     - 271 µA
+     - 179 µA
+     - 386 µA
+     - 352 µA
+
+The ota's output gate pull-up (XPA) and the pull-up of its class-AB bias
+(XPVP) took their gates from the EN pin itself. At 0.7 VDD their gate-source
+voltage was 0.3 VDD, enough to turn them partly on at every corner but ss,
+which pulled VOUT low. Every pin also drove minimum inverters (w = 1 and 2,
+l = 0.5) in several blocks, which conducted through both devices at 0.3 VDD
+and 0.7 VDD and cost up to 63 µA at ff. With EN at VIL the part was not fully
+off and drew from 4 µA (ss) to 258 µA (ff).
+
+Each pin now drives one input inverter of w = 1 and 2, l = 20, followed by two
+minimum inverters, so every internal node sees a full-swing signal. EN is
+buffered once in the bias cell, whose ENT and ENB ports feed the ota and the
+trim DAC in place of their own EN decoders. The runs after the fix are the
+same command on the present circuit. The input stages now add at most 1.3 µA
+at ff, and with EN at VIL the IP draws 1.5 µA at ff and 0.03 µA at ss.
+
+The sampled rows moved with this change although no device in the signal
+path changed. In ``signoff run signoff/recalsense.toml`` the worst cmrr_dc
+sample went from 73.5 dB (sample 10) to 75.0 dB (sample 4) at tt, and
+dac_dnl from 0.25 LSB to 0.30 LSB. The fixed seeds' mismatch draws are dealt
+to the devices in netlist order, so adding or removing any device gives every
+sample new draws. One grounded dummy device added to the earlier ota alone
+moved the worst cmrr_dc sample from 73.5 dB to 77.2 dB (cmrr at tt, 10
+samples, on a copy that was not kept). Ten samples therefore give a spread
+of a few dB on such a row from one netlist edit to the next.

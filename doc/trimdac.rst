@@ -20,25 +20,29 @@ the sink against the folding-node voltage. The unit is 8 um wide because the
 5 V NMOS model bins on total width, and narrower units put the low bits in
 other bins. The amplifier tail is the only load on NB.
 
-With EN low, NB is disconnected, the converter and sink gates are grounded,
-the PMOS mirror gates are pulled to VDD and RT is disconnected from the native
-follower.
+Each TRIM pin drives one long-channel input inverter (w = 1 and 2, l = 20),
+and two minimum inverters after it give the switches their full-swing gates.
+The block has no enable decoder of its own. It takes the buffered enable ENT
+and its complement ENB from the bias cell. While disabled, NB is disconnected,
+the converter and sink gates are grounded, the PMOS mirror gates are pulled
+to VDD and RT is disconnected from the native follower.
 
 2. Pins
 =======
 
 The block has the following pins.
 
-=========== ========= ==========================================
+=========== ========= ================================================
 Pin         Direction Function
-=========== ========= ==========================================
+=========== ========= ================================================
 VDD, VSS    supply    3.0 V to 3.6 V, 0 V
-EN          input     high enables, VDD-referred CMOS
+ENT         input     buffered enable from the bias cell, high enables
+ENB         input     complement of ENT
 VREF        input     0.5 V reference
 NB          input     NMOS bias line, 5 uA diode of 100/4
-TRIM6..0    input     trim code, VDD-referred CMOS
+TRIM6..0    input     trim code, VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD
 FOLDP/FOLDN output    current sinks into the folding nodes
-=========== ========= ==========================================
+=========== ========= ================================================
 
 3. Performance
 ==============
@@ -53,10 +57,10 @@ Unit current Iu                53.4   48.2   60.4   59.8   nA
 Converter loop phase margin    87.3   87.5   87.0   87.0   deg
 Converter loop crossover       0.50   0.51   0.51   0.50   MHz
 Converter low-frequency gain   44.1   44.8   43.2   43.2   dB
-Settling after EN, code 100    12.9   14.8   11.0   11.1   us
+Settling after ENT, code 100   12.9   14.8   11.0   11.1   us
 DNL at the 63/64 carry         -0.03  0.06   -0.08  -0.09  LSB
-Supply current, code 64        8.38   7.75   9.22   9.17   uA
-Supply current, EN low         <0.001 <0.001 0.002  0.002  uA
+Supply current, code 64        8.38   7.76   9.21   9.15   uA
+Supply current, ENT low        <0.001 <0.001 0.002  0.002  uA
 ============================== ====== ====== ====== ====== ======
 
 Iu follows VREF/RT, so it moves with the resistor corner and its temperature
@@ -64,16 +68,18 @@ coefficient. The trim step 2·Iu/gm1 does not, because gm1 scales with 1/RB of
 the same resistor. The full-scale current moves by less than 0.001 % as the
 folding node goes from VDD - 0.5 V to VDD - 0.25 V.
 
-With 10 mismatch samples at tt (schematic, dacconv, ``--samples 10``), the
-DNL at the 63/64 carry ranged from -0.20 LSB to +0.13 LSB (sigma 0.12 LSB),
-and the phase margin from 87.2 deg to 87.3 deg.
+The figures above were taken again after the enable moved to the bias cell
+and the trim pins got their input inverters. Only the supply current moved,
+by up to 0.02 uA. With 10 mismatch samples at tt (schematic, dacconv,
+``--samples 10``), the DNL at the 63/64 carry ranged from -0.25 LSB to
++0.10 LSB (sigma 0.13 LSB), and the phase margin from 87.1 deg to 87.4 deg.
 
 4. Verification
 ===============
 
 The loop can't be opened from outside the cell, so the testbench takes the
 closed-loop response H from VREF to the top of RT and computes the loop gain
-as T = H/(1 - H). The settling time counts from the start of the EN edge
+as T = H/(1 - H). The settling time counts from the start of the ENT edge
 until the FOLDP current stays within 1 % of its final value. The run fails
 when the final current is more than 20 % away from 100 units of the
 operating-point Iu, when that Iu is more than 40 % away from 52 nA, or when

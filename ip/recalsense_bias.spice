@@ -6,13 +6,18 @@
 * n UT ln(8) / RB, about 5 uA. NB and PB are unit gates (NMOS w=100 l=4 and
 * PMOS w=40 l=4 each carry 5 uA), PC and NC are the cascode gates.
 
-.subckt recalsense_bias VDD VSS EN NB PB PC NC
+.subckt recalsense_bias VDD VSS EN NB PB PC NC ENT ENB
 
 * --------------------------------------------------------------- enable
-XI1P enb EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XI1N enb EN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
-XI2P eni enb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XI2N eni enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+* EN drives only the long-channel input inverter, which switches near
+* 0.46 VDD and draws under 0.3 uA at 0.3 VDD or 0.7 VDD. Every other block
+* takes the full-swing ENT and ENB.
+XI1P en1 EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20  ad=1.16 as=1.16 pd=5.16 ps=5.16
+XI1N en1 EN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20  ad=0.58 as=0.58 pd=3.16 ps=3.16
+XI2P ENT en1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XI2N ENT en1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XI3P ENB ENT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XI3N ENB ENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
 * --------------------------------------------------------------- beta multiplier
 * W/L = 100 keeps both NMOS in weak inversion at 5 uA
@@ -43,19 +48,19 @@ XMN5 NC  NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=4 ad=0.81 as=0.81 pd=3.
 * --------------------------------------------------------------- start-up
 * While NB is low, su rises through the long pull-up and XMS3 pulls PB down,
 * which starts the loop. Once NB is up, XMS2 holds su low and XMS3 is off.
-* The pull-up is gated by enb so that power-down draws nothing through it.
-XMS0 sp  enb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+* The pull-up is gated by ENB so that power-down draws nothing through it.
+XMS0 sp  ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XMS1 sq  NB  sp  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
 XMS4 su  NB  sq  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
 XMS2 su  NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5.8 pd=21.16 ps=21.16
 XMS3 PB  su  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
 * --------------------------------------------------------------- power-down
-XPNB NB  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XPNC nbc enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XPCN NC  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XPSU su  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XPPB PB  eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XPPC PC  eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPNB NB  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPNC nbc ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPCN NC  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPSU su  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPPB PB  ENT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPPC PC  ENT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
 
 .ends recalsense_bias

@@ -6,11 +6,7 @@
 * so current drawn from FOLDP raises OUT (the trim DAC relies on this sign).
 * Junction areas assume 0.58 um of diffusion per single-finger side.
 
-.subckt recalsense_ota VDD VSS EN INP INN OUT NB PB PC NC FOLDP FOLDN
-
-* --------------------------------------------------------------- enable
-XIP  enb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XIN  enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+.subckt recalsense_ota VDD VSS ENT ENB INP INN OUT NB PB PC NC FOLDP FOLDN
 
 * --------------------------------------------------------------- input pair
 * Native devices with the body on the substrate: the threshold rises with
@@ -91,13 +87,14 @@ XCC1 ga OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 XCC2 gb OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * --------------------------------------------------------------- power-down
-* EN low pulls both output gates off and parks the inner bias nodes, so
-* VOUT is held only by its load.
-XPA  ga  EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XPB  gb  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XPGT gt  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
-XPX  xm  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
-XPVN vbn enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
-XPVP vbp EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+* ENT and ENB come buffered from the bias cell. Disabled, both output gates
+* are pulled off and the inner bias nodes parked, so VOUT is held only by
+* its load.
+XPA  ga  ENT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPB  gb  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XPGT gt  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPX  xm  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPVN vbn ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPVP vbp ENT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
 .ends recalsense_ota

@@ -2,18 +2,12 @@
 * recalsense_trimdac.spice   7-bit offset trim current DAC
 * ----------------------------------------------------------------------------
 
-.subckt recalsense_trimdac VDD VSS EN VREF NB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOLDP FOLDN
-
-* ---------------------------------------------------------------- enable decode
-* minimum 5 V inverters, static inputs
-XENN   ENB   EN    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XENP   ENB   EN    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XENTN  ENT   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XENTP  ENT   ENB   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt recalsense_trimdac VDD VSS ENT ENB VREF NB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOLDP FOLDN
 
 * ---------------------------------------------------------------- bias gating
-* NB is passed through a switch so that a live bias line draws nothing here
-* while EN is low, and the local copy NBL is then grounded.
+* ENT and ENB come buffered from the bias cell. NB is passed through a
+* switch so that a live bias line draws nothing here while disabled, and the
+* local copy NBL is then grounded.
 XNBS   NB    ENT   NBL   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNBD   NBL   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -42,7 +36,7 @@ XGD    VG0   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 a
 * output device keeps about 1 V of drain-source headroom.
 XM0    PG    VG0   M0S   VSS  sky130_fd_pr__nfet_05v0_nvt w=4   l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The native follower conducts at zero gate voltage, so its source is
-* disconnected from RT while EN is low.
+* disconnected from RT while disabled.
 XM0S   M0S   ENT   RTOP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * RT is 20 units of 20 kOhm, 400 kOhm, so I_RT = 1.25 uA
 XRT1   RTOP  RT1   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
@@ -77,35 +71,51 @@ XNR    NG    NG    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=768 l=20  nf=96 ad=
 XNGD   NG    ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- trim decode
-* minimum 5 V inverters, static inputs
-XT6N   TB6   TRIM6 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT6P   TB6   TRIM6 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT6BN  TT6   TB6   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT6BP  TT6   TB6   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT5N   TB5   TRIM5 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT5P   TB5   TRIM5 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT5BN  TT5   TB5   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT5BP  TT5   TB5   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT4N   TB4   TRIM4 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4P   TB4   TRIM4 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT4BN  TT4   TB4   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4BP  TT4   TB4   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3N   TB3   TRIM3 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT3P   TB3   TRIM3 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3BN  TT3   TB3   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT3BP  TT3   TB3   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2N   TB2   TRIM2 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2P   TB2   TRIM2 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2BN  TT2   TB2   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2BP  TT2   TB2   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT1N   TB1   TRIM1 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1P   TB1   TRIM1 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT1BN  TT1   TB1   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1BP  TT1   TB1   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT0N   TB0   TRIM0 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT0P   TB0   TRIM0 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT0BN  TT0   TB0   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT0BP  TT0   TB0   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each pin drives only a long-channel input inverter, which draws under
+* 0.3 uA at 0.3 VDD or 0.7 VDD. Two minimum inverters after it give the
+* full-swing TTk and TBk for the switches.
+XT6IN  TI6   TRIM6 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT6IP  TI6   TRIM6 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT6TN  TT6   TI6   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT6TP  TT6   TI6   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT6BN  TB6   TT6   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT6BP  TB6   TT6   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT5IN  TI5   TRIM5 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT5IP  TI5   TRIM5 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT5TN  TT5   TI5   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT5TP  TT5   TI5   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT5BN  TB5   TT5   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT5BP  TB5   TT5   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4IN  TI4   TRIM4 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4IP  TI4   TRIM4 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4TN  TT4   TI4   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4TP  TT4   TI4   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4BN  TB4   TT4   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4BP  TB4   TT4   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3IN  TI3   TRIM3 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3IP  TI3   TRIM3 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3TN  TT3   TI3   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3TP  TT3   TI3   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3BN  TB3   TT3   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3BP  TB3   TT3   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2IN  TI2   TRIM2 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2IP  TI2   TRIM2 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2TN  TT2   TI2   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2TP  TT2   TI2   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2BN  TB2   TT2   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2BP  TB2   TT2   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1IN  TI1   TRIM1 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1IP  TI1   TRIM1 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1TN  TT1   TI1   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1TP  TT1   TI1   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1BN  TB1   TT1   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1BP  TB1   TT1   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT0IN  TI0   TRIM0 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT0IP  TI0   TRIM0 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT0TN  TT0   TI0   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT0TP  TT0   TI0   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT0BN  TB0   TT0   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT0BP  TB0   TT0   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- binary sinks
 * Unit 8/20 per finger. The kit's 5 V NMOS model bins on total width, and

@@ -17,10 +17,12 @@ CFP   FOLDP VSS 20f
 CFN   FOLDN VSS 20f
 .ends recalsense_wireload_core
 
-.subckt recalsense_wireload_bias VSS NB PB PC NC
-* 300 um bias lines from the bias cell to the core and the DAC
-CNB NB VSS 30f
-CPB PB VSS 30f
-CPC PC VSS 30f
-CNC NC VSS 30f
+.subckt recalsense_wireload_bias VSS NB PB PC NC ENT ENB
+* 300 um bias and enable lines from the bias cell to the core and the DAC
+CNB  NB  VSS 30f
+CPB  PB  VSS 30f
+CPC  PC  VSS 30f
+CNC  NC  VSS 30f
+CENT ENT VSS 30f
+CENB ENB VSS 30f
 .ends recalsense_wireload_bias

@@ -42,8 +42,11 @@ def read_raw(text, keys):
     return found
 
 
-def read_table(path):
-    """Columns of a file that ngspice's wrdata wrote with wr_vecnames and wr_singlescale."""
+def read_table(path, columns=()):
+    """Columns of a file that ngspice's wrdata wrote with wr_vecnames and wr_singlescale.
+
+    Every name in columns must be among them.
+    """
     try:
         lines = [line.split() for line in open(path) if line.strip()]
     except OSError as error:
@@ -59,6 +62,9 @@ def read_table(path):
         raise MeasureError(f"{path} has rows of the wrong length")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds nan or inf")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -252,6 +258,31 @@ def current_settle(time, current, start, target, band=0.01, window=0.2, ripple_t
     if np.ptp(tail) >= band * abs(final):
         raise MeasureError("the current still moves at the end of the transient")
     return settle_time(time, current, start, target, band * abs(final), window * target, hold=ripple_time)
+
+
+def settled_average(time, value, band):
+    """Average of a transient window whose peak-to-peak stays within band."""
+    value = np.asarray(value, float)
+    if value.size < 2:
+        raise MeasureError("an average needs a time span")
+    if np.ptp(value) > band:
+        raise MeasureError(f"the value moves by {np.ptp(value):.4g} over the window, more than {band:g}")
+    return time_average(time, value)
+
+
+def pin_level_shift(at_levels, at_rails, reference, window=0.25):
+    """Worst |VOUT with the pins at their input levels - VOUT with the pins at the rails|.
+
+    Each rail-driven VOUT must lie within window of the reference, because a
+    dead front end reads the same at both levels and would show no shift.
+    """
+    at_levels, at_rails = np.asarray(at_levels, float), np.asarray(at_rails, float)
+    if at_levels.size == 0 or at_levels.shape != at_rails.shape:
+        raise MeasureError("pin levels and rails need one VOUT each per code")
+    stray = np.abs(at_rails - reference) > window
+    if np.any(stray):
+        raise MeasureError(f"rail-driven VOUT {at_rails[stray][0]:.4f} V is not within {window} V of {reference} V")
+    return float(np.max(np.abs(at_levels - at_rails)))
 
 
 def idle_current(time, supply, output, load):

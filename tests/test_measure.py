@@ -249,3 +249,46 @@ def test_current_settle_rejects_a_dead_or_ringing_converter():
     ringing = 5.2e-6 * (1 + 0.05 * np.sin(2 * np.pi * time / 1e-6))
     with pytest.raises(MeasureError):
         measure.current_settle(time, ringing, 1e-6, 5.2e-6)
+
+
+def test_table_without_a_needed_column_fails(tmp_path):
+    path = tmp_path / "t.dat"
+    path.write_text(" time v(out)\n 0 0.5\n 1e-6 0.5\n")
+    assert list(measure.read_table(path, ["time", "v(out)"])["v(out)"]) == [0.5, 0.5]
+    with pytest.raises(MeasureError):
+        measure.read_table(path, ["time", "v(out)", "su_bias"])
+
+
+# ---------------------------------------------------------------- pin levels
+
+def test_settled_average_known_answer():
+    time = np.linspace(0, 10e-6, 101)
+    value = 0.5 + 0.2e-3 * np.sin(2 * np.pi * time / 1e-6)
+    assert measure.settled_average(time, value, 1e-3) == pytest.approx(0.5, abs=1e-5)
+
+
+def test_settled_average_of_a_moving_value_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settled_average(time, 0.5 + 300 * time, 1e-3)
+
+
+def test_pin_level_shift_takes_the_worst_code():
+    # 4 mV at the first code, 9 mV at the second, in both orders
+    assert measure.pin_level_shift([0.596, 0.401], [0.600, 0.410], 0.5) == pytest.approx(0.009)
+    assert measure.pin_level_shift([0.401, 0.596], [0.410, 0.600], 0.5) == pytest.approx(0.009)
+
+
+def test_pin_level_shift_keeps_the_magnitude():
+    assert measure.pin_level_shift([0.62, 0.41], [0.60, 0.41], 0.5) == pytest.approx(0.02)
+    assert measure.pin_level_shift([0.58, 0.41], [0.60, 0.41], 0.5) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("levels, rails", [
+    ([0.04, 0.04], [0.04, 0.04]),     # dead front end
+    ([0.6], [0.6, 0.41]),             # a code missing
+    ([], []),                         # nothing read
+])
+def test_pin_level_shift_bad_input_fails(levels, rails):
+    with pytest.raises(MeasureError):
+        measure.pin_level_shift(levels, rails, 0.5)

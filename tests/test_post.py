@@ -75,3 +75,103 @@ def test_ota_ac_with_a_common_mode_missing_fails(monkeypatch, tmp_path):
     for index in (1, 2, 3, 5):
         (tmp_path / f"ota_{index}.dat").write_text(" frequency mag\n" + rows + "\n")
     assert run(monkeypatch, tmp_path, "ota_ac") == 1
+
+
+# ---------------------------------------------------------------- pins
+
+def pins_table(folder, outputs, currents, stop=120e-6, off_current=1.5e-6):
+    """A made-up pins.dat, VOUT and supply current held in each phase, then EN at VIL."""
+    time = np.arange(0, stop + 1e-9, 0.2e-6)
+    output = np.full(time.size, 0.04)
+    supply = np.zeros(time.size)
+    for start, value, current in zip((20e-6, 40e-6, 60e-6, 80e-6), outputs, currents):
+        output[time >= start] = value
+        supply[time >= start] = current + value / 10e3
+    output[time >= 100e-6] = 0.04
+    supply[time >= 100e-6] = off_current
+    rows = "\n".join(f"{t:.9e} {i:.9e} {v:.9e}" for t, i, v in zip(time, supply, output))
+    (folder / "pins.dat").write_text(" time supply v(out)\n" + rows + "\n")
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+
+
+def test_pins_known_answer(monkeypatch, tmp_path, capsys):
+    # phases: code 85 at the levels, at the rails, code 42 at the rails, at the levels
+    pins_table(tmp_path, [0.593, 0.596, 0.411, 0.404], [300e-6, 270e-6, 272e-6, 310e-6])
+    assert run(monkeypatch, tmp_path, "pins") == 0
+    result = figures(capsys)
+    assert result["vout_shift_mv"] == pytest.approx(7.0, abs=1e-3)
+    assert result["idd_ua"] == pytest.approx(310.0, abs=1e-3)
+    assert result["idd_rails_ua"] == pytest.approx(272.0, abs=1e-3)
+    assert result["idd_off_ua"] == pytest.approx(1.5, abs=1e-4)
+
+
+def test_pins_worst_comes_from_either_code(monkeypatch, tmp_path, capsys):
+    pins_table(tmp_path, [0.586, 0.596, 0.411, 0.413], [320e-6, 270e-6, 272e-6, 305e-6])
+    assert run(monkeypatch, tmp_path, "pins") == 0
+    result = figures(capsys)
+    assert result["vout_shift_mv"] == pytest.approx(10.0, abs=1e-3)
+    assert result["idd_ua"] == pytest.approx(320.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("outputs, stop, reason", [
+    ([0.04, 0.04, 0.04, 0.04], 120e-6, "not within"),        # dead front end
+    ([0.411, 0.411, 0.596, 0.596], 120e-6, "does not rise"), # codes swapped
+    ([0.3, 0.2, 0.1, 0.11], 120e-6, "not within"),           # rails far from VREF
+    ([0.596, 0.596, 0.411, 0.411], 115e-6, "ends at"),       # transient cut short
+])
+def test_pins_bad_run_fails(monkeypatch, tmp_path, capsys, outputs, stop, reason):
+    pins_table(tmp_path, outputs, [270e-6] * 4, stop)
+    assert run(monkeypatch, tmp_path, "pins") == 1
+    assert reason in capsys.readouterr().err
+
+
+def test_pins_unsettled_output_fails(monkeypatch, tmp_path, capsys):
+    pins_table(tmp_path, [0.596, 0.596, 0.411, 0.411], [270e-6] * 4)
+    path = tmp_path / "pins.dat"
+    lines = path.read_text().splitlines()
+    # one sample 5 mV off at 95 us, inside the last input-level window
+    row = next(index for index, line in enumerate(lines[1:], 1) if abs(float(line.split()[0]) - 95e-6) < 1e-9)
+    time, supply, output = lines[row].split()
+    lines[row] = f"{time} {supply} {float(output) + 0.005:.9e}"
+    path.write_text("\n".join(lines) + "\n")
+    assert run(monkeypatch, tmp_path, "pins") == 1
+    assert "moves by" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- start-up
+
+def startup_run(folder, fast_su, slow_su, columns=("time", "v(out)", "su_bias")):
+    """A made-up start-up run: VOUT settles at 1.5 V at once, start-up devices at the given currents."""
+    (folder / "run.log").write_text("raw target 1.5\nraw idd_pd -2e-10\n")
+    for name, stop, step, current in (("fast", 250e-6, 0.1e-6, fast_su), ("slow", 1100e-6, 1e-6, slow_su)):
+        time = np.arange(0, stop + 1e-9, step)
+        output = np.where(time < 1e-6, 0.04, 1.5)
+        su = np.where(time < 5e-6, 50e-6, current)
+        data = np.column_stack([time, output, su])[:, :len(columns)]
+        rows = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in data)
+        (folder / f"startup_{name}.dat").write_text(" " + " ".join(columns) + "\n" + rows + "\n")
+
+
+def test_startup_prints_released_currents(monkeypatch, tmp_path, capsys):
+    startup_run(tmp_path, 2e-12, 9.3e-6)
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    result = figures(capsys)
+    assert result["su_bias_fast_na"] == pytest.approx(0.002, rel=1e-3)
+    assert result["su_bias_slow_na"] == pytest.approx(9300, rel=1e-3)
+    assert result["su_worst_na"] == pytest.approx(9300, rel=1e-3)
+    assert result["idd_pd_ua"] == pytest.approx(2e-4)
+
+
+def test_startup_worst_comes_from_either_ramp(monkeypatch, tmp_path, capsys):
+    startup_run(tmp_path, 4e-9, 1e-12)
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    assert figures(capsys)["su_worst_na"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_startup_without_the_device_current_fails(monkeypatch, tmp_path):
+    startup_run(tmp_path, 2e-12, 2e-12, columns=("time", "v(out)"))
+    assert run(monkeypatch, tmp_path, "startup") == 1

@@ -21,9 +21,10 @@ around one amplifier, a bias cell and a trim DAC.
  VSP ──R1a──┬──────────────┐                ┌──────────────────┐
             │INP        ┌──┴──────────┐      │ recalsense_bias  │◄── EN
  VREF ┬R2b──┘           │ ota         │◄─────┤ beta multiplier, │
-      │                 │ native pair │ NB PB│ start-up         │
- VSN ─┼R1b─┬────────────┤ folded casc.│ PC NC└────────┬─────────┘
-      │    │INN         │ class AB    │               │ NB
+      │                 │ native pair │ NB PB│ start-up,        │
+ VSN ─┼R1b─┬────────────┤ folded casc.│ PC NC│ EN input stage   │
+      │    │INN         │ class AB    │ ENT  └────────┬─────────┘
+      │    │            │             │ ENB           │ NB ENT ENB
       │    └──R2a──FB   └──┬────┬─────┘      ┌────────┴─────────┐
       │            │  FOLDP│    │FOLDN       │ recalsense_trimdac│◄── TRIM[6:0]
       │            │       └────┼────────────┤ VREF/RT, 7 sinks │
@@ -36,7 +37,10 @@ are 20 units in series. R2a's far end leaves the core on its own pin FB, which
 the top level joins to VOUT. The IP has no clocked logic. TRIM[6:0] and EN are
 static CMOS inputs referred to VDD and decoded by transistor-level inverters,
 so the logic checks of the sign-off (self-checking bench, reset test, OpenROAD
-flow, logic fault) have nothing to judge.
+flow, logic fault) have nothing to judge. Each of these pins drives only its
+own long-channel input inverter. EN is buffered once in the bias cell, which
+hands the full-swing enable (ENT) and its complement (ENB) to the ota and the
+trim DAC.
 
 | Block   | Subcircuit         | File                          |
 |---------|--------------------|-------------------------------|
@@ -46,6 +50,25 @@ flow, logic fault) have nothing to judge.
 | trimdac | recalsense_trimdac | ip/recalsense_trimdac.spice   |
 | core    | recalsense_core    | ip/recalsense_core.spice      |
 | top     | recalsense         | ip/recalsense.spice           |
+
+The top level has the following pins. VIH and VIL hold over the whole supply
+range.
+
+| Pin          | Direction | Range            | Levels                       | Function                                         |
+|--------------|-----------|------------------|------------------------------|--------------------------------------------------|
+| VDD          | supply    | 3.0 V to 3.6 V   |                              | supply                                           |
+| VSS          | supply    | 0 V              |                              | ground                                           |
+| VSP          | input     | 0.3 V to VDD     | analog                       | shunt, high side                                 |
+| VSN          | input     | 0.3 V to VSP     | analog                       | shunt, low side, VSP − VSN from 0 to 100 mV      |
+| VREF         | input     | 0.5 V            | analog                       | output reference                                 |
+| VOUT         | output    | 0.5 V to 2.5 V   | analog                       | 20·(VSP − VSN) + VREF into 20 pF ‖ 10 kΩ          |
+| EN           | input     | 0 V to VDD       | VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD | high enables the IP, low powers it down          |
+| TRIM6..TRIM0 | input     | 0 V to VDD       | VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD | offset trim word, TRIM6 the MSB, nominal code 64 |
+
+The long channels of the input inverters keep their static current small at
+VIH and VIL, which the rows pin_levels and pin_levels_idd of section 2 hold.
+1.8 V logic is not supported, because a threshold low enough to read 1.62 V as
+high would leave the PMOS of each input inverter conducting at VDD = 3.6 V.
 
 ## 2. Results
 
@@ -62,28 +85,34 @@ in the run `signoff run signoff/recalsense.toml`. The core is not drawn yet.
 | ugf_cm_variation     | unity-gain spread over CM, %    | ≤ 15         | 10.9    | tt                  |
 | noise_100k           | input noise at 100 kHz, nV/√Hz  | ≤ 40         | 31.4    | ff_lv               |
 | noise_1k (stretch)   | input noise at 1 kHz, nV/√Hz    | ≤ 150        | 63.0    | ff_lv               |
-| offset_trimmed       | offset after trim, mV           | ≤ 0.5        | 0.18    | tt, 85 °C, 3.6 V    |
-| offset_trimmed_tight | the same, stretch, mV           | ≤ 0.25       | 0.18    | tt, 85 °C, 3.6 V    |
-| offset_untrimmed     | offset before trim, sigma, mV   | reported     | 0.67    | tt                  |
+| offset_trimmed       | offset after trim, mV           | ≤ 0.5        | 0.18    | tt, −40 °C, 3.0 V   |
+| offset_trimmed_tight | the same, stretch, mV           | ≤ 0.25       | 0.18    | tt, −40 °C, 3.0 V   |
+| offset_untrimmed     | offset before trim, sigma, mV   | reported     | 0.85    | tt                  |
 | trim_span            | trim range, smaller side, mV    | ≥ 10         | 13.7    | tt                  |
-| cmrr_dc              | DC CMRR, dB                     | ≥ 70         | 73.5    | tt, sample 10       |
+| cmrr_dc              | DC CMRR, dB                     | ≥ 70         | 75.0    | tt, sample 4        |
 | bandwidth            | −3 dB bandwidth, kHz            | ≥ 400        | 538     | ss                  |
 | phase_margin         | loop phase margin, deg          | ≥ 55         | 78.3    | ff                  |
 | idle_current         | supply less load, µA            | ≤ 500        | 269     | tt                  |
-| startup_fast         | settling after 1 µs ramp, µs    | ≤ 50         | 1.2     | ss                  |
+| startup_fast         | settling after 1 µs ramp, µs    | ≤ 50         | 1.1     | ss                  |
 | startup_slow         | settling after 1 ms ramp, µs    | ≤ 50         | 0       | every corner        |
-| dac_dnl              | trim DAC DNL, LSB               | ≤ 0.5        | 0.25    | tt, sample 3        |
+| dac_dnl              | trim DAC DNL, LSB               | ≤ 0.5        | 0.30    | tt, sample 10       |
 | dac_conv_pm          | DAC converter phase margin, deg | ≥ 55         | 87.0    | ff_lv               |
 | dac_conv_settle      | DAC converter settling, µs      | ≤ 25         | 14.8    | ss                  |
 | en_wakeup            | settling after EN rises, µs     | ≤ 50         | 2.0     | ss                  |
-| power_down           | supply current with EN low, µA  | ≤ 1          | 0.0066  | ff                  |
+| power_down           | supply current with EN low, µA  | ≤ 1          | 0.0061  | ff                  |
+| startup_released     | start-up device, settled, nA    | ≤ 10         | 0.0042  | ff                  |
+| pin_levels           | VOUT shift, pins at VIH/VIL, mV | ≤ 10         | 0.0001  | ss                  |
+| pin_levels_idd       | supply less load, VIH/VIL, µA   | ≤ 500        | 386     | ff                  |
 | model_bandwidth      | model against transistors, %    | ≤ 10         | open    | model not built     |
 | trim_yield (stretch) | model trim yield, %             | reported     | open    | model not built     |
 
 A start-up of 0 µs means that VOUT had settled before the ramp ended. The
-rows dac_dnl, dac_conv_pm, dac_conv_settle, en_wakeup and power_down are the
-project's own. Everything that is not met or not built yet is listed, with
-its reason, in signoff/pending.
+power_down row holds the pins at the rails. With EN at VIL and the trim pins
+at VIH or VIL the supply current is at most 1.5 µA (ff, idd_off_ua of the pins
+testbench in the same run). The rows dac_dnl, dac_conv_pm, dac_conv_settle,
+en_wakeup, power_down, startup_released, pin_levels and pin_levels_idd are the
+project's own. Everything that is not met or not built yet is listed, with its
+reason, in signoff/pending.
 
 ## 3. Use
 
