@@ -9,6 +9,7 @@ loop.sp   Closed-loop bandwidth and loop gain
 * --------------------------------------------------------------- sources
 * The loop is broken between VOUT and the core's FB pin by a Middlebrook
 * probe: VPRB injects a series voltage, IPRB a shunt current into FB.
+* Five shunt common modes, VSN = 0.3 V to VSP = VDD.
 VDD  vdd  0 {vdd}
 VSP  sp0  0 1.65
 VDIF sp0  sn0 0.05
@@ -67,7 +68,7 @@ let closed = abs(v(out))
 wrdata loop_1_c.dat closed
 alter VDIF ac = 0
 
-alter VSP dc = 1.65
+alter VSP dc = 0.9
 alter VPRB ac = 1
 ac dec 20 1k 100meg
 let tvre = real(-v(out)/v(fb))
@@ -86,7 +87,7 @@ let closed = abs(v(out))
 wrdata loop_2_c.dat closed
 alter VDIF ac = 0
 
-alter VSP dc = $&supply
+alter VSP dc = 1.65
 alter VPRB ac = 1
 ac dec 20 1k 100meg
 let tvre = real(-v(out)/v(fb))
@@ -103,6 +104,44 @@ alter VDIF ac = 1
 ac dec 20 1k 100meg
 let closed = abs(v(out))
 wrdata loop_3_c.dat closed
+alter VDIF ac = 0
+
+alter VSP dc = 2.4
+alter VPRB ac = 1
+ac dec 20 1k 100meg
+let tvre = real(-v(out)/v(fb))
+let tvim = imag(-v(out)/v(fb))
+wrdata loop_4_v.dat tvre tvim
+alter VPRB ac = 0
+alter IPRB ac = 1
+ac dec 20 1k 100meg
+let tire = real(i(vprb)/(1 - i(vprb)))
+let tiim = imag(i(vprb)/(1 - i(vprb)))
+wrdata loop_4_i.dat tire tiim
+alter IPRB ac = 0
+alter VDIF ac = 1
+ac dec 20 1k 100meg
+let closed = abs(v(out))
+wrdata loop_4_c.dat closed
+alter VDIF ac = 0
+
+alter VSP dc = $&supply
+alter VPRB ac = 1
+ac dec 20 1k 100meg
+let tvre = real(-v(out)/v(fb))
+let tvim = imag(-v(out)/v(fb))
+wrdata loop_5_v.dat tvre tvim
+alter VPRB ac = 0
+alter IPRB ac = 1
+ac dec 20 1k 100meg
+let tire = real(i(vprb)/(1 - i(vprb)))
+let tiim = imag(i(vprb)/(1 - i(vprb)))
+wrdata loop_5_i.dat tire tiim
+alter IPRB ac = 0
+alter VDIF ac = 1
+ac dec 20 1k 100meg
+let closed = abs(v(out))
+wrdata loop_5_c.dat closed
 alter VDIF ac = 0
 .endc
 .end

@@ -49,8 +49,8 @@ def transfer(place):
     say("gain_error_pct", measure.gain_error_pct(points, GAIN))
 
 
-# Common modes written by the ota_ac and noise decks, one file each
-OTA_POINTS, NOISE_POINTS = 5, 3
+# Common modes written by the ota_ac, noise and loop decks, one file each
+OTA_POINTS, NOISE_POINTS, LOOP_POINTS = 5, 3, 5
 
 
 def ota_ac(place):
@@ -122,7 +122,7 @@ def cmrr(place):
 
 def loop(place):
     bands, margins, gains = [], [], []
-    for point in (1, 2, 3):
+    for point in range(1, LOOP_POINTS + 1):
         voltage = measure.read_table(place / f"loop_{point}_v.dat")
         current = measure.read_table(place / f"loop_{point}_i.dat")
         closed = measure.read_table(place / f"loop_{point}_c.dat")
@@ -132,6 +132,7 @@ def loop(place):
         margins.append(margin)
         gains.append(gain_margin)
     say("bw_khz", min(bands) / 1e3)
+    say("bw_spread_pct", measure.variation_pct(bands))
     say("pm_deg", min(margins))
     say("gm_db", min(gains))
 

@@ -34,7 +34,7 @@ XM2F FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201
 XM2G FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 XM2H FOLDN INN tail VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 
-* Tail, 35 uA, long channel for output resistance
+* Tail, 32 IB (about 35 uA at 27 C), long channel for output resistance
 XMTA tail gt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=350 l=4 nf=4 ad=105 as=158 pd=358 ps=540
 XMTB tail gt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=350 l=4 nf=4 ad=105 as=158 pd=358 ps=540
 
@@ -46,7 +46,60 @@ XMTB tail gt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=350 l=4 nf=4 ad=105 as=158 p
 XMR  td   gt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=87.5 l=4 ad=50.75 as=50.75 pd=176.2 ps=176.2
 XMXA gt   INP td  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 XMXB gt   INN td  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
-XMRI gt   PB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=35 l=4 ad=20.3 as=20.3 pd=71.16 ps=71.16
+XMRI gt   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=37.12 as=37.12 pd=129.16 ps=129.16
+
+* --------------------------------------------------------------- constant-gm tail loop
+* Natives MA and MB share the source node ts with the pair and carry 16 IB
+* and IB, so their gates differ by n UT ln(16). R drops exactly that with IB
+* through it, so IB = n UT ln(16) / R and the pair's gm1 = ID / (n UT) is a
+* fixed multiple of 1/R whatever the slope factor. MA runs at eight times
+* the pair's current density and MB at half, so that the pair sits at the
+* middle of the span in moderate inversion too. The sink on gbr makes the
+* loop negative (gain 1 - ln 16).
+XMA  rga  rga ts  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XRL1 rga   rl1 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
+XRL2 rl1  rl2 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
+XRL3 rl2  rl3 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
+XRL4 rl3  gbr VSS sky130_fd_pr__res_high_po_1p41 l=85.5
+XMB1 dmb  gbr ts  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+
+* MK holds MB's drain about 0.1 V above ts, so that drain-induced barrier
+* lowering does not enter the gate difference as ts moves
+XMK1 pg   rga dmb VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+
+* PMOS loop mirror, IB units of w=16 l=8 on pg. The long channel keeps
+* MLA's 17 IB steady while rga climbs 1.8 V.
+XMLD pg   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.28 as=9.28 pd=33.16 ps=33.16
+XMLA rga  pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=272 l=8 nf=8 ad=78.88 as=98.6 pd=286.6 ps=358.3
+XMLN ng   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.28 as=9.28 pd=33.16 ps=33.16
+XMLT nt   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.28 as=9.28 pd=33.16 ps=33.16
+XMLC vc   vc  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=18.56 as=18.56 pd=65.16 ps=65.16
+XCL  pg   VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* NMOS sinks on ng, IB units of w=100 l=20. MNB's drain follows the common
+* mode, so it gets the long channel that holds the R current at IB. MNT
+* has its own reference nt of the same length, 18 IB.
+XMNR ng   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+XMNB gbr  ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+XMNT ts   nt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=360 l=20 nf=4 ad=104.4 as=156.6 pd=364.6 ps=546.9
+XMNS nt   nt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=11.6 as=11.6 pd=41.16 ps=41.16
+XMNC vc   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+
+* ts follows the tail through MW until the tail rises within about 1.3 V
+* of VDD. MW then saturates and holds ts there, where MB and MK keep 0.3 V,
+* and the loop current freezes; the slope factor hardly moves above that.
+* MNT sinks one IB more than the replicas give, and MW takes that IB from
+* the tail, so that MW always conducts and the clamp holds.
+XMW  tail vc  ts  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+* MW's gate charge would pump vc on a fast common-mode step
+XCV  vc   VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* Loop start-up: su rises while ng is low and XMSL pulls pg down
+XMSP lsp  enb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XMSQ lsq  NB  lsp VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
+XMSR lsu  NB  lsq VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
+XMSS lsu  ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5.8 pd=21.16 ps=21.16
+XMSL pg   lsu VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
 * --------------------------------------------------------------- folded cascode
 * Folding sources, 11 PB units (55 uA): one side can take the whole tail
@@ -99,5 +152,9 @@ XPGT gt  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3
 XPX  xm  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XPVN vbn enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XPVP vbp EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPPG pg  EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPNG ng  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPNT nt  enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPLS lsu enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
 .ends recalsense_ota

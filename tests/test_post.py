@@ -75,3 +75,33 @@ def test_ota_ac_with_a_common_mode_missing_fails(monkeypatch, tmp_path):
     for index in (1, 2, 3, 5):
         (tmp_path / f"ota_{index}.dat").write_text(" frequency mag\n" + rows + "\n")
     assert run(monkeypatch, tmp_path, "ota_ac") == 1
+
+
+def loop_files(folder, bands, skip=()):
+    freq = np.logspace(3, 8, 101)
+    loop_gain = 1e3 / (1 + 1j * freq / 1e3)
+    for index, band in enumerate(bands, 1):
+        if index in skip:
+            continue
+        closed = 20 / np.sqrt(1 + (freq / band) ** 2)
+        voltage = "\n".join(f"{f:.9e} {t.real:.9e} {t.imag:.9e}" for f, t in zip(freq, loop_gain))
+        current = "\n".join(f"{f:.9e} 1e12 0" for f in freq)
+        (folder / f"loop_{index}_v.dat").write_text(" frequency tvre tvim\n" + voltage + "\n")
+        (folder / f"loop_{index}_i.dat").write_text(" frequency tire tiim\n" + current + "\n")
+        (folder / f"loop_{index}_c.dat").write_text(" frequency closed\n" +
+                                                    "\n".join(f"{f:.9e} {c:.9e}" for f, c in zip(freq, closed)) + "\n")
+
+
+@pytest.mark.parametrize("bands", [(520e3, 500e3, 550e3, 600e3, 540e3), (600e3, 540e3, 550e3, 520e3, 500e3)])
+def test_loop_prints_worst_bandwidth_and_spread(monkeypatch, tmp_path, capsys, bands):
+    loop_files(tmp_path, bands)
+    assert run(monkeypatch, tmp_path, "loop") == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["bw_khz"]) == pytest.approx(500, rel=0.01)
+    assert float(figures["bw_spread_pct"]) == pytest.approx(20, abs=0.3)
+    assert float(figures["pm_deg"]) == pytest.approx(90, abs=0.5)
+
+
+def test_loop_with_a_common_mode_missing_fails(monkeypatch, tmp_path):
+    loop_files(tmp_path, (520e3, 500e3, 550e3, 600e3, 540e3), skip=(4,))
+    assert run(monkeypatch, tmp_path, "loop") == 1
