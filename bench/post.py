@@ -160,9 +160,22 @@ def startup(place):
     say("idd_pd_ua", abs(raw["idd_pd"]) * 1e6)
 
 
+# Common-mode step deck: edges start at 20 us and 60 us, 1 us long
+STEP_EDGES, STEP_WINDOW, STEP_SETTLED = (20e-6, 60e-6), 30e-6, 10e-6
+
+
+def cmstep(place):
+    table = measure.read_table(place / "cmstep.dat")
+    glitches = [measure.step_glitch(table["time"], table["v(out)"], edge, STEP_WINDOW, STEP_SETTLED)
+                for edge in STEP_EDGES]
+    say("glitch_rise_mv", glitches[0] * 1e3)
+    say("glitch_fall_mv", glitches[1] * 1e3)
+    say("glitch_mv", max(glitches) * 1e3)
+
+
 BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise,
            "dac": dac, "dacconv": dacconv, "cmrr": cmrr, "loop": loop, "idle": idle,
-           "startup": startup}
+           "startup": startup, "cmstep": cmstep}
 
 
 def main(argv):

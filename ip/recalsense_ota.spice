@@ -76,14 +76,15 @@ XMLT nt   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.28 as=9.28 pd=3
 XMLC vc   vc  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=18.56 as=18.56 pd=65.16 ps=65.16
 XCL  pg   VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* NMOS sinks on ng, IB units of w=100 l=20. MNB's drain follows the common
-* mode, so it gets the long channel that holds the R current at IB. MNT
-* has its own reference nt of the same length, 18 IB.
-XMNR ng   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
-XMNB gbr  ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+* NMOS sinks on ng, IB units of w=40 l=20. MNB's drain follows the common
+* mode, so it gets the long channel that holds the R current at IB, and a
+* small drain, because gbr's capacitance to ground steals R current while
+* the common mode slews. MNT has its own reference nt, 18 IB.
+XMNR ng   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=23.2 as=23.2 pd=81.16 ps=81.16
+XMNB gbr  ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=23.2 as=23.2 pd=81.16 ps=81.16
 XMNT ts   nt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=360 l=20 nf=4 ad=104.4 as=156.6 pd=364.6 ps=546.9
 XMNS nt   nt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=11.6 as=11.6 pd=41.16 ps=41.16
-XMNC vc   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+XMNC vc   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=23.2 as=23.2 pd=81.16 ps=81.16
 
 * ts follows the tail through MW until the tail rises within about 1.3 V
 * of VDD. MW then saturates and holds ts there, where MB and MK keep 0.3 V,

@@ -257,3 +257,22 @@ def current_settle(time, current, start, target, band=0.01, window=0.2, ripple_t
 def idle_current(time, supply, output, load):
     """Supply current less the load's share, averaged over the window."""
     return time_average(time, supply) - time_average(time, output) / load
+
+
+def step_glitch(time, value, edge, span, settled):
+    """Largest departure from the value settled at the end of a window.
+
+    The window runs from edge to edge + span, and its last `settled` seconds
+    give the settled value, so a DC shift across the step is not counted.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or time.size != value.size:
+        raise MeasureError("transient needs matching points")
+    if not 0 < settled < span or not time[0] <= edge or edge + span > time[-1]:
+        raise MeasureError("the step window lies outside the transient")
+    inside = (time >= edge) & (time <= edge + span)
+    tail = (time >= edge + span - settled) & (time <= edge + span)
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError("no settled points at the end of the step window")
+    final = time_average(time[tail], value[tail])
+    return float(np.max(np.abs(value[inside] - final)))

@@ -249,3 +249,31 @@ def test_current_settle_rejects_a_dead_or_ringing_converter():
     ringing = 5.2e-6 * (1 + 0.05 * np.sin(2 * np.pi * time / 1e-6))
     with pytest.raises(MeasureError):
         measure.current_settle(time, ringing, 1e-6, 5.2e-6)
+
+
+# ---------------------------------------------------------------- step glitch
+
+def glitch_trace(height, shift=0.0):
+    time = np.linspace(0, 100e-6, 10001)
+    value = np.full_like(time, 1.5)
+    after = time >= 20e-6
+    value[after] += shift + height * np.exp(-(time[after] - 20e-6) / 2e-6)
+    return time, value
+
+
+def test_step_glitch_reads_the_peak_against_the_settled_value():
+    time, value = glitch_trace(0.012, shift=0.02)
+    assert measure.step_glitch(time, value, 20e-6, 30e-6, 10e-6) == pytest.approx(0.012, rel=1e-3)
+
+
+def test_step_glitch_sees_a_dip():
+    time, value = glitch_trace(-0.007)
+    assert measure.step_glitch(time, value, 20e-6, 30e-6, 10e-6) == pytest.approx(0.007, rel=1e-3)
+
+
+def test_step_glitch_outside_the_record_fails():
+    time, value = glitch_trace(0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.step_glitch(time, value, 80e-6, 30e-6, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_glitch(time[:5], value[:4], 20e-6, 30e-6, 10e-6)

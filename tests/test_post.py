@@ -105,3 +105,30 @@ def test_loop_prints_worst_bandwidth_and_spread(monkeypatch, tmp_path, capsys, b
 def test_loop_with_a_common_mode_missing_fails(monkeypatch, tmp_path):
     loop_files(tmp_path, (520e3, 500e3, 550e3, 600e3, 540e3), skip=(4,))
     assert run(monkeypatch, tmp_path, "loop") == 1
+
+
+def cmstep_file(folder, rise, fall):
+    time = np.linspace(0, 100e-6, 20001)
+    value = np.full_like(time, 1.5)
+    for edge, height in ((20e-6, rise), (60e-6, fall)):
+        after = time >= edge
+        value[after] += height * np.exp(-(time[after] - edge) / 1e-6)
+    rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, value))
+    (folder / "cmstep.dat").write_text(" time v(out)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("rise, fall", [(0.015, -0.006), (0.006, -0.015)])
+def test_cmstep_prints_the_larger_glitch(monkeypatch, tmp_path, capsys, rise, fall):
+    cmstep_file(tmp_path, rise, fall)
+    assert run(monkeypatch, tmp_path, "cmstep") == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["glitch_mv"]) == pytest.approx(15, rel=0.01)
+    assert float(figures["glitch_rise_mv"]) == pytest.approx(abs(rise) * 1e3, rel=0.01)
+    assert float(figures["glitch_fall_mv"]) == pytest.approx(abs(fall) * 1e3, rel=0.01)
+
+
+def test_cmstep_with_a_short_record_fails(monkeypatch, tmp_path):
+    time = np.linspace(0, 50e-6, 101)
+    rows = "\n".join(f"{t:.9e} 1.5" for t in time)
+    (tmp_path / "cmstep.dat").write_text(" time v(out)\n" + rows + "\n")
+    assert run(monkeypatch, tmp_path, "cmstep") == 1
