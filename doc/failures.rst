@@ -116,3 +116,130 @@ VREF/RT converter left the amplifier's output device 0.36 V and the loop only
 The converter's tail device (w = 10, l = 4) was sized against an NB diode of
 w = 50, while the bias cell's NB diode is w = 100, l = 4, so the tail ran at
 0.5 µA instead of 1 µA. The device is now w = 20.
+
+8. gm1 moving with the slope factor
+-----------------------------------
+
+With a constant tail the pair's gm1 rose with the common mode, because the
+slope factor of the substrate-tied native falls as its source rises. The
+gain-bandwidth product |A|·f at 600 kHz (ota_ac) moved 9.9 % at tt, and the
+front end's bandwidth 12 % to 14 %. Through gm1 the trim DAC's correction
+became a common-mode-dependent offset. The tail is now set by a replica
+loop of natives with a resistor between their gates (doc/tail_loop.rst).
+Each attempt below was run with ``signoff sim signoff/recalsense.toml
+ota_ac --corner C`` on the schematic. The figure is the spread of |A|·f at
+600 kHz over the five core common modes, except for attempts 1 and 2, whose
+runs kept only ugf_variation_pct (the larger of that spread and the
+crossing's). A dash marks a corner that was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss
+     - ff
+     - ff_lv
+   * - constant tail
+     - the first cut
+     - 9.9 %
+     - −
+     - −
+     - −
+   * - 1
+     - loop as reviewed: MA one finger at 2 IB, MB eight fingers at IB with
+       its drain on the PMOS diode
+     - 24.3 %
+     - −
+     - −
+     - −
+   * - 2
+     - native cascode MK on MB's drain
+     - 9.7 %
+     - −
+     - −
+     - −
+   * - 3
+     - l = 8 PMOS and l = 20 NMOS loop mirrors
+     - 8.5 %
+     - −
+     - −
+     - −
+   * - 4
+     - MA at 8 IB, MB two fingers, so the span is centred on the pair
+     - 3.8 %
+     - −
+     - −
+     - −
+   * - 5
+     - MA at 16 IB, MB one finger (MA at eight times the pair's density, MB
+       at half)
+     - 2.1 %
+     - loop lost at the top
+     - 3.1 %
+     - 2.6 %
+   * - 6
+     - MNT with its own l = 20 reference and one IB into MW, VC diode at
+       half density, MW one finger with a 3 pF capacitor on VC
+     - 1.6 %
+     - 3.1 %
+     - 3.3 %
+     - 2.5 %
+   * - 7
+     - loop sinks w = 40 instead of w = 100 (common-mode steps, item 9)
+     - 1.6 %
+     - 3.1 %
+     - 3.9 %
+     - 3.2 %
+
+The first loop failed for three reasons. MB's drain sat on the PMOS diode,
+so its drain-source voltage fell from 1.9 V to 0.4 V over the range and
+drain-induced barrier lowering moved its threshold by several millivolts
+against a 100 mV gate difference. The sink on gbr (l = 8) gained 3.5 % as
+its drain rose. And with MA at the pair's density and MB sixteen times below
+it, the pair sat at the edge of the span, where the replica's effective
+slope factor fell faster than the pair's. Centring the span on the pair
+(attempt 4) and then just above it (attempt 5) fixed most of the spread.
+
+At ss the loop fell to a low-current state at the top of the range
+(attempt 5). VC sat at the same level as pg, so ts could float up to pg
+once MW stopped conducting, MB lost its drain voltage and IB fell to
+0.18 µA. MW now always takes one IB from the tail, so its gate-source
+voltage holds ts at least 0.3 V below pg.
+
+The 3 % target is met at tt and missed by up to 0.9 points at ff. Hot, the
+loop overcompensates over the lower part of the range, and cold, the pair's
+gm/ID keeps rising above the clamp, where the loop current is frozen. The
+optimum centre of the replica span therefore moves with temperature. The
+next step would hold MA and MB at equal drain-source voltage of about 0.3 V
+with a level-shifted diode, which a run with an ideal 0.4 V shift gave
+within 1.5 % at every corner. The bandwidth target (5 %) is met at every
+corner: 2.7 % (tt), 4.1 % (ss), 3.5 % (ff) and 3.2 % (ff_lv) in bench loop.
+
+9. Tail loop upset by a common-mode step
+----------------------------------------
+
+A shunt common-mode step from VDD to 0.35 V in 1 µs (tt, transient of the
+loop deck) made the loop current surge sixteenfold and ring for 4 µs, and
+VOUT moved by −170 mV and +115 mV where the constant tail had moved it by
+10 mV. While gbr slews at 3 V/µs, its capacitance to ground (0.17 pF, mostly
+the drain of a w = 100 sink) discharges into the sink and takes current
+from R. The gate difference shrinks by about 40 mV, MB's current multiplies,
+and the sink, which follows IB, then cuts MB off. Capacitors from rga and gbr
+to ts did not help, because the charge goes to ground, not to ts. The sinks
+were made w = 40, l = 20, which cuts that capacitance by 2.5 times, and a
+3 pF capacitor on VC holds MW's gate. The bench cmstep now steps the common
+mode both ways with 1 µs edges, and row cm_step holds VOUT within 25 mV of
+its settled value: 14 mV (tt), 19 mV (ss), 10 mV (ff) and 10 mV (ff_lv),
+against 9.5 mV for the constant tail at tt and ss.
+
+10. Node and instance names shared with the output stage
+--------------------------------------------------------
+
+The first replica loop named its diode node ga, which is also the gate of
+the output PMOS, so the amplifier's output railed and ota_ac found no
+crossing. A later switch was named XMS1, a name the class-AB stack already
+used. ngspice gave no error, and the figures did not change when it was
+renamed. The loop's nodes now start with r, l or t, and every instance name in
+the ota is unique.

@@ -1,0 +1,100 @@
+Constant-gm tail
+================
+
+1. Design
+---------
+
+The input pair is a substrate-tied native NMOS pair, so its slope factor n
+falls as the common mode lifts its source: from about 1.19 at a source
+voltage of 0.2 V to 1.13 at 2.7 V (tt). With a constant tail the pair's
+gm1 = ID/(n·UT) would rise with the common mode, and with it the
+amplifier's unity-gain frequency, the front end's bandwidth and the
+input-referred weight of every trim step. The tail is therefore set by a
+loop that sees the pair's own slope factor.
+
+Two native replicas, MA and MB, have the pair's geometry (w = 100 µm,
+l = 1 µm, one finger each) and share a source node ts that follows the
+pair's tail. MA is diode-connected and carries 16·IB, MB carries IB, so
+their gates differ by the gate voltage of a 16:1 current density ratio,
+n·UT·ln 16 in weak inversion. A resistor R (four 1.41 µm res_high_po units,
+80 kΩ) between the two gates carries IB and drops exactly that difference:
+
+    IB·R = n·UT·ln 16,   so   IB = n·UT·ln 16 / R
+
+The tail is 32·IB, so the pair carries ID ≈ 16·IB a side and
+
+    gm1 = ID / (n·UT) ≈ 16·ln 16 / R
+
+which holds no slope factor and, with the gate-resistor law, holds through
+moderate inversion too. MA runs at eight times the pair's current density
+and MB at half, so that the pair sits near the middle of the span. gm1
+follows 1/R of a res_high_po, and the trim unit current follows VREF/RT of
+the same resistor, so the input-referred trim step stays flat over
+temperature.
+
+2. Circuit
+----------
+
+The loop is drawn in ip/recalsense_ota.spice under the heading
+"constant-gm tail loop". Its devices are listed below.
+
+======  ==========================  =================================================
+Device  Size                        Function
+======  ==========================  =================================================
+MA      native 100/1                diode on rga, 16·IB
+MB      native 100/1                sense device, gate on gbr, IB
+MK      native 100/1                cascode on MB's drain, gate on rga
+R       4 × res_high_po_1p41        rga to gbr, carries IB
+MLD     PMOS 16/8                   loop reference diode on pg, takes MB's current
+MLA     PMOS 272/8                  17·IB into rga
+MNB     NMOS 40/20                  sinks IB from gbr, which makes the loop negative
+MNT     NMOS 360/20                 sinks 18·IB from ts, one IB more than the replicas
+MW      native 100/1, gate on VC    joins ts to the tail; clamps ts near the top
+MRI     PMOS 64/8                   4·IB into the existing tail reference (8:1 tail)
+======  ==========================  =================================================
+
+A rise of IB lifts rga by n·UT per e-fold of current and lowers gbr by the
+extra drop across R, so the loop gain is 1 − ln 16 ≈ −1.8, a negative loop
+at its operating point. At zero current R drops nothing and MB would carry
+sixteen times MA's current, so the zero state is unstable. A start-up
+device, released once the sink reference ng is up, pulls pg down after
+power-up or enable, and power-down holds pg at VDD and ng, nt and the
+start-up node at VSS.
+
+3. Range
+--------
+
+At the bottom of the range (core common mode 0.30 V, ss, −40 °C) the tail
+is at 0.14 V and ts follows it through MW, which is a closed switch there.
+MB's drain is held about 0.1 V above ts by MK, which keeps drain-induced
+barrier lowering out of the gate difference. Near the top, MB's stack would
+run into pg, one PMOS diode below VDD. MW's gate VC is a second PMOS diode,
+so once the tail rises within about 1.3 V of VDD, MW saturates and holds ts
+there, and the loop current freezes. MNT sinks one IB more than the
+replicas deliver, and MW takes that IB from the tail, so MW always conducts
+and the clamp holds at every corner. Above the clamp the pair's slope
+factor changes by only 1 % to 2 %.
+
+4. Results
+----------
+
+The figures below come from the schematic, with the runs
+``signoff sim signoff/recalsense.toml ota_ac loop --corner C`` (the gm1
+spread is the spread of |A|·f at 600 kHz over the five core common modes
+of ota_ac) and ``signoff sim signoff/recalsense.toml cmstep --corner C``.
+
+=======  ===============  ===============  ===================  ==============
+Corner   gm1 spread (%)   bandwidth        bandwidth spread     cm_step (mV)
+                          (kHz, worst)     (%)
+=======  ===============  ===============  ===================  ==============
+tt       1.6              808              2.7                  14
+ss       3.1              618              4.1                  19
+ff       3.9              1077             3.5                  10
+ff_lv    3.2              1071             3.2                  10
+=======  ===============  ===============  ===================  ==============
+
+With the constant tail the same runs gave a gm1 spread of 9.9 % at tt and a
+bandwidth spread of 12 % to 14 %. The target of 3 % on gm1 is met at tt
+only. doc/failures.rst (item 8) records the attempts and why the remainder
+moves with temperature. A shunt common-mode step of 3 V in 1 µs moves VOUT
+by 10 mV to 19 mV, against 9.5 mV with the constant tail.
