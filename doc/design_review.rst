@@ -153,3 +153,103 @@ gm_p/gm1 is about 1.1 rather than 0.6. The noise at 100 kHz (31 nV/√Hz worst)
 and the untrimmed offset (0.67 mV sigma) still meet their rows. R1a and R1b
 are two parallel strings of two units, because one unit gave 0.4 % of ratio
 error one sigma and a CMRR of 69.6 dB in one sample.
+
+5. Review of the trimmed part
+-----------------------------
+
+The first cut met every locked row at trim code 64 with its pins driven
+rail to rail. A review of its netlists and benches, with about a hundred
+simulations, judged the part as it ships instead: trimmed, and driven by
+real logic levels. Its findings are listed below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 32 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The trim correction moved with the common mode. The DAC current becomes an input offset through gm1, and gm1 of the substrate-tied native pair rose about 10 % over the range because its slope factor falls as its source rises. With nominal devices at tt the cmrr deck gave 105.7 dB at code 64 but 69.8 dB at code 16 and about 67 dB at codes 0 and 127, and 7 of 10 samples lost CMRR at their own codes. The bandwidth moved 12 % to 14 % over the shunt common mode.
+     - serious
+     - The tail is set by a constant-gm replica loop, so that gm1 is a fixed multiple of 1/R (doc/tail_loop.rst, section 6 below). CMRR is judged on the trimmed part, and at the ends of the trim range.
+     - ota_ac, loop (bw_cm_variation), cmrr on trimmed samples, cmrr_trim_span
+   * - RV2
+     - EN and TRIM worked only near the full supply. The ota's output-gate switches took the raw EN pin, so with EN at 1.8 V and VDD at 3.6 V VOUT sat near 10 mV while the bias and DAC drew up to 554 µA. TRIM pins at 1.8 V raised the supply current from 356 µA to 885 µA by shoot-through, and at 1.62 V code 127 read as code 0.
+     - serious
+     - Each pin drives only its own input stage, and internal nodes take the buffered signal. The pins have specified levels, VIH and VIL, in the pin table.
+     - pins (pin_levels, pin_levels_idd)
+   * - RV3
+     - The start-up bench could not see a bias stuck on its start-up device. The first bias cell ran at 9.3 µA instead of 5 µA, and VOUT still settled.
+     - major
+     - The startup bench prints the start-up device's current after settling, held below 10 nA.
+     - startup (startup_released)
+   * - RV4
+     - Saturation margins were thin: folding sources 52 mV above VDSAT at ss and −40 °C, NMOS mirror sinks 80 mV, pair 110 mV at ff_lv at the top of the range.
+     - minor
+     - Every device that must be saturated keeps 50 mV at every corner. The margins bench lists them, and doc/margins.rst gives the tightest.
+     - margins (sat_margin)
+   * - RV5
+     - The kit's Magic generators draw res_high_po only 0.35, 0.69, 1.41, 2.85 or 5.73 µm wide, so RB, RT and the network's w = 1 units could not be drawn as they stood.
+     - major
+     - Every res_high_po is a 1.41 µm unit under its fixed-width model name.
+     - every bench (the netlists)
+   * - RV6
+     - The CMRR row held only to about 3σ even untrimmed. At 300 samples (tt, code 64) one sample gave 68.7 dB, four fell below 72 dB and 31 below 75 dB.
+     - major
+     - The network's units and their count are sized so that the input-referred common-mode gain's mean plus 3σ over 300 trimmed samples stays below −70 dB.
+     - make mismatch (doc/mismatch.rst), cmrr (cmrr_dc)
+
+6. Review of the constant-gm tail
+---------------------------------
+
+The replica loop that sets the tail changes the architecture, so it was
+reviewed by reading before it was built, against the specification and the
+proposal alone, with small decks of the reviewer's own where a number
+needed checking. The cases below are those it found. The proposal had MA
+one finger at 2·IB, MB eight fingers at IB with its drain on the loop's
+PMOS diode, and a wide switch between the tail and the replica source node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 32 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - MA (a diode, its drain-source voltage equal to its gate-source voltage, 30 mV to 90 mV) and MB (drain at the PMOS diode, 1.8 V falling to 0.25 V) ran at very different drain-source voltages. Drain-induced barrier lowering moved MB's threshold by 14 mV to 17 mV against a 100 mV gate difference, so IB fell 25 % to 32 % over the range and gm1 moved 16 % to 32 %, worse than with the constant tail.
+     - serious
+     - A native cascode MK holds MB's drain about 0.1 V above the replica source node. The replica span was also moved so that MA runs at eight times the pair's density and MB at half, and the mirrors got long channels. gm1 now moves 1.6 % (tt) to 3.9 % (ff).
+     - ota_ac at every corner, doc/failures.rst item 8
+   * - T2
+     - A fast common-mode step upset the loop. Rising, the wide switch's gate charge pumped VC above the supply and the clamp was lost, so IB fell 67 % to 83 % for 3 µs to 4 µs. Falling, gbr lagged ts and IB surged threefold to fifteenfold.
+     - major
+     - The switch is one 100 µm finger with 3 pF on VC, and the loop's sinks are w = 40 so that gbr's capacitance to ground is small. A bench steps the shunt common mode both ways and holds VOUT within 25 mV.
+     - cmstep (cm_step), doc/failures.rst item 9
+   * - T3
+     - MB's drain room at the clamp rests on a native gate-source voltage that spans about 0.2 V over the corners, 0.13 V at ff, 85 °C and 3.0 V. A zero-current state was found there at the top of the range.
+     - minor
+     - The sink on ts takes one IB more than the replicas give, so the switch always conducts and its gate-source voltage holds ts at least 0.3 V below pg. The start-up pulls pg down whenever the sink reference is low.
+     - ota_ac at ss and ff_lv, startup
+   * - T4
+     - The proposal gave the loop no power-down path, and its zero state has a gain of 16 at a low common mode.
+     - minor
+     - EN low holds pg at VDD and the sink references and the start-up node at VSS.
+     - startup (power_down, en_wakeup)
+   * - T5
+     - The pair's current now follows 1/R and may exceed today's 17.5 µA a side, which the folding sources (55 µA) must carry with a slewing side.
+     - minor
+     - The tail is 32·IB, 35 µA to 40 µA at tt, and the margins bench checks the folding sources at every corner.
+     - margins, function
+
+The reviewer's small decks also showed the loop sound in small signal
+(loop gain 1.6 to 2.7, phase margin 85° to 97° with 10 pF on pg), the
+start-up under 1 µs and 1 ms ramps at three corners, the bottom headroom at
+ss and −40 °C, and the cost of freezing the loop above the clamp (1.2 % to
+1.5 %). Those decks used their own device sizes, so the project's figures
+come from its own benches.
