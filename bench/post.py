@@ -49,8 +49,8 @@ def transfer(place):
     say("gain_error_pct", measure.gain_error_pct(points, GAIN))
 
 
-# Common modes written by the ota_ac and noise decks, one file each
-OTA_POINTS, NOISE_POINTS = 5, 3
+# Common modes written by the ota_ac, noise and loop decks, one file each
+OTA_POINTS, NOISE_POINTS, LOOP_POINTS = 5, 3, 5
 
 
 def ota_ac(place):
@@ -122,7 +122,7 @@ def cmrr(place):
 
 def loop(place):
     bands, margins, gains = [], [], []
-    for point in (1, 2, 3):
+    for point in range(1, LOOP_POINTS + 1):
         voltage = measure.read_table(place / f"loop_{point}_v.dat")
         current = measure.read_table(place / f"loop_{point}_i.dat")
         closed = measure.read_table(place / f"loop_{point}_c.dat")
@@ -132,6 +132,7 @@ def loop(place):
         margins.append(margin)
         gains.append(gain_margin)
     say("bw_khz", min(bands) / 1e3)
+    say("bw_spread_pct", measure.variation_pct(bands))
     say("pm_deg", min(margins))
     say("gm_db", min(gains))
 
@@ -204,9 +205,22 @@ def pins(place):
     say("idd_off_ua", measure.time_average(off["time"], off["supply"]) * 1e6)
 
 
+# Common-mode step deck: edges start at 20 us and 60 us, 1 us long
+STEP_EDGES, STEP_WINDOW, STEP_SETTLED = (20e-6, 60e-6), 30e-6, 10e-6
+
+
+def cmstep(place):
+    table = measure.read_table(place / "cmstep.dat")
+    glitches = [measure.step_glitch(table["time"], table["v(out)"], edge, STEP_WINDOW, STEP_SETTLED)
+                for edge in STEP_EDGES]
+    say("glitch_rise_mv", glitches[0] * 1e3)
+    say("glitch_fall_mv", glitches[1] * 1e3)
+    say("glitch_mv", max(glitches) * 1e3)
+
+
 BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise,
            "dac": dac, "dacconv": dacconv, "cmrr": cmrr, "loop": loop, "idle": idle,
-           "startup": startup, "pins": pins}
+           "startup": startup, "pins": pins, "cmstep": cmstep}
 
 
 def main(argv):

@@ -175,3 +175,60 @@ def test_startup_worst_comes_from_either_ramp(monkeypatch, tmp_path, capsys):
 def test_startup_without_the_device_current_fails(monkeypatch, tmp_path):
     startup_run(tmp_path, 2e-12, 2e-12, columns=("time", "v(out)"))
     assert run(monkeypatch, tmp_path, "startup") == 1
+
+
+def loop_files(folder, bands, skip=()):
+    freq = np.logspace(3, 8, 101)
+    loop_gain = 1e3 / (1 + 1j * freq / 1e3)
+    for index, band in enumerate(bands, 1):
+        if index in skip:
+            continue
+        closed = 20 / np.sqrt(1 + (freq / band) ** 2)
+        voltage = "\n".join(f"{f:.9e} {t.real:.9e} {t.imag:.9e}" for f, t in zip(freq, loop_gain))
+        current = "\n".join(f"{f:.9e} 1e12 0" for f in freq)
+        (folder / f"loop_{index}_v.dat").write_text(" frequency tvre tvim\n" + voltage + "\n")
+        (folder / f"loop_{index}_i.dat").write_text(" frequency tire tiim\n" + current + "\n")
+        (folder / f"loop_{index}_c.dat").write_text(" frequency closed\n" +
+                                                    "\n".join(f"{f:.9e} {c:.9e}" for f, c in zip(freq, closed)) + "\n")
+
+
+@pytest.mark.parametrize("bands", [(520e3, 500e3, 550e3, 600e3, 540e3), (600e3, 540e3, 550e3, 520e3, 500e3)])
+def test_loop_prints_worst_bandwidth_and_spread(monkeypatch, tmp_path, capsys, bands):
+    loop_files(tmp_path, bands)
+    assert run(monkeypatch, tmp_path, "loop") == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["bw_khz"]) == pytest.approx(500, rel=0.01)
+    assert float(figures["bw_spread_pct"]) == pytest.approx(20, abs=0.3)
+    assert float(figures["pm_deg"]) == pytest.approx(90, abs=0.5)
+
+
+def test_loop_with_a_common_mode_missing_fails(monkeypatch, tmp_path):
+    loop_files(tmp_path, (520e3, 500e3, 550e3, 600e3, 540e3), skip=(4,))
+    assert run(monkeypatch, tmp_path, "loop") == 1
+
+
+def cmstep_file(folder, rise, fall):
+    time = np.linspace(0, 100e-6, 20001)
+    value = np.full_like(time, 1.5)
+    for edge, height in ((20e-6, rise), (60e-6, fall)):
+        after = time >= edge
+        value[after] += height * np.exp(-(time[after] - edge) / 1e-6)
+    rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, value))
+    (folder / "cmstep.dat").write_text(" time v(out)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("rise, fall", [(0.015, -0.006), (0.006, -0.015)])
+def test_cmstep_prints_the_larger_glitch(monkeypatch, tmp_path, capsys, rise, fall):
+    cmstep_file(tmp_path, rise, fall)
+    assert run(monkeypatch, tmp_path, "cmstep") == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["glitch_mv"]) == pytest.approx(15, rel=0.01)
+    assert float(figures["glitch_rise_mv"]) == pytest.approx(abs(rise) * 1e3, rel=0.01)
+    assert float(figures["glitch_fall_mv"]) == pytest.approx(abs(fall) * 1e3, rel=0.01)
+
+
+def test_cmstep_with_a_short_record_fails(monkeypatch, tmp_path):
+    time = np.linspace(0, 50e-6, 101)
+    rows = "\n".join(f"{t:.9e} 1.5" for t in time)
+    (tmp_path / "cmstep.dat").write_text(" time v(out)\n" + rows + "\n")
+    assert run(monkeypatch, tmp_path, "cmstep") == 1
