@@ -151,8 +151,8 @@ FAST_SETTLED, SLOW_SETTLED = (80e-6, 98e-6), (1080e-6, SLOW_STOP)
 
 def startup(place):
     raw = measure.read_raw(log_text(place), ["target", "idd_pd"])
-    fast = measure.read_table(place / "startup_fast.dat", ["time", "v(out)", "su_bias"])
-    slow = measure.window(measure.read_table(place / "startup_slow.dat", ["time", "v(out)", "su_bias"]), 0.0, SLOW_STOP)
+    fast = measure.read_table(place / "startup_fast.dat", ["time", "v(out)", "su_bias", "su_tail"])
+    slow = measure.window(measure.read_table(place / "startup_slow.dat", ["time", "v(out)", "su_bias", "su_tail"]), 0.0, SLOW_STOP)
     ramp = measure.window(fast, 0.0, EN_LOW - 5e-6)
     wake = measure.window(fast, EN_HIGH - 1e-6, FAST_STOP)
     settle = measure.settle_time
@@ -162,13 +162,14 @@ def startup(place):
     say("idd_pd_ua", abs(raw["idd_pd"]) * 1e6)
 
     # Start-up device currents once settled
-    settled_fast = measure.window(fast, *FAST_SETTLED)
-    settled_slow = measure.window(slow, *SLOW_SETTLED)
-    su_fast = abs(measure.time_average(settled_fast["time"], settled_fast["su_bias"])) * 1e9
-    su_slow = abs(measure.time_average(settled_slow["time"], settled_slow["su_bias"])) * 1e9
-    say("su_bias_fast_na", su_fast)
-    say("su_bias_slow_na", su_slow)
-    say("su_worst_na", max(su_fast, su_slow))
+    settled = {"fast": measure.window(fast, *FAST_SETTLED), "slow": measure.window(slow, *SLOW_SETTLED)}
+    currents = []
+    for device in ("bias", "tail"):
+        for ramp_name, table in settled.items():
+            current = abs(measure.time_average(table["time"], table[f"su_{device}"])) * 1e9
+            say(f"su_{device}_{ramp_name}_na", current)
+            currents.append(current)
+    say("su_worst_na", max(currents))
 
 
 # Phases of the pins deck, each read over 10 us that end 1 us before the

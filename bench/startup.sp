@@ -44,8 +44,8 @@ CL out 0 20p
 set wr_singlescale
 set wr_vecnames
 
-* output, supply and the bias start-up device
-save v(out) i(vdd) @m.xdut.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
+* output, supply and the start-up devices of the bias and the tail loop
+save v(out) i(vdd) @m.xdut.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
 let supply = @VDD[pwl]
 let top = supply[5]
 let target = 20*0.05 + 0.5
@@ -55,7 +55,8 @@ echo "raw target $&target"
 alter @VEN[pwl] = [ 0 0 1u 0 2u $&top 100u $&top 100.01u 0 150u 0 150.01u $&top ]
 tran 20n 250u 0 20n
 let su_bias = @m.xdut.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
-wrdata startup_fast.dat v(out) su_bias
+let su_tail = @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata startup_fast.dat v(out) su_bias su_tail
 meas tran idd_pd avg i(vdd) from=130u to=148u
 echo "raw idd_pd $&idd_pd"
 
@@ -65,6 +66,7 @@ alter @VEN[pwl] = [ 0 0 1u 0 1001u $&top ]
 alter @VT6[pwl] = [ 0 0 1u 0 1001u $&top ]
 tran 200n 1100u 0 200n
 let su_bias = @m.xdut.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
-wrdata startup_slow.dat v(out) su_bias
+let su_tail = @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata startup_slow.dat v(out) su_bias su_tail
 .endc
 .end

@@ -144,14 +144,16 @@ def test_pins_unsettled_output_fails(monkeypatch, tmp_path, capsys):
 
 # ---------------------------------------------------------------- start-up
 
-def startup_run(folder, fast_su, slow_su, columns=("time", "v(out)", "su_bias")):
+def startup_run(folder, fast_su, slow_su, tail_su=(1e-12, 1e-12), columns=("time", "v(out)", "su_bias", "su_tail")):
     """A made-up start-up run: VOUT settles at 1.5 V at once, start-up devices at the given currents."""
     (folder / "run.log").write_text("raw target 1.5\nraw idd_pd -2e-10\n")
-    for name, stop, step, current in (("fast", 250e-6, 0.1e-6, fast_su), ("slow", 1100e-6, 1e-6, slow_su)):
+    for name, stop, step, current, tail in (("fast", 250e-6, 0.1e-6, fast_su, tail_su[0]),
+                                            ("slow", 1100e-6, 1e-6, slow_su, tail_su[1])):
         time = np.arange(0, stop + 1e-9, step)
         output = np.where(time < 1e-6, 0.04, 1.5)
         su = np.where(time < 5e-6, 50e-6, current)
-        data = np.column_stack([time, output, su])[:, :len(columns)]
+        su_tail = np.where(time < 5e-6, 20e-6, tail)
+        data = np.column_stack([time, output, su, su_tail])[:, :len(columns)]
         rows = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in data)
         (folder / f"startup_{name}.dat").write_text(" " + " ".join(columns) + "\n" + rows + "\n")
 
@@ -162,6 +164,7 @@ def test_startup_prints_released_currents(monkeypatch, tmp_path, capsys):
     result = figures(capsys)
     assert result["su_bias_fast_na"] == pytest.approx(0.002, rel=1e-3)
     assert result["su_bias_slow_na"] == pytest.approx(9300, rel=1e-3)
+    assert result["su_tail_fast_na"] == pytest.approx(0.001, rel=1e-3)
     assert result["su_worst_na"] == pytest.approx(9300, rel=1e-3)
     assert result["idd_pd_ua"] == pytest.approx(2e-4)
 
@@ -172,8 +175,22 @@ def test_startup_worst_comes_from_either_ramp(monkeypatch, tmp_path, capsys):
     assert figures(capsys)["su_worst_na"] == pytest.approx(4.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("tail_su", [(3e-9, 1e-12), (1e-12, 3e-9)])
+def test_startup_worst_comes_from_the_tail_loop(monkeypatch, tmp_path, capsys, tail_su):
+    startup_run(tmp_path, 1e-12, 2e-12, tail_su=tail_su)
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    result = figures(capsys)
+    assert result["su_worst_na"] == pytest.approx(3.0, rel=1e-3)
+    assert result["su_bias_slow_na"] == pytest.approx(0.002, rel=1e-3)
+
+
 def test_startup_without_the_device_current_fails(monkeypatch, tmp_path):
     startup_run(tmp_path, 2e-12, 2e-12, columns=("time", "v(out)"))
+    assert run(monkeypatch, tmp_path, "startup") == 1
+
+
+def test_startup_without_the_tail_loop_current_fails(monkeypatch, tmp_path):
+    startup_run(tmp_path, 2e-12, 2e-12, columns=("time", "v(out)", "su_bias"))
     assert run(monkeypatch, tmp_path, "startup") == 1
 
 
