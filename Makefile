@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function transfer ota_ac noise dac dacconv cmrr loop idle startup trim
+BENCHES := function transfer ota_ac noise dac dacconv cmrr loop idle startup trim margins
 
 .PHONY: check test signoff table pair-char
 

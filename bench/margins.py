@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# margins.py   Saturation margin of every biased transistor
+# ----------------------------------------------------------------------------
+
+import fnmatch
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from recalsense.saturation import (PARAMETERS, SaturationError, kit_mosfets,   # noqa: E402
+                                   read_points, rows, tightest, worst)
+from recalsense.session import ERROR_LINE                                      # noqa: E402
+
+LEVELS    = ("ip/wireload.spice", "ip/recalsense_core.spice")
+REFERENCE = 0.5
+GAIN      = 20.0
+VOUT_BAND = 0.05
+SHOWN     = 10
+
+SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+
+# ---------------------------------------------------------------- exclusions
+# Devices that are not meant to be saturated. A pattern that matches nothing
+# fails the bench, so that a renamed device cannot drop out of the list unseen.
+EXCLUDED = {
+    # Enable and trim-pin inverters are logic, and the power-down pulls are
+    # off while EN is high, so none carries bias current.
+    "logic and power-down": (
+        "xbias.xi[12][np]", "xbias.xp*",
+        "xcore.xota.xi[pn]", "xcore.xota.xp*",
+        "xdac.xen*", "xdac.xt[0-6]*",
+        "xdac.xnbd", "xdac.xtpu", "xdac.xtd", "xdac.xgd", "xdac.xpgu", "xdac.xngd",
+    ),
+    # One switch of each steering pair is off. The conducting one and the
+    # bias-pass switches are closed switches, and the dac bench judges the
+    # steered current itself.
+    "trim DAC switches": ("xdac.xw[pn][0-6]", "xdac.xnbs", "xdac.xm0s"),
+    # The tail-reference natives are closed switches above a core common
+    # mode of about 0.6 V, where the reference becomes a plain diode.
+    "tail-reference natives": ("xcore.xota.xmxa", "xcore.xota.xmxb"),
+    # MW is a closed switch at a low common mode and a saturated clamp near
+    # the top, so its region changes by design.
+    "replica-loop switch": ("xcore.xota.xmw",),
+    # Start-up devices are off or pinned to a rail once the bias runs.
+    "start-up": ("xbias.xms[0-4]", "xcore.xota.xms[pqrsl]"),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def exclusion(path):
+    for group, patterns in EXCLUDED.items():
+        if any(fnmatch.fnmatchcase(path, pattern) for pattern in patterns):
+            return group
+    return None
+
+
+def check_exclusions(devices):
+    paths = [device.path for device in devices]
+    for patterns in EXCLUDED.values():
+        for pattern in patterns:
+            if not fnmatch.filter(paths, pattern):
+                raise BenchError(f"exclusion {pattern} matches no device")
+
+
+# ---------------------------------------------------------------- points
+
+def operating_points(vdd):
+    """Name, core common mode and VSP - VSN of each operating point."""
+    top = vdd - 0.10
+    return [
+        ("cm0.30_out1.50",         0.30, 0.0500),
+        (f"cm{top:.2f}_out1.50",   top,  0.0500),
+        ("cm1.65_out1.50",         1.65, 0.0500),
+        ("cm1.65_out0.55",         1.65, 0.0025),
+        ("cm1.65_out2.45",         1.65, 0.0975),
+    ]
+
+
+def sense_pins(core, difference):
+    """VSP and VSN that put the core inputs at core, from (20 VSP + VREF) / 21."""
+    positive = (21 * core - REFERENCE) / 20
+    return positive, positive - difference
+
+
+# ---------------------------------------------------------------- deck
+
+def deck_text(header, netlist, levels, vdd):
+    return "\n".join([
+        "* recalsense saturation margins",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *[f'.include "{level}"' for level in levels],
+        "",
+        "* supply, sense pins, reference, enable and trim code 64",
+        f"VDD  vdd  0 {vdd}",
+        "VSP  sp0  0 1.65",
+        "VSN  sn0  0 1.6",
+        "RSP  sp0  sp 1",
+        "RSN  sn0  sn 1",
+        f"VREF ref0 0 {REFERENCE}",
+        "RREF ref0 ref 10",
+        f"VEN  en0  0 {vdd}",
+        "REN  en0  en 1k",
+        f"VT6  t60  0 {vdd}",
+        *[f"VT{bit}  t{bit}0  0 0" for bit in range(5, -1, -1)],
+        *[f"RT{bit}  t{bit}0  t{bit} 1k" for bit in range(6, -1, -1)],
+        "",
+        "* blocks",
+        "XBIAS vdd 0 en nb pb pc nc recalsense_bias",
+        "XDAC  vdd 0 en ref nb t6 t5 t4 t3 t2 t1 t0 fp fn recalsense_trimdac",
+        "XCORE vdd 0 en sp sn ref out fb nb pb pc nc fp fn recalsense_core",
+        "XWIRE 0 nb pb pc nc recalsense_wireload_bias",
+        "",
+        "* The network closes the loop at DC through LFB, as in ota_ac.",
+        "LFB  out  fb 1e9",
+        "CFB  fb   0  1",
+        "",
+        "* load",
+        "RL out 0 10k",
+        "CL out 0 20p",
+        "",
+    ]) + "\n"
+
+
+def control_text(devices, points):
+    lines = [".control", "set num_threads=1"]
+    for name, core, difference in points:
+        positive, negative = sense_pins(core, difference)
+        lines += [
+            "",
+            f"alter VSP dc = {positive:.6f}",
+            f"alter VSN dc = {negative:.6f}",
+            "op",
+            f"echo margins point {name}",
+            "print v(out)",
+        ]
+        lines += ["print " + " ".join(device.vector(parameter) for parameter in PARAMETERS)
+                  for device in devices]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+# ---------------------------------------------------------------- table
+
+def table_text(entries, corner):
+    """Every device at every point, judged rows first, tightest first."""
+    lines = [
+        f"# saturation margins, corner {corner}, schematic; PMOS values keep their negative sign",
+        f"{'margin_mv':>10}  {'device':<24}  {'point':<15}  {'vds_v':>9}  {'vdsat_v':>9}  {'id_ua':>10}  judged",
+    ]
+    for group, row in sorted(entries, key=lambda entry: (entry[0] is not None, entry[1].margin)):
+        reading = row.reading
+        lines.append(f"{row.margin * 1e3:10.1f}  {row.device.path:<24}  {row.point:<15}  "
+                     f"{reading.vds:9.4f}  {reading.vdsat:9.4f}  {reading.id * 1e6:10.3f}  "
+                     f"{'yes' if group is None else 'no, ' + group}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- main
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def run(log):
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    vdd = float(environment("SIGNOFF_VDD"))
+    corner = environment("SIGNOFF_CORNER")
+    levels = [ROOT / level for level in LEVELS]
+    for path in (header, netlist, *levels):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+
+    # Devices from the netlists that the deck simulates
+    circuit = deck_text(header, netlist, levels, vdd)
+    devices = kit_mosfets([netlist.read_text(), *(level.read_text() for level in levels), circuit])
+    if not devices:
+        raise BenchError("no kit MOSFET found in the netlists")
+    check_exclusions(devices)
+    points = operating_points(vdd)
+
+    # Operating points
+    deck = folder / "margins.sp"
+    deck.write_text(circuit + control_text(devices, points))
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "margins.log").write_text(output)
+    errors = [line for line in output.splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        detail = "\n  ".join(errors[:8]) or f"exit status {result.returncode}"
+        raise BenchError(f"ngspice failed:\n  {detail}")
+
+    # The loop must hold VOUT at each point, or the margins describe a dead circuit
+    names = [name for name, _, _ in points]
+    readings, outputs = read_points(result.stdout, devices, names)
+    for name, _, difference in points:
+        expected = GAIN * difference + REFERENCE
+        if abs(outputs[name] - expected) > VOUT_BAND:
+            raise BenchError(f"VOUT is {outputs[name]:.3f} V at {name}, expected {expected:.3f} V")
+
+    # Margins
+    entries = [(exclusion(row.device.path), row) for row in rows(devices, readings)]
+    judged = [row for group, row in entries if group is None]
+    (folder / "margins.txt").write_text(table_text(entries, corner))
+    print(f"margins: {len(devices)} devices, {len(devices) - len({row.device.path for row in judged})} "
+          f"excluded, {len(points)} points", file=log)
+    for row in tightest(judged, SHOWN):
+        print(f"margins: {row.margin * 1e3:8.1f} mV  {row.device.path:<24}  {row.point}", file=log)
+    return worst(judged)
+
+
+def main():
+    try:
+        lowest = run(sys.stderr)
+    except (BenchError, SaturationError, OSError, ValueError) as exc:
+        print(f"margins: failed: {exc}", file=sys.stderr)
+        return 1
+
+    print(f"margin_min_mv = {lowest.margin * 1e3:.4g}")
+    print(f"margins: tightest {lowest.device.path} at {lowest.point}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

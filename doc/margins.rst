@@ -1,0 +1,191 @@
+Saturation margins
+==================
+
+1. Check
+--------
+
+Every transistor that sets a bias current or carries the signal must stay
+saturated with at least 50 mV to spare. For an NMOS the margin is
+VDS − VDSAT, for a PMOS it is ``|VDS| − |VDSAT|``, and it must hold at each
+corner (tt, ss, ff and ff_lv) over the operating range. The row sat_margin
+holds the smallest margin (margins.margin_min_mv) to this limit.
+
+The testbench bench/margins.py builds its own deck at each corner from the
+kit header and leaf cells that signoff supplies, the wire loads and the core.
+The bias cell (XBIAS), the trim DAC at code 64 (XDAC) and the core (XCORE)
+are placed one by one at the top level as in ota_ac, with 20 pF in parallel
+with 10 kΩ on VOUT. The device list is read from the simulated netlists,
+every instance of a kit MOSFET with its hierarchical path, so a device that
+is added to a block is judged without a change to the bench. After each
+operating point the deck prints vds, vdsat and id of every device. VDSAT is
+the saturation voltage of the kit's BSIM4 models as ngspice reports it. The
+bench writes every device at every point to margins.txt in its run folder.
+
+The bench fails when ngspice reports an error, when a device has no value or
+a value that is not a number, when VOUT lies more than 50 mV from
+20·(VSP − VSN) + VREF at any point, or when an exclusion matches no device.
+
+2. Operating points
+-------------------
+
+The core common mode is (20·VSP + VREF)/21 with VREF = 0.5 V. The difference
+network closes the loop at DC through a 1 GH inductor, as in ota_ac, so
+VOUT = 20·(VSP − VSN) + VREF. The five points are listed below.
+
+=================  ================  ===========  ========
+Point              Core common mode  VSP − VSN    VOUT
+=================  ================  ===========  ========
+cm0.30_out1.50     0.30 V            50 mV        1.50 V
+cmTOP_out1.50      VDD − 0.10 V      50 mV        1.50 V
+cm1.65_out1.50     1.65 V            50 mV        1.50 V
+cm1.65_out0.55     1.65 V            2.5 mV       0.55 V
+cm1.65_out2.45     1.65 V            97.5 mV      2.45 V
+=================  ================  ===========  ========
+
+The top point carries its common mode in its name (cm3.20_out1.50 at tt,
+cm2.90_out1.50 at ss and ff_lv, cm3.50_out1.50 at ff).
+
+3. Excluded devices
+-------------------
+
+Devices that are not meant to be saturated are excluded by name, in the five
+groups below. Diode-connected devices are judged, because a diode of a native
+device, whose threshold can be near zero, is not saturated by construction.
+In the present netlists 80 of the 169 kit MOSFETs are judged.
+
+======================  ==========================================  ==========================================
+Group                   Devices                                     Reason
+======================  ==========================================  ==========================================
+logic and power-down    enable and trim-pin inverters, power-down   logic levels, or off while EN is high
+                        pulls of every block
+trim DAC switches       XWP0 to XWN6, XNBS, XM0S                    closed or open switches, and the dac bench
+                                                                    judges the steered current
+tail-reference natives  XMXA, XMXB                                  closed switches above a core common mode
+                                                                    of about 0.6 V
+replica-loop switch     XMW                                         closed switch at a low common mode,
+                                                                    saturated clamp near the top
+start-up                XMS0 to XMS4 of the bias cell, XMSP, XMSQ,  off or pinned to a rail once the bias runs
+                        XMSR, XMSS, XMSL of the amplifier
+======================  ==========================================  ==========================================
+
+4. Results
+----------
+
+The figures come from the schematic, with junction areas and the wire-load
+estimate, in the runs ``signoff sim signoff/recalsense.toml margins --corner C``
+for C = tt, ss, ff and ff_lv. The smallest margin at each corner is given
+below.
+
+=======  =======  =========  ===========  ===========  ================
+Corner   VDD (V)  Temp (°C)  Margin (mV)  Device       Point
+=======  =======  =========  ===========  ===========  ================
+tt       3.3      27         28.1         XMB1         cm3.20_out1.50
+ss       3.0      −40        23.2         XMB1         cm2.90_out1.50
+ff       3.6      85         17.5         XMA          cm0.30_out1.50
+ff_lv    3.0      85         2.0          XMK1         cm2.90_out1.50
+=======  =======  =========  ===========  ===========  ================
+
+The ten tightest devices at every corner are in the amplifier
+(XCORE.XOTA), so the tables below give the instance name within it. Each
+device is shown at its worst point. Parallel fingers at equal bias (XM1A to
+XM1H, XM2A to XM2H, XMTA and XMTB) take one row. PMOS values keep their
+negative sign.
+
+The ten tightest devices at tt are listed below.
+
+==============  ============================  ===============  =======  =========  ===========
+Device          Function                      Point            VDS (V)  VDSAT (V)  Margin (mV)
+==============  ============================  ===============  =======  =========  ===========
+XMB1            loop sense replica MB, IB     cm3.20_out1.50   0.083    0.055      28.1
+XMF1            folding source, FOLDP         cm3.20_out1.50   −0.232   −0.155     76.9
+XMNT            sink on ts, 18·IB             cm0.30_out1.50   0.225    0.144      81.0
+XMF2            folding source, FOLDN         cm3.20_out1.50   −0.238   −0.155     82.6
+XMA             loop replica diode MA, 16·IB  cm0.30_out1.50   0.181    0.084      96.8
+XMN12           mirror sink, output side      cm3.20_out1.50   0.321    0.209      112.5
+XMN11           mirror sink, input side       cm3.20_out1.50   0.322    0.209      113.3
+XMR             tail reference                cm0.30_out1.50   0.207    0.076      131.5
+XMK1            cascode on MB's drain         cm3.20_out1.50   0.203    0.055      147.9
+XMTA, XMTB      tail                          cm0.30_out1.50   0.225    0.076      149.1
+==============  ============================  ===============  =======  =========  ===========
+
+The ten tightest devices at ss are listed below.
+
+==============  ============================  ===============  =======  =========  ===========
+Device          Function                      Point            VDS (V)  VDSAT (V)  Margin (mV)
+==============  ============================  ===============  =======  =========  ===========
+XMB1            loop sense replica MB, IB     cm2.90_out1.50   0.065    0.042      23.2
+XMNT            sink on ts, 18·IB             cm0.30_out1.50   0.137    0.100      37.1
+XMF1            folding source, FOLDP         cm1.65_out0.55   −0.166   −0.112     53.7
+XMF2            folding source, FOLDN         cm1.65_out2.45   −0.169   −0.112     56.6
+XMR             tail reference                cm0.30_out1.50   0.123    0.055      68.2
+XMTA, XMTB      tail                          cm0.30_out1.50   0.137    0.055      82.3
+XMN12           mirror sink, output side      cm1.65_out2.45   0.228    0.144      83.4
+XMN11           mirror sink, input side       cm1.65_out2.45   0.228    0.144      83.6
+XMS1            class-AB stack sink on vbp    cm0.30_out1.50   0.232    0.051      180.7
+XMA             loop replica diode MA, 16·IB  cm0.30_out1.50   0.247    0.061      185.9
+==============  ============================  ===============  =======  =========  ===========
+
+The ten tightest devices at ff are listed below.
+
+==============  ============================  ===============  =======  =========  ===========
+Device          Function                      Point            VDS (V)  VDSAT (V)  Margin (mV)
+==============  ============================  ===============  =======  =========  ===========
+XMA             loop replica diode MA, 16·IB  cm0.30_out1.50   0.125    0.107      17.5
+XMB1            loop sense replica MB, IB     cm3.50_out1.50   0.099    0.067      31.8
+XMK1            cascode on MB's drain         cm3.50_out1.50   0.148    0.067      81.0
+XMF1            folding source, FOLDP         cm3.50_out1.50   −0.299   −0.198     101.9
+XMNT            sink on ts, 18·IB             cm0.30_out1.50   0.302    0.191      110.7
+XMF2            folding source, FOLDN         cm3.50_out1.50   −0.309   −0.198     112.0
+XMN12           mirror sink, output side      cm3.50_out1.50   0.419    0.276      142.6
+XMN11           mirror sink, input side       cm3.50_out1.50   0.421    0.276      145.1
+XMN10           mirror cascode, output side   cm1.65_out2.45   0.346    0.195      151.3
+XM2A to XM2H    input pair, INN side          cm3.50_out1.50   0.227    0.072      154.1
+==============  ============================  ===============  =======  =========  ===========
+
+The ten tightest devices at ff_lv are listed below.
+
+==============  ============================  ===============  =======  =========  ===========
+Device          Function                      Point            VDS (V)  VDSAT (V)  Margin (mV)
+==============  ============================  ===============  =======  =========  ===========
+XMK1            cascode on MB's drain         cm2.90_out1.50   0.069    0.067      2.0
+XMA             loop replica diode MA, 16·IB  cm0.30_out1.50   0.124    0.107      16.6
+XMB1            loop sense replica MB, IB     cm2.90_out1.50   0.097    0.066      30.3
+XM2A to XM2H    input pair, INN side          cm2.90_out1.50   0.164    0.072      92.1
+XMF1            folding source, FOLDP         cm1.65_out0.55   −0.295   −0.197     98.5
+XM1A to XM1H    input pair, INP side          cm2.90_out1.50   0.171    0.072      99.5
+XMNT            sink on ts, 18·IB             cm0.30_out1.50   0.297    0.191      106.0
+XMF2            folding source, FOLDN         cm2.90_out1.50   −0.303   −0.197     106.2
+XMN12           mirror sink, output side      cm2.90_out1.50   0.414    0.274      140.7
+XMN10           mirror cascode, output side   cm1.65_out2.45   0.336    0.194      142.0
+==============  ============================  ===============  =======  =========  ===========
+
+5. Devices below the limit
+--------------------------
+
+The row sat_margin is not met at any corner. Four devices of the
+constant-gm tail loop keep less than 50 mV, and every other judged device
+meets the limit, the nearest being the folding source XMF1 with 53.7 mV at ss.
+No device was resized for this note, and the row stands in signoff/pending.
+The failing devices are listed below, each at its worst point.
+
+======  ======  ================  ===========
+Device  Corner  Point             Margin (mV)
+======  ======  ================  ===========
+XMK1    ff_lv   cm2.90_out1.50    2.0
+XMA     ff_lv   cm0.30_out1.50    16.6
+XMA     ff      cm0.30_out1.50    17.5
+XMB1    ss      cm2.90_out1.50    23.2
+XMB1    tt      cm3.20_out1.50    28.1
+XMB1    ff_lv   cm2.90_out1.50    30.3
+XMB1    ff      cm3.50_out1.50    31.8
+XMNT    ss      cm0.30_out1.50    37.1
+======  ======  ================  ===========
+
+MK holds MB's drain about 0.1 V above ts (doc/tail_loop.rst, section 3), which leaves MB
+between 65 mV and 110 mV of VDS against a VDSAT of 41 mV to 67 mV. MB misses
+the limit at every point at tt and ss, and at every point but
+cm0.30_out1.50 at ff and ff_lv. Near the top of the range at ff_lv, MB and MK
+share 0.166 V between ts and pg, and MK keeps 2 mV. MA is diode-connected,
+so its VDS equals its VGS, which at ff and a common mode of 0.30 V is
+0.125 V against a VDSAT of 0.107 V, with a threshold of −4 mV. MNT's drain is
+ts, which follows the tail down to 0.137 V at ss and a common mode of 0.30 V.
