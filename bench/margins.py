@@ -31,9 +31,9 @@ EXCLUDED = {
     # Enable and trim-pin inverters are logic, and the power-down pulls are
     # off while EN is high, so none carries bias current.
     "logic and power-down": (
-        "xbias.xi[12][np]", "xbias.xp*",
-        "xcore.xota.xi[pn]", "xcore.xota.xp*",
-        "xdac.xen*", "xdac.xt[0-6]*",
+        "xbias.xi[1-3][np]", "xbias.xp*",
+        "xcore.xota.xp*",
+        "xdac.xt[0-6]*",
         "xdac.xnbd", "xdac.xtpu", "xdac.xtd", "xdac.xgd", "xdac.xpgu", "xdac.xngd",
     ),
     # One switch of each steering pair is off. The conducting one and the
@@ -114,10 +114,10 @@ def deck_text(header, netlist, levels, vdd):
         *[f"RT{bit}  t{bit}0  t{bit} 1k" for bit in range(6, -1, -1)],
         "",
         "* blocks",
-        "XBIAS vdd 0 en nb pb pc nc recalsense_bias",
-        "XDAC  vdd 0 en ref nb t6 t5 t4 t3 t2 t1 t0 fp fn recalsense_trimdac",
-        "XCORE vdd 0 en sp sn ref out fb nb pb pc nc fp fn recalsense_core",
-        "XWIRE 0 nb pb pc nc recalsense_wireload_bias",
+        "XBIAS vdd 0 en nb pb pc nc ent enb recalsense_bias",
+        "XDAC  vdd 0 ent enb ref nb t6 t5 t4 t3 t2 t1 t0 fp fn recalsense_trimdac",
+        "XCORE vdd 0 ent enb sp sn ref out fb nb pb pc nc fp fn recalsense_core",
+        "XWIRE 0 nb pb pc nc ent enb recalsense_wireload_bias",
         "",
         "* The network closes the loop at DC through LFB, as in ota_ac.",
         "LFB  out  fb 1e9",

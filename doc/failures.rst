@@ -258,6 +258,13 @@ of a few dB on such a row from one netlist edit to the next.
      - 3.1 %
      - 3.9 %
      - 3.2 %
+   * - 8
+     - R0 lifts MA's drain and MK's gate, MW w = 20, VC diode at the loop's
+       density, MNT l = 10 (saturation margins, item 12)
+     - 2.2 %
+     - 3.4 %
+     - 2.6 %
+     - 2.1 %
 
 The first loop failed for three reasons. MB's drain sat on the PMOS diode,
 so its drain-source voltage fell from 1.9 V to 0.4 V over the range and
@@ -274,14 +281,15 @@ once MW stopped conducting, MB lost its drain voltage and IB fell to
 0.18 µA. MW now always takes one IB from the tail, so its gate-source
 voltage holds ts at least 0.3 V below pg.
 
-The 3 % target is met at tt and missed by up to 0.9 points at ff. Hot, the
-loop overcompensates over the lower part of the range, and cold, the pair's
-gm/ID keeps rising above the clamp, where the loop current is frozen. The
-optimum centre of the replica span therefore moves with temperature. The
-next step would hold MA and MB at equal drain-source voltage of about 0.3 V
-with a level-shifted diode, which a run with an ideal 0.4 V shift gave
-within 1.5 % at every corner. The bandwidth target (5 %) is met at every
-corner: 2.7 % (tt), 4.1 % (ss), 3.5 % (ff) and 3.2 % (ff_lv) in bench loop.
+The 3 % target is met at tt, ff and ff_lv and missed by 0.4 points at ss
+(attempt 8). Cold, the pair's gm/ID keeps rising above the clamp, where the
+loop current is frozen, and hot, the loop overcompensates over the lower
+part of the range, so the best centre of the replica span moves with
+temperature, and the clamp had to come down for the saturation margins of
+item 12. The next step would hold MA and MB at equal drain-source voltage of
+about 0.3 V, which a run with an ideal 0.4 V level shift gave within 1.5 %
+at every corner. The bandwidth target (5 %) is met at every corner: 3.9 %
+(tt), 4.8 % (ss), 3.0 % (ff) and 3.6 % (ff_lv) in bench loop.
 
 10. Tail loop upset by a common-mode step
 -----------------------------------------
@@ -309,3 +317,22 @@ crossing. A later switch was named XMS1, a name the class-AB stack already
 used. ngspice gave no error, and the figures did not change when it was
 renamed. The loop's nodes now start with r, l or t, and every instance name in
 the ota is unique.
+
+12. Saturation margins of the tail loop
+---------------------------------------
+
+The margins bench (row sat_margin, 50 mV) found four devices of the tail
+loop short at the first run: MK 2 mV (ff_lv, top of the range), MA 17 mV (ff,
+common mode 0.30 V), MB 23 mV to 32 mV (every corner) and MNT 37 mV (ss,
+0.30 V). MK held MB's drain only about 0.1 V above ts. MA is a native diode,
+whose threshold is near zero hot, so its drain-source voltage of 0.125 V
+barely cleared its saturation voltage of 0.107 V. At the clamp MB and MK
+shared 0.17 V, because VC sat higher than pg. MNT had 0.14 V at the bottom
+of the range at ss. Two units of R (R0) now carry IB from MA's drain to its
+gate, which lifts MA's drain and MK's gate by half the gate difference, MW
+is one 20 µm finger and VC's diode has the loop's own density, so MW's
+gate-source voltage leaves MB and MK 0.3 V or more, and MNT is l = 10 at
+half the density. The smallest margins are now 69.9 mV (tt), 54.0 mV (ss),
+79.5 mV (ff) and 71.0 mV (ff_lv), in ``signoff sim signoff/recalsense.toml
+margins --corner C``. The gm1 spread moved to 2.2 % (tt), 3.4 % (ss), 2.6 %
+(ff) and 2.1 % (ff_lv).

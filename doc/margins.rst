@@ -79,10 +79,10 @@ below.
 =======  =======  =========  ===========  ===========  ================
 Corner   VDD (V)  Temp (°C)  Margin (mV)  Device       Point
 =======  =======  =========  ===========  ===========  ================
-tt       3.3      27         28.1         XMB1         cm3.20_out1.50
-ss       3.0      −40        23.2         XMB1         cm2.90_out1.50
-ff       3.6      85         17.5         XMA          cm0.30_out1.50
-ff_lv    3.0      85         2.0          XMK1         cm2.90_out1.50
+tt       3.3      27         69.9         XMB1         cm3.20_out1.50
+ss       3.0      −40        54.0         XMF1         cm1.65_out0.55
+ff       3.6      85         79.5         XMA          cm0.30_out1.50
+ff_lv    3.0      85         71.0         XMK1         cm2.90_out1.50
 =======  =======  =========  ===========  ===========  ================
 
 The ten tightest devices at every corner are in the amplifier
@@ -96,16 +96,16 @@ The ten tightest devices at tt are listed below.
 ==============  ============================  ===============  =======  =========  ===========
 Device          Function                      Point            VDS (V)  VDSAT (V)  Margin (mV)
 ==============  ============================  ===============  =======  =========  ===========
-XMB1            loop sense replica MB, IB     cm3.20_out1.50   0.083    0.055      28.1
-XMF1            folding source, FOLDP         cm3.20_out1.50   −0.232   −0.155     76.9
-XMNT            sink on ts, 18·IB             cm0.30_out1.50   0.225    0.144      81.0
-XMF2            folding source, FOLDN         cm3.20_out1.50   −0.238   −0.155     82.6
-XMA             loop replica diode MA, 16·IB  cm0.30_out1.50   0.181    0.084      96.8
-XMN12           mirror sink, output side      cm3.20_out1.50   0.321    0.209      112.5
-XMN11           mirror sink, input side       cm3.20_out1.50   0.322    0.209      113.3
-XMR             tail reference                cm0.30_out1.50   0.207    0.076      131.5
-XMK1            cascode on MB's drain         cm3.20_out1.50   0.203    0.055      147.9
-XMTA, XMTB      tail                          cm0.30_out1.50   0.225    0.076      149.1
+XMB1            loop sense replica MB, IB     cm3.20_out1.50     0.125      0.055         69.9
+XMF1            folding source, FOLDP         cm1.65_out0.55    −0.232     −0.155         77.2
+XMF2            folding source, FOLDN         cm3.20_out1.50    −0.238     −0.155         83.1
+XMN12           mirror sink, output side      cm3.20_out1.50     0.322      0.208        113.9
+XMN11           mirror sink, input side       cm3.20_out1.50     0.322      0.208        114.7
+XMNT            sink on ts, 18·IB             cm0.30_out1.50     0.225      0.108        116.9
+XMR             tail reference                cm0.30_out1.50     0.207      0.076        131.5
+XMA             loop replica diode MA, 16·IB  cm0.30_out1.50     0.232      0.084        148.7
+XMTA, XMTB      tail                          cm0.30_out1.50     0.225      0.076        148.9
+XMNB            sink on gbr, IB               cm0.30_out1.50     0.299      0.108        191.5
 ==============  ============================  ===============  =======  =========  ===========
 
 The ten tightest devices at ss are listed below.
@@ -113,16 +113,16 @@ The ten tightest devices at ss are listed below.
 ==============  ============================  ===============  =======  =========  ===========
 Device          Function                      Point            VDS (V)  VDSAT (V)  Margin (mV)
 ==============  ============================  ===============  =======  =========  ===========
-XMB1            loop sense replica MB, IB     cm2.90_out1.50   0.065    0.042      23.2
-XMNT            sink on ts, 18·IB             cm0.30_out1.50   0.137    0.100      37.1
-XMF1            folding source, FOLDP         cm1.65_out0.55   −0.166   −0.112     53.7
-XMF2            folding source, FOLDN         cm1.65_out2.45   −0.169   −0.112     56.6
-XMR             tail reference                cm0.30_out1.50   0.123    0.055      68.2
-XMTA, XMTB      tail                          cm0.30_out1.50   0.137    0.055      82.3
-XMN12           mirror sink, output side      cm1.65_out2.45   0.228    0.144      83.4
-XMN11           mirror sink, input side       cm1.65_out2.45   0.228    0.144      83.6
-XMS1            class-AB stack sink on vbp    cm0.30_out1.50   0.232    0.051      180.7
-XMA             loop replica diode MA, 16·IB  cm0.30_out1.50   0.247    0.061      185.9
+XMF1            folding source, FOLDP         cm1.65_out0.55    −0.166     −0.112         54.0
+XMB1            loop sense replica MB, IB     cm2.90_out1.50     0.097      0.042         55.3
+XMF2            folding source, FOLDN         cm1.65_out2.45    −0.169     −0.112         57.0
+XMNT            sink on ts, 18·IB             cm0.30_out1.50     0.137      0.076         61.2
+XMR             tail reference                cm0.30_out1.50     0.123      0.055         68.1
+XMTA, XMTB      tail                          cm0.30_out1.50     0.137      0.055         81.8
+XMN12           mirror sink, output side      cm1.65_out2.45     0.228      0.144         84.2
+XMN11           mirror sink, input side       cm1.65_out2.45     0.228      0.144         84.5
+XMS1            class-AB stack sink on vbp    cm0.30_out1.50     0.232      0.051        180.7
+XMA             loop replica diode MA, 16·IB  cm0.30_out1.50     0.287      0.061        226.0
 ==============  ============================  ===============  =======  =========  ===========
 
 The ten tightest devices at ff are listed below.
@@ -130,16 +130,16 @@ The ten tightest devices at ff are listed below.
 ==============  ============================  ===============  =======  =========  ===========
 Device          Function                      Point            VDS (V)  VDSAT (V)  Margin (mV)
 ==============  ============================  ===============  =======  =========  ===========
-XMA             loop replica diode MA, 16·IB  cm0.30_out1.50   0.125    0.107      17.5
-XMB1            loop sense replica MB, IB     cm3.50_out1.50   0.099    0.067      31.8
-XMK1            cascode on MB's drain         cm3.50_out1.50   0.148    0.067      81.0
-XMF1            folding source, FOLDP         cm3.50_out1.50   −0.299   −0.198     101.9
-XMNT            sink on ts, 18·IB             cm0.30_out1.50   0.302    0.191      110.7
-XMF2            folding source, FOLDN         cm3.50_out1.50   −0.309   −0.198     112.0
-XMN12           mirror sink, output side      cm3.50_out1.50   0.419    0.276      142.6
-XMN11           mirror sink, input side       cm3.50_out1.50   0.421    0.276      145.1
-XMN10           mirror cascode, output side   cm1.65_out2.45   0.346    0.195      151.3
-XM2A to XM2H    input pair, INN side          cm3.50_out1.50   0.227    0.072      154.1
+XMA             loop replica diode MA, 16·IB  cm0.30_out1.50     0.185      0.106         79.5
+XMB1            loop sense replica MB, IB     cm3.50_out1.50     0.149      0.067         82.2
+XMF1            folding source, FOLDP         cm3.50_out1.50    −0.300     −0.198        102.5
+XMF2            folding source, FOLDN         cm3.50_out1.50    −0.310     −0.198        112.6
+XMN12           mirror sink, output side      cm3.50_out1.50     0.419      0.275        144.3
+XMN11           mirror sink, input side       cm3.50_out1.50     0.422      0.275        146.7
+XMN10           mirror cascode, output side   cm1.65_out2.45     0.346      0.195        151.6
+XMK1            cascode on MB's drain         cm3.50_out1.50     0.220      0.067        153.0
+XM2A to XM2H    input pair, INN side          cm3.50_out1.50     0.226      0.073        153.8
+XMNB            sink on gbr, IB               cm0.30_out1.50     0.298      0.142        155.7
 ==============  ============================  ===============  =======  =========  ===========
 
 The ten tightest devices at ff_lv are listed below.
@@ -147,45 +147,25 @@ The ten tightest devices at ff_lv are listed below.
 ==============  ============================  ===============  =======  =========  ===========
 Device          Function                      Point            VDS (V)  VDSAT (V)  Margin (mV)
 ==============  ============================  ===============  =======  =========  ===========
-XMK1            cascode on MB's drain         cm2.90_out1.50   0.069    0.067      2.0
-XMA             loop replica diode MA, 16·IB  cm0.30_out1.50   0.124    0.107      16.6
-XMB1            loop sense replica MB, IB     cm2.90_out1.50   0.097    0.066      30.3
-XM2A to XM2H    input pair, INN side          cm2.90_out1.50   0.164    0.072      92.1
-XMF1            folding source, FOLDP         cm1.65_out0.55   −0.295   −0.197     98.5
-XM1A to XM1H    input pair, INP side          cm2.90_out1.50   0.171    0.072      99.5
-XMNT            sink on ts, 18·IB             cm0.30_out1.50   0.297    0.191      106.0
-XMF2            folding source, FOLDN         cm2.90_out1.50   −0.303   −0.197     106.2
-XMN12           mirror sink, output side      cm2.90_out1.50   0.414    0.274      140.7
-XMN10           mirror cascode, output side   cm1.65_out2.45   0.336    0.194      142.0
+XMK1            cascode on MB's drain         cm2.90_out1.50     0.137      0.066         71.0
+XMA             loop replica diode MA, 16·IB  cm0.30_out1.50     0.184      0.106         78.3
+XMB1            loop sense replica MB, IB     cm2.90_out1.50     0.150      0.066         83.6
+XM2A to XM2H    input pair, INN side          cm2.90_out1.50     0.164      0.072         91.8
+XMF1            folding source, FOLDP         cm1.65_out0.55    −0.295     −0.197         98.8
+XM1A to XM1H    input pair, INP side          cm2.90_out1.50     0.171      0.072         99.2
+XMF2            folding source, FOLDN         cm1.65_out2.45    −0.304     −0.197        106.8
+XMN12           mirror sink, output side      cm1.65_out2.45     0.414      0.273        141.7
+XMN10           mirror cascode, output side   cm1.65_out2.45     0.336      0.194        142.5
+XMN11           mirror sink, input side       cm1.65_out2.45     0.418      0.273        145.0
 ==============  ============================  ===============  =======  =========  ===========
 
-5. Devices below the limit
---------------------------
+5. Changes made for the limit
+-----------------------------
 
-The row sat_margin is not met at any corner. Four devices of the
-constant-gm tail loop keep less than 50 mV, and every other judged device
-meets the limit, the nearest being the folding source XMF1 with 53.7 mV at ss.
-No device was resized for this note, and the row stands in signoff/pending.
-The failing devices are listed below, each at its worst point.
-
-======  ======  ================  ===========
-Device  Corner  Point             Margin (mV)
-======  ======  ================  ===========
-XMK1    ff_lv   cm2.90_out1.50    2.0
-XMA     ff_lv   cm0.30_out1.50    16.6
-XMA     ff      cm0.30_out1.50    17.5
-XMB1    ss      cm2.90_out1.50    23.2
-XMB1    tt      cm3.20_out1.50    28.1
-XMB1    ff_lv   cm2.90_out1.50    30.3
-XMB1    ff      cm3.50_out1.50    31.8
-XMNT    ss      cm0.30_out1.50    37.1
-======  ======  ================  ===========
-
-MK holds MB's drain about 0.1 V above ts (doc/tail_loop.rst, section 3), which leaves MB
-between 65 mV and 110 mV of VDS against a VDSAT of 41 mV to 67 mV. MB misses
-the limit at every point at tt and ss, and at every point but
-cm0.30_out1.50 at ff and ff_lv. Near the top of the range at ff_lv, MB and MK
-share 0.166 V between ts and pg, and MK keeps 2 mV. MA is diode-connected,
-so its VDS equals its VGS, which at ff and a common mode of 0.30 V is
-0.125 V against a VDSAT of 0.107 V, with a threshold of −4 mV. MNT's drain is
-ts, which follows the tail down to 0.137 V at ss and a common mode of 0.30 V.
+The first run of this bench found four devices of the constant-gm tail loop
+below 50 mV: MK 2 mV (ff_lv, top of the range), MA 17 mV (ff, 0.30 V), MB
+23 mV to 32 mV (every corner) and MNT 37 mV (ss, 0.30 V). MA's drain and
+MK's gate were lifted by a resistor that carries IB, MW was narrowed and its
+gate diode returned to the loop's own density, and MNT was made half as
+dense. doc/failures.rst (item 12) gives the causes. The nearest devices are
+now the folding sources at ss, with 54 mV.

@@ -41,15 +41,16 @@ The loop is drawn in ip/recalsense_ota.spice under the heading
 ======  ==========================  =================================================
 Device  Size                        Function
 ======  ==========================  =================================================
-MA      native 100/1                diode on rga, 16·IB
+MA      native 100/1                gate on rga, drain on rx, 16·IB
 MB      native 100/1                sense device, gate on gbr, IB
-MK      native 100/1                cascode on MB's drain, gate on rga
+MK      native 100/1                cascode on MB's drain, gate on rx
 R       4 × res_high_po_1p41        rga to gbr, carries IB
+R0      2 × res_high_po_1p41        rx to rga, carries IB, lifts MA's drain and MK's gate
 MLD     PMOS 16/8                   loop reference diode on pg, takes MB's current
-MLA     PMOS 272/8                  17·IB into rga
+MLA     PMOS 272/8                  17·IB into rx
 MNB     NMOS 40/20                  sinks IB from gbr, which makes the loop negative
-MNT     NMOS 360/20                 sinks 18·IB from ts, one IB more than the replicas
-MW      native 100/1, gate on VC    joins ts to the tail; clamps ts near the top
+MNT     NMOS 360/10                 sinks 18·IB from ts, one IB more than the replicas
+MW      native 20/1, gate on VC     joins ts to the tail and clamps ts near the top
 MRI     PMOS 64/8                   4·IB into the existing tail reference (8:1 tail)
 ======  ==========================  =================================================
 
@@ -66,11 +67,15 @@ start-up node at VSS.
 
 At the bottom of the range (core common mode 0.30 V, ss, −40 °C) the tail
 is at 0.14 V and ts follows it through MW, which is a closed switch there.
-MB's drain is held about 0.1 V above ts by MK, which keeps drain-induced
-barrier lowering out of the gate difference. Near the top, MB's stack would
-run into pg, one PMOS diode below VDD. MW's gate VC is a second PMOS diode,
-so once the tail rises within about 1.3 V of VDD, MW saturates and holds ts
-there, and the loop current freezes. MNT sinks one IB more than the
+MB's drain is held about 0.15 V above ts by MK, whose gate sits on rx,
+half a gate difference above rga, which keeps drain-induced barrier lowering
+out of the gate difference and MB saturated. R0 lifts MA's drain by the
+same amount, because a native diode whose threshold is near zero hot would
+otherwise sit at the edge of saturation. Near the top, MB's stack would
+run into pg, one PMOS diode below VDD. MW's gate VC is a second PMOS diode
+at the same density, so once the tail rises within about 1.5 V of VDD, MW
+saturates and holds ts one native gate-source voltage below pg, and the loop
+current freezes. MNT sinks one IB more than the
 replicas deliver, and MW takes that IB from the tail, so MW always conducts
 and the clamp holds at every corner. Above the clamp the pair's slope
 factor changes by only 1 % to 2 %.
@@ -87,14 +92,15 @@ of ota_ac) and ``signoff sim signoff/recalsense.toml cmstep --corner C``.
 Corner   gm1 spread (%)   bandwidth        bandwidth spread     cm_step (mV)
                           (kHz, worst)     (%)
 =======  ===============  ===============  ===================  ==============
-tt       1.6              808              2.7                  14
-ss       3.1              618              4.1                  19
-ff       3.9              1077             3.5                  10
-ff_lv    3.2              1071             3.2                  10
+tt       2.2              812              3.9                  16
+ss       3.4              626              4.8                  17
+ff       2.6              1082             3.0                  12
+ff_lv    2.1              1074             3.6                  11
 =======  ===============  ===============  ===================  ==============
 
 With the constant tail the same runs gave a gm1 spread of 9.9 % at tt and a
-bandwidth spread of 12 % to 14 %. The target of 3 % on gm1 is met at tt
-only. doc/failures.rst (item 9) records the attempts and why the remainder
+bandwidth spread of 12 % to 14 %. The target of 3 % on gm1 is met at tt,
+ff and ff_lv, and missed by 0.4 points at ss. doc/failures.rst (item 9) records the attempts and why the remainder
 moves with temperature. A shunt common-mode step of 3 V in 1 µs moves VOUT
-by 10 mV to 19 mV, against 9.5 mV with the constant tail.
+by 11 mV to 17 mV, against 9.5 mV with the constant tail. Every loop device
+keeps at least 50 mV above its saturation voltage (doc/margins.rst).

@@ -52,24 +52,29 @@ XMRI gt   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=37.12 as=37.12 pd
 * the pair's current density and MB at half, so that the pair sits at the
 * middle of the span in moderate inversion too. The sink on gbr makes the
 * loop negative (gain 1 - ln 16).
-XMA  rga  rga ts  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XMA  rx   rga ts  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+* R0 carries IB from MA's drain to its gate and lifts the drain by half the
+* gate difference, so that MA, whose threshold is near zero hot, and MB
+* through MK's gate keep their drains clear of saturation
+XRL5 rx   rl5 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
+XRL6 rl5  rga VSS sky130_fd_pr__res_high_po_1p41 l=85.5
 XRL1 rga   rl1 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
 XRL2 rl1  rl2 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
 XRL3 rl2  rl3 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
 XRL4 rl3  gbr VSS sky130_fd_pr__res_high_po_1p41 l=85.5
 XMB1 dmb  gbr ts  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 
-* MK holds MB's drain about 0.1 V above ts, so that drain-induced barrier
+* MK holds MB's drain about 0.15 V above ts, so that drain-induced barrier
 * lowering does not enter the gate difference as ts moves
-XMK1 pg   rga dmb VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XMK1 pg   rx  dmb VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 
 * PMOS loop mirror, IB units of w=16 l=8 on pg. The long channel keeps
 * MLA's 17 IB steady while rga climbs 1.8 V.
 XMLD pg   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.28 as=9.28 pd=33.16 ps=33.16
-XMLA rga  pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=272 l=8 nf=8 ad=78.88 as=98.6 pd=286.6 ps=358.3
+XMLA rx   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=272 l=8 nf=8 ad=78.88 as=98.6 pd=286.6 ps=358.3
 XMLN ng   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.28 as=9.28 pd=33.16 ps=33.16
 XMLT nt   pg  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.28 as=9.28 pd=33.16 ps=33.16
-XMLC vc   vc  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=18.56 as=18.56 pd=65.16 ps=65.16
+XMLC vc   vc  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.28 as=9.28 pd=33.16 ps=33.16
 XCL  pg   VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * NMOS sinks on ng, IB units of w=40 l=20. MNB's drain follows the common
@@ -78,16 +83,16 @@ XCL  pg   VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * the common mode slews. MNT has its own reference nt, 18 IB.
 XMNR ng   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=23.2 as=23.2 pd=81.16 ps=81.16
 XMNB gbr  ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=23.2 as=23.2 pd=81.16 ps=81.16
-XMNT ts   nt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=360 l=20 nf=4 ad=104.4 as=156.6 pd=364.6 ps=546.9
-XMNS nt   nt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=11.6 as=11.6 pd=41.16 ps=41.16
+XMNT ts   nt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=360 l=10 nf=4 ad=104.4 as=156.6 pd=364.6 ps=546.9
+XMNS nt   nt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=11.6 as=11.6 pd=41.16 ps=41.16
 XMNC vc   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=23.2 as=23.2 pd=81.16 ps=81.16
 
-* ts follows the tail through MW until the tail rises within about 1.3 V
+* ts follows the tail through MW until the tail rises within about 1.5 V
 * of VDD. MW then saturates and holds ts there, where MB and MK keep 0.3 V,
 * and the loop current freezes; the slope factor hardly moves above that.
 * MNT sinks one IB more than the replicas give, and MW takes that IB from
 * the tail, so that MW always conducts and the clamp holds.
-XMW  tail vc  ts  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
+XMW  tail vc  ts  VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=11.6 as=11.6 pd=41.16 ps=41.16
 * MW's gate charge would pump vc on a fast common-mode step
 XCV  vc   VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
