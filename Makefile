@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function transfer ota_ac noise dac dacconv cmrr loop idle startup trim
+BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup trim
 
-.PHONY: check test signoff table pair-char
+.PHONY: check test signoff table pair-char cmrr-record
 
 # ---------------------------------------------------------------- CI
 
@@ -32,3 +32,8 @@ table:
 
 pair-char:
 	$(PYTHON) bench/pair_char.py
+
+# 300 mismatch samples of the trimmed part's CMRR at tt, on two cores
+cmrr-record:
+	$(SIGNOFF) sim signoff/recalsense.toml cmrr --corner tt --samples 300 -j 2 --out build/cmrr-record
+	@cat build/cmrr-record/spec/table.md

@@ -115,11 +115,6 @@ def dacconv(place):
     say("conv_settle_us", settle * 1e6)
 
 
-def cmrr(place):
-    table = measure.read_table(place / "cmrr.dat")
-    say("cmrr_db", measure.cmrr_db(table["v(sp)"], table["v(out)"], GAIN))
-
-
 def loop(place):
     bands, margins, gains = [], [], []
     for point in (1, 2, 3):
@@ -160,7 +155,7 @@ def startup(place):
 
 
 BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise,
-           "dac": dac, "dacconv": dacconv, "cmrr": cmrr, "loop": loop, "idle": idle,
+           "dac": dac, "dacconv": dacconv, "loop": loop, "idle": idle,
            "startup": startup}
 
 

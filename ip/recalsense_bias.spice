@@ -19,7 +19,7 @@ XI2N eni enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3
 XMB1 nbc nbc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=2 ad=60 as=116 pd=203 ps=404
 XMB2 PB  nbc rs  VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=2 nf=8 ad=240 as=280 pd=812 ps=900
 XMB3 PB  nbc rs  VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=2 nf=8 ad=240 as=280 pd=812 ps=900
-XRB  rs  VSS VSS sky130_fd_pr__res_high_po w=1 l=48
+XRB  rs  VSS VSS sky130_fd_pr__res_high_po_1p41 l=68.14
 
 * PMOS mirror, PB unit devices
 XMP1 nbc PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16

@@ -44,27 +44,27 @@ XM0    PG    VG0   M0S   VSS  sky130_fd_pr__nfet_05v0_nvt w=4   l=2   ad=1.16 as
 * The native follower conducts at zero gate voltage, so its source is
 * disconnected from RT while EN is low.
 XM0S   M0S   ENT   RTOP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* RT is 20 units of 20 kOhm, 400 kOhm, so I_RT = 1.25 uA
-XRT1   RTOP  RT1   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT2   RT1   RT2   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT3   RT2   RT3   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT4   RT3   RT4   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT5   RT4   RT5   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT6   RT5   RT6   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT7   RT6   RT7   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT8   RT7   RT8   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT9   RT8   RT9   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT10  RT9   RT10  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT11  RT10  RT11  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT12  RT11  RT12  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT13  RT12  RT13  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT14  RT13  RT14  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT15  RT14  RT15  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT16  RT15  RT16  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT17  RT16  RT17  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT18  RT17  RT18  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT19  RT18  RT19  VSS  sky130_fd_pr__res_high_po w=1 l=60.4
-XRT20  RT19  VSS   VSS  sky130_fd_pr__res_high_po w=1 l=60.4
+* RT is 20 of the difference network's 20 kOhm units, 400 kOhm, so I_RT = 1.25 uA
+XRT1   RTOP  RT1   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT2   RT1   RT2   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT3   RT2   RT3   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT4   RT3   RT4   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT5   RT4   RT5   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT6   RT5   RT6   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT7   RT6   RT7   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT8   RT7   RT8   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT9   RT8   RT9   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT10  RT9   RT10  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT11  RT10  RT11  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT12  RT11  RT12  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT13  RT12  RT13  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT14  RT13  RT14  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT15  RT14  RT15  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT16  RT15  RT16  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT17  RT16  RT17  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT18  RT17  RT18  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT19  RT18  RT19  VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
+XRT20  RT19  VSS   VSS  sky130_fd_pr__res_high_po_1p41 l=85.63
 
 * ---------------------------------------------------------------- current mirror
 * 1:4 PMOS copy, 5 uA into the reference, to charge the sink gate line

@@ -78,11 +78,18 @@ def gain_error_pct(points, nominal=20.0):
     return max(abs(two_point_gain(*point) / nominal - 1) * 100 for point in points)
 
 
-def cmrr_db(common, output, gain=20.0):
-    """DC CMRR from the output's spread over a common-mode sweep."""
+def common_mode_gain(common, output, gain=20.0):
+    """Input-referred common-mode gain over a sweep, signed.
+
+    The magnitude is the output's whole spread over the sweep, per volt of
+    common mode and divided by the differential gain. The sign is that of the
+    output's change from the lowest to the highest common mode.
+    """
     common, output = np.asarray(common, float), np.asarray(output, float)
     if common.size < 2 or common.size != output.size:
         raise MeasureError("common-mode sweep needs matching points")
+    if not (np.all(np.isfinite(common)) and np.all(np.isfinite(output))):
+        raise MeasureError("common-mode sweep holds nan or inf")
     span = common.max() - common.min()
     if span <= 0:
         raise MeasureError("common-mode sweep has no span")
@@ -90,7 +97,40 @@ def cmrr_db(common, output, gain=20.0):
     # A spread below a microvolt is numerical noise: hold it there, so the
     # figure stays finite.
     spread = max(spread, 1e-6)
-    return 20 * math.log10(gain * span / spread)
+    sign = -1.0 if output[np.argmax(common)] < output[np.argmin(common)] else 1.0
+    return sign * spread / (span * gain)
+
+
+def cmrr_db(common, output, gain=20.0):
+    """DC CMRR from the output's spread over a common-mode sweep."""
+    return -20 * math.log10(abs(common_mode_gain(common, output, gain)))
+
+
+def span_codes(offsets, correction, nominal=64, top=127):
+    """Codes nearest -correction and +correction of input-referred trim from the nominal code.
+
+    offsets holds the input-referred offset in volts at codes 0, nominal and
+    top. Each side takes its own mean step, and a code beyond the ends is
+    held at the end.
+    """
+    missing = [code for code in (0, nominal, top) if code not in offsets]
+    if missing:
+        raise MeasureError(f"missing DAC codes: {missing}")
+    values = {}
+    for code in (0, nominal, top):
+        value = offsets[code]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"offset at code {code} is not a finite number: {value!r}")
+        values[code] = float(value)
+    if not correction > 0:
+        raise MeasureError("the correction must be positive")
+    step_down = (values[nominal] - values[0]) / nominal
+    step_up = (values[top] - values[nominal]) / (top - nominal)
+    if step_down <= 0 or step_up <= 0:
+        raise MeasureError("the offset does not rise with the code")
+    minus = max(0, nominal - round(correction / step_down))
+    plus = min(top, nominal + round(correction / step_up))
+    return minus, plus
 
 
 def variation_pct(values):

@@ -184,27 +184,46 @@ class Session:
         self.command(f"option temp = {float(celsius):.6g}")
 
     def op(self):
+        self._analyse("op", "op")
+
+    def dc(self, source, start, stop, step):
+        """Sweep one source's dc value, the end points included; read with vector()."""
+        self._analyse(f"dc {source} {float(start):.12g} {float(stop):.12g} {float(step):.12g}", "dc")
+
+    def _analyse(self, text, kind):
         before = self.library.dll.ngSpice_CurPlot()
-        self.command("op")
+        self.plot = None
+        self.command(text)
         plot = self.library.dll.ngSpice_CurPlot()
-        if plot is None or plot == before or not plot.decode().startswith("op"):
-            raise SessionError("op made no new plot")
+        if plot is None or plot == before or not plot.decode().startswith(kind):
+            raise SessionError(f"{kind} made no new plot")
         self.plot = plot.decode()
 
-    def value(self, vector):
-        """One real value of the last op, e.g. value('v(vout)')."""
+    def _read(self, vector):
         if self.plot is None:
-            raise SessionError(f"no op has run before reading {vector}")
+            raise SessionError(f"no analysis has run before reading {vector}")
         pointer = self.library.dll.ngGet_Vec_Info(f"{self.plot}.{vector}".encode())
         if not pointer:
             raise SessionError(f"no vector {vector} in plot {self.plot}")
         info = pointer.contents
         if info.length < 1 or not info.real:
             raise SessionError(f"vector {vector} is empty or complex")
-        number = info.real[0]
-        if not math.isfinite(number):
-            raise SessionError(f"vector {vector} is {number}")
-        return number
+        numbers = [info.real[index] for index in range(info.length)]
+        if not all(math.isfinite(number) for number in numbers):
+            raise SessionError(f"vector {vector} holds nan or inf")
+        return numbers
+
+    def value(self, vector):
+        """One real value of the last op, e.g. value('v(vout)')."""
+        if self.plot is not None and not self.plot.startswith("op"):
+            raise SessionError(f"value({vector}) needs an op, but the last analysis is {self.plot}")
+        return self._read(vector)[0]
+
+    def vector(self, vector):
+        """Every point of the last dc sweep, in sweep order."""
+        if self.plot is not None and not self.plot.startswith("dc"):
+            raise SessionError(f"vector({vector}) needs a dc sweep, but the last analysis is {self.plot}")
+        return self._read(vector)
 
     def close(self):
         if not self.open:

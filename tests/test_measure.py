@@ -94,6 +94,64 @@ def test_cmrr_bad_input_fails():
         measure.cmrr_db([1.0, 1.0], [1.0, 1.1])
 
 
+def test_common_mode_gain_sign_and_size():
+    # 2.95 V of common mode moves the output by -2.95 mV: Acm -50 uV/V at the input
+    common = np.linspace(0.35, 3.3, 60)
+    output = 0.5 - 1e-3 * (common - 0.35)
+    assert measure.common_mode_gain(common, output) == pytest.approx(-50e-6)
+    assert measure.common_mode_gain(common[::-1], output[::-1]) == pytest.approx(-50e-6)
+    assert measure.common_mode_gain(common, 1.0 - output) == pytest.approx(50e-6)
+    assert measure.cmrr_db(common, output) == pytest.approx(20 * math.log10(2e4))
+
+
+def test_common_mode_gain_takes_the_whole_spread():
+    # a bow of 1 mV with equal ends still counts as 1 mV over 3 V
+    common = np.linspace(0.3, 3.3, 31)
+    output = 1.5 + 1e-3 * (1 - ((common - 1.8) / 1.5) ** 2)
+    assert abs(measure.common_mode_gain(common, output)) == pytest.approx(1e-3 / 3 / 20)
+
+
+def test_common_mode_gain_bad_input_fails():
+    common = np.linspace(0.35, 3.3, 60)
+    output = 0.5 + 1e-4 * common
+    output[7] = np.nan
+    with pytest.raises(MeasureError):
+        measure.common_mode_gain(common, output)
+    with pytest.raises(MeasureError):
+        measure.common_mode_gain(common[:5], output[:4])
+    with pytest.raises(MeasureError):
+        measure.common_mode_gain([], [])
+
+
+def test_span_codes_known_answer():
+    # 0.2 mV a code below 64 and 0.25 mV above: 50 codes down, 40 codes up
+    offsets = {0: -12.8e-3 + 0.3e-3, 64: 0.3e-3, 127: 0.3e-3 + 63 * 0.25e-3}
+    assert measure.span_codes(offsets, 10e-3) == (14, 104)
+
+
+def test_span_codes_round_to_the_nearest_code():
+    # 10 mV is 45.4 codes below 64 and 45.6 codes above
+    offsets = {0: -64 * 10e-3 / 45.4, 64: 0.0, 127: 63 * 10e-3 / 45.6}
+    assert measure.span_codes(offsets, 10e-3) == (64 - 45, 64 + 46)
+
+
+def test_span_codes_hold_at_the_ends():
+    offsets = {0: -6.4e-3, 64: 0.0, 127: 6.3e-3}
+    assert measure.span_codes(offsets, 10e-3) == (0, 127)
+
+
+@pytest.mark.parametrize("offsets", [
+    {0: -10e-3, 64: 0.0},                      # top code missing
+    {0: 10e-3, 64: 0.0, 127: -10e-3},          # falling with the code
+    {0: -10e-3, 64: 0.0, 127: float("nan")},   # not finite
+    {0: -10e-3, 64: None, 127: 10e-3},         # no reading
+    {0: -10e-3, 64: "0", 127: 10e-3},          # garbled
+])
+def test_span_codes_bad_input_fails(offsets):
+    with pytest.raises(MeasureError):
+        measure.span_codes(offsets, 10e-3)
+
+
 def test_variation_known_answer():
     assert measure.variation_pct([10.0, 11.5, 10.5]) == pytest.approx(15.0)
     assert measure.variation_pct([11.5, 10.0]) == pytest.approx(15.0)

@@ -80,6 +80,28 @@ def test_alter_and_read(tmp_path):
         assert session.value("v(a)") == pytest.approx(-2.0, rel=1e-9)
 
 
+def test_dc_sweep(tmp_path):
+    with Session(write(tmp_path, "divider.sp", DIVIDER)) as session:
+        session.dc("vin", 0.35, 3.3, 0.05)
+        swept = session.vector("v(a)")
+        divided = session.vector("v(b)")
+        assert len(swept) == 60
+        assert swept[0] == pytest.approx(0.35, abs=1e-12)
+        assert swept[-1] == pytest.approx(3.3, abs=1e-9)
+        assert divided == pytest.approx([0.75 * volts for volts in swept], rel=1e-9)
+
+        # the swept source keeps its own value afterwards
+        session.op()
+        assert session.value("v(b)") == pytest.approx(0.75, rel=1e-9)
+
+        session.alter("vin", 2.0)
+        session.dc("vin", 3.0, 0.35, -0.05)
+        falling = session.vector("v(a)")
+        assert len(falling) == 54
+        assert falling[0] == pytest.approx(3.0, abs=1e-12)
+        assert falling[-1] == pytest.approx(0.35, abs=1e-9)
+
+
 # ---------------------------------------------------------------- failures
 
 def test_missing_deck(tmp_path):
@@ -104,6 +126,28 @@ def test_value_before_op(tmp_path):
     with Session(write(tmp_path, "divider.sp", DIVIDER)) as session:
         with pytest.raises(SessionError):
             session.value("v(b)")
+
+
+def test_reading_the_wrong_analysis(tmp_path):
+    with Session(write(tmp_path, "divider.sp", DIVIDER)) as session:
+        with pytest.raises(SessionError):
+            session.vector("v(b)")
+        session.op()
+        with pytest.raises(SessionError, match="dc sweep"):
+            session.vector("v(b)")
+        session.dc("vin", 0, 1, 0.5)
+        with pytest.raises(SessionError, match="needs an op"):
+            session.value("v(b)")
+        with pytest.raises(SessionError, match="v\\(nowhere\\)"):
+            session.vector("v(nowhere)")
+
+
+def test_dc_of_an_unknown_source(tmp_path):
+    with Session(write(tmp_path, "divider.sp", DIVIDER)) as session:
+        with pytest.raises(SessionError):
+            session.dc("vnone", 0, 1, 0.5)
+        with pytest.raises(SessionError):
+            session.vector("v(b)")
 
 
 def test_failed_op(tmp_path):

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# cmrr.py   DC common-mode rejection of the trimmed part
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from recalsense import measure                                        # noqa: E402
+from recalsense.measure import MeasureError                           # noqa: E402
+from recalsense.session import SessionError                           # noqa: E402
+from recalsense.tester import (LEVELS, TRIM_TEMP, TRIM_VDD, BenchError,  # noqa: E402
+                               Tester, open_session, setup)
+from recalsense.trim import (CODE_MAX, GAIN, NOMINAL_CODE, TrimError,  # noqa: E402
+                             input_offset, successive_approximation)
+
+# ---------------------------------------------------------------- conditions
+
+SWEEP_START = 0.35
+SWEEP_STEP  = 0.05
+SHUNT       = 0.05
+CORRECTION  = 10e-3
+
+
+def rejection(tester, code):
+    common, output = tester.sweep(code, SWEEP_START, SWEEP_STEP, SHUNT)
+    return measure.common_mode_gain(common, output, GAIN)
+
+
+def decibels(cm_gain):
+    return -20 * math.log10(abs(cm_gain))
+
+
+# ---------------------------------------------------------------- benches
+
+def trimmed(tester, temp, vdd):
+    """Trim as production does, then sweep at the row's point at the code found and at 64."""
+    tester.condition(TRIM_TEMP, TRIM_VDD)
+    result = successive_approximation(tester.measure)
+
+    tester.condition(temp, vdd)
+    at_code = rejection(tester, result.code)
+    at_nominal = rejection(tester, NOMINAL_CODE)
+    return {
+        "cmrr_db":           decibels(at_code),
+        "cmrr_untrimmed_db": decibels(at_nominal),
+        "cm_gain_uvv":       at_code * 1e6,
+        "code":              result.code,
+    }
+
+
+def span(tester, temp, vdd):
+    """Sweep at the codes nearest -10 mV and +10 mV of correction, from this run's own step."""
+    tester.condition(temp, vdd)
+    offsets = {code: input_offset(tester.measure(code)) for code in (0, NOMINAL_CODE, CODE_MAX)}
+    minus, plus = measure.span_codes(offsets, CORRECTION, NOMINAL_CODE, CODE_MAX)
+
+    below = decibels(rejection(tester, minus))
+    above = decibels(rejection(tester, plus))
+    return {
+        "cmrr_db":       min(below, above),
+        "cmrr_minus_db": below,
+        "cmrr_plus_db":  above,
+        "code_minus":    minus,
+        "code_plus":     plus,
+        "step_mv":       (offsets[CODE_MAX] - offsets[0]) / CODE_MAX * 1e3,
+    }
+
+
+BENCHES = {
+    "trimmed": ("cmrr", "recalsense trimmed common-mode rejection", trimmed),
+    "span":    ("cmrr_span", "recalsense common-mode rejection over the trim span", span),
+}
+
+
+# ---------------------------------------------------------------- main
+
+def run(bench, levels, log):
+    name, title, figures = BENCHES[bench]
+    conditions = setup(levels)
+    with open_session(conditions, name, title, log, shunt=True) as session:
+        return figures(Tester(session, log, name), conditions.temp, conditions.vdd)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="common-mode rejection testbench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--levels", nargs="+", default=list(LEVELS),
+                        help="files with the levels above the listed cells")
+    args = parser.parse_args()
+    try:
+        figures = run(args.bench, args.levels, sys.stderr)
+    except (BenchError, MeasureError, SessionError, TrimError, ValueError, OSError) as exc:
+        print(f"cmrr: failed: {exc}", file=sys.stderr)
+        return 1
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

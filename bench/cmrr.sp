@@ -1,48 +1,0 @@
-cmrr.sp   DC common-mode rejection over the shunt range
-* ----------------------------------------------------------------------------
-* cmrr.sp   DC common-mode rejection over the shunt range
-* ----------------------------------------------------------------------------
-
-.include ip/wireload.spice
-.include ip/recalsense_core.spice
-.include ip/recalsense.spice
-
-* --------------------------------------------------------------- sources
-* 50 mV across the shunt; VSN follows VSP, and VSP sweeps 0.35 V to VDD.
-VDD  vdd  0 {vdd}
-VSP  sp0  0 1.65
-VDIF sp0  sn0 0.05
-RSP  sp0  sp 1
-RSN  sn0  sn 1
-VREF ref0 0 0.5
-RREF ref0 ref 10
-VEN  en0  0 {vdd}
-REN  en0  en 1k
-VT6  t60  0 {vdd}
-VT5  t50  0 0
-VT4  t40  0 0
-VT3  t30  0 0
-VT2  t20  0 0
-VT1  t10  0 0
-VT0  t00  0 0
-RT6  t60  t6 1k
-RT5  t50  t5 1k
-RT4  t40  t4 1k
-RT3  t30  t3 1k
-RT2  t20  t2 1k
-RT1  t10  t1 1k
-RT0  t00  t0 1k
-
-XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 recalsense
-
-RL out 0 10k
-CL out 0 20p
-
-.control
-let supply = @VDD[dc]
-set wr_singlescale
-set wr_vecnames
-dc VSP 0.35 $&supply 0.05
-wrdata cmrr.dat v(sp) v(out)
-.endc
-.end

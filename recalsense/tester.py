@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------------
+# tester.py   Production tester around one ngspice session
+# ----------------------------------------------------------------------------
+
+import os
+from contextlib import contextmanager
+from dataclasses import dataclass
+from pathlib import Path
+
+from recalsense.session import Session
+from recalsense.trim import BITS, COMMON_MODE
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LEVELS    = ("ip/wireload.spice", "ip/recalsense_core.spice", "ip/recalsense.spice")
+TRIM_TEMP = 27.0
+TRIM_VDD  = 3.3
+REFERENCE = 0.5
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- deck
+
+def deck_text(title, header, netlist, levels, shunt=False):
+    """The part on the tester. With shunt, VSN is fed from vcommon through vshunt."""
+    trim_pins = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
+    if shunt:
+        inputs = ["* supply, inputs across the shunt source, and reference",
+                  f"vsupply  vdd      0       dc {TRIM_VDD}",
+                  f"vcommon  cm       0       dc {COMMON_MODE}",
+                  "vshunt   cm       cmn     dc 0",
+                  "rsp      cm       vsp     1",
+                  "rsn      cmn      vsn     1"]
+    else:
+        inputs = ["* supply, shorted inputs and reference",
+                  f"vsupply  vdd      0       dc {TRIM_VDD}",
+                  f"vcommon  cm       0       dc {COMMON_MODE}",
+                  "rsp      cm       vsp     1",
+                  "rsn      cm       vsn     1"]
+    lines = [
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *[f'.include "{level}"' for level in levels],
+        "",
+        *inputs,
+        f"vrefsrc  ref_src  0       dc {REFERENCE}",
+        "rref     ref_src  vref    10",
+        "",
+        "* enable and trim word",
+        f"venable  en_src   0       dc {TRIM_VDD}",
+        "renable  en_src   en      1k",
+    ]
+    for bit in reversed(range(BITS)):
+        lines += [f"vtrim{bit}   trim{bit}_src 0   dc 0",
+                  f"rtrim{bit}   trim{bit}_src trim{bit} 1k"]
+    lines += [
+        "",
+        "* load",
+        "cload    vout     0       20p",
+        "rload    vout     0       10k",
+        "",
+        f"xdut vdd 0 vsp vsn vref vout en {trim_pins} recalsense",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- tester
+
+class Tester:
+    """Drives the supply, trim pins and inputs of one open session."""
+
+    def __init__(self, session, log, name="trim"):
+        self.session = session
+        self.supply = TRIM_VDD
+        self.log = log
+        self.name = name
+
+    def set_supply(self, volts):
+        self.supply = volts
+        self.session.alter("vsupply", volts)
+        self.session.alter("venable", volts)
+
+    def condition(self, celsius, volts):
+        self.session.set_temperature(celsius)
+        self.set_supply(volts)
+
+    def apply(self, code):
+        if not 0 <= code < (1 << BITS):
+            raise BenchError(f"trim code {code} out of range")
+        for bit in range(BITS):
+            level = self.supply if code >> bit & 1 else 0.0
+            self.session.alter(f"vtrim{bit}", level)
+
+    def measure(self, code):
+        """VOUT - VREF at one code, inputs shorted at the trim common mode."""
+        self.apply(code)
+        self.session.op()
+        error = self.session.value("v(vout)") - self.session.value("v(vref)")
+        print(f"{self.name}: code {code:3d}  vout-vref {error * 1e3:+10.4f} mV", file=self.log)
+        return error
+
+    def sweep(self, code, start, step, shunt):
+        """VSP and VOUT as VSP runs from start to the supply with VSN = VSP - shunt.
+
+        Needs a deck made with shunt=True. The shunt source is set back to
+        zero afterwards, so that measure() sees shorted inputs again.
+        """
+        self.apply(code)
+        self.session.alter("vshunt", shunt)
+        try:
+            self.session.dc("vcommon", start, self.supply, step)
+            common = self.session.vector("v(vsp)")
+            output = self.session.vector("v(vout)")
+        finally:
+            self.session.alter("vshunt", 0.0)
+        print(f"{self.name}: code {code:3d}  swept {len(common)} points to {self.supply:g} V", file=self.log)
+        return common, output
+
+
+# ---------------------------------------------------------------- run setup
+
+@dataclass(frozen=True)
+class Setup:
+    folder: Path
+    header: Path
+    netlist: Path
+    levels: tuple
+    temp: float
+    vdd: float
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def setup(levels):
+    """Files and conditions of one corner and sample, from the sign-off's environment."""
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    temp = float(environment("SIGNOFF_TEMP"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    levels = tuple(Path(level) if Path(level).is_absolute() else ROOT / level for level in levels)
+    for path in (header, netlist, *levels):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    return Setup(folder, header, netlist, levels, temp, vdd)
+
+
+def describe(name):
+    return (f"{name}: corner {os.environ.get('SIGNOFF_CORNER', '?')}  process "
+            f"{os.environ.get('SIGNOFF_PROCESS', '?')}  seed {os.environ.get('SIGNOFF_SEED', '?')}")
+
+
+@contextmanager
+def open_session(run, name, title, log, shunt=False):
+    """Writes NAME.sp, opens it, and leaves NAME.log beside it however the run ends."""
+    deck = run.folder / f"{name}.sp"
+    deck.write_text(deck_text(title, run.header, run.netlist, run.levels, shunt))
+    print(describe(name), file=log)
+
+    session = Session(deck)
+    try:
+        yield session
+    finally:
+        (run.folder / f"{name}.log").write_text("\n".join(session.log) + "\n")
+        session.close()
