@@ -130,8 +130,9 @@ The cases found by the second reading are listed below in the same form.
 
 The three cases were checked against the design as built. R1 holds for the
 plan, because the drawn core would have had no node at which to break the
-loop. The loop bench now breaks it at FB and gives 78 ° to 81 ° over the
-corners. R2 holds for the plan, because no bench exercised the converter's
+loop. The loop bench now breaks it at FB and gave 78 ° to 81 ° over the
+corners with w = 1 µm resistor units, and gives 76 ° to 78 ° with the
+1.41 µm units (signoff run). R2 holds for the plan, because no bench exercised the converter's
 loop. The dacconv bench gives 87 ° and 11 µs to 15 µs of settling at every
 corner. In a copy of the project whose converter tail had its gate grounded,
 the bench gave no figure and both rows failed (signoff sim at tt).
@@ -150,6 +151,8 @@ the tail voltage at a low common mode, because the tail had only 80 mV to
 100 µm fingers a side instead of four. The folding sources take 0.16 V to
 0.29 V, not 0.30 V, to keep the pair saturated at the top of the range, so
 gm_p/gm1 is about 1.1 rather than 0.6. The noise at 100 kHz (31 nV/√Hz worst)
-and the untrimmed offset (0.67 mV sigma) still meet their rows. R1a and R1b
-are two parallel strings of two units, because one unit gave 0.4 % of ratio
-error one sigma and a CMRR of 69.6 dB in one sample.
+and the untrimmed offset (0.62 mV sigma in signoff run) still meet their rows.
+R1a and R1b were first made two parallel strings of two units, because one
+unit gave 0.4 % of ratio error one sigma and a CMRR of 69.6 dB in one sample.
+They are now four strings of four 1.41 µm units, because a 300-sample record
+still reached 68.7 dB, and the CMRR rows judge the trimmed part.

@@ -98,7 +98,8 @@ kit gives a unit of w = 1, l = 60.4 a body mismatch of 0.27 % and a head
 mismatch of about 0.1 %, so the ratio error was about 0.4 % one sigma, not
 the 0.18 % of the plan. R1a and R1b are now two parallel strings of two units
 each, four times the area at the same value, and R2 stays 20 units in series.
-The worst sample now gives 73.5 dB (tt) and 73.3 dB (ss).
+The worst sample then gave 73.5 dB (tt) and 73.3 dB (ss). Entry 8 takes this
+further.
 
 6. Trim DAC unit width and converter follower
 ---------------------------------------------
@@ -116,3 +117,36 @@ VREF/RT converter left the amplifier's output device 0.36 V and the loop only
 The converter's tail device (w = 10, l = 4) was sized against an NB diode of
 w = 50, while the bias cell's NB diode is w = 100, l = 4, so the tail ran at
 0.5 µA instead of 1 µA. The device is now w = 20.
+
+8. CMRR in the tail of the mismatch spread
+-------------------------------------------
+
+A 300-sample record of the cmrr deck at tt, untrimmed at code 64 with R1 as in
+entry 5, gave a median of 84 dB, four samples below 72 dB, 31 below 75 dB and
+one at 68.7 dB, so the 70 dB row held only for the ten fixed seeds. By the
+kit's mismatch parameters a w = 1 unit spreads 0.28 % one sigma, and the ratio
+error of R2a/R1a against R2b/R1b came to about 0.21 %, which puts 3σ at 70 dB.
+Every res_high_po was moved to the drawable 1.41 µm width (l = 85.63 µm for
+the 20 kΩ unit), where a unit spreads 0.19 %, and R1a and R1b became four
+parallel strings of four units. The ratio error is now 0.09 % one sigma, or
+44 µV/V of input-referred common-mode gain.
+
+The trimmed part was then run with ``signoff sim signoff/recalsense.toml cmrr
+--corner tt --samples 100``. The common-mode gain had a mean of +2.0 µV/V and
+a sigma of 46.6 µV/V, so mean plus 3σ is 142 µV/V (−77.0 dB). The worst
+sample gave 76.4 dB and the median 91.1 dB. The larger resistor area cost
+2.1° to 2.5° of phase margin (77.3°, 78.4° and 76.2° at tt, ss and ff in
+``signoff sim signoff/recalsense.toml loop --corner tt,ss,ff``), and the
+bandwidth is at least 568 kHz, against 538 kHz before.
+
+9. CMRR at the ends of the trim span
+------------------------------------
+
+cmrr_trim_span (cmrr_span, limit 70 dB, nominal devices) missed at 69.9 dB
+(tt), 69.0 dB (ss) and 69.7 dB (ff_lv), and gave 70.8 dB at ff, in
+``signoff sim signoff/recalsense.toml cmrr_span --corner tt,ss,ff,ff_lv``.
+The codes were 18 and 110, about ±10 mV from code 64. The DAC's current
+appears at the input divided by gm1, and gm1 rises by about 10 % over the
+common-mode range through the pair's slope factor, so a 10 mV correction
+moves by about 1 mV over the sweep. The fix is a tail that holds gm1 flat
+against common mode. Until it is in, the row stands in signoff/pending.

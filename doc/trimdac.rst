@@ -7,7 +7,8 @@ recalsense_trimdac offset trim DAC
 
 The block sinks a binary-weighted current from the two folding nodes of the
 amplifier. A voltage-to-current converter holds VREF across RT, a string of
-20 res_high_po units (400 kOhm), so that 1.25 uA flows in RT. The converter
+20 res_high_po units (400 kOhm), so that 1.25 uA flows in RT. The unit is
+the difference network's own (w = 1.41 um, l = 85.63 um). The converter
 amplifier is a PMOS pair with a mirror load and a 1.8 pF MIM capacitor at its
 output, which drives a native NMOS follower into RT. The follower current is
 copied 1:4 by a PMOS mirror into a reference of 96 NMOS units, and each unit
@@ -49,13 +50,13 @@ The figures below come from the dacconv testbench on the schematic, run by
 ============================== ====== ====== ====== ====== ======
 Figure                         tt     ss     ff     ff_lv  unit
 ============================== ====== ====== ====== ====== ======
-Unit current Iu                53.4   48.2   60.4   59.8   nA
-Converter loop phase margin    87.3   87.5   87.0   87.0   deg
+Unit current Iu                53.4   48.1   60.5   60.0   nA
+Converter loop phase margin    87.0   87.2   86.8   86.8   deg
 Converter loop crossover       0.50   0.51   0.51   0.50   MHz
 Converter low-frequency gain   44.1   44.8   43.2   43.2   dB
 Settling after EN, code 100    12.9   14.8   11.0   11.1   us
 DNL at the 63/64 carry         -0.03  0.06   -0.08  -0.09  LSB
-Supply current, code 64        8.38   7.75   9.22   9.17   uA
+Supply current, code 64        8.38   7.74   9.24   9.18   uA
 Supply current, EN low         <0.001 <0.001 0.002  0.002  uA
 ============================== ====== ====== ====== ====== ======
 
@@ -64,9 +65,10 @@ coefficient. The trim step 2·Iu/gm1 does not, because gm1 scales with 1/RB of
 the same resistor. The full-scale current moves by less than 0.001 % as the
 folding node goes from VDD - 0.5 V to VDD - 0.25 V.
 
-With 10 mismatch samples at tt (schematic, dacconv, ``--samples 10``), the
-DNL at the 63/64 carry ranged from -0.20 LSB to +0.13 LSB (sigma 0.12 LSB),
-and the phase margin from 87.2 deg to 87.3 deg.
+With 10 mismatch samples at tt and the earlier w = 1 um resistor units
+(schematic, dacconv, ``--samples 10``), the DNL at the 63/64 carry ranged from
+-0.20 LSB to +0.13 LSB (sigma 0.12 LSB), and the phase margin from 87.2 deg to
+87.3 deg.
 
 4. Verification
 ===============

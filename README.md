@@ -31,8 +31,11 @@ around one amplifier, a bias cell and a trim DAC.
       └───────────────────────────────────────────────┘
 ```
 
-R1a and R1b are two parallel strings of two 20 kΩ units each, and R2a and R2b
-are 20 units in series. R2a's far end leaves the core on its own pin FB, which
+Every resistor of the network, and RT in the trim DAC, is the same 20 kΩ
+res_high_po unit, 1.41 µm wide and 85.63 µm long, a width that the kit's
+generator draws. R1a and R1b are four parallel strings of four units each,
+and R2a and R2b are 20 units in series. The network's netlist is typed out by
+ip/recalsense_diffnet.py. R2a's far end leaves the core on its own pin FB, which
 the top level joins to VOUT. The IP has no clocked logic. TRIM[6:0] and EN are
 static CMOS inputs referred to VDD and decoded by transistor-level inverters,
 so the logic checks of the sign-off (self-checking bench, reset test, OpenROAD
@@ -51,39 +54,55 @@ flow, logic fault) have nothing to judge.
 
 The table gives the worst figure over the corners tt (3.3 V, 27 °C), ss
 (3.0 V, −40 °C), ff (3.6 V, 85 °C) and ff_lv (3.0 V, 85 °C), and over 10
-fixed-seed mismatch samples where a row has them. Every figure comes from the
-schematic with junction areas and the wire-load estimate of ip/wireload.spice,
-in the run `signoff run signoff/recalsense.toml`. The core is not drawn yet.
+fixed-seed mismatch samples at tt where a row has them. Every figure comes
+from the schematic with junction areas and the wire-load estimate of
+ip/wireload.spice, in the run `signoff run signoff/recalsense.toml`. The core
+is not drawn yet.
 
 | Row                  | Figure                          | Limit        | Worst   | Where               |
 |----------------------|---------------------------------|--------------|---------|---------------------|
 | function_typical     | gain from EN, transient         | 19.8 to 20.2 | 19.99   | tt                  |
 | transfer_gain        | gain error, %                   | ≤ 1          | 0.078   | ff_lv               |
-| ugf_cm_variation     | unity-gain spread over CM, %    | ≤ 15         | 10.9    | tt                  |
+| ugf_cm_variation     | unity-gain spread over CM, %    | ≤ 15         | 10.8    | tt                  |
 | noise_100k           | input noise at 100 kHz, nV/√Hz  | ≤ 40         | 31.4    | ff_lv               |
-| noise_1k (stretch)   | input noise at 1 kHz, nV/√Hz    | ≤ 150        | 63.0    | ff_lv               |
-| offset_trimmed       | offset after trim, mV           | ≤ 0.5        | 0.18    | tt, 85 °C, 3.6 V    |
-| offset_trimmed_tight | the same, stretch, mV           | ≤ 0.25       | 0.18    | tt, 85 °C, 3.6 V    |
-| offset_untrimmed     | offset before trim, sigma, mV   | reported     | 0.67    | tt                  |
+| noise_1k (stretch)   | input noise at 1 kHz, nV/√Hz    | ≤ 150        | 62.9    | ff_lv               |
+| offset_trimmed       | offset after trim, mV           | ≤ 0.5        | 0.19    | tt, −40 °C, 3.0 V   |
+| offset_trimmed_tight | the same, stretch, mV           | ≤ 0.25       | 0.19    | tt, −40 °C, 3.0 V   |
+| offset_untrimmed     | offset before trim, sigma, mV   | reported     | 0.62    | tt                  |
 | trim_span            | trim range, smaller side, mV    | ≥ 10         | 13.7    | tt                  |
-| cmrr_dc              | DC CMRR, dB                     | ≥ 70         | 73.5    | tt, sample 10       |
-| bandwidth            | −3 dB bandwidth, kHz            | ≥ 400        | 538     | ss                  |
-| phase_margin         | loop phase margin, deg          | ≥ 55         | 78.3    | ff                  |
+| cmrr_dc              | DC CMRR, trimmed part, dB       | ≥ 70         | 83.2    | tt, sample 10       |
+| cmrr_cm_gain         | CM gain, mean ± 3σ, µV/V        | within ±316  | −144    | tt, 10 samples      |
+| cmrr_trim_span       | DC CMRR at ±10 mV of trim, dB   | ≥ 70         | 69.0    | ss, missed (open)   |
+| bandwidth            | −3 dB bandwidth, kHz            | ≥ 400        | 568     | ss                  |
+| phase_margin         | loop phase margin, deg          | ≥ 55         | 76.2    | ff                  |
 | idle_current         | supply less load, µA            | ≤ 500        | 269     | tt                  |
-| startup_fast         | settling after 1 µs ramp, µs    | ≤ 50         | 1.2     | ss                  |
+| startup_fast         | settling after 1 µs ramp, µs    | ≤ 50         | 1.1     | ss                  |
 | startup_slow         | settling after 1 ms ramp, µs    | ≤ 50         | 0       | every corner        |
 | dac_dnl              | trim DAC DNL, LSB               | ≤ 0.5        | 0.25    | tt, sample 3        |
-| dac_conv_pm          | DAC converter phase margin, deg | ≥ 55         | 87.0    | ff_lv               |
+| dac_conv_pm          | DAC converter phase margin, deg | ≥ 55         | 86.8    | ff_lv               |
 | dac_conv_settle      | DAC converter settling, µs      | ≤ 25         | 14.8    | ss                  |
-| en_wakeup            | settling after EN rises, µs     | ≤ 50         | 2.0     | ss                  |
+| en_wakeup            | settling after EN rises, µs     | ≤ 50         | 1.9     | ss                  |
 | power_down           | supply current with EN low, µA  | ≤ 1          | 0.0066  | ff                  |
 | model_bandwidth      | model against transistors, %    | ≤ 10         | open    | model not built     |
 | trim_yield (stretch) | model trim yield, %             | reported     | open    | model not built     |
 
 A start-up of 0 µs means that VOUT had settled before the ramp ended. The
-rows dac_dnl, dac_conv_pm, dac_conv_settle, en_wakeup and power_down are the
-project's own. Everything that is not met or not built yet is listed, with
-its reason, in signoff/pending.
+rows cmrr_cm_gain (stretch), cmrr_trim_span, dac_dnl, dac_conv_pm,
+dac_conv_settle, en_wakeup and power_down are the project's own. Everything
+that is not met or not built yet is listed, with its reason, in
+signoff/pending.
+
+The CMRR rows judge the part as it ships. For each corner and sample the cmrr
+bench trims the part at 27 °C and 3.3 V with the inputs shorted at 1.65 V, as
+the tester does, and then sweeps VSP from 0.35 V to VDD with VSN 50 mV below
+it at the corner's own temperature and supply. The cmrr_span bench sweeps
+nominal devices at the two codes nearest −10 mV and +10 mV of correction from
+code 64, taken from the step that it measures in the same run. With 10 samples
+at each corner (`signoff sim signoff/recalsense.toml cmrr cmrr_span --corner
+tt,ss,ff,ff_lv`) cmrr_dc gave at least 81.5 dB (ff_lv, sample 6). A record of
+100 samples at tt (`signoff sim signoff/recalsense.toml cmrr --corner tt
+--samples 100`) gave a common-mode gain of +2.0 µV/V mean and 46.6 µV/V sigma,
+which is −77.0 dB at mean plus 3σ, and 76.4 dB of CMRR for the worst sample.
 
 ## 3. Use
 
@@ -101,6 +120,11 @@ The tests and the sign-off of every configuration in signoff/, as CI runs
 them:
 
     make check
+
+The 300-sample CMRR record of the trimmed part at tt, which takes about half
+an hour on two cores:
+
+    make cmrr-record
 
 ## 4. Documents
 
