@@ -115,11 +115,6 @@ def dacconv(place):
     say("conv_settle_us", settle * 1e6)
 
 
-def cmrr(place):
-    table = measure.read_table(place / "cmrr.dat")
-    say("cmrr_db", measure.cmrr_db(table["v(sp)"], table["v(out)"], GAIN))
-
-
 def loop(place):
     bands, margins, gains = [], [], []
     for point in range(1, LOOP_POINTS + 1):
@@ -220,7 +215,7 @@ def cmstep(place):
 
 
 BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise,
-           "dac": dac, "dacconv": dacconv, "cmrr": cmrr, "loop": loop, "idle": idle,
+           "dac": dac, "dacconv": dacconv, "loop": loop, "idle": idle,
            "startup": startup, "pins": pins, "cmstep": cmstep}
 
 

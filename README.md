@@ -32,8 +32,11 @@ around one amplifier, a bias cell and a trim DAC.
       └───────────────────────────────────────────────┘
 ```
 
-R1a and R1b are two parallel strings of two 20 kΩ units each, and R2a and R2b
-are 20 units in series. R2a's far end leaves the core on its own pin FB, which
+Every resistor of the network, and RT in the trim DAC, is the same 20 kΩ
+res_high_po unit, 1.41 µm wide and 85.63 µm long, a width that the kit's
+generator draws. R1a and R1b are four parallel strings of four units each,
+and R2a and R2b are 20 units in series. The network's netlist is typed out by
+ip/recalsense_diffnet.py. R2a's far end leaves the core on its own pin FB, which
 the top level joins to VOUT. The IP has no clocked logic. TRIM[6:0] and EN are
 static CMOS inputs referred to VDD and decoded by transistor-level inverters,
 so the logic checks of the sign-off (self-checking bench, reset test, OpenROAD
@@ -74,15 +77,16 @@ high would leave the PMOS of each input inverter conducting at VDD = 3.6 V.
 
 The table gives the worst figure over the corners tt (3.3 V, 27 °C), ss
 (3.0 V, −40 °C), ff (3.6 V, 85 °C) and ff_lv (3.0 V, 85 °C), and over 10
-fixed-seed mismatch samples where a row has them. Every figure comes from the
-schematic with junction areas and the wire-load estimate of ip/wireload.spice,
-in the run `signoff run signoff/recalsense.toml`. The core is not drawn yet.
+fixed-seed mismatch samples at tt where a row has them. Every figure comes
+from the schematic with junction areas and the wire-load estimate of
+ip/wireload.spice, in the run `signoff run signoff/recalsense.toml`. The core
+is not drawn yet.
 
 | Row                  | Figure                          | Limit        | Worst   | Where               |
 |----------------------|---------------------------------|--------------|---------|---------------------|
 | function_typical     | gain from EN, transient         | 19.8 to 20.2 | 19.99   | tt                  |
 | transfer_gain        | gain error, %                   | ≤ 1          | 0.078   | ff_lv               |
-| ugf_cm_variation     | unity-gain spread over CM, %    | ≤ 15         | 10.9    | tt                  |
+| ugf_cm_variation     | unity-gain spread over CM, %    | ≤ 15         | 10.8    | tt                  |
 | noise_100k           | input noise at 100 kHz, nV/√Hz  | ≤ 40         | 31.4    | ff_lv               |
 | noise_1k (stretch)   | input noise at 1 kHz, nV/√Hz    | ≤ 150        | 63.0    | ff_lv               |
 | offset_trimmed       | offset after trim, mV           | ≤ 0.5        | 0.18    | tt, −40 °C, 3.0 V   |
@@ -114,6 +118,18 @@ en_wakeup, power_down, startup_released, pin_levels and pin_levels_idd are the
 project's own. Everything that is not met or not built yet is listed, with its
 reason, in signoff/pending.
 
+The CMRR rows judge the part as it ships. For each corner and sample the cmrr
+bench trims the part at 27 °C and 3.3 V with the inputs shorted at 1.65 V, as
+the tester does, and then sweeps VSP from 0.35 V to VDD with VSN 50 mV below
+it at the corner's own temperature and supply. The cmrr_span bench sweeps
+nominal devices at the two codes nearest −10 mV and +10 mV of correction from
+code 64, taken from the step that it measures in the same run. With 10 samples
+at each corner (`signoff sim signoff/recalsense.toml cmrr cmrr_span --corner
+tt,ss,ff,ff_lv`) cmrr_dc gave at least 81.5 dB (ff_lv, sample 6). A record of
+100 samples at tt (`signoff sim signoff/recalsense.toml cmrr --corner tt
+--samples 100`) gave a common-mode gain of +2.0 µV/V mean and 46.6 µV/V sigma,
+which is −77.0 dB at mean plus 3σ, and 76.4 dB of CMRR for the worst sample.
+
 ## 3. Use
 
 The tools come with the machine: ngspice 45 with the SKY130 kit under
@@ -130,6 +146,11 @@ The tests and the sign-off of every configuration in signoff/, as CI runs
 them:
 
     make check
+
+The 300-sample CMRR record of the trimmed part at tt, which takes about half
+an hour on two cores:
+
+    make cmrr-record
 
 ## 4. Documents
 
