@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep trim margins
 
-.PHONY: check test signoff table pair-char cmrr-record
+.PHONY: check test signoff table pair-char crossings mismatch
 
 # ---------------------------------------------------------------- CI
 
@@ -33,7 +33,19 @@ table:
 pair-char:
 	$(PYTHON) bench/pair_char.py
 
-# 300 mismatch samples of the trimmed part's CMRR at tt, on two cores
-cmrr-record:
-	$(SIGNOFF) sim signoff/recalsense.toml cmrr --corner tt --samples 300 -j 2 --out build/cmrr-record
-	@cat build/cmrr-record/spec/table.md
+# ---------------------------------------------------------------- long runs
+
+CROSSINGS       := ss_cold_lv_rclow,ff_hot_lv_rchigh,ff_cold_hv,ss_hot_hv
+CROSSING_BENCHES := startup ota_ac loop cmstep transfer cmrr_span dac dacconv margins
+JOBS            ?= 6
+
+# The shortest bench of each block at the crossings of the ranges
+crossings:
+	$(SIGNOFF) sim signoff/crossings/recalsense_crossings.toml $(CROSSING_BENCHES) \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# 300 mismatch samples of the trim, CMRR and DAC rows at tt
+mismatch:
+	$(SIGNOFF) sim signoff/recalsense.toml trim cmrr dac --corner tt --samples 300 -j $(JOBS) --out build/mismatch
+	$(PYTHON) bench/mismatch_summary.py build/mismatch/spec/values.csv

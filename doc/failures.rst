@@ -367,5 +367,7 @@ cmrr_trim_span (cmrr_span, limit 70 dB, nominal devices) missed at 69.9 dB
 The codes were 18 and 110, about ±10 mV from code 64. The DAC's current
 appears at the input divided by gm1, and gm1 rises by about 10 % over the
 common-mode range through the pair's slope factor, so a 10 mV correction
-moves by about 1 mV over the sweep. The fix is a tail that holds gm1 flat
-against common mode. Until it is in, the row stands in signoff/pending.
+moves by about 1 mV over the sweep. The fix is the tail loop of item 9, which holds gm1
+flat against common mode. With it the row gives 81.7 dB (tt), 77.6 dB (ss),
+83.5 dB (ff) and 80.5 dB (ff_lv) at codes 13 to 14 and 114 to 115, in
+``signoff sim signoff/recalsense.toml cmrr_span --corner tt,ss,ff,ff_lv``.

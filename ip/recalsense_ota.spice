@@ -56,12 +56,12 @@ XMA  rx   rga ts  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.1
 * R0 carries IB from MA's drain to its gate and lifts the drain by half the
 * gate difference, so that MA, whose threshold is near zero hot, and MB
 * through MK's gate keep their drains clear of saturation
-XRL5 rx   rl5 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
-XRL6 rl5  rga VSS sky130_fd_pr__res_high_po_1p41 l=85.5
-XRL1 rga   rl1 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
-XRL2 rl1  rl2 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
-XRL3 rl2  rl3 VSS sky130_fd_pr__res_high_po_1p41 l=85.5
-XRL4 rl3  gbr VSS sky130_fd_pr__res_high_po_1p41 l=85.5
+XRL5 rx   rl5 VSS sky130_fd_pr__res_high_po_1p41 l=85.63
+XRL6 rl5  rga VSS sky130_fd_pr__res_high_po_1p41 l=85.63
+XRL1 rga   rl1 VSS sky130_fd_pr__res_high_po_1p41 l=85.63
+XRL2 rl1  rl2 VSS sky130_fd_pr__res_high_po_1p41 l=85.63
+XRL3 rl2  rl3 VSS sky130_fd_pr__res_high_po_1p41 l=85.63
+XRL4 rl3  gbr VSS sky130_fd_pr__res_high_po_1p41 l=85.63
 XMB1 dmb  gbr ts  VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=58 as=58 pd=201.16 ps=201.16
 
 * MK holds MB's drain about 0.15 V above ts, so that drain-induced barrier
