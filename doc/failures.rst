@@ -371,3 +371,19 @@ moves by about 1 mV over the sweep. The fix is the tail loop of item 9, which ho
 flat against common mode. With it the row gives 81.7 dB (tt), 77.6 dB (ss),
 83.5 dB (ff) and 80.5 dB (ff_lv) at codes 13 to 14 and 114 to 115, in
 ``signoff sim signoff/recalsense.toml cmrr_span --corner tt,ss,ff,ff_lv``.
+
+15. Tail sink short of margin at a crossing
+-------------------------------------------
+
+``make crossings`` (schematic) missed sat_margin at the crossing of ss,
+−40 °C and 3.0 V with the resistors and capacitors at their low corner:
+MNT, the sink on ts, had 44.8 mV, with 0.130 V across it and a saturation
+voltage of 0.085 V at a core common mode of 0.30 V. The low resistor corner
+raises IB, and so the pair's gate-source voltage, and the cold slow natives
+add to it, so the tail node sits lowest at this crossing. MNT ran at about
+half the tail's current density. It is now twice as wide (w = 720, l = 10,
+with its reference MNS w = 40 to keep 18·IB), at the tail's density, and has
+64.2 mV there (``signoff sim signoff/crossings/recalsense_crossings.toml
+margins --corner ss_cold_lv_rclow``). The crossing is kept as the corner
+ss_cold_lv_rclow of signoff/recalsense.toml, so every row is judged there in
+CI.
