@@ -62,6 +62,7 @@ def ota_ac(place):
         gains.append(20 * math.log10(table["mag"][0]))
     variation = max(measure.variation_pct(crossings), measure.variation_pct(products))
     say("ugf_variation_pct", variation)
+    say("gm1_spread_pct", measure.variation_pct(products))
     say("ugf_min_mhz", min(crossings) / 1e6)
     say("gbw_min_mhz", min(products) / 1e6)
     say("gain_db", min(gains))
@@ -144,16 +145,34 @@ SLOW_START, SLOW_STOP = 1001e-6, 1100e-6
 FAST_SETTLED, SLOW_SETTLED = (80e-6, 98e-6), (1080e-6, SLOW_STOP)
 
 
+def settle_or_span(name, table, start, target):
+    """Settling time of VOUT, or the window's length after start if it never settles.
+
+    The caller has checked that the record reaches its planned end, so a
+    VOUT that sits at a wrong value or keeps moving is a measured failure,
+    reported as the lower bound that the window gives, not a missing figure.
+    """
+    try:
+        return measure.settle_time(table["time"], table["v(out)"], start, target)
+    except measure.Unsettled as unsettled:
+        print(f"startup: {name}: {unsettled}; the figure is the window's length after its start, a lower bound")
+        return unsettled.span
+
+
 def startup(place):
     raw = measure.read_raw(log_text(place), ["target", "idd_pd"])
-    fast = measure.read_table(place / "startup_fast.dat", ["time", "v(out)", "su_bias", "su_tail"])
-    slow = measure.window(measure.read_table(place / "startup_slow.dat", ["time", "v(out)", "su_bias", "su_tail"]), 0.0, SLOW_STOP)
+    columns = ["time", "v(out)", "su_bias", "su_tail"]
+    fast = measure.read_table(place / "startup_fast.dat", columns)
+    slow = measure.read_table(place / "startup_slow.dat", columns)
+    for name, table, stop in (("fast", fast, FAST_STOP), ("slow", slow, SLOW_STOP)):
+        if table["time"][-1] < stop * (1 - 1e-6):
+            raise MeasureError(f"the {name} transient ends at {table['time'][-1] * 1e6:.4g} us, before {stop * 1e6:g} us")
+    slow = measure.window(slow, 0.0, SLOW_STOP)
     ramp = measure.window(fast, 0.0, EN_LOW - 5e-6)
     wake = measure.window(fast, EN_HIGH - 1e-6, FAST_STOP)
-    settle = measure.settle_time
-    say("settle_fast_us", settle(ramp["time"], ramp["v(out)"], FAST_START, raw["target"]) * 1e6)
-    say("settle_slow_us", settle(slow["time"], slow["v(out)"], SLOW_START, raw["target"]) * 1e6)
-    say("settle_en_us", settle(wake["time"], wake["v(out)"], EN_HIGH, raw["target"]) * 1e6)
+    say("settle_fast_us", settle_or_span("settle_fast_us", ramp, FAST_START, raw["target"]) * 1e6)
+    say("settle_slow_us", settle_or_span("settle_slow_us", slow, SLOW_START, raw["target"]) * 1e6)
+    say("settle_en_us", settle_or_span("settle_en_us", wake, EN_HIGH, raw["target"]) * 1e6)
     say("idd_pd_ua", abs(raw["idd_pd"]) * 1e6)
 
     # Start-up device currents once settled

@@ -130,28 +130,10 @@ pin_levels (pins, limit 10 mV) missed at three corners when EN and TRIM6..TRIM0
 were driven at VIH = 0.7 VDD and VIL = 0.3 VDD. The runs were ``signoff sim
 signoff/recalsense.toml pins`` at each corner on the circuit before the fix.
 
-9. gm1 moving with the slope factor
------------------------------------
-
-With a constant tail the pair's gm1 rose with the common mode, because the
-slope factor of the substrate-tied native falls as its source rises. The
-gain-bandwidth product |A|·f at 600 kHz (ota_ac) moved 9.9 % at tt, and the
-front end's bandwidth 12 % to 14 %. Through gm1 the trim DAC's correction
-became a common-mode-dependent offset. The tail is now set by a replica
-loop of natives with a resistor between their gates (doc/tail_loop.rst).
-Each attempt below was run with ``signoff sim signoff/recalsense.toml
-ota_ac --corner C`` on the schematic. The figure is the spread of |A|·f at
-600 kHz over the five core common modes, except for attempts 1 and 2, whose
-runs kept only ugf_variation_pct (the larger of that spread and the
-crossing's). A dash marks a corner that was not run.
-
 .. list-table::
    :header-rows: 1
 
    * - Run
-
-   * - Attempt
-     - Change
      - tt
      - ss
      - ff
@@ -207,6 +189,30 @@ moved the worst cmrr_dc sample from 73.5 dB to 77.2 dB (cmrr at tt, 10
 samples, on a copy that was not kept). Ten samples therefore give a spread
 of a few dB on such a row from one netlist edit to the next.
 
+9. gm1 moving with the slope factor
+-----------------------------------
+
+With a constant tail the pair's gm1 rose with the common mode, because the
+slope factor of the substrate-tied native falls as its source rises. The
+gain-bandwidth product \|A\|·f at 600 kHz (ota_ac) moved 9.9 % at tt, and the
+front end's bandwidth 12 % to 14 %. Through gm1 the trim DAC's correction
+became a common-mode-dependent offset. The tail is now set by a replica
+loop of natives with a resistor between their gates (doc/tail_loop.rst).
+Each attempt below was run with ``signoff sim signoff/recalsense.toml
+ota_ac --corner C`` on the schematic. The figure is the spread of \|A\|·f at
+600 kHz over the five core common modes, except for attempts 1 and 2, whose
+runs kept only ugf_variation_pct (the larger of that spread and the
+crossing's). A dash marks a corner that was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss
+     - ff
+     - ff_lv
    * - constant tail
      - the first cut
      - 9.9 %

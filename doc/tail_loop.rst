@@ -85,7 +85,7 @@ factor changes by only 1 % to 2 %.
 
 The figures below come from the schematic, with the runs
 ``signoff sim signoff/recalsense.toml ota_ac loop --corner C`` (the gm1
-spread is the spread of |A|·f at 600 kHz over the five core common modes
+spread is the spread of \|A\|·f at 600 kHz over the five core common modes
 of ota_ac) and ``signoff sim signoff/recalsense.toml cmstep --corner C``.
 
 =======  ===============  ===============  ===================  ==============

@@ -12,6 +12,19 @@ class MeasureError(Exception):
     """A result that is missing, garbled or out of its valid range."""
 
 
+class Unsettled(MeasureError):
+    """A whole record whose value does not settle at its target before it ends.
+
+    span is the record's length after the start, a lower bound of the
+    settling time, which a caller that has checked the record's end may
+    report as a failing figure.
+    """
+
+    def __init__(self, message, span):
+        super().__init__(message)
+        self.span = span
+
+
 # ---------------------------------------------------------------- reading
 
 RAW = re.compile(r"^raw\s+(\S+)\s+(\S+)\s*$")
@@ -245,7 +258,8 @@ def settle_time(time, value, start, target, band=0.01, window=0.05, hold=5e-6):
 
     The final value must lie within window of target, because a dead circuit
     sits still and would otherwise settle at once, and the value must then
-    stay settled for at least hold before the record ends.
+    stay settled for at least hold before the record ends. A record that
+    misses either raises Unsettled with its length after start.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.size < 2 or time.size != value.size:
@@ -254,14 +268,14 @@ def settle_time(time, value, start, target, band=0.01, window=0.05, hold=5e-6):
         raise MeasureError("start lies outside the transient")
     final = value[-1]
     if abs(final - target) > window:
-        raise MeasureError(f"final value {final:.4f} V is not within {window} V of {target:.4f} V")
+        raise Unsettled(f"final value {final:.4f} V is not within {window} V of {target:.4f} V", float(time[-1] - start))
     outside = np.nonzero(np.abs(value - final) > band)[0]
     if outside.size == 0 or time[outside[-1]] <= start:
         return 0.0
     # The last sample equals the final value, so a later sample always exists.
     settled = time[outside[-1] + 1]
     if time[-1] - settled < hold:
-        raise MeasureError("the value never settles")
+        raise Unsettled("the value never settles", float(time[-1] - start))
     return float(settled - start)
 
 

@@ -261,6 +261,19 @@ def test_settle_dead_circuit_fails():
         measure.settle_time(TIME, np.full(TIME.size, 0.038), 10e-6, 1.5)
 
 
+def test_settle_dead_circuit_carries_the_record_after_start():
+    with pytest.raises(measure.Unsettled) as unsettled:
+        measure.settle_time(TIME, np.full(TIME.size, 0.038), 10e-6, 1.5)
+    assert unsettled.value.span == pytest.approx(90e-6)
+
+
+def test_settle_garbled_record_is_not_unsettled():
+    # a record with mismatched columns is missing, never a lower bound
+    with pytest.raises(MeasureError) as error:
+        measure.settle_time(TIME, np.full(TIME.size - 1, 1.5), 10e-6, 1.5)
+    assert not isinstance(error.value, measure.Unsettled)
+
+
 def test_settle_before_start_is_zero():
     value = step_response(1e-6, 0.2e-6, 1.5)
     assert measure.settle_time(TIME, value, 20e-6, 1.5) == 0.0
@@ -269,8 +282,9 @@ def test_settle_before_start_is_zero():
 def test_settle_never_settling_fails():
     value = 1.5 + 0.05 * np.sin(2 * np.pi * TIME / 10e-6) * (TIME > 5e-6)
     value[-1] = 1.5
-    with pytest.raises(MeasureError):
+    with pytest.raises(measure.Unsettled) as unsettled:
         measure.settle_time(TIME, value, 10e-6, 1.5)
+    assert unsettled.value.span == pytest.approx(90e-6)
 
 
 def test_idle_current_known_answer():

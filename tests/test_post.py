@@ -64,9 +64,27 @@ def test_ota_ac_takes_the_larger_variation(monkeypatch, tmp_path, capsys):
     assert run(monkeypatch, tmp_path, "ota_ac") == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(figures["ugf_variation_pct"]) == pytest.approx(10.0, abs=0.1)
+    assert float(figures["gm1_spread_pct"]) == pytest.approx(10.0, abs=0.01)
     pole, unity = 8e6, 10e6
     crossing = ((-pole**2 + (pole**4 + 4 * pole**2 * unity**2) ** 0.5) / 2) ** 0.5
     assert float(figures["ugf_min_mhz"]) == pytest.approx(crossing / 1e6, rel=0.01)
+
+
+def test_ota_ac_gm1_spread_reads_the_product_alone(monkeypatch, tmp_path, capsys):
+    # One unity-gain product of 10 MHz, second poles from 8 MHz to 20 MHz:
+    # the crossing moves a lot, the product at 600 kHz by 0.24 %.
+    freq = np.logspace(1, 8.3, 400)
+    poles = (8e6, 20e6, 12e6, 9e6, 15e6)
+    for index, pole in enumerate(poles, 1):
+        magnitude = 10e6 / freq / np.sqrt(1 + (freq / pole) ** 2)
+        rows = "\n".join(f"{f:.9e} {m:.9e}" for f, m in zip(freq, magnitude))
+        (tmp_path / f"ota_{index}.dat").write_text(" frequency mag\n" + rows + "\n")
+    assert run(monkeypatch, tmp_path, "ota_ac") == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    products = [1 / np.sqrt(1 + (600e3 / pole) ** 2) for pole in poles]
+    expected = (max(products) - min(products)) / min(products) * 100
+    assert float(figures["gm1_spread_pct"]) == pytest.approx(expected, rel=0.05)
+    assert float(figures["ugf_variation_pct"]) > 10 * expected
 
 
 def test_ota_ac_with_a_common_mode_missing_fails(monkeypatch, tmp_path):
@@ -95,7 +113,7 @@ def pins_table(folder, outputs, currents, stop=120e-6, off_current=1.5e-6):
 
 def figures(capsys):
     return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+            (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines() if " = " in line)}
 
 
 def test_pins_known_answer(monkeypatch, tmp_path, capsys):
@@ -144,13 +162,14 @@ def test_pins_unsettled_output_fails(monkeypatch, tmp_path, capsys):
 
 # ---------------------------------------------------------------- start-up
 
-def startup_run(folder, fast_su, slow_su, tail_su=(1e-12, 1e-12), columns=("time", "v(out)", "su_bias", "su_tail")):
-    """A made-up start-up run: VOUT settles at 1.5 V at once, start-up devices at the given currents."""
+def startup_run(folder, fast_su, slow_su, tail_su=(1e-12, 1e-12), columns=("time", "v(out)", "su_bias", "su_tail"),
+                settled=1.5, fast_stop=250e-6):
+    """A made-up start-up run: VOUT goes to settled at once, start-up devices at the given currents."""
     (folder / "run.log").write_text("raw target 1.5\nraw idd_pd -2e-10\n")
-    for name, stop, step, current, tail in (("fast", 250e-6, 0.1e-6, fast_su, tail_su[0]),
+    for name, stop, step, current, tail in (("fast", fast_stop, 0.1e-6, fast_su, tail_su[0]),
                                             ("slow", 1100e-6, 1e-6, slow_su, tail_su[1])):
         time = np.arange(0, stop + 1e-9, step)
-        output = np.where(time < 1e-6, 0.04, 1.5)
+        output = np.where(time < 1e-6, 0.04, settled)
         su = np.where(time < 5e-6, 50e-6, current)
         su_tail = np.where(time < 5e-6, 20e-6, tail)
         data = np.column_stack([time, output, su, su_tail])[:, :len(columns)]
@@ -182,6 +201,31 @@ def test_startup_worst_comes_from_the_tail_loop(monkeypatch, tmp_path, capsys, t
     result = figures(capsys)
     assert result["su_worst_na"] == pytest.approx(3.0, rel=1e-3)
     assert result["su_bias_slow_na"] == pytest.approx(0.002, rel=1e-3)
+
+
+def test_startup_settled_at_once_is_zero(monkeypatch, tmp_path, capsys):
+    startup_run(tmp_path, 1e-12, 1e-12)
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    result = figures(capsys)
+    assert result["settle_fast_us"] == 0.0 and result["settle_slow_us"] == 0.0 and result["settle_en_us"] == 0.0
+
+
+def test_startup_stuck_output_gives_the_window_as_a_failing_figure(monkeypatch, tmp_path, capsys):
+    # VOUT dead at 1.7 mV: each window's length after its start, a lower bound
+    startup_run(tmp_path, 1e-12, 1e-12, settled=0.0017)
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    out = capsys.readouterr().out
+    result = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+    assert result["settle_fast_us"] == pytest.approx(95.0 - 2.0, abs=0.11)
+    assert result["settle_slow_us"] == pytest.approx(1100.0 - 1001.0, abs=1.01)
+    assert result["settle_en_us"] == pytest.approx(250.0 - 150.01, abs=0.11)
+    assert "lower bound" in out
+
+
+def test_startup_with_a_short_record_fails(monkeypatch, tmp_path):
+    # a transient cut short is a missing result, not an unsettled output
+    startup_run(tmp_path, 1e-12, 1e-12, settled=0.0017, fast_stop=200e-6)
+    assert run(monkeypatch, tmp_path, "startup") == 1
 
 
 def test_startup_without_the_device_current_fails(monkeypatch, tmp_path):

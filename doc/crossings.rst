@@ -1,0 +1,87 @@
+Crossings of the ranges
+=======================
+
+1. Run
+------
+
+The locked corners pair slow devices with cold and low supply, and fast
+devices with hot and high supply (tt, ss at −40 °C and 3.0 V, ff at 85 °C and
+3.6 V, ff_lv at 85 °C and 3.0 V), with the resistors and capacitors at their
+typical values. ``make crossings`` runs the shortest bench of each block once
+at four corners that cross these directions. They are defined in
+signoff/crossings/recalsense_crossings.toml, which includes
+signoff/recalsense.toml and its rows.
+
+================  =======  =========  ===========  ==============
+Crossing          Process  Temp (°C)  VDD (V)      Res and cap
+================  =======  =========  ===========  ==============
+ss_cold_lv_rclow  ss       −40        3.0          low
+ff_hot_lv_rchigh  ff       85         3.0          high
+ff_cold_hv        ff       −40        3.6          typical
+ss_hot_hv         ss       85         3.6          typical
+================  =======  =========  ===========  ==============
+
+The benches are startup (bias cell and tail loop start-up, start-up devices
+released), ota_ac (amplifier), loop, cmstep and transfer (front end),
+cmrr_span (trim at the ends of its span), dac and dacconv (trim DAC) and
+margins (every saturated device). The dac bench runs its ten fixed-seed
+mismatch samples at each crossing. The run is
+``signoff sim signoff/crossings/recalsense_crossings.toml startup ota_ac loop
+cmstep transfer cmrr_span dac dacconv margins --corner <the four> -j 7``, on
+the schematic with junction areas and the wire-load estimate. It takes about
+six minutes on seven cores.
+
+2. What the first run found
+---------------------------
+
+Every row held at every crossing except sat_margin at ss_cold_lv_rclow:
+MNT, the sink on the loop's source node ts, had 44.8 mV against the 50 mV
+limit at a core common mode of 0.30 V. The low resistor corner raises the
+loop current, and with it the pair's gate-source voltage, so the tail node
+sits lowest there. MNT was widened to the tail's current density
+(doc/failures.rst, item 15), and the crossing became the fifth corner of
+signoff/recalsense.toml, so that CI judges every row at it.
+
+3. Figures
+----------
+
+The table gives the figures of the second run, after the change, from the
+schematic. Where a row has mismatch samples the worst sample is given.
+
+=====================  =============  ================  ================  ==========  ==========
+Row                    Limit          ss_cold_lv_rclow  ff_hot_lv_rchigh  ff_cold_hv  ss_hot_hv
+=====================  =============  ================  ================  ==========  ==========
+transfer_gain (%)      ≤ 1            0.021             0.061             0.025       0.035
+ugf_cm_variation (%)   ≤ 15           5.97              3.57              3.96        4.56
+trim_span (mV)         ≥ 10           12.7              12.3              13.0        12.2
+bandwidth (kHz)        ≥ 400          1171              650               855         869
+phase_margin (deg)     ≥ 55           75.8              76.8              76.9        76.0
+startup_fast (µs)      ≤ 50           1.79              2.07              2.19        2.12
+startup_slow (µs)      ≤ 50           0                 0                 0           0
+dac_dnl (LSB)          ≤ 0.5          0.32              0.32              0.45        0.22
+cmrr_trim_span (dB)    ≥ 70           77.6              81.0              80.6        83.6
+dac_conv_pm (deg)      ≥ 55           86.8              87.2              87.1        87.0
+dac_conv_settle (µs)   ≤ 25           11.5              14.2              12.7        13.0
+en_wakeup (µs)         ≤ 50           2.10              3.46              2.59        2.32
+power_down (µA)        ≤ 1            0.0034            0.046             0.0039      0.021
+startup_released (nA)  ≤ 10           < 0.001           0.0039            < 0.001     0.0011
+bw_cm_variation (%)    ≤ 15           5.85              3.48              3.67        4.01
+cm_step (mV)           ≤ 25           19.3              16.2              17.9        16.1
+sat_margin (mV)        ≥ 50           55.1              71.8              53.8        82.6
+=====================  =============  ================  ================  ==========  ==========
+
+The design targets of the tail loop, read from the same run: the spread of
+gm1 (\|A\|·f at 600 kHz over the five core common modes of ota_ac) is 3.40 %,
+1.82 %, 2.87 % and 1.96 %, against a target of 3 %, and the spread of the
+front end's bandwidth over the shunt common mode is the bw_cm_variation row
+above, against a target of 5 %. Both targets are missed at
+ss_cold_lv_rclow, by 0.4 % and 0.85 %. There the pair runs at its largest
+current and coldest, nearest strong inversion, where the loop's weak-inversion
+law holds least; doc/failures.rst (item 9) gives the attempts at the target.
+
+The bandwidth is highest at ss_cold_lv_rclow because the low resistor corner
+raises gm1 = 16·ln 16/R and the low capacitor corner lowers the Miller
+capacitors. The tightest DAC sample is sample 10 at ff_cold_hv, 0.45 LSB at
+the 63/64 carry. The tightest saturation margins are MB (XMB1) at ff_cold_hv,
+53.8 mV at the top of the range, and the tail reference XMR at
+ss_cold_lv_rclow, 55.1 mV at the bottom.
