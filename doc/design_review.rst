@@ -232,7 +232,7 @@ PMOS diode, and a wide switch between the tail and the replica source node.
    * - T2
      - A fast common-mode step upset the loop. Rising, the wide switch's gate charge pumped VC above the supply and the clamp was lost, so IB fell 67 % to 83 % for 3 µs to 4 µs. Falling, gbr lagged ts and IB surged threefold to fifteenfold.
      - major
-     - The switch is one 100 µm finger with 3 pF on VC, and the loop's sinks are w = 40 so that gbr's capacitance to ground is small. A bench steps the shunt common mode both ways and holds VOUT within 25 mV.
+     - The switch is one native finger (now 20 µm, doc/failures.rst item 12) with 3 pF on VC, and the loop's sinks are w = 40 so that gbr's capacitance to ground is small. A bench steps the shunt common mode both ways and holds VOUT within 25 mV.
      - cmstep (cm_step), doc/failures.rst item 10
    * - T3
      - MB's drain room at the clamp rests on a native gate-source voltage that spans about 0.2 V over the corners, 0.13 V at ff, 85 °C and 3.0 V. A zero-current state was found there at the top of the range.
