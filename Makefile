@@ -45,7 +45,7 @@ crossings:
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
 
-# 300 mismatch samples of the trim, CMRR and DAC rows at tt
+# 300 mismatch samples of the trim, CMRR and DAC rows at tt, 40 minutes on 7 cores
 mismatch:
 	$(SIGNOFF) sim signoff/recalsense.toml trim cmrr dac --corner tt --samples 300 -j $(JOBS) --out build/mismatch
 	$(PYTHON) bench/mismatch_summary.py build/mismatch/spec/values.csv
