@@ -143,9 +143,10 @@ XMS2 vbn PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.
 XMP OUT ga VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=60 as=90 pd=206 ps=306
 XMN OUT gb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=2 ad=14.5 as=29 pd=51.2 ps=102.3
 
-* Miller capacitors, 3 pF each on the MIM (top plate on the gate)
-XCC1 ga OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-XCC2 gb OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* Miller capacitors, about 3.8 pF each on the MIM (top plate on the gate). 3 pF
+* left the bandwidth's spread over the common mode above 5 % at ss.
+XCC1 ga OUT sky130_fd_pr__cap_mim_m3_1 w=43.27 l=43.27
+XCC2 gb OUT sky130_fd_pr__cap_mim_m3_1 w=43.27 l=43.27
 
 * --------------------------------------------------------------- power-down
 * ENT and ENB come buffered from the bias cell. Disabled, both output gates
