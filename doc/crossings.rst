@@ -29,7 +29,8 @@ mismatch samples at each crossing. The run is
 ``signoff sim signoff/crossings/recalsense_crossings.toml startup ota_ac loop
 cmstep transfer cmrr_span dac dacconv margins --corner <the four> -j 7``, on
 the schematic with junction areas and the wire-load estimate. It takes about
-six minutes on seven cores.
+six minutes on seven cores. It was run three times: before MNT was widened,
+after it, and on the final circuit.
 
 2. What the first run found
 ---------------------------
@@ -45,43 +46,46 @@ signoff/recalsense.toml, so that CI judges every row at it.
 3. Figures
 ----------
 
-The table gives the figures of the second run, after the change, from the
-schematic. Where a row has mismatch samples the worst sample is given.
+The table gives the figures of the last run, on the final circuit (MNT
+widened, item 15, and Miller capacitors of about 3.8 pF, item 16), from
+the schematic. Where a row has mismatch samples the worst sample is given.
 
 =====================  =============  ================  ================  ==========  ==========
 Row                    Limit          ss_cold_lv_rclow  ff_hot_lv_rchigh  ff_cold_hv  ss_hot_hv
 =====================  =============  ================  ================  ==========  ==========
 transfer_gain (%)      ≤ 1            0.021             0.061             0.025       0.035
-ugf_cm_variation (%)   ≤ 15           5.97              3.57              3.96        4.56
+ugf_cm_variation (%)   ≤ 15           5.40              3.05              3.27        3.86
 trim_span (mV)         ≥ 10           12.7              12.3              13.0        12.2
-bandwidth (kHz)        ≥ 400          1171              650               855         869
-phase_margin (deg)     ≥ 55           75.8              76.8              76.9        76.0
-startup_fast (µs)      ≤ 50           1.79              2.07              2.19        2.12
+bandwidth (kHz)        ≥ 400          882               492               645         653
+phase_margin (deg)     ≥ 55           78.5              79.3              79.4        78.7
+startup_fast (µs)      ≤ 50           2.07              2.21              1.88        2.18
 startup_slow (µs)      ≤ 50           0                 0                 0           0
-dac_dnl (LSB)          ≤ 0.5          0.32              0.32              0.45        0.22
+dac_dnl (LSB)          ≤ 0.5          0.33              0.32              0.45        0.22
 cmrr_trim_span (dB)    ≥ 70           77.6              81.0              80.6        83.6
 dac_conv_pm (deg)      ≥ 55           86.8              87.2              87.1        87.0
 dac_conv_settle (µs)   ≤ 25           11.5              14.2              12.7        13.0
-en_wakeup (µs)         ≤ 50           2.10              3.46              2.59        2.32
-power_down (µA)        ≤ 1            0.0034            0.046             0.0039      0.021
+en_wakeup (µs)         ≤ 50           2.22              3.89              2.96        2.74
+power_down (µA)        ≤ 1            0.0034            0.046             0.0039      0.022
 startup_released (nA)  ≤ 10           < 0.001           0.0039            < 0.001     0.0011
-bw_cm_variation (%)    ≤ 15           5.85              3.48              3.67        4.01
-cm_step (mV)           ≤ 25           19.3              16.2              17.9        16.1
+bw_cm_variation (%)    ≤ 15           5.01              3.16              3.25        3.53
+cm_step (mV)           ≤ 25           17.4              15.2              15.3        14.2
 sat_margin (mV)        ≥ 50           55.1              71.8              53.8        82.6
 =====================  =============  ================  ================  ==========  ==========
 
 The design targets of the tail loop, read from the same run: the spread of
-gm1 (\|A\|·f at 600 kHz over the five core common modes of ota_ac) is 3.40 %,
-1.82 %, 2.87 % and 1.96 %, against a target of 3 %, and the spread of the
-front end's bandwidth over the shunt common mode is the bw_cm_variation row
-above, against a target of 5 %. Both targets are missed at
-ss_cold_lv_rclow, by 0.4 % and 0.85 %. There the pair runs at its largest
-current and coldest, nearest strong inversion, where the loop's weak-inversion
-law holds least; doc/failures.rst (item 9) gives the attempts at the target.
+gm1 (gm1_spread_pct, \|A\|·f at 600 kHz over the five core common modes of
+ota_ac) is 3.40 %, 1.80 %, 2.86 % and 1.96 %, against a target of 3 %, and
+the spread of the front end's bandwidth over the shunt common mode is the
+bw_cm_variation row above, against a target of 5 %. Both targets are missed
+at ss_cold_lv_rclow, by 0.4 and 0.01 points. There the pair runs coldest at
+its largest current, nearest strong inversion, where the loop's
+weak-inversion law holds least; doc/failures.rst (items 9 and 16) gives the
+attempts.
 
-The bandwidth is highest at ss_cold_lv_rclow because the low resistor corner
-raises gm1 = 16·ln 16/R and the low capacitor corner lowers the Miller
-capacitors. The tightest DAC sample is sample 10 at ff_cold_hv, 0.45 LSB at
-the 63/64 carry. The tightest saturation margins are MB (XMB1) at ff_cold_hv,
-53.8 mV at the top of the range, and the tail reference XMR at
-ss_cold_lv_rclow, 55.1 mV at the bottom.
+The lowest bandwidth is at ff_hot_lv_rchigh, where the high resistor corner
+lowers gm1 = 16·ln 16/R and the high capacitor corner raises the Miller
+capacitors; the highest is at ss_cold_lv_rclow for the opposite reasons.
+The tightest DAC sample is sample 10 at ff_cold_hv, 0.45 LSB at the 63/64
+carry. The tightest saturation margins are MB (XMB1) at ff_cold_hv, 53.8 mV
+at the top of the range, and the tail reference XMR at ss_cold_lv_rclow,
+55.1 mV at the bottom.

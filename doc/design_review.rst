@@ -227,7 +227,7 @@ PMOS diode, and a wide switch between the tail and the replica source node.
    * - T1
      - MA (a diode, its drain-source voltage equal to its gate-source voltage, 30 mV to 90 mV) and MB (drain at the PMOS diode, 1.8 V falling to 0.25 V) ran at very different drain-source voltages. Drain-induced barrier lowering moved MB's threshold by 14 mV to 17 mV against a 100 mV gate difference, so IB fell 25 % to 32 % over the range and gm1 moved 16 % to 32 %, worse than with the constant tail.
      - serious
-     - A native cascode MK, its gate lifted by a resistor R0 that also lifts MA's drain, holds MB's drain about 0.15 V above the replica source node. The replica span was also moved so that MA runs at eight times the pair's density and MB at half, and the mirrors got long channels. gm1 now moves 2.1 % (ff_lv) to 3.4 % (ss).
+     - A native cascode MK, its gate lifted by a resistor R0 that also lifts MA's drain, holds MB's drain about 0.15 V above the replica source node. The replica span was also moved so that MA runs at eight times the pair's density and MB at half, and the mirrors got long channels. gm1 now moves 2.25 % (tt) to 3.44 % (ss) in the final run (doc/tail_loop.rst).
      - ota_ac at every corner, doc/failures.rst item 9
    * - T2
      - A fast common-mode step upset the loop. Rising, the wide switch's gate charge pumped VC above the supply and the clamp was lost, so IB fell 67 % to 83 % for 3 µs to 4 µs. Falling, gbr lagged ts and IB surged threefold to fifteenfold.

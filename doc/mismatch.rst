@@ -13,7 +13,11 @@ sampled row with bench/mismatch_summary.py. The run is
 
 on the schematic with junction areas and the wire-load estimate, after MNT
 was widened for the crossings (doc/failures.rst, item 15). It took 40
-minutes on seven cores. The trim bench trims each sample at 27 °C and
+minutes on seven cores. The Miller capacitors grew from 3 pF to about
+3.8 pF after this run (item 16). The three benches solve operating points
+and DC sweeps only, where no capacitor carries current, and a larger
+capacitor adds no device to the netlist, so the mismatch draws and every
+figure below stand for the final circuit; the record was not run again. The trim bench trims each sample at 27 °C and
 3.3 V and reads the trimmed offset at −40 °C and 85 °C and at 3.0 V and
 3.6 V. The cmrr bench trims each sample in the same way and then sweeps
 the shunt common mode from 0.35 V to VDD at the code found, so cmrr_dc is

@@ -49,7 +49,7 @@ R0      2 × res_high_po_1p41        rx to rga, carries IB, lifts MA's drain and
 MLD     PMOS 16/8                   loop reference diode on pg, takes MB's current
 MLA     PMOS 272/8                  17·IB into rx
 MNB     NMOS 40/20                  sinks IB from gbr, which makes the loop negative
-MNT     NMOS 360/10                 sinks 18·IB from ts, one IB more than the replicas
+MNT     NMOS 720/10                 sinks 18·IB from ts, one IB more than the replicas
 MW      native 20/1, gate on VC     joins ts to the tail and clamps ts near the top
 MRI     PMOS 64/8                   4·IB into the existing tail reference (8:1 tail)
 ======  ==========================  =================================================
@@ -83,24 +83,30 @@ factor changes by only 1 % to 2 %.
 4. Results
 ----------
 
-The figures below come from the schematic, with the runs
-``signoff sim signoff/recalsense.toml ota_ac loop --corner C`` (the gm1
-spread is the spread of \|A\|·f at 600 kHz over the five core common modes
-of ota_ac) and ``signoff sim signoff/recalsense.toml cmstep --corner C``.
+The figures below come from the schematic, in the run
+``signoff run signoff/recalsense.toml`` with the final circuit (Miller
+capacitors of about 3.8 pF, doc/failures.rst item 16). The gm1 spread is
+gm1_spread_pct of ota_ac, the spread of \|A\|·f at 600 kHz over its five
+core common modes; the bandwidth and its spread come from loop, and the
+common-mode step from cmstep.
 
-=======  ===============  ===============  ===================  ==============
-Corner   gm1 spread (%)   bandwidth        bandwidth spread     cm_step (mV)
-                          (kHz, worst)     (%)
-=======  ===============  ===============  ===================  ==============
-tt       2.2              812              3.9                  16
-ss       3.4              626              4.8                  17
-ff       2.6              1082             3.0                  12
-ff_lv    2.1              1074             3.6                  11
-=======  ===============  ===============  ===================  ==============
+================  ===============  ===============  ===================  ==============
+Corner            gm1 spread (%)   bandwidth        bandwidth spread     cm_step (mV)
+                                   (kHz, worst)     (%)
+================  ===============  ===============  ===================  ==============
+tt                2.25             653              3.80                 13.0
+ss                3.44             507              4.62                 16.8
+ff                2.74             863              2.80                 10.6
+ff_lv             2.29             856              3.33                 9.3
+ss_cold_lv_rclow  3.40             882              5.01                 17.4
+================  ===============  ===============  ===================  ==============
 
-With the constant tail the same runs gave a gm1 spread of 9.9 % at tt and a
-bandwidth spread of 12 % to 14 %. The target of 3 % on gm1 is met at tt,
-ff and ff_lv, and missed by 0.4 points at ss. doc/failures.rst (item 9) records the attempts and why the remainder
-moves with temperature. A shunt common-mode step of 3 V in 1 µs moves VOUT
-by 11 mV to 17 mV, against 9.5 mV with the constant tail. Every loop device
+With the constant tail the ota_ac and loop runs gave a gm1 spread of 9.9 %
+at tt and a bandwidth spread of 12 % to 14 %. The target of 3 % on gm1 is
+met at tt, ff and ff_lv, and missed by 0.4 points at ss and
+ss_cold_lv_rclow. The bandwidth target of 5 % is met at the four locked
+corners and missed by 0.01 points at ss_cold_lv_rclow. doc/failures.rst
+(items 9 and 16) records the attempts and why the remainder moves with
+temperature. A shunt common-mode step of 3 V in 1 µs moves VOUT by 9.3 mV
+to 17.4 mV, against 9.5 mV with the constant tail. Every loop device
 keeps at least 50 mV above its saturation voltage (doc/margins.rst).

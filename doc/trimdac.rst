@@ -48,31 +48,34 @@ FOLDP/FOLDN output    current sinks into the folding nodes
 3. Performance
 ==============
 
-The figures below come from the dacconv testbench on the schematic, run by
-``signoff sim`` at each corner. FOLDP and FOLDN are held at VDD - 0.35 V.
+The figures below come from the dacconv testbench on the schematic, in the
+run ``signoff run signoff/recalsense.toml`` with the final circuit. The
+column ss_rcl is the corner ss_cold_lv_rclow (ss, −40 °C, 3.0 V, resistors
+and capacitors low). FOLDP and FOLDN are held at VDD - 0.35 V.
 
-============================== ====== ====== ====== ====== ======
-Figure                         tt     ss     ff     ff_lv  unit
-============================== ====== ====== ====== ====== ======
-Unit current Iu                53.4   48.1   60.5   60.0   nA
-Converter loop phase margin    87.0   87.2   86.8   86.8   deg
-Converter loop crossover       0.50   0.51   0.51   0.50   MHz
-Converter low-frequency gain   44.1   44.8   43.2   43.2   dB
-Settling after ENT, code 100   12.9   14.8   11.0   11.1   us
-DNL at the 63/64 carry         -0.03  0.06   -0.08  -0.09  LSB
-Supply current, code 64        8.38   7.74   9.24   9.18   uA
-Supply current, ENT low        <0.001 <0.001 0.002  0.002  uA
-============================== ====== ====== ====== ====== ======
+============================== ====== ====== ====== ====== ====== ======
+Figure                         tt     ss     ff     ff_lv  ss_rcl unit
+============================== ====== ====== ====== ====== ====== ======
+Unit current Iu                53.4   48.1   60.5   60.0   64.1   nA
+Converter loop phase margin    87.0   87.2   86.8   86.8   86.8   deg
+Converter loop crossover       0.50   0.51   0.51   0.50   0.64   MHz
+Converter low-frequency gain   44.1   44.8   43.2   43.2   44.8   dB
+Settling after ENT, code 100   12.9   14.8   11.0   11.1   11.5   us
+DNL at the 63/64 carry         -0.03  0.06   -0.08  -0.09  0.05   LSB
+Supply current, code 64        8.38   7.74   9.24   9.18   9.65   uA
+Supply current, ENT low        <0.001 <0.001 0.002  0.002  <0.001 uA
+============================== ====== ====== ====== ====== ====== ======
 
 Iu follows VREF/RT, so it moves with the resistor corner and its temperature
-coefficient. The trim step 2·Iu/gm1 does not, because gm1 scales with 1/RB of
-the same resistor. The full-scale current moves by less than 0.001 % as the
+coefficient. The trim step 2·Iu/gm1 does not, because gm1 = 16·ln 16/R is
+set by the tail loop's resistor R of the same unit (doc/tail_loop.rst). The full-scale current moves by less than 0.001 % as the
 folding node goes from VDD - 0.5 V to VDD - 0.25 V.
 
-With 10 mismatch samples at tt and the earlier w = 1 um resistor units
-(schematic, dacconv, ``--samples 10``), the DNL at the 63/64 carry ranged from
--0.20 LSB to +0.13 LSB (sigma 0.12 LSB), and the phase margin from 87.2 deg to
-87.3 deg.
+The DNL of the whole DAC against mismatch comes from the dac bench, which
+reads the front end's offset against code: in the 300-sample record at tt
+(doc/mismatch.rst) the worst DNL over the single-bit codes and the 63/64
+carry is 0.38 LSB, with a mean of 0.11 LSB and a sigma of 0.080 LSB, and
+the trim step is 0.198 mV with a sigma of 0.005 mV.
 
 4. Verification
 ===============
