@@ -37,7 +37,7 @@ pair-char:
 
 CROSSINGS       := ss_cold_lv_rclow,ff_hot_lv_rchigh,ff_cold_hv,ss_hot_hv
 CROSSING_BENCHES := startup ota_ac loop cmstep transfer cmrr_span dac dacconv margins
-JOBS            ?= 6
+JOBS            ?= 7
 
 # The shortest bench of each block at the crossings of the ranges
 crossings:

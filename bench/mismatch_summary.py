@@ -99,7 +99,7 @@ def bounds_text(bounds):
 
 
 def table(record, bounds_by_row):
-    """The summary as reStructuredText grid lines."""
+    """The summary as a reStructuredText simple table."""
     rows = []
     for (row, point), values in sorted(record.items()):
         bounds = bounds_by_row.get(row, (None, None))

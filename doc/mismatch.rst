@@ -27,8 +27,8 @@ the pins at code 0, 127, 63, 64 and each single bit.
 2. Rows
 -------
 
-The table below is the summary's output for this run. Sigma is the sample
-standard deviation. A row with an upper limit counts its largest value as
+The table below gives the summary's figures for this run, with the units
+added to the row names. Sigma is the sample standard deviation. A row with an upper limit counts its largest value as
 the worst, one with a lower limit its smallest.
 
 ====================  ===================  ===  =======  =======  ======  =================  =======  =======

@@ -81,8 +81,8 @@ XCL  pg   VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * mode, so it gets the long channel that holds the R current at IB, and a
 * small drain, because gbr's capacitance to ground steals R current while
 * the common mode slews. MNT has its own reference nt, 18 IB, and runs at
-* the tail's density, which leaves it 50 mV above its saturation voltage with
-* 0.13 V across it (ss, -40 C, res low, common mode 0.30 V).
+* the tail's density, which keeps it 64 mV above its saturation voltage with
+* only 0.13 V across it (ss, -40 C, res low, common mode 0.30 V).
 XMNR ng   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=23.2 as=23.2 pd=81.16 ps=81.16
 XMNB gbr  ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=23.2 as=23.2 pd=81.16 ps=81.16
 XMNT ts   nt  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=720 l=10 nf=8 ad=208.8 as=261 pd=729.2 ps=911.5

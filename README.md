@@ -181,7 +181,7 @@ Every bench at the typical corner, with its table:
     make table
 
 The tests and the sign-off of every configuration in signoff/, as CI runs
-them (about four minutes on eight cores):
+them (about three minutes on eight cores):
 
     make check
 
