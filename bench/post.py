@@ -145,6 +145,12 @@ SLOW_START, SLOW_STOP = 1001e-6, 1100e-6
 FAST_SETTLED, SLOW_SETTLED = (80e-6, 98e-6), (1080e-6, SLOW_STOP)
 
 
+def require_end(table, stop, what):
+    """A transient cut short is a missing result: its record must reach stop."""
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the {what} ends at {table['time'][-1] * 1e6:.4g} us, before {stop * 1e6:g} us")
+
+
 def settle_or_span(name, table, start, target):
     """Settling time of VOUT, or the window's length after start if it never settles.
 
@@ -164,9 +170,8 @@ def startup(place):
     columns = ["time", "v(out)", "su_bias", "su_tail"]
     fast = measure.read_table(place / "startup_fast.dat", columns)
     slow = measure.read_table(place / "startup_slow.dat", columns)
-    for name, table, stop in (("fast", fast, FAST_STOP), ("slow", slow, SLOW_STOP)):
-        if table["time"][-1] < stop * (1 - 1e-6):
-            raise MeasureError(f"the {name} transient ends at {table['time'][-1] * 1e6:.4g} us, before {stop * 1e6:g} us")
+    require_end(fast, FAST_STOP, "fast transient")
+    require_end(slow, SLOW_STOP, "slow transient")
     slow = measure.window(slow, 0.0, SLOW_STOP)
     ramp = measure.window(fast, 0.0, EN_LOW - 5e-6)
     wake = measure.window(fast, EN_HIGH - 1e-6, FAST_STOP)
@@ -199,8 +204,7 @@ SETTLED_BAND = 1e-3
 
 def pins(place):
     table = measure.read_table(place / "pins.dat", ["time", "supply", "v(out)"])
-    if table["time"][-1] < PINS_STOP * (1 - 1e-6):
-        raise MeasureError(f"the transient ends at {table['time'][-1] * 1e6:.3g} us, before {PINS_STOP * 1e6:g} us")
+    require_end(table, PINS_STOP, "transient")
     output, current = {}, {}
     for phase, (start, stop) in PIN_PHASES.items():
         part = measure.window(table, start, stop)
