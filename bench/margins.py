@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import fnmatch
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from recalsense.saturation import (PARAMETERS, SaturationError, kit_mosfets,   # noqa: E402
                                    read_points, rows, tightest, worst)
 from recalsense.session import ERROR_LINE                                      # noqa: E402
+from recalsense.tester import BenchError, environment, setup                   # noqa: E402
 
 LEVELS    = ("ip/wireload.spice", "ip/recalsense_core.spice")
 REFERENCE = 0.5
@@ -49,10 +49,6 @@ EXCLUDED = {
     # Start-up devices are off or pinned to a rail once the bias runs.
     "start-up": ("xbias.xms[0-4]", "xcore.xota.xms[pqrsl]"),
 }
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def exclusion(path):
@@ -165,23 +161,11 @@ def table_text(entries, corner):
 
 # ---------------------------------------------------------------- main
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set")
-    return value
-
-
 def run(log):
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    vdd = float(environment("SIGNOFF_VDD"))
+    conditions = setup(LEVELS)
+    folder, header, netlist, levels, vdd = (conditions.folder, conditions.header, conditions.netlist,
+                                            conditions.levels, conditions.vdd)
     corner = environment("SIGNOFF_CORNER")
-    levels = [ROOT / level for level in LEVELS]
-    for path in (header, netlist, *levels):
-        if not path.is_file():
-            raise BenchError(f"missing file {path}")
 
     # Devices from the netlists that the deck simulates
     circuit = deck_text(header, netlist, levels, vdd)
