@@ -9,5 +9,4 @@
 .subckt recalsense_core VDD VSS ENT ENB VSP VSN VREF VOUT FB NB PB PC NC FOLDP FOLDN
 XOTA  VDD VSS ENT ENB inp inn VOUT NB PB PC NC FOLDP FOLDN recalsense_ota
 XNET  VSS VSP VSN VREF FB inp inn recalsense_diffnet
-XWIRE VSS inp inn FB VOUT FOLDP FOLDN recalsense_wireload_core
 .ends recalsense_core

@@ -95,8 +95,12 @@ XMNC vc   ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=23.2 as=23.2 pd=
 * MNT sinks one IB more than the replicas give, and MW takes that IB from
 * the tail, so that MW always conducts and the clamp holds.
 XMW  tail vc  ts  VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=11.6 as=11.6 pd=41.16 ps=41.16
-* MW's gate charge would pump vc on a fast common-mode step
-XCV  vc   VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* MW's gate charge would pump vc on a fast common-mode step. Four units of
+* the generator's size make the 1500 um2.
+XCVA vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
+XCVB vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
+XCVC vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
+XCVD vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
 
 * Loop start-up: su rises while ng is low and XMSL pulls pg down
 XMSP lsp  ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
@@ -144,9 +148,16 @@ XMP OUT ga VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=60 as=90 pd=
 XMN OUT gb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=2 ad=14.5 as=29 pd=51.2 ps=102.3
 
 * Miller capacitors, about 3.8 pF each on the MIM (top plate on the gate). 3 pF
-* left the bandwidth's spread over the common mode above 5 % at ss.
-XCC1 ga OUT sky130_fd_pr__cap_mim_m3_1 w=43.27 l=43.27
-XCC2 gb OUT sky130_fd_pr__cap_mim_m3_1 w=43.27 l=43.27
+* left the bandwidth's spread over the common mode above 5 % at ss. Each is
+* four units, because the kit's generator draws no side over 30 um.
+XCC1A ga OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
+XCC1B ga OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
+XCC1C ga OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
+XCC1D ga OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
+XCC2A gb OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
+XCC2B gb OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
+XCC2C gb OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
+XCC2D gb OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
 
 * --------------------------------------------------------------- power-down
 * ENT and ENB come buffered from the bias cell. Disabled, both output gates
