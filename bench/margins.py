@@ -12,11 +12,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from recalsense.saturation import (PARAMETERS, SaturationError, kit_mosfets,   # noqa: E402
-                                   read_points, rows, tightest, worst)
+                                   read_points, rows, schematic_names, tightest, worst)
 from recalsense.session import ERROR_LINE                                      # noqa: E402
 from recalsense.tester import BenchError, environment, setup                   # noqa: E402
 
-LEVELS    = ("ip/wireload.spice", "ip/recalsense_core.spice")
+LEVELS    = ("ip/wireload.spice",)
+CORE      = "recalsense_core"
+CORE_PATH = "xcore."
+SCHEMATIC = ("ip/recalsense_core.spice", "ip/recalsense_ota.spice", "ip/recalsense_diffnet.spice")
 REFERENCE = 0.5
 GAIN      = 20.0
 VOUT_BAND = 0.05
@@ -52,18 +55,41 @@ EXCLUDED = {
 
 
 def exclusion(path):
+    if path is None:
+        return "layout dummies"
     for group, patterns in EXCLUDED.items():
         if any(fnmatch.fnmatchcase(path, pattern) for pattern in patterns):
             return group
     return None
 
 
-def check_exclusions(devices):
-    paths = [device.path for device in devices]
+def check_exclusions(paths):
     for patterns in EXCLUDED.values():
         for pattern in patterns:
             if not fnmatch.filter(paths, pattern):
                 raise BenchError(f"exclusion {pattern} matches no device")
+
+
+# ---------------------------------------------------------------- names
+
+def schematic_paths(devices, netlist_text):
+    """Schematic path of each device; the drawn core's devices are matched by their nets.
+
+    A dummy of the drawn core maps to None.
+    """
+    extracted = [device for device in devices if device.path.startswith(CORE_PATH)
+                 and device.path.count(".") == 1]
+    if not extracted:
+        return {device.path: device.path for device in devices}
+    schematic = "\n".join((ROOT / name).read_text() for name in SCHEMATIC)
+    names = schematic_names(netlist_text, schematic, CORE)
+    paths = {device.path: device.path for device in devices}
+    for device in extracted:
+        instance = device.path[len(CORE_PATH):]
+        if instance not in names:
+            raise BenchError(f"{device.path} is not a device of the extracted {CORE}")
+        paths[device.path] = None if names[instance] is None else CORE_PATH + names[instance]
+    return paths
 
 
 # ---------------------------------------------------------------- points
@@ -145,18 +171,26 @@ def control_text(devices, points):
 
 # ---------------------------------------------------------------- table
 
-def table_text(entries, corner):
+def table_text(entries, corner, paths):
     """Every device at every point, judged rows first, tightest first."""
     lines = [
-        f"# saturation margins, corner {corner}, schematic; PMOS values keep their negative sign",
-        f"{'margin_mv':>10}  {'device':<24}  {'point':<15}  {'vds_v':>9}  {'vdsat_v':>9}  {'id_ua':>10}  judged",
+        f"# saturation margins, corner {corner}, the core's devices as drawn and extracted; "
+        "PMOS values keep their negative sign",
+        f"{'margin_mv':>10}  {'device':<34}  {'point':<15}  {'vds_v':>9}  {'vdsat_v':>9}  {'id_ua':>10}  judged",
     ]
     for group, row in sorted(entries, key=lambda entry: (entry[0] is not None, entry[1].margin)):
         reading = row.reading
-        lines.append(f"{row.margin * 1e3:10.1f}  {row.device.path:<24}  {row.point:<15}  "
+        lines.append(f"{row.margin * 1e3:10.1f}  {label(row.device.path, paths):<34}  {row.point:<15}  "
                      f"{reading.vds:9.4f}  {reading.vdsat:9.4f}  {reading.id * 1e6:10.3f}  "
                      f"{'yes' if group is None else 'no, ' + group}")
     return "\n".join(lines) + "\n"
+
+
+def label(path, paths):
+    name = paths[path]
+    if name == path:
+        return path
+    return f"{name or 'dummy'} ({path})"
 
 
 # ---------------------------------------------------------------- main
@@ -172,7 +206,8 @@ def run(log):
     devices = kit_mosfets([netlist.read_text(), *(level.read_text() for level in levels), circuit])
     if not devices:
         raise BenchError("no kit MOSFET found in the netlists")
-    check_exclusions(devices)
+    paths = schematic_paths(devices, netlist.read_text())
+    check_exclusions([path for path in paths.values() if path is not None])
     points = operating_points(vdd)
 
     # Operating points
@@ -196,25 +231,25 @@ def run(log):
             raise BenchError(f"VOUT is {outputs[name]:.3f} V at {name}, expected {expected:.3f} V")
 
     # Margins
-    entries = [(exclusion(row.device.path), row) for row in rows(devices, readings)]
+    entries = [(exclusion(paths[row.device.path]), row) for row in rows(devices, readings)]
     judged = [row for group, row in entries if group is None]
-    (folder / "margins.txt").write_text(table_text(entries, corner))
+    (folder / "margins.txt").write_text(table_text(entries, corner, paths))
     print(f"margins: {len(devices)} devices, {len(devices) - len({row.device.path for row in judged})} "
           f"excluded, {len(points)} points", file=log)
     for row in tightest(judged, SHOWN):
-        print(f"margins: {row.margin * 1e3:8.1f} mV  {row.device.path:<24}  {row.point}", file=log)
-    return worst(judged)
+        print(f"margins: {row.margin * 1e3:8.1f} mV  {label(row.device.path, paths):<34}  {row.point}", file=log)
+    return worst(judged), paths
 
 
 def main():
     try:
-        lowest = run(sys.stderr)
+        lowest, paths = run(sys.stderr)
     except (BenchError, SaturationError, OSError, ValueError) as exc:
         print(f"margins: failed: {exc}", file=sys.stderr)
         return 1
 
     print(f"margin_min_mv = {lowest.margin * 1e3:.4g}")
-    print(f"margins: tightest {lowest.device.path} at {lowest.point}")
+    print(f"margins: tightest {label(lowest.device.path, paths)} at {lowest.point}")
     return 0
 
 

@@ -187,7 +187,7 @@ proc tap_strip {kind x0 x1 y} {
 
 # ---------------------------------------------------------------- wiring
 
-set track_pitch [um 0.8]
+set track_pitch [um 1.2]
 set wire_width  [um 0.4]
 
 proc width_of {net} {

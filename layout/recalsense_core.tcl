@@ -30,14 +30,18 @@ set rhi  sky130_fd_pr__res_high_po_1p41
 set pair {w 25 l 1 nf 4}
 set dummy_n {w 25 l 1 nf 1}
 
-# Each row: kind, then {instance generator parameters {drain gate source}}.
-# A dummy has every terminal on VSS, which LVS drops.
+# Each row: kind, alignment, then {instance generator parameters {drain gate
+# source}}. A row aligned on {axis FIRST LAST} is placed so that the span from
+# FIRST to LAST is centred on the core's vertical axis, so the pairs in it are
+# mirrored about that axis. A row aligned right ends at the core's right-hand
+# side, next to the spines, which keeps the tail loop's wiring short. A dummy
+# has every terminal on VSS, which LVS drops.
 set rows {}
 
 # Native pair, common centroid over two rows: A B B A A B B A above
 # B A A B B A A B. The tail-reference natives and the constant-gm replicas
 # sit at the ends, inside the dummies, in the pair's orientation.
-lappend rows [list n [list \
+lappend rows [list n {axis XM1A XM1D} [list \
     [list DA1  $nvt $dummy_n {VSS VSS VSS}] \
     [list XMXA $nvt $pair {gt INP td}] \
     [list XM1A $nvt $pair {FOLDP INP tail}] \
@@ -51,7 +55,7 @@ lappend rows [list n [list \
     [list XMXB $nvt $pair {gt INN td}] \
     [list DA2  $nvt $dummy_n {VSS VSS VSS}] ]]
 
-lappend rows [list n [list \
+lappend rows [list n {axis XM2E XM2H} [list \
     [list DB1  $nvt $dummy_n {VSS VSS VSS}] \
     [list XMA  $nvt $pair {rx rga ts}] \
     [list XM2E $nvt $pair {FOLDN INN tail}] \
@@ -65,81 +69,83 @@ lappend rows [list n [list \
     [list XMB1 $nvt $pair {dmb gbr ts}] \
     [list DB2  $nvt $dummy_n {VSS VSS VSS}] ]]
 
-lappend rows [list n [list \
+# Tail-loop natives and sinks, beside the spines. gbr's capacitance steals R
+# current while the common mode slews, so MNB sits next to MB1's column.
+lappend rows [list n right [list \
+    [list XMSS $nhv {w 10 l 1 nf 1} {lsu ng VSS}] \
+    [list XMSL $nhv {w 1 l 2 nf 1} {pg lsu VSS}] \
+    [list XPLS $nhv {w 1 l 0.5 nf 1} {lsu ENB VSS}] \
+    [list XPNG $nhv {w 1 l 0.5 nf 1} {ng ENB VSS}] \
+    [list XMNC $nhv {w 20 l 20 nf 2} {vc ng VSS}] \
+    [list XMNR $nhv {w 20 l 20 nf 2} {ng ng VSS}] \
+    [list XMNB $nhv {w 20 l 20 nf 2} {gbr ng VSS}] \
     [list DC1  $nvt $dummy_n {VSS VSS VSS}] \
     [list XMK1 $nvt $pair {pg rx dmb}] \
     [list XMW  $nvt {w 20 l 1 nf 1} {tail vc ts}] \
     [list DC2  $nvt $dummy_n {VSS VSS VSS}] ]]
 
 # Tail halves either side of their reference
-lappend rows [list n [list \
+lappend rows [list n {axis XMTA XMTB} [list \
     [list XMTA $nhv {w 25 l 4 nf 14} {tail gt VSS}] \
     [list XMR  $nhv {w 21.875 l 4 nf 4} {td gt VSS}] \
     [list XMTB $nhv {w 25 l 4 nf 14} {tail gt VSS}] ]]
 
 # Loop sink in two halves either side of its reference
-lappend rows [list n [list \
+lappend rows [list n {axis XMNTA XMNTB} [list \
     [list XMNTA $nhv {w 24 l 10 nf 15} {ts nt VSS}] \
     [list XMNS  $nhv {w 20 l 10 nf 2} {nt nt VSS}] \
-    [list XMNTB $nhv {w 24 l 10 nf 15} {ts nt VSS}] ]]
+    [list XMNTB $nhv {w 24 l 10 nf 15} {ts nt VSS}] \
+    [list XPNT  $nhv {w 1 l 0.5 nf 1} {nt ENB VSS}] ]]
 
-# Sinks, the cascode mirror (mirrored about the axis), stacks and switches
-lappend rows [list n [list \
-    [list XMNR  $nhv {w 20 l 20 nf 2} {ng ng VSS}] \
-    [list XMNB  $nhv {w 20 l 20 nf 2} {gbr ng VSS}] \
+# Cascode mirror mirrored about the axis, stacks and switches either side
+lappend rows [list n {axis XMN11 XMN12} [list \
     [list XMS1  $nhv {w 25 l 4 nf 4} {vbp NB VSS}] \
     [list XMD3  $nhv {w 2.5 l 0.5 nf 1} {nd1 nd1 VSS}] \
     [list XMD4  $nhv {w 2 l 1 nf 1} {vbn vbn nd1}] \
-    [list XMFN  $nhv {w 7.5 l 1 nf 1} {ga vbn gb}] \
+    [list XPVN  $nhv {w 1 l 0.5 nf 1} {vbn ENB VSS}] \
     [list XMN11 $nhv {w 20 l 4 nf 2} {ym xm VSS}] \
     [list XMN9  $nhv {w 20 l 1 nf 1} {xm NC ym}] \
     [list XMN10 $nhv {w 20 l 1 nf 1} {gb NC yo}] \
     [list XMN12 $nhv {w 20 l 4 nf 2} {yo xm VSS}] \
-    [list XMN   $nhv {w 25 l 0.5 nf 2} {VOUT gb VSS}] \
-    [list XMSS  $nhv {w 10 l 1 nf 1} {lsu ng VSS}] \
-    [list XMSL  $nhv {w 1 l 2 nf 1} {pg lsu VSS}] \
-    [list XPB   $nhv {w 2 l 0.5 nf 1} {gb ENB VSS}] \
-    [list XPGT  $nhv {w 1 l 0.5 nf 1} {gt ENB VSS}] \
     [list XPX   $nhv {w 1 l 0.5 nf 1} {xm ENB VSS}] \
-    [list XPVN  $nhv {w 1 l 0.5 nf 1} {vbn ENB VSS}] \
-    [list XPNG  $nhv {w 1 l 0.5 nf 1} {ng ENB VSS}] \
-    [list XPNT  $nhv {w 1 l 0.5 nf 1} {nt ENB VSS}] \
-    [list XPLS  $nhv {w 1 l 0.5 nf 1} {lsu ENB VSS}] \
-    [list XMNC  $nhv {w 20 l 20 nf 2} {vc ng VSS}] ]]
+    [list XMFN  $nhv {w 7.5 l 1 nf 1} {ga vbn gb}] \
+    [list XPB   $nhv {w 2 l 0.5 nf 1} {gb ENB VSS}] \
+    [list XMN   $nhv {w 25 l 0.5 nf 2} {VOUT gb VSS}] \
+    [list XPGT  $nhv {w 1 l 0.5 nf 1} {gt ENB VSS}] ]]
 
 # Folding sources and cascodes, mirrored about the axis
-lappend rows [list p [list \
+lappend rows [list p {axis XMC1 XMC2} [list \
     [list XMC1 $phv {w 20 l 1 nf 3} {ga PC FOLDP}] \
     [list XMF1 $phv {w 22 l 4 nf 20} {FOLDP PB VDD}] \
     [list XMF2 $phv {w 22 l 4 nf 20} {FOLDN PB VDD}] \
     [list XMC2 $phv {w 20 l 1 nf 3} {xm PC FOLDN}] ]]
 
-# Output device, loop mirror, stacks, start-up and switches
-lappend rows [list p [list \
+# Output device and stacks, then start-up and the loop mirror beside the spines
+lappend rows [list p right [list \
     [list XMP  $phv {w 25 l 0.5 nf 8} {VOUT ga VDD}] \
+    [list XPA  $phv {w 2 l 0.5 nf 1} {ga ENT VDD}] \
     [list XMFP $phv {w 15 l 1 nf 1} {gb vbp ga}] \
     [list XMD1 $phv {w 10 l 0.5 nf 1} {pd1 pd1 VDD}] \
     [list XMD2 $phv {w 4 l 1 nf 1} {vbp vbp pd1}] \
+    [list XPVP $phv {w 1 l 0.5 nf 1} {vbp ENT VDD}] \
     [list XMS2 $phv {w 20 l 4 nf 2} {vbn PB VDD}] \
-    [list XMLA $phv {w 16 l 8 nf 17} {rx pg VDD}] \
-    [list XMLD $phv {w 16 l 8 nf 1} {pg pg VDD}] \
-    [list XMLN $phv {w 16 l 8 nf 1} {ng pg VDD}] \
-    [list XMLT $phv {w 16 l 8 nf 1} {nt pg VDD}] \
-    [list XMLC $phv {w 16 l 8 nf 1} {vc vc VDD}] \
-    [list XMRI $phv {w 16 l 8 nf 4} {gt pg VDD}] \
     [list XMSP $phv {w 1 l 0.5 nf 1} {lsp ENB VDD}] \
     [list XMSQ $phv {w 0.42 l 20 nf 1} {lsq NB lsp}] \
     [list XMSR $phv {w 0.42 l 20 nf 1} {lsu NB lsq}] \
-    [list XPA  $phv {w 2 l 0.5 nf 1} {ga ENT VDD}] \
-    [list XPVP $phv {w 1 l 0.5 nf 1} {vbp ENT VDD}] \
-    [list XPPG $phv {w 1 l 0.5 nf 1} {pg ENT VDD}] ]]
+    [list XPPG $phv {w 1 l 0.5 nf 1} {pg ENT VDD}] \
+    [list XMRI $phv {w 16 l 8 nf 4} {gt pg VDD}] \
+    [list XMLA $phv {w 16 l 8 nf 17} {rx pg VDD}] \
+    [list XMLD $phv {w 16 l 8 nf 1} {pg pg VDD}] \
+    [list XMLC $phv {w 16 l 8 nf 1} {vc vc VDD}] \
+    [list XMLT $phv {w 16 l 8 nf 1} {nt pg VDD}] \
+    [list XMLN $phv {w 16 l 8 nf 1} {ng pg VDD}] ]]
 
 # MIM capacitors, top plate first. The generator draws no side over 30 um,
 # so the larger ones are four units each, the two Miller capacitors
 # interleaved.
 set miller {w 21.635 l 21.635}
 set clamp  {w 19.35 l 19.35}
-lappend rows [list c [list \
+lappend rows [list c {axis XCC1A XCC1D} [list \
     [list XCC1A $mim $miller {ga VOUT}] \
     [list XCC2A $mim $miller {gb VOUT}] \
     [list XCC1B $mim $miller {ga VOUT}] \
@@ -171,15 +177,9 @@ foreach half {left centre right} {
 }
 set units [concat dummy $order {L L L L L L} dummy]
 
-# Series strings: nodes from one end to the other. Odd units of a string turn
-# at the top, even ones at the bottom, so every pin lands on the bottom side.
-proc strings {name count first last} {
-    set result {}
-    for {set s 0} {$s < $count} {incr s} {
-        lappend result $name$s $first $last
-    }
-    return $result
-}
+# Series strings: nodes from one end to the other. The network's strings
+# start at the bottom, so every pin lands on the bottom side. The tail loop's
+# string starts at the top, next to the natives whose gates it drives.
 set chains [dict create \
     2a [list [list INN {*}[lmap i {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} {string cat r2a_$i}] FB]] \
     2b [list [list INP {*}[lmap i {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} {string cat r2b_$i}] VREF]] \
@@ -201,14 +201,14 @@ foreach kind $units {
     set length [expr {[llength [lindex $strings 0]] - 1}]
     set string [lindex $strings [expr {$count / $length}]]
     set k [expr {$count % $length}]
-    if {$k % 2 == 0} {
+    if {($k + ($kind eq "L")) % 2 == 0} {
         lappend ends [list [lindex $string $k] [lindex $string [expr {$k + 1}]]]
     } else {
         lappend ends [list [lindex $string [expr {$k + 1}]] [lindex $string $k]]
     }
 }
 
-set rows [linsert $rows 0 [list r [list \
+set rows [linsert $rows 0 [list r {axis XRES XRES} [list \
     [list XRES $rhi [list w 1.41 l 85.63 nx [llength $units] guard 1] $ends]]]]
 
 # ---------------------------------------------------------------- placement
@@ -222,7 +222,7 @@ set widths  {}
 set heights {}
 set r 0
 foreach row $rows {
-    lassign $row kind devices
+    lassign $row kind align devices
     set x 0
     set height 0
     foreach device $devices {
@@ -240,7 +240,49 @@ foreach row $rows {
     lappend heights $height
     incr r
 }
-set core_width [tcl::mathfunc::max {*}$widths]
+# Axis rows first, then the right-aligned ones against the widest of them
+set row_x {}
+set axis_of {}
+set r 0
+foreach row $rows {
+    lassign $row kind align devices
+    if {[lindex $align 0] eq "axis"} {
+        set left  [lindex [dict get $geoms [lindex $align 1] bbox] 0]
+        set right [lindex [dict get $geoms [lindex $align 2] bbox] 2]
+        lappend axis_of [expr {($left + $right) / 2}]
+    } else {
+        lappend axis_of {}
+    }
+    incr r
+}
+set axis 0
+set r 0
+foreach centre $axis_of {
+    if {$centre ne {}} {
+        set axis [expr {max($axis, $centre)}]
+    }
+    incr r
+}
+set right_side 0
+set r 0
+foreach centre $axis_of {
+    if {$centre ne {}} {
+        set right_side [expr {max($right_side, $axis - $centre + [lindex $widths $r])}]
+    }
+    incr r
+}
+set r 0
+foreach centre $axis_of {
+    set width [lindex $widths $r]
+    if {$centre ne {}} {
+        lappend row_x [expr {($axis - $centre) / 10 * 10}]
+    } else {
+        set right_side [expr {max($right_side, $width)}]
+        lappend row_x [expr {($right_side - $width) / 10 * 10}]
+    }
+    incr r
+}
+set core_width $right_side
 
 # ---------------------------------------------------------------- terminals
 
@@ -250,7 +292,7 @@ set terminals {}
 set taps      {}
 set r 0
 foreach row $rows {
-    lassign $row kind devices
+    lassign $row kind align devices
     foreach device $devices {
         lassign $device inst generator parameters nets
         set geom [dict get $geoms $inst]
@@ -300,9 +342,10 @@ foreach row $rows {
                 lassign [dict get $geom top] px0 py0 px1 py1
                 lassign [dict get $geom bbox] bx0 by0 bx1 by1
                 set tx [expr {($px0 + $px1) / 2}]
-                lappend taps [list metal4 [expr {$tx - [um 0.3]}] [expr {$by0 - [um 1.0]}] \
+                # The tab's via keeps 1.34 um from the plate (capm.11)
+                lappend taps [list metal4 [expr {$tx - [um 0.3]}] [expr {$by0 - [um 1.8]}] \
                                           [expr {$tx + [um 0.3]}] [expr {$py0 + [um 1.0]}] $r]
-                lappend terminals [list $r bottom $plate $tx [expr {$by0 - [um 0.8]}] metal4]
+                lappend terminals [list $r bottom $plate $tx [expr {$by0 - [um 1.6]}] metal4]
                 set bx [expr {$px1 - [um 2.0]}]
                 lappend terminals [list $r bottom $base $bx [expr {$by0 + [um 0.5]}] metal3]
             }
@@ -316,7 +359,7 @@ foreach row $rows {
 set rails {}
 set r 0
 foreach row $rows {
-    lassign $row kind devices
+    lassign $row kind align devices
     if {$kind eq "n" || $kind eq "p"} {
         set net [expr {$kind eq "n" ? "VSS" : "VDD"}]
         set height [lindex $heights $r]
@@ -347,7 +390,7 @@ foreach row $rows {
 set channels [dict create]
 foreach terminal $terminals {
     lassign $terminal r side net x y
-    dict lappend channels "$r $side" [list $net $x]
+    dict lappend channels "$r $side" [list $net [expr {$x + [lindex $row_x $r]}]]
 }
 set reach [dict create]
 dict for {channel list} $channels {
@@ -422,11 +465,11 @@ dict for {channel list} $channels {
 
 # ---------------------------------------------------------------- rows in place
 
+
 # Channel offsets count outward from the first track, which lies 1.2 um
 # beyond the row's taps (or its ring or plates).
 set first [um 2.2]
 set row_y {}
-set row_x {}
 set y 0
 set r 0
 foreach row $rows {
@@ -434,7 +477,6 @@ foreach row $rows {
     set above [expr {[dict exists $depth "$r top"] ? [dict get $depth "$r top"] : 0}]
     set base [expr {$y + $first + $below + [um 0.5]}]
     lappend row_y $base
-    lappend row_x [expr {(($core_width - [lindex $widths $r]) / 2) / 10 * 10}]
     set y [expr {$base + [lindex $heights $r] + $first + $above + [um 2.0]}]
     incr r
 }
@@ -442,7 +484,7 @@ set core_height $y
 
 set r 0
 foreach row $rows {
-    foreach device [lindex $row 1] {
+    foreach device [lindex $row 2] {
         select cell [lindex $device 0]
         move e [lindex $row_x $r]
         move n [expr {[lindex $row_y $r] - $r * [um 1000]}]
@@ -510,8 +552,6 @@ dict for {channel placed} $levels {
     dict for {net level} $placed {
         lassign $level offset x0 x1
         set ty [track_y $r $side $offset]
-        set x0 [expr {$x0 + [lindex $row_x $r]}]
-        set x1 [expr {$x1 + [lindex $row_x $r]}]
         if {[dict exists $spine_x $net]} {
             set x1 [dict get $spine_x $net]
             if {[dict exists $spine_span $net]} {
@@ -522,7 +562,9 @@ dict for {channel placed} $levels {
             }
             via34 $x1 $ty
         }
+        # A lone terminal still gets 0.24 um2 of metal4 (m4.4a)
         set half [expr {[width_of $net] / 2}]
+        set x1 [expr {max($x1, $x0 + [um 0.6])}]
         paint_box metal4 [expr {$x0 - $half}] [expr {$ty - $half}] [expr {$x1 + $half}] [expr {$ty + $half}]
     }
 }
@@ -552,7 +594,7 @@ foreach net $ports {
                 lassign $channel r side
                 lassign [dict get $placed $net] offset x0 x1
                 set ty [track_y $r $side $offset]
-                set x [expr {$x0 + [lindex $row_x $r]}]
+                set x $x0
                 box values [expr {$x - [um 0.1]}] [expr {$ty - [um 0.1]}] [expr {$x + [um 0.1]}] [expr {$ty + [um 0.1]}]
                 label $net c metal4
                 set found 1
@@ -575,4 +617,5 @@ puts [format "core %.2f um x %.2f um, %.0f um2" [expr {($x1 - $x0) / 200.0}] \
           [expr {($y1 - $y0) / 200.0}] [expr {($x1 - $x0) * ($y1 - $y0) / 40000.0}]]
 writeall force
 gds write recalsense_core.gds
+feedback save feedback.txt
 quit -noprompt

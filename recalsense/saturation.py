@@ -103,6 +103,78 @@ def kit_mosfets(texts):
     return devices
 
 
+# ---------------------------------------------------------------- extracted cells
+
+def _subcircuits(texts):
+    """Ports and instances of every subcircuit, {name: (ports, instances)}."""
+    cells, body = {}, None
+    for text in texts:
+        for line in _lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                body = cells.setdefault(words[1], (ports, []))[1]
+            elif words[0] == ".ends":
+                body = None
+            elif words[0].startswith("x") and body is not None:
+                body.append(_instance(line))
+    return cells
+
+
+def _flatten(cells, cell, nets, prefix, path, found):
+    ports, instances = cells[cell]
+    for name, connections, child in instances:
+        named = [nets.get(net, f"{prefix}{net}") for net in connections]
+        if KIT_MOSFET.match(child) and child not in cells:
+            if len(named) != 4:
+                raise SaturationError(f"{path}{name} has {len(named)} terminals")
+            drain, gate, source, body = named
+            found.setdefault((child, gate, body, frozenset((drain, source))), f"{path}{name}")
+        elif child in cells:
+            child_ports = cells[child][0]
+            if len(child_ports) != len(named):
+                raise SaturationError(f"{name} gives {len(named)} nets to {child}, "
+                                      f"which has {len(child_ports)} ports")
+            _flatten(cells, child, dict(zip(child_ports, named)), f"{prefix}{name}_", f"{path}{name}.", found)
+
+
+def schematic_names(extracted, schematic, cell):
+    """Schematic name of each kit MOSFET of an extracted cell, from its model and nets.
+
+    The schematic is flattened with the net names of a flat extraction (net
+    tail of instance xota becomes xota_tail). Parallel fingers share their
+    nets and take the first schematic device with those nets. A device with
+    every terminal on one net is a dummy and maps to None; any other device
+    without a schematic match fails.
+    """
+    drawn = _subcircuits([extracted]).get(cell)
+    cells = _subcircuits([schematic])
+    if drawn is None or cell not in cells:
+        raise SaturationError(f"{cell} is missing from the extracted or the schematic netlist")
+    ports = cells[cell][0]
+    if ports != drawn[0]:
+        raise SaturationError(f"{cell} has ports {drawn[0]} extracted and {ports} in the schematic")
+    found = {}
+    _flatten(cells, cell, {port: port for port in ports}, "", "", found)
+
+    names = {}
+    for name, nets, model in drawn[1]:
+        if not KIT_MOSFET.match(model):
+            continue
+        if len(nets) != 4:
+            raise SaturationError(f"{name} has {len(nets)} terminals")
+        drain, gate, source, body = nets
+        if len(set(nets)) == 1:
+            names[name] = None
+            continue
+        key = (model, gate, body, frozenset((drain, source)))
+        if key not in found:
+            raise SaturationError(f"extracted {name} ({model}, d {drain} g {gate} s {source}) "
+                                  f"has no schematic device")
+        names[name] = found[key]
+    return names
+
+
 # ---------------------------------------------------------------- readings
 
 @dataclass(frozen=True)

@@ -12,7 +12,7 @@ from recalsense.trim import BITS, COMMON_MODE
 
 ROOT = Path(__file__).resolve().parent.parent
 
-LEVELS    = ("ip/wireload.spice", "ip/recalsense_core.spice", "ip/recalsense.spice")
+LEVELS    = ("ip/wireload.spice", "ip/recalsense.spice")
 TRIM_TEMP = 27.0
 TRIM_VDD  = 3.3
 REFERENCE = 0.5

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from recalsense.saturation import (Device, Reading, Row, SaturationError, kit_mosfets,
-                                   margin, read_points, tightest, worst)
+                                   margin, read_points, schematic_names, tightest, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("margins", ROOT / "bench" / "margins.py")
@@ -147,11 +147,83 @@ def test_exclusions_match_the_circuit():
              for cell in ("recalsense_bias", "recalsense_ota", "recalsense_diffnet",
                           "recalsense_trimdac", "recalsense_core")]
     devices = kit_mosfets(texts + [(ROOT / "ip" / "wireload.spice").read_text(), deck])
-    margins.check_exclusions(devices)
+    margins.check_exclusions([device.path for device in devices])
     assert margins.exclusion("xcore.xota.xmw") == "replica-loop switch"
     assert margins.exclusion("xcore.xota.xm1a") is None
 
 
 def test_stale_exclusion_fails():
     with pytest.raises(margins.BenchError):
-        margins.check_exclusions([NMOS, PMOS])
+        margins.check_exclusions([NMOS.path, PMOS.path])
+
+
+# ---------------------------------------------------------------- extracted cells
+
+SCHEMATIC = """
+.subckt amp vdd vss in out
+xst vdd vss in mid stage
+xm3 out mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+.ends amp
+.subckt stage vdd vss a y
+xm1 y a vss vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1
+xm2 y y p vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+xm4 p p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+.ends stage
+"""
+
+EXTRACTED = """
+* amp, extracted
+.subckt amp vdd vss in out
+X0 mid in vss vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1
+X1 vss in mid vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1
+X2 mid mid xst_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+X3 out mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+X4 vss vss vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1
+X5 mid out vss sky130_fd_pr__res_high_po_1p41 l=10
+X6 xst_p xst_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+.ends amp
+"""
+
+
+def test_extracted_devices_take_their_schematic_names():
+    names = schematic_names(EXTRACTED, SCHEMATIC, "amp")
+    assert names == {"x0": "xst.xm1", "x1": "xst.xm1", "x2": "xst.xm2", "x3": "xm3", "x4": None,
+                     "x6": "xst.xm4"}
+
+
+def test_extracted_device_on_the_wrong_net_fails():
+    wrong = EXTRACTED.replace("X3 out mid", "X3 out in")
+    with pytest.raises(SaturationError, match="x3"):
+        schematic_names(wrong, SCHEMATIC, "amp")
+
+
+def test_extracted_device_of_the_wrong_kind_fails():
+    wrong = EXTRACTED.replace("X3 out mid vss vss sky130_fd_pr__nfet_g5v0d10v5",
+                              "X3 out mid vss vss sky130_fd_pr__nfet_05v0_nvt")
+    with pytest.raises(SaturationError, match="x3"):
+        schematic_names(wrong, SCHEMATIC, "amp")
+
+
+def test_extracted_ports_must_agree():
+    with pytest.raises(SaturationError, match="ports"):
+        schematic_names(EXTRACTED.replace("amp vdd vss in out", "amp vdd vss out in"), SCHEMATIC, "amp")
+
+
+def test_missing_extracted_cell_fails():
+    with pytest.raises(SaturationError, match="missing"):
+        schematic_names(EXTRACTED, SCHEMATIC, "other")
+
+
+def test_bench_names_the_core_devices_and_keeps_the_others(monkeypatch, tmp_path):
+    (tmp_path / "amp.spice").write_text(SCHEMATIC)
+    monkeypatch.setattr(margins, "ROOT", tmp_path)
+    monkeypatch.setattr(margins, "CORE", "amp")
+    monkeypatch.setattr(margins, "SCHEMATIC", ("amp.spice",))
+    devices = [Device("xcore.x3", "sky130_fd_pr__nfet_g5v0d10v5", 1),
+               Device("xcore.x4", "sky130_fd_pr__nfet_05v0_nvt", 1),
+               Device("xbias.xm1", "sky130_fd_pr__nfet_g5v0d10v5", 1)]
+    paths = margins.schematic_paths(devices, EXTRACTED)
+    assert paths == {"xcore.x3": "xcore.xm3", "xcore.x4": None, "xbias.xm1": "xbias.xm1"}
+    assert margins.exclusion(paths["xcore.x4"]) == "layout dummies"
+    with pytest.raises(margins.BenchError):
+        margins.schematic_paths([Device("xcore.x9", "sky130_fd_pr__nfet_05v0_nvt", 1)], EXTRACTED)

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# startup.py   Start-up deck run on the drawn core
+# ----------------------------------------------------------------------------
+
+# The start-up transients are in bench/startup.sp. They probe the tail loop's
+# start-up device by name, and the extracted core numbers its devices, so the
+# deck is run from here with that name swapped for the extracted device that
+# has the same nets. post.py judges the run as before.
+
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from recalsense.measure import MeasureError                                 # noqa: E402
+from recalsense.saturation import SaturationError, schematic_names          # noqa: E402
+from recalsense.session import ERROR_LINE, SETUP                            # noqa: E402
+from recalsense.tester import BenchError, setup                             # noqa: E402
+
+TEMPLATE  = ROOT / "bench" / "startup.sp"
+LEVELS    = ("ip/wireload.spice", "ip/recalsense.spice")
+CORE      = "recalsense_core"
+SCHEMATIC = ("ip/recalsense_core.spice", "ip/recalsense_ota.spice", "ip/recalsense_diffnet.spice")
+PROBE     = "xdut.xcore.xota.xmsl."
+DEVICE    = "xota.xmsl"
+
+
+def extracted_instance(netlist_text, schematic_text):
+    """Instance of the extracted core that is the schematic's start-up device, or None
+    when the core in the netlist is the schematic's."""
+    marker = f".subckt {CORE}"
+    lines = netlist_text.lower().splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith(marker)), None)
+    if start is None:
+        raise BenchError(f"{CORE} is not in the netlist")
+    body = lines[start + 1:]
+    end = next((index for index, line in enumerate(body) if line.startswith(".ends")), None)
+    if end is None:
+        raise BenchError(f"{CORE} has no .ends")
+    if any(line.startswith("xota ") for line in body[:end]):
+        return None
+    names = schematic_names(netlist_text, schematic_text, CORE)
+    matches = sorted(name for name, path in names.items() if path == DEVICE)
+    if len(matches) != 1:
+        raise BenchError(f"{len(matches)} extracted devices are {DEVICE}")
+    return matches[0]
+
+
+def deck_text(template, header, netlist, levels, instance):
+    """The template with the sign-off's files in place of its includes."""
+    lines = template.splitlines()
+    if not lines or lines[0].startswith("."):
+        raise BenchError("the template has no title line")
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    text = "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"',
+                      *[f'.include "{level}"' for level in levels], *body]) + "\n"
+    if PROBE not in text:
+        raise BenchError(f"the template does not probe {PROBE}")
+    if instance is not None:
+        text = text.replace(PROBE, f"xdut.xcore.{instance}.")
+    return text
+
+
+def load_post():
+    spec = importlib.util.spec_from_file_location("post", ROOT / "bench" / "post.py")
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
+    return post
+
+
+def main():
+    try:
+        run = setup(LEVELS)
+        schematic = "\n".join((ROOT / name).read_text() for name in SCHEMATIC)
+        instance = extracted_instance(run.netlist.read_text(), schematic)
+        deck = run.folder / "startup.sp"
+        deck.write_text(deck_text(TEMPLATE.read_text(), run.header, run.netlist, run.levels, instance))
+        (run.folder / ".spiceinit").write_text("\n".join(SETUP) + "\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        (run.folder / "run.log").write_text(output)
+        errors = [line for line in output.splitlines() if ERROR_LINE.search(line)]
+        if result.returncode != 0 or errors:
+            raise BenchError("ngspice failed: " + ("; ".join(errors[:4]) or f"exit status {result.returncode}"))
+        print(f"startup: core start-up device {instance or PROBE}", file=sys.stderr)
+        load_post().startup(run.folder)
+    except (BenchError, SaturationError, MeasureError, OSError) as exc:
+        print(f"startup: failed: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

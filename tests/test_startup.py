@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# test_startup.py   Start-up deck on made-up netlists
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("startup", ROOT / "bench" / "startup.py")
+startup = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(startup)
+
+SCHEMATIC = """
+.subckt recalsense_core vdd vss pg
+xota vdd vss pg recalsense_ota
+.ends recalsense_core
+.subckt recalsense_ota vdd vss pg
+xmsl pg lsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
+xmss lsu pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+.ends recalsense_ota
+"""
+
+EXTRACTED = """
+* recalsense_core, extracted by Magic
+.subckt recalsense_core vdd vss pg
+X0 xota_lsu pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+X1 pg xota_lsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
+.ends recalsense_core
+"""
+
+TEMPLATE = """startup.sp   title
+.include ip/wireload.spice
+.include ip/recalsense.spice
+VDD vdd 0 {vdd}
+.control
+let su_tail = @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
+.endc
+.end
+"""
+
+
+def test_extracted_start_up_device_is_found_by_its_nets():
+    assert startup.extracted_instance(EXTRACTED, SCHEMATIC) == "x1"
+
+
+def test_schematic_core_keeps_its_names():
+    assert startup.extracted_instance(SCHEMATIC, SCHEMATIC) is None
+
+
+def test_missing_core_fails():
+    with pytest.raises(startup.BenchError):
+        startup.extracted_instance(".subckt other a\n.ends other\n", SCHEMATIC)
+
+
+def test_start_up_device_drawn_twice_fails():
+    # Probing one of two parallel fingers would read half the current
+    twice = EXTRACTED.replace(".ends", "X2 pg xota_lsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2\n.ends")
+    with pytest.raises(startup.BenchError, match="2 extracted"):
+        startup.extracted_instance(twice, SCHEMATIC)
+
+
+def test_deck_takes_the_sign_off_files_and_the_extracted_name():
+    text = startup.deck_text(TEMPLATE, "h.spice", "n.spice", ["w.spice"], "x1")
+    lines = text.splitlines()
+    assert lines[0] == "startup.sp   title"
+    assert lines[1:4] == ['.include "h.spice"', '.include "n.spice"', '.include "w.spice"']
+    assert "ip/" not in text
+    assert "@m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5[id]" in text
+    assert "xota.xmsl" not in text
+
+
+def test_deck_without_the_probe_fails():
+    with pytest.raises(startup.BenchError):
+        startup.deck_text(TEMPLATE.replace("xota.xmsl", "xota.xmss"), "h", "n", [], "x1")
+
+
+def test_deck_without_a_title_fails():
+    with pytest.raises(startup.BenchError):
+        startup.deck_text(".include a\n" + TEMPLATE, "h", "n", [], None)
