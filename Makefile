@@ -7,14 +7,28 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep trim margins
 
-.PHONY: check test signoff table pair-char crossings mismatch
+.PHONY: check test layout layout-picture signoff table pair-char crossings mismatch
 
 # ---------------------------------------------------------------- CI
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# The core's GDS, from the Magic script; neither it nor the .mag is committed
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^core ' build/layout/magic.log
+	@test -s build/layout/recalsense_core.gds
+
+# The picture in the README, generated from the GDS by KLayout
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/recalsense_core.gds doc/figures/recalsense_core.png
 
 # SIGNOFF OPEN (pending rows only) exits 0, FAIL and ERROR do not.
 signoff:

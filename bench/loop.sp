@@ -4,6 +4,8 @@ loop.sp   Closed-loop bandwidth and loop gain
 * ----------------------------------------------------------------------------
 
 .include ip/wireload.spice
+.include ip/recalsense_bias.spice
+.include ip/recalsense_trimdac.spice
 .include ip/recalsense_core.spice
 
 * --------------------------------------------------------------- sources

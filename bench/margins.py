@@ -11,8 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from recalsense.saturation import (PARAMETERS, SaturationError, kit_mosfets,   # noqa: E402
-                                   read_points, rows, schematic_names, tightest, worst)
+from recalsense.saturation import (PARAMETERS, Reading, SaturationError,       # noqa: E402
+                                   kit_mosfets, read_points, rows, schematic_names,
+                                   tightest, worst)
 from recalsense.session import ERROR_LINE                                      # noqa: E402
 from recalsense.tester import BenchError, environment, setup                   # noqa: E402
 
@@ -73,23 +74,38 @@ def check_exclusions(paths):
 # ---------------------------------------------------------------- names
 
 def schematic_paths(devices, netlist_text):
-    """Schematic path of each device; the drawn core's devices are matched by their nets.
+    """Schematic path of each device, and the paths of those drawn reversed.
 
-    A dummy of the drawn core maps to None.
+    The drawn core's devices are matched by their nets; a dummy maps to None.
     """
+    paths = {device.path: device.path for device in devices}
     extracted = [device for device in devices if device.path.startswith(CORE_PATH)
                  and device.path.count(".") == 1]
     if not extracted:
-        return {device.path: device.path for device in devices}
+        return paths, set()
     schematic = "\n".join((ROOT / name).read_text() for name in SCHEMATIC)
     names = schematic_names(netlist_text, schematic, CORE)
-    paths = {device.path: device.path for device in devices}
+    reversed_paths = set()
     for device in extracted:
         instance = device.path[len(CORE_PATH):]
         if instance not in names:
             raise BenchError(f"{device.path} is not a device of the extracted {CORE}")
-        paths[device.path] = None if names[instance] is None else CORE_PATH + names[instance]
-    return paths
+        drawn = names[instance]
+        paths[device.path] = None if drawn.path is None else CORE_PATH + drawn.path
+        if drawn.reversed:
+            reversed_paths.add(device.path)
+    return paths, reversed_paths
+
+
+def orient(readings, reversed_paths):
+    """Readings of devices drawn with drain and source swapped, in the schematic's orientation.
+
+    BSIM4 gives vds at the terminals as drawn, but vdsat and id of the device
+    as it conducts, so only vds turns.
+    """
+    return {point: {path: Reading(-value.vds, value.vdsat, value.id) if path in reversed_paths else value
+                    for path, value in values.items()}
+            for point, values in readings.items()}
 
 
 # ---------------------------------------------------------------- points
@@ -206,7 +222,7 @@ def run(log):
     devices = kit_mosfets([netlist.read_text(), *(level.read_text() for level in levels), circuit])
     if not devices:
         raise BenchError("no kit MOSFET found in the netlists")
-    paths = schematic_paths(devices, netlist.read_text())
+    paths, reversed_paths = schematic_paths(devices, netlist.read_text())
     check_exclusions([path for path in paths.values() if path is not None])
     points = operating_points(vdd)
 
@@ -225,6 +241,7 @@ def run(log):
     # The loop must hold VOUT at each point, or the margins describe a dead circuit
     names = [name for name, _, _ in points]
     readings, outputs = read_points(result.stdout, devices, names)
+    readings = orient(readings, reversed_paths)
     for name, _, difference in points:
         expected = GAIN * difference + REFERENCE
         if abs(outputs[name] - expected) > VOUT_BAND:

@@ -44,7 +44,7 @@ def extracted_instance(netlist_text, schematic_text):
     if any(line.startswith("xota ") for line in body[:end]):
         return None
     names = schematic_names(netlist_text, schematic_text, CORE)
-    matches = sorted(name for name, path in names.items() if path == DEVICE)
+    matches = sorted(name for name, drawn in names.items() if drawn.path == DEVICE)
     if len(matches) != 1:
         raise BenchError(f"{len(matches)} extracted devices are {DEVICE}")
     return matches[0]

@@ -129,7 +129,7 @@ def _flatten(cells, cell, nets, prefix, path, found):
             if len(named) != 4:
                 raise SaturationError(f"{path}{name} has {len(named)} terminals")
             drain, gate, source, body = named
-            found.setdefault((child, gate, body, frozenset((drain, source))), f"{path}{name}")
+            found.setdefault((child, gate, body, frozenset((drain, source))), (f"{path}{name}", drain))
         elif child in cells:
             child_ports = cells[child][0]
             if len(child_ports) != len(named):
@@ -138,14 +138,20 @@ def _flatten(cells, cell, nets, prefix, path, found):
             _flatten(cells, child, dict(zip(child_ports, named)), f"{prefix}{name}_", f"{path}{name}.", found)
 
 
-def schematic_names(extracted, schematic, cell):
-    """Schematic name of each kit MOSFET of an extracted cell, from its model and nets.
+@dataclass(frozen=True)
+class Drawn:
+    path: str | None    # schematic path, None for a dummy
+    reversed: bool      # drawn with drain and source the other way round
 
-    The schematic is flattened with the net names of a flat extraction (net
-    tail of instance xota becomes xota_tail). Parallel fingers share their
-    nets and take the first schematic device with those nets. A device with
-    every terminal on one net is a dummy and maps to None; any other device
-    without a schematic match fails.
+
+def schematic_names(extracted, schematic, cell):
+    """Schematic name and orientation of each kit MOSFET of an extracted cell.
+
+    Devices are matched on their model and nets. The schematic is flattened
+    with the net names of a flat extraction (net tail of instance xota
+    becomes xota_tail). Parallel fingers share their nets and take the first
+    schematic device with those nets. A device with every terminal on one net
+    is a dummy; any other device without a schematic match fails.
     """
     drawn = _subcircuits([extracted]).get(cell)
     cells = _subcircuits([schematic])
@@ -165,13 +171,14 @@ def schematic_names(extracted, schematic, cell):
             raise SaturationError(f"{name} has {len(nets)} terminals")
         drain, gate, source, body = nets
         if len(set(nets)) == 1:
-            names[name] = None
+            names[name] = Drawn(None, False)
             continue
         key = (model, gate, body, frozenset((drain, source)))
         if key not in found:
             raise SaturationError(f"extracted {name} ({model}, d {drain} g {gate} s {source}) "
                                   f"has no schematic device")
-        names[name] = found[key]
+        path, schematic_drain = found[key]
+        names[name] = Drawn(path, drain != schematic_drain)
     return names
 
 

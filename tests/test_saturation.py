@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from recalsense.saturation import (Device, Reading, Row, SaturationError, kit_mosfets,
+from recalsense.saturation import (Device, Drawn, Reading, Row, SaturationError, kit_mosfets,
                                    margin, read_points, schematic_names, tightest, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -187,8 +187,9 @@ X6 xst_p xst_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 
 def test_extracted_devices_take_their_schematic_names():
     names = schematic_names(EXTRACTED, SCHEMATIC, "amp")
-    assert names == {"x0": "xst.xm1", "x1": "xst.xm1", "x2": "xst.xm2", "x3": "xm3", "x4": None,
-                     "x6": "xst.xm4"}
+    assert names == {"x0": Drawn("xst.xm1", False), "x1": Drawn("xst.xm1", True),
+                     "x2": Drawn("xst.xm2", False), "x3": Drawn("xm3", False),
+                     "x4": Drawn(None, False), "x6": Drawn("xst.xm4", False)}
 
 
 def test_extracted_device_on_the_wrong_net_fails():
@@ -222,8 +223,17 @@ def test_bench_names_the_core_devices_and_keeps_the_others(monkeypatch, tmp_path
     devices = [Device("xcore.x3", "sky130_fd_pr__nfet_g5v0d10v5", 1),
                Device("xcore.x4", "sky130_fd_pr__nfet_05v0_nvt", 1),
                Device("xbias.xm1", "sky130_fd_pr__nfet_g5v0d10v5", 1)]
-    paths = margins.schematic_paths(devices, EXTRACTED)
+    paths, reversed_paths = margins.schematic_paths(devices, EXTRACTED)
     assert paths == {"xcore.x3": "xcore.xm3", "xcore.x4": None, "xbias.xm1": "xbias.xm1"}
+    assert reversed_paths == set()
     assert margins.exclusion(paths["xcore.x4"]) == "layout dummies"
     with pytest.raises(margins.BenchError):
         margins.schematic_paths([Device("xcore.x9", "sky130_fd_pr__nfet_05v0_nvt", 1)], EXTRACTED)
+
+
+def test_reversed_device_reads_in_the_schematic_orientation():
+    readings = {"p": {"xcore.x1": Reading(-0.5, 0.1, 2e-6), "xcore.x0": Reading(0.5, 0.1, 2e-6)}}
+    oriented = margins.orient(readings, {"xcore.x1"})
+    assert oriented["p"]["xcore.x1"] == Reading(0.5, 0.1, 2e-6)
+    assert oriented["p"]["xcore.x0"] == Reading(0.5, 0.1, 2e-6)
+    assert margin(1, oriented["p"]["xcore.x1"].vds, 0.1) == pytest.approx(0.4)
