@@ -15,7 +15,14 @@ source [file join $here draw.tcl]
 load recalsense_core
 cellname delete (UNNAMED)
 
-set power_nets [dict create VSS [um 2.0] VDD [um 2.0]]
+# Supply tracks are 3 um of metal4 and their spines 6 um of metal3, so that
+# the drop from the pins to the farthest tap stays near a millivolt.
+set power_nets  [dict create VSS [um 3.0] VDD [um 3.0]]
+set power_spine [um 6.0]
+
+# Spines nearest the rows first: the tail loop's nodes, whose capacitance
+# disturbs the loop on a common-mode step
+set first_spines {gbr rga rx ng nt ts vc}
 
 # ---------------------------------------------------------------- devices
 
@@ -72,17 +79,17 @@ lappend rows [list n {axis XM2E XM2H} [list \
 # Tail-loop natives and sinks, beside the spines. gbr's capacitance steals R
 # current while the common mode slews, so MNB sits next to MB1's column.
 lappend rows [list n right [list \
+    [list DC1  $nvt $dummy_n {VSS VSS VSS}] \
+    [list XMK1 $nvt $pair {pg rx dmb}] \
+    [list XMW  $nvt {w 20 l 1 nf 1} {tail vc ts}] \
+    [list DC2  $nvt $dummy_n {VSS VSS VSS}] \
     [list XMSS $nhv {w 10 l 1 nf 1} {lsu ng VSS}] \
     [list XMSL $nhv {w 1 l 2 nf 1} {pg lsu VSS}] \
     [list XPLS $nhv {w 1 l 0.5 nf 1} {lsu ENB VSS}] \
     [list XPNG $nhv {w 1 l 0.5 nf 1} {ng ENB VSS}] \
     [list XMNC $nhv {w 20 l 20 nf 2} {vc ng VSS}] \
     [list XMNR $nhv {w 20 l 20 nf 2} {ng ng VSS}] \
-    [list XMNB $nhv {w 20 l 20 nf 2} {gbr ng VSS}] \
-    [list DC1  $nvt $dummy_n {VSS VSS VSS}] \
-    [list XMK1 $nvt $pair {pg rx dmb}] \
-    [list XMW  $nvt {w 20 l 1 nf 1} {tail vc ts}] \
-    [list DC2  $nvt $dummy_n {VSS VSS VSS}] ]]
+    [list XMNB $nhv {w 20 l 20 nf 2} {gbr ng VSS}] ]]
 
 # Tail halves either side of their reference
 lappend rows [list n {axis XMTA XMTB} [list \
@@ -406,17 +413,23 @@ dict for {net channelset} $reach {
 }
 # Power spines outermost
 set signal_spines [lsort [lmap net $spines {expr {[dict exists $power_nets $net] ? [continue] : $net}}]]
+set ordered [lmap net $first_spines {expr {[lsearch $signal_spines $net] >= 0 ? $net : [continue]}}]
+foreach net $signal_spines {
+    if {[lsearch $ordered $net] < 0} {
+        lappend ordered $net
+    }
+}
 set spine_x [dict create]
 set x [expr {$core_width + [um 4.0]}]
-foreach net $signal_spines {
+foreach net $ordered {
     dict set spine_x $net $x
     incr x $track_pitch
 }
 foreach net [lsort [dict keys $power_nets]] {
     if {[lsearch $spines $net] >= 0} {
-        incr x [um 2.0]
+        incr x [expr {$power_spine / 2 + [um 0.6]}]
         dict set spine_x $net $x
-        incr x [um 3.0]
+        incr x [expr {$power_spine / 2 + [um 0.6]}]
     }
 }
 set right_edge [expr {$x + [um 2.0]}]
@@ -573,7 +586,7 @@ dict for {channel placed} $levels {
 dict for {net span} $spine_span {
     lassign $span y0 y1
     set x [dict get $spine_x $net]
-    set half [expr {[width_of $net] / 2}]
+    set half [expr {[dict exists $power_nets $net] ? $power_spine / 2 : [width_of $net] / 2}]
     paint_box metal3 [expr {$x - $half}] [expr {$y0 - $half}] [expr {$x + $half}] [expr {$y1 + $half}]
 }
 
