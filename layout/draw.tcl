@@ -200,19 +200,31 @@ proc width_of {net} {
 
 # Packs the track intervals of one channel into levels, left edge first.
 # Each interval is {net x0 x1}; returns {net level} pairs and the level count.
-proc pack {intervals} {
+# A net in isolated keeps the levels either side of it empty along its span,
+# and never takes level 0, which lies next to the supply tracks.
+proc pack {intervals {isolated {}}} {
     set levels {}
     set placed {}
     foreach item [lsort -integer -index 1 $intervals] {
         lassign $item net x0 x1
-        set level 0
-        while {$level < [llength $levels] && [lindex $levels $level] + [um 1.2] > $x0} {
+        set alone [expr {[lsearch $isolated $net] >= 0}]
+        set level [expr {$alone ? 1 : 0}]
+        while 1 {
+            set free 1
+            foreach used [expr {$alone ? [list [expr {$level - 1}] $level [expr {$level + 1}]] : $level}] {
+                if {$used < [llength $levels] && [lindex $levels $used] + [um 1.2] > $x0} {
+                    set free 0
+                }
+            }
+            if {$free} break
             incr level
         }
-        if {$level == [llength $levels]} {
-            lappend levels $x1
-        } else {
-            lset levels $level $x1
+        set top [expr {$alone ? $level + 1 : $level}]
+        while {[llength $levels] <= $top} {
+            lappend levels -1000000000
+        }
+        foreach used [expr {$alone ? [list [expr {$level - 1}] $level $top] : $level}] {
+            lset levels $used [expr {max([lindex $levels $used], $x1)}]
         }
         lappend placed [list $net $level]
     }

@@ -24,6 +24,11 @@ set power_spine [um 6.0]
 # disturbs the loop on a common-mode step
 set first_spines {gbr rga rx ng nt ts vc}
 
+# gbr, the foot of the tail loop's R, moves VOUT by about 0.5 mV per fF on a
+# common-mode step, most of all from the inputs and the supply. Its tracks
+# and spine keep an empty neighbour on each side.
+set isolated {gbr}
+
 # ---------------------------------------------------------------- devices
 
 set nvt  sky130_fd_pr__nfet_05v0_nvt
@@ -76,7 +81,8 @@ lappend rows [list n {axis XM2E XM2H} [list \
     [list XMB1 $nvt $pair {dmb gbr ts}] \
     [list DB2  $nvt $dummy_n {VSS VSS VSS}] ]]
 
-# Tail-loop natives and sinks, beside the spines. gbr's capacitance steals R
+# Tail-loop natives and sinks, beside the spines. gbr, ng and the other loop
+# nodes slow the loop's answer to a common-mode step with every femtofarad.. gbr's capacitance steals R
 # current while the common mode slews, so MNB sits next to MB1's column.
 lappend rows [list n right [list \
     [list DC1  $nvt $dummy_n {VSS VSS VSS}] \
@@ -90,6 +96,20 @@ lappend rows [list n right [list \
     [list XMNC $nhv {w 20 l 20 nf 2} {vc ng VSS}] \
     [list XMNR $nhv {w 20 l 20 nf 2} {ng ng VSS}] \
     [list XMNB $nhv {w 20 l 20 nf 2} {gbr ng VSS}] ]]
+
+# Loop mirror and start-up over the loop's sinks, so that pg, ng, rx and vc,
+# whose capacitance slows the loop on a common-mode step, stay short
+lappend rows [list p right [list \
+    [list XMSP $phv {w 1 l 0.5 nf 1} {lsp ENB VDD}] \
+    [list XMSQ $phv {w 0.42 l 20 nf 1} {lsq NB lsp}] \
+    [list XMSR $phv {w 0.42 l 20 nf 1} {lsu NB lsq}] \
+    [list XPPG $phv {w 1 l 0.5 nf 1} {pg ENT VDD}] \
+    [list XMRI $phv {w 16 l 8 nf 4} {gt pg VDD}] \
+    [list XMLA $phv {w 16 l 8 nf 17} {rx pg VDD}] \
+    [list XMLD $phv {w 16 l 8 nf 1} {pg pg VDD}] \
+    [list XMLC $phv {w 16 l 8 nf 1} {vc vc VDD}] \
+    [list XMLT $phv {w 16 l 8 nf 1} {nt pg VDD}] \
+    [list XMLN $phv {w 16 l 8 nf 1} {ng pg VDD}] ]]
 
 # Tail halves either side of their reference
 lappend rows [list n {axis XMTA XMTB} [list \
@@ -127,7 +147,7 @@ lappend rows [list p {axis XMC1 XMC2} [list \
     [list XMF2 $phv {w 22 l 4 nf 20} {FOLDN PB VDD}] \
     [list XMC2 $phv {w 20 l 1 nf 3} {xm PC FOLDN}] ]]
 
-# Output device and stacks, then start-up and the loop mirror beside the spines
+# Output device and stacks
 lappend rows [list p right [list \
     [list XMP  $phv {w 25 l 0.5 nf 8} {VOUT ga VDD}] \
     [list XPA  $phv {w 2 l 0.5 nf 1} {ga ENT VDD}] \
@@ -135,17 +155,7 @@ lappend rows [list p right [list \
     [list XMD1 $phv {w 10 l 0.5 nf 1} {pd1 pd1 VDD}] \
     [list XMD2 $phv {w 4 l 1 nf 1} {vbp vbp pd1}] \
     [list XPVP $phv {w 1 l 0.5 nf 1} {vbp ENT VDD}] \
-    [list XMS2 $phv {w 20 l 4 nf 2} {vbn PB VDD}] \
-    [list XMSP $phv {w 1 l 0.5 nf 1} {lsp ENB VDD}] \
-    [list XMSQ $phv {w 0.42 l 20 nf 1} {lsq NB lsp}] \
-    [list XMSR $phv {w 0.42 l 20 nf 1} {lsu NB lsq}] \
-    [list XPPG $phv {w 1 l 0.5 nf 1} {pg ENT VDD}] \
-    [list XMRI $phv {w 16 l 8 nf 4} {gt pg VDD}] \
-    [list XMLA $phv {w 16 l 8 nf 17} {rx pg VDD}] \
-    [list XMLD $phv {w 16 l 8 nf 1} {pg pg VDD}] \
-    [list XMLC $phv {w 16 l 8 nf 1} {vc vc VDD}] \
-    [list XMLT $phv {w 16 l 8 nf 1} {nt pg VDD}] \
-    [list XMLN $phv {w 16 l 8 nf 1} {ng pg VDD}] ]]
+    [list XMS2 $phv {w 20 l 4 nf 2} {vbn PB VDD}] ]]
 
 # MIM capacitors, top plate first. The generator draws no side over 30 um,
 # so the larger ones are four units each, the two Miller capacitors
@@ -422,8 +432,14 @@ foreach net $signal_spines {
 set spine_x [dict create]
 set x [expr {$core_width + [um 4.0]}]
 foreach net $ordered {
-    dict set spine_x $net $x
-    incr x $track_pitch
+    if {[lsearch $isolated $net] >= 0} {
+        incr x $track_pitch
+        dict set spine_x $net $x
+        incr x [expr {2 * $track_pitch}]
+    } else {
+        dict set spine_x $net $x
+        incr x $track_pitch
+    }
 }
 foreach net [lsort [dict keys $power_nets]] {
     if {[lsearch $spines $net] >= 0} {
@@ -466,7 +482,7 @@ dict for {channel list} $channels {
         }
         lappend intervals [list $net $x0 $x1]
     }
-    lassign [pack $intervals] assignment count
+    lassign [pack $intervals $isolated] assignment count
     incr offset [expr {$wire_width / 2}]
     foreach item $assignment {
         lassign $item net level
@@ -623,6 +639,16 @@ foreach net $ports {
 }
 
 # ---------------------------------------------------------------- output
+
+set r 0
+foreach row $rows {
+    puts [format "row %d %s x %.2f to %.2f um, y %.2f to %.2f um, %d devices" $r [lindex $row 0] \
+              [expr {[lindex $row_x $r] / 200.0}] [expr {([lindex $row_x $r] + [lindex $widths $r]) / 200.0}] \
+              [expr {[lindex $row_y $r] / 200.0}] [expr {([lindex $row_y $r] + [lindex $heights $r]) / 200.0}] \
+              [llength [lindex $row 2]]]
+    incr r
+}
+puts [format "spines %d, from x = %.2f um" [llength $ordered] [expr {($core_width + [um 4.0]) / 200.0}]]
 
 select top cell
 lassign [box values] x0 y0 x1 y1
