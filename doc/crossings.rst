@@ -27,10 +27,11 @@ cmrr_span (trim at the ends of its span), dac and dacconv (trim DAC) and
 margins (every saturated device). The dac bench runs its ten fixed-seed
 mismatch samples at each crossing. The run is
 ``signoff sim signoff/crossings/recalsense_crossings.toml startup ota_ac loop
-cmstep transfer cmrr_span dac dacconv margins --corner <the four> -j 7``, on
-the schematic with junction areas and the wire-load estimate. It takes about
-six minutes on seven cores. It was run three times: before MNT was widened,
-after it, and on the final circuit.
+cmstep transfer cmrr_span dac dacconv margins --corner <the four> -j 7``.
+It was run three times on the schematic with junction areas and the
+wire-load estimate (before MNT was widened, after it, and on the final
+circuit), and then on the drawn core's extraction, before and after the
+layout changes of doc/failures.rst item 20. Section 3 gives the last run.
 
 2. What the first run found
 ---------------------------
@@ -46,38 +47,48 @@ signoff/recalsense.toml, so that CI judges every row at it.
 3. Figures
 ----------
 
-The table gives the figures of the last run, on the final circuit (MNT
-widened, item 15, and Miller capacitors of about 3.8 pF, item 16), from
-the schematic. Where a row has mismatch samples the worst sample is given.
+The table gives the figures of the last run, on the final circuit with the
+core drawn: every bench that holds the core simulates its extraction
+(capacitance only), with the bias cell and the trim DAC from their
+schematics. dac_conv_pm and dac_conv_settle come from the trim DAC alone,
+on its schematic. Where a row has mismatch samples the worst sample is
+given. The run took 3.5 minutes on seven cores.
 
 =====================  =============  ================  ================  ==========  ==========
 Row                    Limit          ss_cold_lv_rclow  ff_hot_lv_rchigh  ff_cold_hv  ss_hot_hv
 =====================  =============  ================  ================  ==========  ==========
 transfer_gain (%)      ≤ 1            0.021             0.061             0.025       0.035
-ugf_cm_variation (%)   ≤ 15           5.40              3.05              3.27        3.86
-trim_span (mV)         ≥ 10           12.7              12.3              13.0        12.2
-bandwidth (kHz)        ≥ 400          882               492               645         653
-phase_margin (deg)     ≥ 55           78.5              79.3              79.4        78.7
-startup_fast (µs)      ≤ 50           2.07              2.21              1.88        2.18
+ugf_cm_variation (%)   ≤ 15           5.42              3.31              3.94        4.05
+trim_span (mV)         ≥ 10           12.6              12.2              12.8        12.2
+bandwidth (kHz)        ≥ 400          927               508               675         680
+phase_margin (deg)     ≥ 55           74.4              76.0              75.7        75.0
+startup_fast (µs)      ≤ 50           2.46              3.02              2.72        2.94
 startup_slow (µs)      ≤ 50           0                 0                 0           0
-dac_dnl (LSB)          ≤ 0.5          0.33              0.32              0.45        0.22
-cmrr_trim_span (dB)    ≥ 70           77.6              81.0              80.6        83.6
+dac_dnl (LSB)          ≤ 0.5          0.32              0.32              0.45        0.22
+cmrr_trim_span (dB)    ≥ 70           77.7              81.0              80.7        83.5
 dac_conv_pm (deg)      ≥ 55           86.8              87.2              87.1        87.0
 dac_conv_settle (µs)   ≤ 25           11.5              14.2              12.7        13.0
-en_wakeup (µs)         ≤ 50           2.22              3.89              2.96        2.74
-power_down (µA)        ≤ 1            0.0034            0.046             0.0039      0.022
+en_wakeup (µs)         ≤ 50           3.01              3.93              3.29        3.63
+power_down (µA)        ≤ 1            0.0040            0.046             0.0046      0.026
 startup_released (nA)  ≤ 10           < 0.001           0.0039            < 0.001     0.0011
-bw_cm_variation (%)    ≤ 15           5.01              3.16              3.25        3.53
-cm_step (mV)           ≤ 25           17.4              15.2              15.3        14.2
-sat_margin (mV)        ≥ 50           55.1              71.8              53.8        82.6
+bw_cm_variation (%)    ≤ 15           5.62              3.34              3.76        4.04
+cm_step (mV)           ≤ 25           19.3              23.1              **27.7**    23.1
+sat_margin (mV)        ≥ 50           53.9              70.1              54.1        83.0
 =====================  =============  ================  ================  ==========  ==========
+
+cm_step is missed at ff_cold_hv, where the schematic with the wire-load
+estimate read 15.3 mV in the third run. The
+extracted capacitance of the tail loop's nodes, gbr above all, slows the
+loop while the common mode slews (doc/failures.rst, item 20, with eight
+layout attempts). The row holds at the five CI corners, 21.2 mV at worst,
+and the crossing's miss stands in signoff/pending as crossing_cm_step.
 
 The design targets of the tail loop, read from the same run: the spread of
 gm1 (gm1_spread_pct, \|A\|·f at 600 kHz over the five core common modes of
-ota_ac) is 3.40 %, 1.80 %, 2.86 % and 1.96 %, against a target of 3 %, and
+ota_ac) is 3.40 %, 1.84 %, 2.76 % and 1.97 %, against a target of 3 %, and
 the spread of the front end's bandwidth over the shunt common mode is the
 bw_cm_variation row above, against a target of 5 %. Both targets are missed
-at ss_cold_lv_rclow, by 0.4 and 0.01 points. There the pair runs coldest at
+at ss_cold_lv_rclow, by 0.4 and 0.6 points. There the pair runs coldest at
 its largest current, nearest strong inversion, where the loop's
 weak-inversion law holds least; doc/failures.rst (items 9 and 16) gives the
 attempts.
@@ -86,6 +97,6 @@ The lowest bandwidth is at ff_hot_lv_rchigh, where the high resistor corner
 lowers gm1 = 16·ln 16/R and the high capacitor corner raises the Miller
 capacitors; the highest is at ss_cold_lv_rclow for the opposite reasons.
 The tightest DAC sample is sample 10 at ff_cold_hv, 0.45 LSB at the 63/64
-carry. The tightest saturation margins are MB (XMB1) at ff_cold_hv, 53.8 mV
+carry. The tightest saturation margins are MB (XMB1) at ff_cold_hv, 54.1 mV
 at the top of the range, and the tail reference XMR at ss_cold_lv_rclow,
-55.1 mV at the bottom.
+53.9 mV at the bottom.

@@ -452,3 +452,111 @@ part keeps attempt 1: the target is met at the four locked corners and
 missed by 0.01 points at ss_cold_lv_rclow, where the gm1 spread is 3.4 %
 too, and the bandwidth keeps 27 % above its limit. The gm1 and bandwidth
 targets stand in signoff/pending with these figures.
+
+17. PMOS wells floating in the first LVS of the core
+----------------------------------------------------
+
+The first LVS of the drawn core (``signoff extract signoff/core.toml
+recalsense_core``) found 43 nets against 41: the bodies of all 21 PMOS
+devices sat on two unnamed well nets. The script chose each row's tap
+strips from the row's own kind, so the NMOS rows got n-type taps on the
+substrate and the PMOS rows p-type taps inside their well. The n-wells were
+left floating, and the substrate was tied only through the resistor
+array's guard ring. The tap kind is now the opposite of the devices' kind.
+The match came with the next run.
+
+18. MIM capacitors clipped at 30 µm
+-----------------------------------
+
+The next LVS matched every net but failed on three capacitors: XCC1 and
+XCC2 (schematic 1872 µm²) and XCV (1498 µm²) came out at 900 µm². The
+kit's Magic generator draws no MIM side longer than 30 µm, and clips larger
+values without a message. Each is now four units in the schematic and in
+the layout: w = l = 21.635 µm for the Miller capacitors, 19.35 µm for XCV.
+The four units carry about 2 % more perimeter capacitance than one square
+of the same area. The Miller units of XCC1 and XCC2 alternate in the row
+(A B A B B A B A).
+
+19. First DRC of the core
+-------------------------
+
+The first ``signoff run signoff/core.toml --only drc`` found two rules.
+The via that takes each MIM top plate down to its track sat 0.64 µm below
+the bottom plate, against 1.34 µm from the top plate (capm.11) and 1.2 µm
+from the bottom plate (capm.2b_a). The tab now ends 1.6 µm below the plate.
+A net with one terminal in a channel, such as FB, got a 0.4 µm square of
+metal4, under the 0.24 µm² minimum (m4.4a, KLayout and Magic); every
+track is now at least 0.6 µm long. The following run was clean in both
+decks.
+
+20. Common-mode step on the extracted core
+------------------------------------------
+
+The first run of every row on the extracted core (``signoff sim
+signoff/recalsense.toml ... --corner tt``) missed one row: cm_step read
+44.8 mV against 25 mV, where the schematic read 12.9 mV. Every other row
+held. Running the cmstep deck with the extracted capacitance of one group
+of nets removed at a time pointed at the tail loop: without the loop's
+nets the glitch was 11.5 mV, and gbr (the foot of the loop's resistor R,
+147 fF of wiring) and the sink gates ng and nt carried most of it. Ideal
+capacitors added to gbr raised the glitch whatever their other end: 20 fF
+to VSS added 10.5 mV at ff_cold_hv, 20 fF to ts added 1 mV, and 25 fF to
+each input added 60 mV. The node's capacitance slows the loop while the
+common mode slews, so the cure is less capacitance on the loop's nodes,
+and on gbr most of all.
+
+The attempts, with the worst glitch of the five CI corners and, where
+run, of the crossings (``make crossings`` corners, cmstep only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change to the layout
+     - CI corners
+     - Crossings
+   * - first
+     - tracks at 0.8 µm pitch, rows centred, loop devices spread
+     - 44.8 mV (tt)
+     - not run
+   * - 1
+     - 1.2 µm pitch, the loop's devices in rows aligned to the spines
+     - 24.6 mV (tt)
+     - not run
+   * - 2
+     - the loop's resistor string turned so that rx, rga and gbr land on the natives' side
+     - 23.5 mV (tt)
+     - 31.7 mV (ff_cold_hv)
+   * - 3
+     - the loop's spines nearest the rows, MNB at the end of its row
+     - 23.4 mV (tt)
+     - not run
+   * - 4
+     - the loop's tracks next to the supply track, an empty level from the rest
+     - 26.6 mV (tt), gbr to rga 29 fF
+     - not run
+   * - 5
+     - gbr alone next to the supply track
+     - 27.6 mV (tt), gbr to VSS 43 fF
+     - not run
+   * - 6
+     - gbr's spine up through the pair rows, MNB moved into the second pair row
+     - 31.2 mV (tt), ng to INP 12 fF
+     - 36.4 mV (ff_cold_hv)
+   * - 7
+     - the loop's PMOS mirror in its own row over the loop's sinks
+     - 21.8 mV (tt)
+     - 28.5 mV (ff_cold_hv)
+   * - 8
+     - gbr with empty neighbours on both sides, in tracks and spines
+     - 21.2 mV (tt)
+     - 27.7 mV (ff_cold_hv)
+
+Attempts 4 to 6 were undone. The layout keeps attempt 8, which holds the
+row at every CI corner and misses it at the crossing ff_cold_hv (ff,
+−40 °C, 3.6 V), where the schematic reads 11.8 mV of rise and 17.4 mV at
+worst over all crossings. gbr still has 65 fF of wiring, 29 fF of it to
+VSS. The miss stands in signoff/pending as crossing_cm_step. What remains
+is in the circuit, not the layout: the loop answers a common-mode slew
+through gbr, and its sensitivity of about 0.5 mV per fF there can only be
+lowered by a change to the loop, which needs its own review.

@@ -22,6 +22,27 @@ operating point the deck prints vds, vdsat and id of every device. VDSAT is
 the saturation voltage of the kit's BSIM4 models as ngspice reports it. The
 bench writes every device at every point to margins.txt in its run folder.
 
+With the core drawn, the core in the deck is its extraction, whose
+transistors are numbered fingers. The bench names each after the schematic
+device with the same model and nets (recalsense.saturation.schematic_names),
+turns vds of a finger drawn with drain and source swapped, and reports the
+six dummies, whose terminals are all on VSS, as layout dummies. A finger
+with no schematic match fails the bench. The run ``signoff run
+signoff/recalsense.toml`` on the extracted core gives these smallest
+margins:
+
+================  ==========  =============================  ==================
+Corner            Margin      Device                         Point
+================  ==========  =============================  ==================
+tt                70.3 mV     MB1                            cm3.20_out1.50
+ss                53.3 mV     MF1                            cm1.65_out0.55
+ff                80.2 mV     MA                             cm0.30_out1.50
+ff_lv             71.7 mV     MK1                            cm2.90_out1.50
+ss_cold_lv_rclow  53.9 mV     MR                             cm0.30_out1.50
+================  ==========  =============================  ==================
+
+The tables below come from the schematic, before the core was drawn.
+
 The bench fails when ngspice reports an error, when a device has no value or
 a value that is not a number, when VOUT lies more than 50 mV from
 20·(VSP − VSN) + VREF at any point, or when an exclusion matches no device.
