@@ -40,7 +40,7 @@ signoff:
 # ---------------------------------------------------------------- design
 
 # Every bench at the typical corner; the table lands in build/table/spec/table.md
-table:
+table: layout
 	$(SIGNOFF) sim signoff/recalsense.toml $(BENCHES) --corner tt --out build/table
 	@cat build/table/spec/table.md
 
@@ -54,12 +54,12 @@ CROSSING_BENCHES := startup ota_ac loop cmstep transfer cmrr_span dac dacconv ma
 JOBS            ?= 7
 
 # The shortest bench of each block at the crossings of the ranges
-crossings:
+crossings: layout
 	$(SIGNOFF) sim signoff/crossings/recalsense_crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
 
 # 300 mismatch samples of the trim, CMRR and DAC rows at tt, 40 minutes on 7 cores
-mismatch:
+mismatch: layout
 	$(SIGNOFF) sim signoff/recalsense.toml trim cmrr dac --corner tt --samples 300 -j $(JOBS) --out build/mismatch
 	$(PYTHON) bench/mismatch_summary.py build/mismatch/spec/values.csv

@@ -189,9 +189,10 @@ def control_text(devices, points):
 
 def table_text(entries, corner, paths):
     """Every device at every point, judged rows first, tightest first."""
+    source = ("the core's devices as drawn and extracted"
+              if any(name != path for path, name in paths.items()) else "schematic")
     lines = [
-        f"# saturation margins, corner {corner}, the core's devices as drawn and extracted; "
-        "PMOS values keep their negative sign",
+        f"# saturation margins, corner {corner}, {source}; PMOS values keep their negative sign",
         f"{'margin_mv':>10}  {'device':<34}  {'point':<15}  {'vds_v':>9}  {'vdsat_v':>9}  {'id_ua':>10}  judged",
     ]
     for group, row in sorted(entries, key=lambda entry: (entry[0] is not None, entry[1].margin)):

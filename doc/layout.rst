@@ -19,7 +19,7 @@ res_high_po units (two of them dummies) and 13 MIM units.
 
 The rows, from the bottom, are listed below with their extent in the cell
 as ``make layout`` prints it. A row aligned on the axis has its matched
-devices centred on the core's vertical axis at x = 166.9 µm. A row aligned
+devices centred on the core's vertical axis at x = 167.1 µm. A row aligned
 right ends beside the spines, which keeps the tail loop's wiring short.
 
 .. list-table::

@@ -41,14 +41,15 @@ ff_lv             71.7 mV     MK1                            cm2.90_out1.50
 ss_cold_lv_rclow  53.9 mV     MR                             cm0.30_out1.50
 ================  ==========  =============================  ==================
 
-The tables below come from the schematic, before the core was drawn.
-
 The bench fails when ngspice reports an error, when a device has no value or
 a value that is not a number, when VOUT lies more than 50 mV from
 20·(VSP − VSN) + VREF at any point, or when an exclusion matches no device.
 
 2. Operating points
 -------------------
+
+The operating points are those of every run. The tables of the following
+sections come from the schematic, before the core was drawn.
 
 The core common mode is (20·VSP + VREF)/21 with VREF = 0.5 V. The difference
 network closes the loop at DC through a 1 GH inductor, as in ota_ac, so

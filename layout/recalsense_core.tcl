@@ -6,8 +6,7 @@
 # tables below. Every source and drain contact drops on metal3 to a metal4
 # track in the channel under its row, and every gate rises to a track in the
 # channel over it. Nets that reach more than one channel are joined by a
-# metal3 spine on the right-hand side. Each row is centred on the core's
-# vertical axis, so pairs placed symmetrically in a row are mirrored about it.
+# metal3 spine on the right-hand side.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here draw.tcl]
@@ -16,7 +15,7 @@ load recalsense_core
 cellname delete (UNNAMED)
 
 # Supply tracks are 3 um of metal4 and their spines 6 um of metal3, so that
-# the drop from the pins to the farthest tap stays near a millivolt.
+# the whole supply current drops about 2 mV along a spine.
 set power_nets  [dict create VSS [um 3.0] VDD [um 3.0]]
 set power_spine [um 6.0]
 
@@ -257,6 +256,7 @@ foreach row $rows {
     lappend heights $height
     incr r
 }
+
 # Axis rows first, then the right-aligned ones against the widest of them
 set row_x {}
 set axis_of {}
@@ -273,12 +273,10 @@ foreach row $rows {
     incr r
 }
 set axis 0
-set r 0
 foreach centre $axis_of {
     if {$centre ne {}} {
         set axis [expr {max($axis, $centre)}]
     }
-    incr r
 }
 set right_side 0
 set r 0
@@ -306,7 +304,7 @@ set core_width $right_side
 # Each terminal becomes {row side net x y}: a via from its metal1 up to metal3
 # at x y, and a stub towards the channel on its side.
 set terminals {}
-set taps      {}
+set shapes    {}
 set r 0
 foreach row $rows {
     lassign $row kind align devices
@@ -326,10 +324,10 @@ foreach row $rows {
                 set gates [dict get $geom gates]
                 lassign [lindex $gates 0] gx0 gy0 gx1 gy1
                 lassign [lindex $gates end] ex0 ey0 ex1 ey1
-                lappend taps [list metal1 [expr {$gx0 - [um 0.06]}] [expr {$gy0 - [um 0.03]}] \
+                lappend shapes [list metal1 [expr {$gx0 - [um 0.06]}] [expr {$gy0 - [um 0.03]}] \
                                           [expr {$ex1 + [um 0.06]}] [expr {$gy1 + [um 0.03]}] $r]
                 set tx [expr {($gx0 + $gx1) / 2}]
-                lappend taps [list metal1 [expr {$tx - [um 0.18]}] $gy0 \
+                lappend shapes [list metal1 [expr {$tx - [um 0.18]}] $gy0 \
                                           [expr {$tx + [um 0.18]}] [expr {$gy1 + [um 0.5]}] $r]
                 lappend terminals [list $r top $gate $tx [expr {$gy1 + [um 0.3]}] metal1]
             }
@@ -350,7 +348,7 @@ foreach row $rows {
                 for {set u 4} {$u < [llength $nets] - 4} {incr u 8} {
                     set x [expr {[lindex $heads [expr {2 * $u}] 0] + $pitch / 2}]
                     set y [expr {($ry0 + $ry1) / 2}]
-                    lappend taps [list mcon $x $y $r]
+                    lappend shapes [list mcon $x $y $r]
                     lappend terminals [list $r bottom VSS $x $y metal1]
                 }
             }
@@ -360,7 +358,7 @@ foreach row $rows {
                 lassign [dict get $geom bbox] bx0 by0 bx1 by1
                 set tx [expr {($px0 + $px1) / 2}]
                 # The tab's via keeps 1.34 um from the plate (capm.11)
-                lappend taps [list metal4 [expr {$tx - [um 0.3]}] [expr {$by0 - [um 1.8]}] \
+                lappend shapes [list metal4 [expr {$tx - [um 0.3]}] [expr {$by0 - [um 1.8]}] \
                                           [expr {$tx + [um 0.3]}] [expr {$py0 + [um 1.0]}] $r]
                 lappend terminals [list $r bottom $plate $tx [expr {$by0 - [um 1.6]}] metal4]
                 set bx [expr {$px1 - [um 2.0]}]
@@ -533,7 +531,7 @@ proc track_y {r side offset} {
 # ---------------------------------------------------------------- drawing
 
 # Gate bars, gate tabs, ring contacts and plate tabs
-foreach item $taps {
+foreach item $shapes {
     if {[lindex $item 0] eq "mcon"} {
         lassign $item layer x y r
         mcon [expr {$x + [lindex $row_x $r]}] [expr {$y + [lindex $row_y $r]}]
@@ -648,7 +646,8 @@ foreach row $rows {
               [llength [lindex $row 2]]]
     incr r
 }
-puts [format "spines %d, from x = %.2f um" [llength $ordered] [expr {($core_width + [um 4.0]) / 200.0}]]
+puts [format "axis at x = %.2f um, spines %d from x = %.2f um" [expr {$axis / 200.0}] [llength $ordered] \
+          [expr {($core_width + [um 4.0]) / 200.0}]]
 
 select top cell
 lassign [box values] x0 y0 x1 y1
