@@ -79,7 +79,7 @@ sat_margin (mV)        ≥ 50           53.9              70.1              54.1
 cm_step is missed at ff_cold_hv, where the schematic with the wire-load
 estimate read 15.3 mV in the third run. The
 extracted capacitance of the tail loop's nodes, gbr above all, slows the
-loop while the common mode slews (doc/failures.rst, item 20, with eight
+loop while the common mode slews (doc/failures.rst, item 20, with nine
 layout attempts). The row holds at the five CI corners, 21.2 mV at worst,
 and the crossing's miss stands in signoff/pending as crossing_cm_step.
 

@@ -551,12 +551,28 @@ run, of the crossings (``make crossings`` corners, cmstep only):
      - gbr with empty neighbours on both sides, in tracks and spines
      - 21.2 mV (tt)
      - 27.7 mV (ff_cold_hv)
+   * - 9
+     - on 8, gbr's spine just right of the pair rows, MNB at the left end of its row
+     - 23.0 mV (tt), gbr 43 fF
+     - 27.5 mV (ff_cold_hv)
 
-Attempts 4 to 6 were undone. The layout keeps attempt 8, which holds the
-row at every CI corner and misses it at the crossing ff_cold_hv (ff,
-−40 °C, 3.6 V), where the schematic reads 11.8 mV of rise and 17.4 mV at
-worst over all crossings. gbr still has 65 fF of wiring, 29 fF of it to
-VSS. The miss stands in signoff/pending as crossing_cm_step. What remains
-is in the circuit, not the layout: the loop answers a common-mode slew
-through gbr, and its sensitivity of about 0.5 mV per fF there can only be
-lowered by a change to the loop, which needs its own review.
+Attempts 4 to 6 and 9 were undone. Attempt 9 cut gbr's wiring from 65 fF
+to 43 fF, yet the glitch fell by only 0.2 mV at ff_cold_hv and rose at tt,
+because the longer tracks of ng and rx took back what gbr gave; with gbr's
+43 fF removed from that extraction the glitch was 18.5 mV. The layout keeps attempt 8, which holds the
+row at every CI corner (21.2 mV at tt) and misses it at the crossing
+ff_cold_hv (ff, −40 °C, 3.6 V) with 27.7 mV, where the schematic with the
+wire-load estimate read 15.3 mV. gbr still has 65 fF of wiring, 29 fF of
+it to VSS.
+
+The size of the effect follows from the loop. While ts slews, gbr is
+charged through R (80 kΩ) from rga and lags it by R·C·dV/dt: 80 kΩ, 65 fF
+and the core's 2.7 V/µs give 14 mV, against the 82 mV that R drops at
+27 °C (IB·R = n·UT·ln 16). The loop reads the lag as a change of its
+current and moves the tail by some 15 % until the slew ends. At −40 °C the
+drop across R is only 64 mV, and at 3.6 V the step is larger, which is why
+ff_cold_hv is the worst crossing. Layout can lower C, but not below the
+devices' own capacitance on gbr, which gave the schematic's figures. The
+miss stands in signoff/pending as crossing_cm_step. The next step is a
+change to the loop that lowers R·C at gbr relative to n·UT·ln 16, which
+needs its own review.

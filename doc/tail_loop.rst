@@ -108,5 +108,9 @@ ss_cold_lv_rclow. The bandwidth target of 5 % is met at the four locked
 corners and missed by 0.01 points at ss_cold_lv_rclow. doc/failures.rst
 (items 9 and 16) records the attempts and why the remainder moves with
 temperature. A shunt common-mode step of 3 V in 1 µs moves VOUT by 9.3 mV
-to 17.4 mV, against 9.5 mV with the constant tail. Every loop device
+to 17.4 mV, against 9.5 mV with the constant tail. On the drawn core the step moves VOUT by 16.4 mV to 21.2 mV at these
+corners and by 27.7 mV at the crossing ff_cold_hv: gbr, the foot of R, is
+charged through R while ts slews, and the lag that its wiring adds is read
+by the loop as a change of its current (doc/failures.rst, item 20;
+doc/layout.rst gives the other figures on the extraction). Every loop device
 keeps at least 50 mV above its saturation voltage (doc/margins.rst).
