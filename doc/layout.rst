@@ -94,7 +94,9 @@ top. Each source and drain contact drops on metal3 to a 0.4 µm metal4 track
 in the channel under its row, and each gate rises from a metal1 bar over
 its contacts to a track in the channel over the row. A net that reaches
 more than one channel is joined by a metal3 spine in a column on the right,
-29 columns at 1.2 µm pitch. Tracks are packed left edge first, on a 1.2 µm
+29 columns at 1.2 µm pitch. The tail loop's nodes take the columns nearest
+the rows, and gbr, the foot of the loop's R, has an empty column and an
+empty track level on either side (doc/failures.rst, item 20). Tracks are packed left edge first, on a 1.2 µm
 pitch, after the supply tracks. Rows of n-type devices have a substrate tap
 strip under and over them, rows of p-type devices an n-well tap strip in a
 common n-well, and every tap strip is tied to its supply track in each gap
@@ -107,7 +109,9 @@ spine of 600 µm at 0.047 Ω per square (metal3) drops 2.2 mV from end to
 end with all of it. The pins sit at the spines' top ends, the output stage
 and the folding sources draw their current three rows below, and the
 saturation margins of section 4 come from the extracted core, in which
-this drop is not simulated (capacitance only).
+this drop is not simulated (capacitance only). A device and the device that
+sets its bias share a row and its supply track, so the drop between them
+is a small part of this.
 
 Every port is labelled on its metal in the top cell: on the spine's top
 end where there is one, otherwise on its track. FB is its own net, the far

@@ -39,11 +39,6 @@ proc via34 {x y} {
     sky130::via3_draw
 }
 
-proc via23 {x y} {
-    via_box $x $y [um 0.28]
-    sky130::via2_draw
-}
-
 # Local interconnect to metal1 over a tap or a ring
 proc mcon {x y} {
     via_box $x $y [um 0.17]
