@@ -109,9 +109,9 @@ spine of 600 µm at 0.047 Ω per square (metal3) drops 2.2 mV from end to
 end with all of it. The pins sit at the spines' top ends, the output stage
 and the folding sources draw their current three rows below, and the
 saturation margins of section 4 come from the extracted core, in which
-this drop is not simulated (capacitance only). A device and the device that
-sets its bias share a row and its supply track, so the drop between them
-is a small part of this.
+this drop is not simulated (capacitance only). The mirrors of the tail and the
+loop (MTA, MR and MTB, MNT and MNS, MN9 to MN12) each share a row and its
+supply track, so the drop between their devices is a small part of this.
 
 Every port is labelled on its metal in the top cell: on the spine's top
 end where there is one, otherwise on its track. FB is its own net, the far
