@@ -12,7 +12,8 @@ The row sat_margin holds the smallest margin (margins.margin_min_mv) to this
 limit.
 
 The testbench bench/margins.py builds its own deck at each corner from the
-kit header and leaf cells that signoff supplies, the wire loads and the core.
+kit header and the cells that signoff supplies (the bias cell, the trim DAC
+and the core) and the bias lines' wire loads.
 The bias cell (XBIAS), the trim DAC at code 64 (XDAC) and the core (XCORE)
 are placed one by one at the top level as in ota_ac, with 20 pF in parallel
 with 10 kΩ on VOUT. The device list is read from the simulated netlists,
