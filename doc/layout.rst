@@ -184,7 +184,10 @@ outer units' poly etch equal to the inner ones'.
 The matched pairs of the folded cascode are mirrored about the axis: MC1,
 MF1 | MF2, MC2 in row 8 and MN11, MN9 | MN10, MN12 in row 7, each pair in
 the same orientation. The tail halves MTA and MTB flank their reference MR,
-and the halves of MNT flank MNS. The Miller capacitors are four units
+and the halves of MNT flank MNS. The class-AB stacks sit in the rows of
+the devices whose density they copy, in the same orientation: MD1 and MD2
+beside MP and MFP in row 9, and MD3 and MD4 in row 7 on the other side of
+the cascode mirror from MN and MFN. The Miller capacitors are four units
 each, interleaved as XCC1A, XCC2A, XCC1B, XCC2B, XCC2C, XCC1C, XCC2D,
 XCC1D, with the top plate on the gate side (ga, gb), as in the schematic;
 the top plates of MW's capacitor and the loop's capacitor are on vc and pg.
