@@ -59,7 +59,7 @@ crossings: layout
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
 
-# 300 mismatch samples of the trim, CMRR and DAC rows at tt, 40 minutes on 7 cores
+# 300 mismatch samples of the trim, CMRR and DAC rows at tt, 105 minutes on 7 cores
 mismatch: layout
 	$(SIGNOFF) sim signoff/recalsense.toml trim cmrr dac --corner tt --samples 300 -j $(JOBS) --out build/mismatch
 	$(PYTHON) bench/mismatch_summary.py build/mismatch/spec/values.csv

@@ -141,16 +141,15 @@ untrimmed figure at code 64 beside it. The cmrr_span bench sweeps nominal
 devices at the two codes nearest −10 mV and +10 mV of correction from code
 64.
 
-The 300-sample record at tt (doc/mismatch.rst, `make mismatch`), run on
-the schematic before the core was drawn, held every sampled row with no
-sample outside its limit: cmrr_dc at worst 77.7 dB, the trimmed
-common-mode gain +5.7 µV/V mean and 42.9 µV/V sigma (−77.4 dB at the
-larger magnitude of mean ± 3σ), dac_dnl at worst 0.38 LSB (0.35 LSB at
-mean plus 3σ), and the trimmed offset at worst 0.217 mV (0.236 mV at mean
-plus 3σ, 85 °C and 3.6 V). The crossings of the ranges (doc/crossings.rst,
-`make crossings`) on the extracted core miss one row, cm_step at ff,
-−40 °C, 3.6 V, which stands in signoff/pending with its attempts in
-doc/failures.rst (item 20).
+The 300-sample record at tt (doc/mismatch.rst, `make mismatch`), on the
+extracted core, held every sampled row with no sample outside its limit:
+cmrr_dc at worst 77.9 dB, the trimmed common-mode gain +4.1 µV/V mean and
+43.6 µV/V sigma (−77.4 dB at the larger magnitude of mean ± 3σ), dac_dnl at
+worst 0.38 LSB (0.35 LSB at mean plus 3σ), and the trimmed offset at worst
+0.205 mV (0.239 mV at mean plus 3σ, 85 °C and 3.6 V). The crossings of the
+ranges (doc/crossings.rst, `make crossings`) on the extracted core miss one
+row, cm_step at ff, −40 °C, 3.6 V (27.7 mV against 25 mV), which stands in
+signoff/pending with its attempts in doc/failures.rst (item 20).
 
 Four planted faults, each a patch in tests/faults/, are caught by the runs
 above. In signoff/recalsense.toml the trim DAC's MSB steered to the wrong
@@ -223,7 +222,7 @@ six minutes on seven cores, outside CI:
     make crossings
 
 The 300-sample mismatch record of the trim, CMRR and DAC rows at tt, about
-40 minutes on seven cores, outside CI:
+105 minutes on seven cores, outside CI:
 
     make mismatch
 
