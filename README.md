@@ -212,7 +212,7 @@ Every bench at the typical corner, with its table:
     make table
 
 The tests, the layout and the sign-off of every configuration in
-signoff/, as CI runs them (about ten minutes on eight cores):
+signoff/, as CI runs them (about eight minutes on eight cores):
 
     make check
 
