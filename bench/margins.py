@@ -15,12 +15,11 @@ from recalsense.saturation import (PARAMETERS, Reading, SaturationError,       #
                                    kit_mosfets, read_points, rows, schematic_names,
                                    tightest, worst)
 from recalsense.session import ERROR_LINE                                      # noqa: E402
-from recalsense.tester import BenchError, environment, setup                   # noqa: E402
+from recalsense.tester import (CORE, SCHEMATIC, BenchError, environment,      # noqa: E402
+                               setup)
 
 LEVELS    = ("ip/wireload.spice",)
-CORE      = "recalsense_core"
 CORE_PATH = "xcore."
-SCHEMATIC = ("ip/recalsense_core.spice", "ip/recalsense_ota.spice", "ip/recalsense_diffnet.spice")
 REFERENCE = 0.5
 GAIN      = 20.0
 VOUT_BAND = 0.05

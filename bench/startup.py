@@ -19,12 +19,9 @@ sys.path.insert(0, str(ROOT))
 from recalsense.measure import MeasureError                                 # noqa: E402
 from recalsense.saturation import SaturationError, schematic_names          # noqa: E402
 from recalsense.session import ERROR_LINE, SETUP                            # noqa: E402
-from recalsense.tester import BenchError, setup                             # noqa: E402
+from recalsense.tester import CORE, LEVELS, SCHEMATIC, BenchError, setup     # noqa: E402
 
 TEMPLATE  = ROOT / "bench" / "startup.sp"
-LEVELS    = ("ip/wireload.spice", "ip/recalsense.spice")
-CORE      = "recalsense_core"
-SCHEMATIC = ("ip/recalsense_core.spice", "ip/recalsense_ota.spice", "ip/recalsense_diffnet.spice")
 PROBE     = "xdut.xcore.xota.xmsl."
 DEVICE    = "xota.xmsl"
 

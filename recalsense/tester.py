@@ -13,6 +13,8 @@ from recalsense.trim import BITS, COMMON_MODE
 ROOT = Path(__file__).resolve().parent.parent
 
 LEVELS    = ("ip/wireload.spice", "ip/recalsense.spice")
+CORE      = "recalsense_core"
+SCHEMATIC = ("ip/recalsense_core.spice", "ip/recalsense_ota.spice", "ip/recalsense_diffnet.spice")
 TRIM_TEMP = 27.0
 TRIM_VDD  = 3.3
 REFERENCE = 0.5
