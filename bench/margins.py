@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import fnmatch
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,9 +13,8 @@ sys.path.insert(0, str(ROOT))
 from recalsense.saturation import (PARAMETERS, Reading, SaturationError,       # noqa: E402
                                    kit_mosfets, read_points, rows, schematic_names,
                                    tightest, worst)
-from recalsense.session import ERROR_LINE                                      # noqa: E402
 from recalsense.tester import (CORE, SCHEMATIC, BenchError, environment,      # noqa: E402
-                               setup)
+                               run_batch, setup)
 
 LEVELS    = ("ip/wireload.spice",)
 CORE_PATH = "xcore."
@@ -25,7 +23,6 @@ GAIN      = 20.0
 VOUT_BAND = 0.05
 SHOWN     = 10
 
-SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 
 # ---------------------------------------------------------------- exclusions
 # Devices that are not meant to be saturated. A pattern that matches nothing
@@ -229,18 +226,11 @@ def run(log):
     # Operating points
     deck = folder / "margins.sp"
     deck.write_text(circuit + control_text(devices, points))
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "margins.log").write_text(output)
-    errors = [line for line in output.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0 or errors:
-        detail = "\n  ".join(errors[:8]) or f"exit status {result.returncode}"
-        raise BenchError(f"ngspice failed:\n  {detail}")
+    stdout = run_batch(folder, deck, "margins.log")
 
     # The loop must hold VOUT at each point, or the margins describe a dead circuit
     names = [name for name, _, _ in points]
-    readings, outputs = read_points(result.stdout, devices, names)
+    readings, outputs = read_points(stdout, devices, names)
     readings = orient(readings, reversed_paths)
     for name, _, difference in points:
         expected = GAIN * difference + REFERENCE

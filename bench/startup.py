@@ -9,7 +9,6 @@
 # has the same nets. post.py judges the run as before.
 
 import importlib.util
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,9 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from recalsense.measure import MeasureError                                 # noqa: E402
-from recalsense.saturation import SaturationError, schematic_names          # noqa: E402
-from recalsense.session import ERROR_LINE, SETUP                            # noqa: E402
-from recalsense.tester import CORE, LEVELS, SCHEMATIC, BenchError, setup     # noqa: E402
+from recalsense.saturation import SaturationError, parse_netlist, schematic_names  # noqa: E402
+from recalsense.tester import CORE, LEVELS, SCHEMATIC, BenchError, run_batch, setup  # noqa: E402
 
 TEMPLATE  = ROOT / "bench" / "startup.sp"
 PROBE     = "xdut.xcore.xota.xmsl."
@@ -29,16 +27,10 @@ DEVICE    = "xota.xmsl"
 def extracted_instance(netlist_text, schematic_text):
     """Instance of the extracted core that is the schematic's start-up device, or None
     when the core in the netlist is the schematic's."""
-    marker = f".subckt {CORE}"
-    lines = netlist_text.lower().splitlines()
-    start = next((index for index, line in enumerate(lines) if line.startswith(marker)), None)
-    if start is None:
+    subcircuits, _ = parse_netlist([netlist_text])
+    if CORE not in subcircuits:
         raise BenchError(f"{CORE} is not in the netlist")
-    body = lines[start + 1:]
-    end = next((index for index, line in enumerate(body) if line.startswith(".ends")), None)
-    if end is None:
-        raise BenchError(f"{CORE} has no .ends")
-    if any(line.startswith("xota ") for line in body[:end]):
+    if any(cell == "recalsense_ota" for _, _, cell in subcircuits[CORE]):
         return None
     names = schematic_names(netlist_text, schematic_text, CORE)
     matches = sorted(name for name, drawn in names.items() if drawn.path == DEVICE)
@@ -76,13 +68,7 @@ def main():
         instance = extracted_instance(run.netlist.read_text(), schematic)
         deck = run.folder / "startup.sp"
         deck.write_text(deck_text(TEMPLATE.read_text(), run.header, run.netlist, run.levels, instance))
-        (run.folder / ".spiceinit").write_text("\n".join(SETUP) + "\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        (run.folder / "run.log").write_text(output)
-        errors = [line for line in output.splitlines() if ERROR_LINE.search(line)]
-        if result.returncode != 0 or errors:
-            raise BenchError("ngspice failed: " + ("; ".join(errors[:4]) or f"exit status {result.returncode}"))
+        run_batch(run.folder, deck, "run.log")
         print(f"startup: core start-up device {instance or PROBE}", file=sys.stderr)
         load_post().startup(run.folder)
     except (BenchError, SaturationError, MeasureError, OSError) as exc:

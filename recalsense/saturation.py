@@ -54,7 +54,13 @@ def _instance(line):
 
 def parse_netlist(texts):
     """Subcircuit bodies and top-level instances of one or more netlist texts."""
-    subcircuits, top, body = {}, [], None
+    subcircuits, top, _ = parse_cells(texts)
+    return subcircuits, top
+
+
+def parse_cells(texts):
+    """Subcircuit bodies, top-level instances and subcircuit ports."""
+    subcircuits, top, ports, body = {}, [], {}, None
     for text in texts:
         control = False
         for line in _lines(text):
@@ -72,6 +78,7 @@ def parse_netlist(texts):
                 if name in subcircuits:
                     raise SaturationError(f"subcircuit {name} is defined twice")
                 body = subcircuits[name] = []
+                ports[name] = [word for word in line.split()[2:] if "=" not in word]
             elif word == ".ends":
                 if body is None:
                     raise SaturationError(".ends without .subckt")
@@ -80,7 +87,7 @@ def parse_netlist(texts):
                 (top if body is None else body).append(_instance(line))
         if body is not None:
             raise SaturationError("netlist ends inside a .subckt")
-    return subcircuits, top
+    return subcircuits, top, ports
 
 
 def kit_mosfets(texts):
@@ -107,18 +114,8 @@ def kit_mosfets(texts):
 
 def _subcircuits(texts):
     """Ports and instances of every subcircuit, {name: (ports, instances)}."""
-    cells, body = {}, None
-    for text in texts:
-        for line in _lines(text):
-            words = line.split()
-            if words[0] == ".subckt":
-                ports = [word for word in words[2:] if "=" not in word]
-                body = cells.setdefault(words[1], (ports, []))[1]
-            elif words[0] == ".ends":
-                body = None
-            elif words[0].startswith("x") and body is not None:
-                body.append(_instance(line))
-    return cells
+    subcircuits, _, ports = parse_cells(texts)
+    return {name: (ports[name], body) for name, body in subcircuits.items()}
 
 
 def _flatten(cells, cell, nets, prefix, path, found):

@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import os
+import subprocess
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from recalsense.session import Session
+from recalsense.session import ERROR_LINE, SETUP, Session
 from recalsense.trim import BITS, COMMON_MODE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,6 +156,22 @@ def setup(levels):
         if not path.is_file():
             raise BenchError(f"missing file {path}")
     return Setup(folder, header, netlist, levels, temp, vdd)
+
+
+def run_batch(folder, deck, log_name):
+    """Runs ngspice -b on deck in folder, one thread, and returns its output.
+
+    The output is kept in log_name. An error line or a non-zero exit fails.
+    """
+    (folder / ".spiceinit").write_text("\n".join(SETUP) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / log_name).write_text(output)
+    errors = [line for line in output.splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        detail = "\n  ".join(errors[:8]) or f"exit status {result.returncode}"
+        raise BenchError(f"ngspice failed:\n  {detail}")
+    return result.stdout
 
 
 def describe(name):

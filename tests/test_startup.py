@@ -79,3 +79,16 @@ def test_deck_without_the_probe_fails():
 def test_deck_without_a_title_fails():
     with pytest.raises(startup.BenchError):
         startup.deck_text(".include a\n" + TEMPLATE, "h", "n", [], None)
+
+
+def test_batch_run_returns_the_output_and_fails_on_an_error(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    output = startup.run_batch(tmp_path, good, "good.log")
+    value = next(line for line in output.splitlines() if line.startswith("v(b) = "))
+    assert float(value.split("=")[1]) == pytest.approx(1.0)
+    assert (tmp_path / "good.log").is_file()
+    bad = tmp_path / "bad.sp"
+    bad.write_text("broken\nv1 a 0 2\nq9 a b\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(startup.BenchError):
+        startup.run_batch(tmp_path, bad, "bad.log")
