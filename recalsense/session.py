@@ -140,7 +140,7 @@ class Session:
     because libngspice keeps one global state.
     """
 
-    def __init__(self, deck):
+    def __init__(self, deck, preload=()):
         self.deck = Path(deck).resolve()
         if not self.deck.is_file():
             raise SessionError(f"deck not found: {self.deck}")
@@ -152,7 +152,7 @@ class Session:
         self.plot = None
         self.log = []
         try:
-            for line in SETUP:
+            for line in (*SETUP, *preload):
                 self.command(line)
             self.command(f"source {self.deck}")
             if self.library.dll.ngSpice_running():

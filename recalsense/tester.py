@@ -158,12 +158,13 @@ def setup(levels):
     return Setup(folder, header, netlist, levels, temp, vdd)
 
 
-def run_batch(folder, deck, log_name):
+def run_batch(folder, deck, log_name, preload=()):
     """Runs ngspice -b on deck in folder, one thread, and returns its output.
 
-    The output is kept in log_name. An error line or a non-zero exit fails.
+    preload holds more .spiceinit lines, such as an osdi line. The output is
+    kept in log_name. An error line or a non-zero exit fails.
     """
-    (folder / ".spiceinit").write_text("\n".join(SETUP) + "\n")
+    (folder / ".spiceinit").write_text("\n".join((*SETUP, *preload)) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / log_name).write_text(output)

@@ -1,0 +1,272 @@
+# ----------------------------------------------------------------------------
+# fit.py   Model parameters from block simulations
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+BITS        = 7
+NOMINAL     = 64
+TRIM_TEMP   = 27.0
+TRIM_VDD    = 3.3
+CENTRE      = 1.65
+MILLER      = 7.5e-12
+OUTPUT_RO   = 1e6
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def _finite(name, values):
+    array = np.asarray(values)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise FitError(f"{name} is empty or holds nan or inf")
+    return array
+
+
+# ---------------------------------------------------------------- amplifier
+
+def amplifier_response(frequency, gm1, ro1, gm2, load_g, load_c, cc=MILLER):
+    """Open-loop gain of two inverting stages with Miller compensation.
+
+    load_g and load_c are the output node's conductance and capacitance, the
+    stage's own and the load's together.
+    """
+    s = 2j * math.pi * np.asarray(frequency, float)
+    node = 1.0 / ro1 + s * cc
+    output = load_g + s * (load_c + cc)
+    return -gm1 / (node * output / (s * cc - gm2) - s * cc)
+
+
+def fit_amplifier(frequency, gain, load_r, load_c, cc=MILLER, ro2=OUTPUT_RO):
+    """gm1, ro1 and gm2 that match a measured complex open-loop gain.
+
+    Only points down to unity gain are used. Above it the folding nodes' and
+    the class-AB stage's own poles take over, which the front end's loop,
+    crossing twenty times lower, does not see.
+    """
+    frequency = _finite("frequency", frequency).astype(float)
+    gain = _finite("gain", gain).astype(complex)
+    if frequency.shape != gain.shape or frequency.size < 10:
+        raise FitError("the open-loop sweep needs matching frequency and gain points")
+    if abs(gain[0]) < 100:
+        raise FitError(f"open-loop gain of {abs(gain[0]):.3g} at {frequency[0]:g} Hz is not an amplifier's")
+    used = np.abs(gain) > 1.0
+    if used.sum() < 10:
+        raise FitError("fewer than ten points above unity gain")
+    frequency, gain = frequency[used], gain[used]
+    load_g = 1.0 / load_r + 1.0 / ro2
+
+    # Starting point from the gain-bandwidth product and the DC gain
+    product = abs(gain[-1]) * frequency[-1]
+    gm1 = 2 * math.pi * product * cc
+    start = np.log([gm1, abs(gain[0]) * load_g / (gm1 * 2e-3), 2e-3])
+
+    def residual(logs):
+        gm1, ro1, gm2 = np.exp(logs)
+        model = amplifier_response(frequency, gm1, ro1, gm2, load_g, load_c, cc)
+        ratio = model / gain
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    result = least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not result.success:
+        raise FitError(f"the amplifier fit did not converge: {result.message}")
+    gm1, ro1, gm2 = np.exp(result.x)
+    error = float(np.max(np.abs(residual(result.x))))
+    return {"gm1": gm1, "ro1": ro1, "gm2": gm2, "ro2": ro2, "cc": cc, "worst_residual": error}
+
+
+def gm1_law(common_modes, gm1_values, centre=CENTRE):
+    """gm1 at the centre and its relative slope and curvature over common mode."""
+    common_modes = _finite("common modes", common_modes).astype(float)
+    gm1_values = _finite("gm1 values", gm1_values).astype(float)
+    if common_modes.size != gm1_values.size or common_modes.size < 3:
+        raise FitError("the gm1 law needs three or more common modes")
+    if np.any(gm1_values <= 0):
+        raise FitError("a fitted gm1 is not positive")
+    curve, slope, level = np.polyfit(common_modes - centre, gm1_values, 2)
+    return {"gm1": level, "gm1_slope": slope / level, "gm1_curve": curve / level}
+
+
+# ---------------------------------------------------------------- network
+
+def network_response(frequency, r1, ratio, cr2, cin, cdiff, drive):
+    """INN and INP for a unit drive at VSN ("vsn") or FB ("fb"), the rest held.
+
+    Each R2 is split in two halves around cr2. cin loads INN and INP to VSS,
+    and cdiff joins them, which is the pair's gate capacitance through its
+    tail.
+    """
+    if drive not in ("vsn", "fb"):
+        raise FitError(f"unknown drive {drive!r}")
+    s = 2j * math.pi * np.asarray(frequency, float)
+    one = np.ones_like(s)
+    g1, half = 1.0 / r1, 1.0 / (0.5 * ratio * r1)
+    source_inn = g1 if drive == "vsn" else 0.0
+    source_tap = half if drive == "fb" else 0.0
+
+    # Nodes inn, tap, inp, reference tap
+    matrix = np.zeros((s.size, 4, 4), complex)
+    matrix[:, 0, 0] = g1 + half + s * (cin + cdiff)
+    matrix[:, 0, 1] = -half
+    matrix[:, 0, 2] = -s * cdiff
+    matrix[:, 1, 0] = -half
+    matrix[:, 1, 1] = 2 * half + s * cr2
+    matrix[:, 2, 0] = -s * cdiff
+    matrix[:, 2, 2] = g1 + half + s * (cin + cdiff)
+    matrix[:, 2, 3] = -half
+    matrix[:, 3, 2] = -half
+    matrix[:, 3, 3] = 2 * half + s * cr2
+    currents = np.zeros((s.size, 4), complex)
+    currents[:, 0] = source_inn * one
+    currents[:, 1] = source_tap * one
+    nodes = np.linalg.solve(matrix, currents[..., None])[..., 0]
+    return nodes[:, 0], nodes[:, 2]
+
+
+def fit_network(frequency, responses, r1):
+    """ratio from the low-frequency feedback factor, then cr2, cin and cdiff.
+
+    responses maps (drive, node) to a complex sweep, for the drives "vsn"
+    and "fb" and the nodes "inn" and "inp". cr2 delays only the feedback,
+    cin loads both paths alike and cdiff moves INP, so the four sweeps
+    together tell them apart.
+    """
+    frequency = _finite("frequency", frequency).astype(float)
+    keys = [(drive, node) for drive in ("vsn", "fb") for node in ("inn", "inp")]
+    try:
+        measured = {key: _finite(f"{key[0]} to {key[1]}", responses[key]).astype(complex) for key in keys}
+    except KeyError as missing:
+        raise FitError(f"no network sweep for {missing}") from None
+    if any(sweep.shape != frequency.shape for sweep in measured.values()) or frequency.size < 10:
+        raise FitError("the network sweeps need matching frequency points")
+    if not r1 > 0:
+        raise FitError(f"R1 of {r1!r} ohm is not a resistance")
+    beta, alpha = abs(measured[("fb", "inn")][0]), abs(measured[("vsn", "inn")][0])
+    if not 0 < beta < 1 or not 0 < alpha < 1:
+        raise FitError(f"feedback factor {beta:.4g} or input factor {alpha:.4g} is not a divider's")
+    ratio = 1.0 / beta - 1.0
+
+    # Up to where the feedback has fallen to half, past the loop's crossing
+    used = np.abs(measured[("fb", "inn")]) > 0.5 * beta
+    frequency = frequency[used]
+    measured = {key: sweep[used] for key, sweep in measured.items()}
+
+    def residual(logs):
+        cr2, cin, cdiff = np.exp(logs)
+        parts = []
+        for drive in ("vsn", "fb"):
+            inn, inp = network_response(frequency, r1, ratio, cr2, cin, cdiff, drive)
+            for node, model in (("inn", inn), ("inp", inp)):
+                # INP moves little, so its error counts against INN's size
+                scale = np.abs(measured[(drive, "inn")])
+                error = (model - measured[(drive, node)]) / scale
+                parts += [error.real, error.imag]
+        return np.concatenate(parts)
+
+    result = least_squares(residual, np.log([0.3e-12, 0.5e-12, 0.3e-12]), method="lm", xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise FitError(f"the network fit did not converge: {result.message}")
+    cr2, cin, cdiff = np.exp(result.x)
+    return {"r1": r1, "ratio": ratio, "cr2": cr2, "cin": cin, "cdiff": cdiff,
+            "network_residual": float(np.max(np.abs(residual(result.x))))}
+
+
+# ---------------------------------------------------------------- trim
+
+TEMPERATURES = (-40.0, TRIM_TEMP, 85.0)
+SUPPLIES     = (3.0, TRIM_VDD, 3.6)
+
+
+def trim_law(readings):
+    """Bit weights, systematic offset and the step's laws from DAC readings.
+
+    readings maps (temperature, supply) to {code: input-referred offset in
+    volts}. At 27 C and 3.3 V it needs codes 0, 63, 64, 127 and 64 plus each
+    lower bit; at -40 C and 85 C (3.3 V), and at 3.0 V and 3.6 V (27 C),
+    codes 0, 64 and 127.
+
+    The weights are taken at mid-scale, where the trim lands. Towards the ends
+    of the range the pair's transfer bends the offset against code, and a
+    cubic term fitted to codes 0 and 127 carries that.
+    """
+    def offset(point, code):
+        try:
+            value = readings[point][code]
+        except KeyError:
+            raise FitError(f"no reading at code {code}, {point[0]:g} C, {point[1]:g} V") from None
+        if value is None or not math.isfinite(value):
+            raise FitError(f"reading at code {code}, {point[0]:g} C, {point[1]:g} V is not a number")
+        return float(value)
+
+    centre = (TRIM_TEMP, TRIM_VDD)
+    middle = offset(centre, NOMINAL)
+    weights = [offset(centre, NOMINAL + (1 << bit)) - middle for bit in range(BITS - 1)]
+    weights.append(sum(weights) + middle - offset(centre, NOMINAL - 1))
+    if not all(weight > 0 for weight in weights):
+        raise FitError("a bit's weight is not positive, so VOUT does not rise with the code")
+
+    # Cubic bend from the two ends
+    ends = np.array([-weights[-1], sum(weights[:-1])])
+    bends = np.array([offset(centre, 0), offset(centre, (1 << BITS) - 1)]) - middle - ends
+    cubic = float(np.dot(bends, ends ** 3) / np.dot(ends ** 3, ends ** 3))
+
+    span = offset(centre, (1 << BITS) - 1) - offset(centre, 0)
+
+    def scale(point):
+        return (offset(point, (1 << BITS) - 1) - offset(point, 0)) / span
+
+    cold, hot = (TEMPERATURES[0], TRIM_VDD), (TEMPERATURES[2], TRIM_VDD)
+    low, high = (TRIM_TEMP, SUPPLIES[0]), (TRIM_TEMP, SUPPLIES[2])
+    temps = np.array(TEMPERATURES) - TRIM_TEMP
+    step_t2, step_t1, _ = np.polyfit(temps, [scale(cold), 1.0, scale(hot)], 2)
+    sys_t2, sys_t1, _ = np.polyfit(temps, [offset(cold, NOMINAL), middle, offset(hot, NOMINAL)], 2)
+    law = {f"w{bit}": weight for bit, weight in enumerate(weights)}
+    law.update({
+        "trim_cubic": cubic,
+        "sys": middle,
+        "sys_t1": sys_t1,
+        "sys_t2": sys_t2,
+        "sys_v": (offset(high, NOMINAL) - offset(low, NOMINAL)) / (SUPPLIES[2] - SUPPLIES[0]),
+        "step_t1": step_t1,
+        "step_t2": step_t2,
+        "step_v": (scale(high) - scale(low)) / (SUPPLIES[2] - SUPPLIES[0]),
+    })
+    return law
+
+
+def dnl_lsb(weights):
+    """Worst differential nonlinearity over every code step, in LSB of the full scale."""
+    weights = np.asarray(weights, float)
+    step = weights.sum() / ((1 << BITS) - 1)
+    codes = np.arange(1 << BITS)
+    levels = np.array([sum(weights[bit] for bit in range(BITS) if code >> bit & 1) for code in codes])
+    return float(np.max(np.abs(np.diff(levels) / step - 1.0)))
+
+
+# ---------------------------------------------------------------- noise
+
+def fit_noise(frequency, density, top=100e3):
+    """vn_white, vn_corner and vn_slope of vn^2 = white^2 (1 + (corner/f)^slope) up to top."""
+    frequency = _finite("frequency", frequency).astype(float)
+    density = _finite("noise density", density).astype(float)
+    if frequency.shape != density.shape:
+        raise FitError("noise frequency and density points do not match")
+    used = frequency <= top
+    if used.sum() < 6 or np.any(density[used] <= 0):
+        raise FitError("the noise spectrum needs six or more positive points up to the fit's top")
+    frequency, power = frequency[used], density[used] ** 2
+
+    def residual(logs):
+        white, corner, slope = np.exp(logs)
+        return np.log(white ** 2 * (1 + (corner / frequency) ** slope)) - np.log(power)
+
+    start = np.log([math.sqrt(power[-1]), 1e3, 1.0])
+    result = least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise FitError(f"the noise fit did not converge: {result.message}")
+    white, corner, slope = np.exp(result.x)
+    return {"vn_white": white, "vn_corner": corner, "vn_slope": slope}

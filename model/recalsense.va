@@ -1,0 +1,140 @@
+// ----------------------------------------------------------------------------
+// recalsense.va   Behavioural model of the current-sense front end
+// ----------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Smooth max(x, 0), so that the rail clamps keep a continuous derivative
+`define SOFTPLUS(x, width) ((x) > 40 * (width) ? (x) : (width) * ln(1 + exp((x) / (width))))
+
+module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
+                  trim6, trim5, trim4, trim3, trim2, trim1, trim0);
+    inout vdd, vss, vsp, vsn, vref, vout, en;
+    inout trim6, trim5, trim4, trim3, trim2, trim1, trim0;
+    electrical vdd, vss, vsp, vsn, vref, vout, en;
+    electrical trim6, trim5, trim4, trim3, trim2, trim1, trim0;
+    electrical inp, inn, tap, reftap, stage, noisy;
+
+    // ------------------------------------------------------------ network
+    (*type="instance"*) parameter real r1          = 20e3     from (0:inf);  // R1a and R1b (Ohm)
+    (*type="instance"*) parameter real ratio       = 20.0     from (0:inf);  // R2 / R1
+    (*type="instance"*) parameter real cr2         = 0.4e-12  from [0:inf);  // each R2's distributed capacitance, lumped at its middle (F)
+    (*type="instance"*) parameter real cin         = 0.5e-12  from [0:inf);  // capacitance of INP and INN to VSS (F)
+    (*type="instance"*) parameter real cdiff       = 0.3e-12  from [0:inf);  // capacitance from INP to INN, the pair's through its tail (F)
+
+    // ------------------------------------------------------------ amplifier
+    (*type="instance"*) parameter real gm1         = 0.55e-3  from (0:inf);  // input pair transconductance at 1.65 V core common mode (S)
+    (*type="instance"*) parameter real gm1_slope   = 0.0;                    // relative change of gm1 per volt of common mode (1/V)
+    (*type="instance"*) parameter real gm1_curve   = 0.0;                    // relative change of gm1 per volt squared (1/V^2)
+    (*type="instance"*) parameter real ro1         = 1e9      from (0:inf);  // first-stage output resistance (Ohm)
+    (*type="instance"*) parameter real cc          = 7.5e-12  from (0:inf);  // Miller capacitance, both halves (F)
+    (*type="instance"*) parameter real gm2         = 2e-3     from (0:inf);  // output stage transconductance (S)
+    (*type="instance"*) parameter real ro2         = 1e6      from (0:inf);  // output stage resistance, load excluded (Ohm)
+    (*type="instance"*) parameter real headroom    = 0.15     from (0:inf);  // VOUT swing limit from either rail (V)
+    (*type="instance"*) parameter real idd         = 250e-6   from [0:inf);  // supply current with EN high and no load (A)
+
+    // ------------------------------------------------------------ offset
+    // Input-referred, at VSP - VSN, at 27 C, 3.3 V and code 64. The drift
+    // law g(T) = dT + drift_curve dT^2 is shared by the random terms.
+    (*type="instance"*) parameter real vos         = 0.0;                    // random offset of one part (V)
+    (*type="instance"*) parameter real vos_drift   = 0.0;                    // random drift coefficient of one part (V/K)
+    (*type="instance"*) parameter real vos_tc      = 0.0;                    // fractional drift of vos along g(T) (1/K)
+    (*type="instance"*) parameter real drift_curve = 0.0;                    // curvature of g(T) (1/K)
+    (*type="instance"*) parameter real sys         = 0.0;                    // systematic offset of the nominal part (V)
+    (*type="instance"*) parameter real sys_t1      = 0.0;                    // its first-order temperature coefficient (V/K)
+    (*type="instance"*) parameter real sys_t2      = 0.0;                    // its second-order temperature coefficient (V/K^2)
+    (*type="instance"*) parameter real sys_v       = 0.0;                    // its supply coefficient (V/V)
+
+    // ------------------------------------------------------------ trim
+    // Each bit's own input-referred weight at 27 C, 3.3 V and mid-scale, so
+    // that a DNL shows, and one law in temperature and supply for all of
+    // them. The correction c = sum - w6 bends as c + trim_cubic c^3.
+    (*type="instance"*) parameter real w0          = 0.1953e-3;              // TRIM0 (V)
+    (*type="instance"*) parameter real w1          = 0.3906e-3;              // TRIM1 (V)
+    (*type="instance"*) parameter real w2          = 0.7813e-3;              // TRIM2 (V)
+    (*type="instance"*) parameter real w3          = 1.5625e-3;              // TRIM3 (V)
+    (*type="instance"*) parameter real w4          = 3.125e-3;               // TRIM4 (V)
+    (*type="instance"*) parameter real w5          = 6.25e-3;                // TRIM5 (V)
+    (*type="instance"*) parameter real w6          = 12.5e-3;                // TRIM6 (V)
+    (*type="instance"*) parameter real trim_cubic  = 0.0;                    // bend of the correction towards the ends of the range (1/V^2)
+    (*type="instance"*) parameter real step_t1     = 0.0;                    // relative step change per kelvin (1/K)
+    (*type="instance"*) parameter real step_t2     = 0.0;                    // relative step change per kelvin squared (1/K^2)
+    (*type="instance"*) parameter real step_v      = 0.0;                    // relative step change per volt of supply (1/V)
+
+    // ------------------------------------------------------------ noise
+    // Input-referred at VSP - VSN, network resistors included:
+    // vn^2 (f) = vn_white^2 (1 + (vn_corner / f)^vn_slope)
+    (*type="instance"*) parameter real vn_white    = 30e-9    from [0:inf);  // white noise density (V/rtHz)
+    (*type="instance"*) parameter real vn_corner   = 2e3      from [0:inf);  // flicker corner (Hz)
+    (*type="instance"*) parameter real vn_slope    = 1.0      from (0:2];    // flicker exponent
+
+    real supply, dt, drift, step_law, code_sum, core_cm, gain1, enabled, refer;
+    real correction, offset, vin, drive, source, sink, over, under;
+
+    analog begin
+        supply  = V(vdd, vss);
+        dt      = $temperature - (`P_CELSIUS0 + 27.0);
+        enabled = V(en, vss) > 0.5 * supply ? 1.0 : 0.0;
+
+        // Offset against code
+        drift    = dt + drift_curve * dt * dt;
+        step_law = 1.0 + step_t1 * dt + step_t2 * dt * dt + step_v * (supply - 3.3);
+        code_sum = (V(trim0, vss) > 0.5 * supply ? w0 : 0.0)
+                 + (V(trim1, vss) > 0.5 * supply ? w1 : 0.0)
+                 + (V(trim2, vss) > 0.5 * supply ? w2 : 0.0)
+                 + (V(trim3, vss) > 0.5 * supply ? w3 : 0.0)
+                 + (V(trim4, vss) > 0.5 * supply ? w4 : 0.0)
+                 + (V(trim5, vss) > 0.5 * supply ? w5 : 0.0)
+                 + (V(trim6, vss) > 0.5 * supply ? w6 : 0.0);
+        correction = code_sum - w6;
+        offset   = sys + sys_t1 * dt + sys_t2 * dt * dt + sys_v * (supply - 3.3)
+                 + vos * (1.0 + vos_tc * drift) + vos_drift * drift
+                 + step_law * (correction + trim_cubic * correction * correction * correction);
+
+        // Difference network
+        I(vsp, inp)      <+ V(vsp, inp) / r1;
+        I(inp, reftap)   <+ V(inp, reftap) / (0.5 * ratio * r1);
+        I(reftap, vref)  <+ V(reftap, vref) / (0.5 * ratio * r1);
+        I(reftap, vss)   <+ cr2 * ddt(V(reftap, vss));
+        I(vsn, inn)      <+ V(vsn, inn) / r1;
+        I(inn, tap)      <+ V(inn, tap) / (0.5 * ratio * r1);
+        I(tap, vout)     <+ V(tap, vout) / (0.5 * ratio * r1);
+        I(tap, vss)      <+ cr2 * ddt(V(tap, vss));
+        I(inp, vss)  <+ cin * ddt(V(inp, vss));
+        I(inn, vss)  <+ cin * ddt(V(inn, vss));
+        I(inp, inn)  <+ cdiff * ddt(V(inp, inn));
+
+        // Input noise on a 1 Ohm node. Offset and noise are referred to the
+        // amplifier's inputs by ratio / (1 + ratio), because the network
+        // gains them by 1 + ratio where the signal sees ratio.
+        refer = ratio / (1.0 + ratio);
+        I(noisy, vss) <+ V(noisy, vss);
+        I(noisy, vss) <+ white_noise(pow(refer * vn_white, 2), "white");
+        I(noisy, vss) <+ flicker_noise(pow(refer * vn_white, 2) * pow(vn_corner, vn_slope), vn_slope, "flicker");
+
+        // Input stage, gm1 following the core common mode
+        core_cm = 0.5 * (V(inp, vss) + V(inn, vss)) - 1.65;
+        gain1   = enabled * gm1 * (1.0 + gm1_slope * core_cm + gm1_curve * core_cm * core_cm);
+        vin     = V(inp, inn) + refer * offset + V(noisy, vss);
+        I(stage, vss) <+ gain1 * vin;
+        I(stage, vss) <+ V(stage, vss) / ro1;
+        I(stage, vout) <+ cc * ddt(V(stage, vout));
+
+        // Output stage, sourcing from VDD and sinking to VSS
+        drive  = -enabled * gm2 * V(stage, vss);
+        source = 0.5 * (drive + sqrt(drive * drive + 1e-12));
+        sink   = source - drive;
+        I(vdd, vout) <+ source;
+        I(vout, vss) <+ sink;
+        I(vout, vss) <+ V(vout, vss) / ro2;
+
+        // Rail clamps
+        over  = V(vout, vss) - (supply - headroom);
+        under = headroom - V(vout, vss);
+        I(vout, vss) <+ enabled * 10 * gm2 * `SOFTPLUS(over, 0.01);
+        I(vss, vout) <+ enabled * 10 * gm2 * `SOFTPLUS(under, 0.01);
+
+        I(vdd, vss) <+ enabled * idd;
+    end
+endmodule
