@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep trim margins
+BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep trim margins model
 
-.PHONY: check test layout layout-picture model signoff table pair-char crossings mismatch draws
+.PHONY: check test layout layout-picture model signoff table pair-char crossings mismatch draws plots
 
 # ---------------------------------------------------------------- CI
 
@@ -45,7 +45,7 @@ signoff:
 # ---------------------------------------------------------------- design
 
 # Every bench at the typical corner; the table lands in build/table/spec/table.md
-table: layout
+table: layout model
 	$(SIGNOFF) sim signoff/recalsense.toml $(BENCHES) --corner tt --out build/table
 	@cat build/table/spec/table.md
 
@@ -68,3 +68,11 @@ crossings: layout
 mismatch: layout
 	$(SIGNOFF) sim signoff/recalsense.toml trim cmrr dac --corner tt --samples 300 -j $(JOBS) --out build/mismatch
 	$(PYTHON) bench/mismatch_summary.py build/mismatch/spec/values.csv
+
+# The model's offset draw spreads, from the record of make mismatch
+draws:
+	$(PYTHON) model/draws.py build/mismatch/spec
+
+# Datasheet figures from the last sign-off run and the mismatch record
+plots:
+	$(PYTHON) bench/plots.py

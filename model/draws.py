@@ -7,23 +7,23 @@
 # and writes model/draws.toml, which the model bench's trim yield reads.
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-BITS        = 7
-TRIM_TEMP   = 27.0
-GAIN        = 20.0
-READ_POINTS = ((-40.0, 3.0), (-40.0, 3.6), (85.0, 3.0), (85.0, 3.6))
-DAC_CODES   = (0, 1, 2, 4, 8, 16, 32, 64, 127)
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-FOLDER  = re.compile(r"_temp_(-?[\d.]+)_vdd_([\d.]+)_sample_(\d+)$")
-READING = re.compile(r"code\s+(\d+)\s+vout-vref\s+([-+\d.eE]+) mV")
-FOUND   = re.compile(r"found code (\d+)")
-RAW     = re.compile(r"^raw offset_(\d+) (\S+)\s*$", re.MULTILINE)
+from recalsense.measure import MeasureError                           # noqa: E402
+from recalsense.records import read_dac_log, read_trim_log            # noqa: E402
+from recalsense.trim import BITS                                      # noqa: E402
+
+TRIM_TEMP   = 27.0
+READ_POINTS = ((-40.0, 3.0), (-40.0, 3.6), (85.0, 3.0), (85.0, 3.6))
+
+FOLDER = re.compile(r"_temp_(-?[\d.]+)_vdd_([\d.]+)_sample_(\d+)$")
 
 
 class RecordError(RuntimeError):
@@ -31,36 +31,6 @@ class RecordError(RuntimeError):
 
 
 # ---------------------------------------------------------------- reading
-
-def read_trim_log(text):
-    """Untrimmed offsets at 27 C and at the read point, in volts at the input.
-
-    The search's readings come before 'found code', and the two readings at
-    the point (trimmed code, then code 64) after it.
-    """
-    match = FOUND.search(text)
-    if not match:
-        raise RecordError("trim log without 'found code'")
-    search = [(int(code), float(value)) for code, value in READING.findall(text[:match.start()])]
-    after = [(int(code), float(value)) for code, value in READING.findall(text[match.end():])]
-    if not search or search[0][0] != 64 or len(after) != 2 or after[1][0] != 64:
-        raise RecordError("trim log without code 64 first in the search and last at the point")
-    return search[0][1] * 1e-3 / GAIN, after[1][1] * 1e-3 / GAIN
-
-
-def read_dac_log(text):
-    """Input-referred offsets in volts at the dac bench's codes."""
-    values = {}
-    for code, word in RAW.findall(text):
-        try:
-            values[int(code)] = float(word)
-        except ValueError:
-            raise RecordError(f"dac offset at code {code} is not a number: {word!r}") from None
-    missing = [code for code in DAC_CODES if code not in values or not math.isfinite(values[code])]
-    if missing:
-        raise RecordError(f"dac log lacks codes {missing}")
-    return values
-
 
 def collect(record):
     """Offsets by sample and point, and dac readings by sample, from a make mismatch folder."""
@@ -70,10 +40,10 @@ def collect(record):
         if not match:
             continue
         point, sample = (float(match[1]), float(match[2])), int(match[3])
-        at_trim, at_point = read_trim_log(log.read_text())
-        offsets.setdefault(sample, {"trim": at_trim})[point] = at_point
+        trim = read_trim_log(log)
+        offsets.setdefault(sample, {"trim": trim.nominal})[point] = trim.untrimmed
     for log in sorted(Path(record, "dac").glob("*_sample_*/run.log")):
-        dac[log.parent.name] = read_dac_log(log.read_text())
+        dac[log.parent.name] = read_dac_log(log)
     complete = {sample: values for sample, values in offsets.items() if all(p in values for p in READ_POINTS)}
     if len(complete) < 30 or len(complete) != len(offsets) or len(dac) < 30:
         raise RecordError(f"{record} holds {len(complete)} complete trim samples of {len(offsets)} "
@@ -155,7 +125,7 @@ def main():
     try:
         offsets, dac = collect(args.record)
         text = toml_text(drift_law(offsets), step_spread(dac), "the record of make mismatch")
-    except (RecordError, OSError, ValueError) as exc:
+    except (RecordError, MeasureError, OSError, ValueError) as exc:
         print(f"draws: failed: {exc}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)

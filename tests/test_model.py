@@ -220,40 +220,6 @@ def test_missing_block_result_fails(tmp_path):
 
 # ---------------------------------------------------------------- the mismatch record
 
-TRIM_LOG = """trim: corner tt  process tt  seed 3
-trim: code  64  vout-vref    +6.0000 mV
-trim: code  32  vout-vref  -115.0000 mV
-trim: code  62  vout-vref    -1.0000 mV
-trim: found code 62, saturated False
-trim: code  62  vout-vref    -2.0000 mV
-trim: code  64  vout-vref    +4.0000 mV
-"""
-
-
-def test_trim_log_gives_offsets_with_their_signs():
-    at_trim, at_point = draws.read_trim_log(TRIM_LOG)
-    assert at_trim == pytest.approx(0.3e-3)
-    assert at_point == pytest.approx(0.2e-3)
-    flipped = TRIM_LOG.replace("+6.0000", "-6.0000")
-    assert draws.read_trim_log(flipped)[0] == pytest.approx(-0.3e-3)
-
-
-def test_trim_log_without_its_result_fails():
-    with pytest.raises(draws.RecordError):
-        draws.read_trim_log(TRIM_LOG.replace("found code 62", "gave up"))
-    with pytest.raises(draws.RecordError):
-        draws.read_trim_log(TRIM_LOG.rsplit("trim: code  64", 1)[0])
-
-
-def test_dac_log_needs_every_code():
-    text = "\n".join(f"raw offset_{code} {code * 1e-4}" for code in draws.DAC_CODES)
-    assert draws.read_dac_log(text)[127] == pytest.approx(127e-4)
-    with pytest.raises(draws.RecordError):
-        draws.read_dac_log(text.replace("raw offset_64", "raw offset_65"))
-    with pytest.raises(draws.RecordError):
-        draws.read_dac_log(text.replace("raw offset_8 0.0008", "raw offset_8 abc"))
-
-
 def test_drift_law_recovers_a_known_population():
     generator = np.random.default_rng(11)
     count, sigma, drift, curve, fraction = 4000, 0.7e-3, 0.3e-6, -0.003, -8e-5
