@@ -576,3 +576,42 @@ devices' own capacitance on gbr, which gave the schematic's figures. The
 miss stands in signoff/pending as crossing_cm_step. The next step is a
 change to the loop that lowers R·C at gbr relative to n·UT·ln 16, which
 needs its own review.
+
+21. Model bandwidth from the block runs
+---------------------------------------
+
+The first fit of the Verilog-A model put its front-end bandwidth 10 % and
+more below the transistors' at tt (``signoff sim signoff/recalsense.toml
+model --corner tt``, extracted core), against the 10 % row
+model_bandwidth. Three attempts were recorded, with the worst of five shunt
+common modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - bw_error_pct at tt
+   * - 1
+     - amplifier fitted over every point above a gain of 0.1, the network's feedback factor alone fitted with cin and cr2
+     - 10.6 %
+   * - 2
+     - amplifier fitted down to unity gain only, without the first-stage node capacitance, which the fit drove to zero; network fitted on the feedback and input factors together
+     - 6.9 %
+   * - 3
+     - a capacitance cdiff from INP to INN, fitted with INP's response to both drives
+     - 2.1 %
+
+Before attempt 1 the open-loop deck had driven VSP with VSN following it
+through the shunt source, so the amplifier saw a common-mode signal and the
+fit read gm1 as 25 mS. The drive moved to the shunt source.
+
+Attempt 2 showed the cause of what was left. The loop rebuilt from the
+measured open-loop gain and the measured feedback and input factors,
+A·α/(1 + A·β), gave 643 kHz against the front end's 687 kHz, so the block
+runs missed a path. The pair's gate capacitance reaches INP from INN through
+the tail. INP, which the shunt drive does not touch, moved by 2 % to 5 % of
+INN between 100 kHz and 800 kHz in the closed front end, near antiphase,
+and the model had INP held by cin alone. The model's lumped cdiff (0.59 pF
+at tt) carries this path, and the error is 2.1 % to 2.8 % at the five CI
+corners.

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# characteristics.py   Datasheet table from a sign-off report
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import json
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from recalsense.measure import MeasureError                           # noqa: E402
+
+RUN     = ROOT / "build" / "signoff" / "recalsense"
+CONFIGS = (ROOT / "signoff" / "recalsense.limits.toml", ROOT / "signoff" / "recalsense.toml")
+OUTPUT  = ROOT / "doc" / "characteristics.rst"
+
+EXTRACTED = "extracted core"
+SCHEMATIC = "schematic"
+MODEL     = "model"
+
+# Parameter and source of every row, in the datasheet's order
+ROWS = (
+    ("function_typical",     "Gain from EN rising, transient",                      EXTRACTED),
+    ("transfer_gain",        "Gain error against 20 V/V, VOUT 0.6 V to 2.5 V",       EXTRACTED),
+    ("ugf_cm_variation",     "Amplifier unity-gain spread, core CM 0.3 V to VDD − 0.1 V", EXTRACTED),
+    ("bw_cm_variation",      "Bandwidth spread, shunt CM 0.3 V to VDD",             EXTRACTED),
+    ("bandwidth",            "−3 dB bandwidth, worst shunt CM",                     EXTRACTED),
+    ("phase_margin",         "Loop phase margin, worst shunt CM",                   EXTRACTED),
+    ("noise_100k",           "Input noise at 100 kHz, worst shunt CM",              EXTRACTED),
+    ("noise_1k",             "Input noise at 1 kHz, worst shunt CM",                EXTRACTED),
+    ("offset_untrimmed",     "Input offset before trim, sigma",                     EXTRACTED),
+    ("offset_trimmed",       "Input offset after trim, −40 °C to 85 °C, 3.0 V to 3.6 V", EXTRACTED),
+    ("offset_trimmed_tight", "The same against the tighter limit",                  EXTRACTED),
+    ("trim_span",            "Trim range, smaller side from code 64",               EXTRACTED),
+    ("dac_dnl",              "Trim DAC DNL",                                        EXTRACTED),
+    ("cmrr_dc",              "DC CMRR, trimmed, shunt CM 0.3 V to VDD",              EXTRACTED),
+    ("cmrr_trim_span",       "DC CMRR at ±10 mV of trim",                           EXTRACTED),
+    ("cmrr_cm_gain",         "Common-mode gain, trimmed, mean ± 3 sigma",           EXTRACTED),
+    ("cm_step",              "VOUT upset by a shunt CM step, 0.35 V to VDD",        EXTRACTED),
+    ("sat_margin",           "Smallest VDS − VDSAT of the saturated devices",       EXTRACTED),
+    ("idle_current",         "Supply current less load, VOUT = VREF",               EXTRACTED),
+    ("pin_levels",           "VOUT shift with the pins at VIH and VIL",             EXTRACTED),
+    ("pin_levels_idd",       "Supply current less load, pins at VIH and VIL",       EXTRACTED),
+    ("power_down",           "Supply current, EN low",                              EXTRACTED),
+    ("startup_fast",         "Settling after a 1 µs supply ramp",                   EXTRACTED),
+    ("startup_slow",         "Settling after a 1 ms supply ramp",                   EXTRACTED),
+    ("en_wakeup",            "Settling after EN rises",                             EXTRACTED),
+    ("startup_released",     "Start-up device current once settled",                EXTRACTED),
+    ("dac_conv_pm",          "Trim DAC converter phase margin",                     SCHEMATIC),
+    ("dac_conv_settle",      "Trim DAC converter settling from EN",                 SCHEMATIC),
+    ("model_bandwidth",      "Model against transistors, −3 dB bandwidth",          MODEL),
+    ("trim_yield",           "Model trim yield, 1000 draws, 0.5 mV",                MODEL),
+    ("model_trim_yield",     "The same against its own row",                        MODEL),
+)
+
+UNITS = {"uV/V": "µV/V", "uA": "µA", "us": "µs", "nV/rtHz": "nV/√Hz"}
+
+RESULT = re.compile(r"(?:stretch row (?P<row>\S+), [^:]*: )?(?P<value>[-+\d.eE]+) (?P<unit>\S+) "
+                    r"\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
+
+
+# ---------------------------------------------------------------- reading
+
+def read_results(report):
+    """Judged figure, unit and place of every row, from report.json's spec check."""
+    try:
+        spec = json.loads(Path(report).read_text())["checks"]["spec"]
+        lines = [(item["name"], item["text"]) for item in spec["items"]]
+        lines += [(None, note) for note in spec.get("notes", [])]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"cannot read the spec check of {report}: {error}") from None
+    results = {}
+    for name, text in lines:
+        match = RESULT.match(text)
+        if not match:
+            continue
+        row = name or match["row"]
+        if row is None:
+            continue
+        results[row] = {"value": float(match["value"]), "unit": match["unit"], "where": match["where"].strip()}
+    return results
+
+
+def read_typical(values):
+    """Median of each row's values at tt, over its samples and read points."""
+    entries = {}
+    try:
+        with open(values, newline="") as table:
+            for line in csv.DictReader(table):
+                if line["where"] == "tt" or line["where"].startswith("tt "):
+                    entries.setdefault(line["row"], []).append(float(line["value"]))
+    except (OSError, KeyError, ValueError) as error:
+        raise MeasureError(f"cannot read {values}: {error}") from None
+    return {row: statistics.median(numbers) for row, numbers in entries.items()}
+
+
+def read_limits(paths=CONFIGS):
+    limits = {}
+    for path in paths:
+        try:
+            table = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise MeasureError(f"cannot read {path}: {error}") from None
+        for spec in table.get("spec", []):
+            limits[spec["name"]] = spec
+    return limits
+
+
+# ---------------------------------------------------------------- table
+
+def number(value):
+    return f"{value:.4g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2e}"
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"{number(spec['min'])} to {number(spec['max'])}"
+    if "max" in spec:
+        return f"≤ {number(spec['max'])}"
+    if "min" in spec:
+        return f"≥ {number(spec['min'])}"
+    return "reported"
+
+
+def table_text(results, typical, limits, run):
+    lines = [f".. Generated by bench/characteristics.py from {run}. Edit the generator, not this file.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Parameter", "     - Unit", "     - Limit", "     - Typical",
+             "     - Worst", "     - At", "     - Source"]
+    for row, parameter, source in ROWS:
+        if row not in results or row not in limits:
+            raise MeasureError(f"row {row} is not in the report or the configurations")
+        result, spec = results[row], limits[row]
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        middle = number(typical[row]) if row in typical and "statistic" not in spec else "−"
+        lines += [f"   * - {row}{stretch}", f"     - {parameter}", f"     - {UNITS.get(result['unit'], result['unit'])}",
+                  f"     - {limit_text(spec)}", f"     - {middle}", f"     - {number(result['value'])}",
+                  f"     - {result['where']}", f"     - {source}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet characteristics table from a sign-off run")
+    parser.add_argument("--run", default=RUN, help="the sign-off run's folder")
+    parser.add_argument("--out", default=OUTPUT)
+    args = parser.parse_args(argv)
+    run = Path(args.run)
+    try:
+        results = read_results(run / "report.json")
+        typical = read_typical(run / "spec" / "values.csv")
+        text = table_text(results, typical, read_limits(), "signoff run signoff/recalsense.toml")
+    except MeasureError as error:
+        print(f"characteristics: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

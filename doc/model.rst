@@ -1,0 +1,126 @@
+Behavioural model
+=================
+
+1. Model
+--------
+
+model/recalsense.va is a Verilog-A model of the whole front end, with the
+pins of the transistor-level cell in the same order. OpenVAF compiles it
+for ngspice's OSDI interface (``make model``, build/model/recalsense.osdi),
+and it is loaded with ``osdi build/model/recalsense.osdi`` in .spiceinit
+and a card ``.model NAME recalsense``. Every parameter is an instance
+parameter, so a bench can change one part's offset with ``alter``. It is
+continuous-time only. The trim and enable pins are read against VDD/2.
+
+The model holds the following parts.
+
+- Difference network. R1a and R1b are r1, R2a and R2b are ratio·r1, each R2
+  split into two halves around a capacitance cr2 to VSS for its distributed
+  capacitance. INP and INN have cin to VSS and cdiff between them, the
+  pair's gate capacitance through its tail.
+- Amplifier. Two inverting stages with Miller compensation cc. The first
+  has the transconductance gm1·(1 + gm1_slope·x + gm1_curve·x²), with x
+  the core common mode less 1.65 V, and the output resistance ro1. The
+  second has gm2 and ro2. VOUT is clamped softly at headroom from either
+  rail, and the supply carries idd plus the current that VOUT sources.
+- Offset, input-referred at VSP − VSN:
+
+  Vos = sys + sys_t1·ΔT + sys_t2·ΔT² + sys_v·(VDD − 3.3)
+  + vos·(1 + vos_tc·g) + vos_drift·g + k·(c + trim_cubic·c³)
+
+  with ΔT the temperature less 27 °C, g = ΔT + drift_curve·ΔT²,
+  k = 1 + step_t1·ΔT + step_t2·ΔT² + step_v·(VDD − 3.3), and c the sum of
+  the weights w0 to w6 of the bits that are set, less w6. Each bit has its
+  own weight, so a DNL of the DAC shows in the model. The sys terms are the
+  nominal part's offset, vos and vos_drift one part's random offset and
+  drift.
+- Noise, input-referred at VSP − VSN, network resistors included:
+  vn² = vn_white²·(1 + (vn_corner/f)^vn_slope).
+
+Offset and noise are applied at the amplifier's input scaled by
+ratio/(1 + ratio), so that at the pins they read as given.
+
+2. Fit
+------
+
+The bench model (bench/model.py, a command bench of
+signoff/recalsense.toml) fits the parameters at every corner of the
+sign-off from block runs on the transistors, with the drawn core extracted
+and the bias and DAC from their schematics. The fit code is model/fit.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+     - Fit
+   * - gm1, ro1, gm2
+     - open-loop gain of the core at core common modes 0.30 V, 0.90 V,
+       1.65 V, 2.40 V and VDD − 0.1 V, loop closed at DC only, real load
+     - two-stage response, magnitude and phase, down to unity gain, with cc
+       and ro2 fixed at 7.5 pF and 1 MΩ
+   * - gm1_slope, gm1_curve
+     - the same five gm1 values
+     - quadratic in the common mode
+   * - r1, ratio
+     - DC current into R1b, feedback factor at 10 Hz
+     - direct
+   * - cr2, cin, cdiff
+     - INN and INP against drives at VSN and at FB, 1.65 V
+     - nodal response of the model's network, up to where the feedback
+       factor has fallen to half
+   * - w0 to w6, trim_cubic
+     - offset at codes 0, 63, 64, 65, 66, 68, 72, 80, 96 and 127, 27 °C,
+       3.3 V
+     - weights at mid-scale, the cubic from codes 0 and 127
+   * - sys, sys_t1, sys_t2, sys_v, step_t1, step_t2, step_v
+     - offset at codes 0, 64 and 127 at −40 °C, 27 °C and 85 °C (3.3 V) and
+       at 3.0 V, 3.3 V and 3.6 V (27 °C)
+     - quadratic in temperature, linear in supply
+   * - vn_white, vn_corner, vn_slope
+     - .noise of the front end, worst of three shunt common modes
+     - least squares on log vn², 100 Hz to 100 kHz
+   * - idd
+     - supply current less load current at code 64, 1.65 V
+     - direct
+
+The bench then runs the model and the transistors under the same sources
+(1 Ω at each sense pin, 10 Ω at VREF, 1 kΩ at EN and TRIM6..TRIM0) and
+the same load (20 pF ‖ 10 kΩ) at code 64, and compares the −3 dB bandwidth
+at shunt common modes 0.35 V, 0.9 V, 1.65 V, 2.4 V and VDD, 50 mV across
+the shunt. bw_error_pct is the largest magnitude of the model's bandwidth over the transistors' less one, in percent. The noise
+of both at 1 kHz and 100 kHz is printed at the worst common mode.
+
+3. Trim yield
+-------------
+
+The model's trim yield uses recalsense/trim.py unchanged, through the same
+tester code as the trim bench, on a libngspice session of the model. For
+each of 1000 draws (seed 1729) the bench sets vos, vos_drift and the seven
+weights, trims at 27 °C and 3.3 V, and reads the offset at the found code
+at −40 °C and 85 °C, each at 3.0 V and 3.6 V. A draw passes when all four
+are within the limit. trim_yield_pct is judged against 0.5 mV, and
+trim_yield_tight_pct is printed against 0.25 mV. The project row
+model_trim_yield holds the first at 99 % or more at every corner, and the
+planted fault dac_msb_swap_model fails it.
+
+The spreads of the draws come from the 300-sample record of doc/mismatch.rst
+and are kept in model/draws.toml, which model/draws.py writes from that
+run's logs (``make draws``). vos is normal with zero mean, because the
+nominal part's offset is the corner's own sys. At each read point the drift
+of a sample's untrimmed offset was regressed on its offset at 27 °C. The
+slope gives vos_tc, and the residual, which is alike at the two supplies
+and changes sign between cold and hot, gives vos_drift's spread and the
+curvature drift_curve. The step's spread and each bit's spread against its
+share of the full scale scale the weights.
+
+=================  =================  ==================================
+Spread             Value              From the record
+=================  =================  ==================================
+vos, sigma         0.700 mV           untrimmed offset, 27 °C, 3.3 V
+vos_drift, sigma   0.327 µV/K         residual drift at −40 °C
+drift_curve        −3.09e-3 /K        residual at 85 °C against −40 °C
+vos_tc             −8.2e-5 /K         slope of the drift on vos
+step, sigma        2.33 %             full scale / 127
+bits, sigma        1.19 % to 0.17 %   bit 0 to bit 6, against its share
+=================  =================  ==================================
