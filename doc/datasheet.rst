@@ -1,0 +1,250 @@
+recalsense datasheet
+====================
+
+Trimmed high-side current-sense front end, SKY130 5 V devices
+
+1. Description
+--------------
+
+recalsense senses the voltage across an off-chip shunt in the laser-bias
+loop of an optical transceiver and returns it referred to ground,
+
+    VOUT = 20·(VSP − VSN) + VREF
+
+for a shunt common mode from 0.3 V to VDD. The input stage is a single pair
+of native NMOS devices. Their body is the substrate, so their threshold rises
+with the common mode and the pair stays saturated up to VDD − 0.1 V at the
+core's inputs, while a constant-gm loop sets its tail so that gm1, the gain
+and the bandwidth stay put over the whole range. A 7-bit current DAC into the
+folding nodes trims the input offset in steps of about 0.2 mV, with one trim
+at 27 °C and 3.3 V holding it within 0.5 mV over temperature and supply.
+
+- Gain of 20, error below 0.1 % over the common-mode range
+- −3 dB bandwidth of 520 kHz or more, phase margin of 73° or more
+- Bandwidth moving by less than 6 % over the common mode
+- Input offset after trim within 0.25 mV in each of the 310 transistor-level
+  mismatch samples run
+- Input noise of 30.4 nV/√Hz or less at 100 kHz, difference resistors included
+- Supply current of 305 µA at 27 °C, below 1 µA with EN low
+
+The block diagram below shows the difference network around the amplifier,
+the bias cell and the trim DAC. The amplifier and the network form the
+drawn core.
+
+::
+
+   VSP ──R1a──┬──────────────┐                ┌──────────────────┐
+              │INP        ┌──┴──────────┐      │ recalsense_bias  │◄── EN
+   VREF ┬R2b──┘           │ ota         │◄─────┤ beta multiplier, │
+        │                 │ native pair │ NB PB│ start-up,        │
+   VSN ─┼R1b─┬────────────┤ folded casc.│ PC NC│ EN input stage   │
+        │    │INN         │ class AB    │ ENT  └────────┬─────────┘
+        │    │            │             │ ENB           │ NB ENT ENB
+        │    └──R2a──FB   └──┬────┬─────┘      ┌────────┴──────────┐
+        │            │  FOLDP│    │FOLDN       │ recalsense_trimdac│◄── TRIM[6:0]
+        │            │       └────┼────────────┤ VREF/RT, 7 sinks  │
+        │            └────────────┴── VOUT     └────────▲──────────┘
+        └───────────────────────────────────────────────┘
+
+R1a and R1b are 20 kΩ and R2a and R2b 400 kΩ, all made of one res_high_po
+unit, so the gain rests on matching alone.
+
+2. Pins
+-------
+
+The IP has the following pins. VIH and VIL hold over the whole supply
+range.
+
+============  =========  ================  ============================  ================================================
+Pin           Direction  Range             Levels                        Function
+============  =========  ================  ============================  ================================================
+VDD           supply     3.0 V to 3.6 V                                  supply
+VSS           supply     0 V                                             ground and substrate
+VSP           input      0.3 V to VDD      analog                        shunt, high side
+VSN           input      0.3 V to VSP      analog                        shunt, low side, VSP − VSN from 0 to 100 mV
+VREF          input      0.5 V             analog                        output reference and trim reference
+VOUT          output     0.5 V to 2.5 V    analog                        20·(VSP − VSN) + VREF into 20 pF ‖ 10 kΩ
+EN            input      0 V to VDD        VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD  high enables the IP, low powers it down
+TRIM6..TRIM0  input      0 V to VDD        VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD  offset trim word, TRIM6 the MSB, nominal code 64
+============  =========  ================  ============================  ================================================
+
+With EN low every current is off and both output devices are held off, so
+VOUT is held by its load. 1.8 V logic is not supported on EN and TRIM,
+because an input threshold low enough to read 1.62 V as high would leave
+the PMOS of each input inverter conducting at VDD = 3.6 V.
+
+3. Operating conditions
+-----------------------
+
+3.1 Absolute maximum ratings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The IP is built only of the kit's 5 V devices (nfet_05v0_nvt,
+nfet_g5v0d10v5, pfet_g5v0d10v5), res_high_po and MIM capacitors, and every
+pin stays between VSS and VDD in normal operation. No stress beyond the
+recommended conditions below was simulated, so this datasheet gives no
+absolute maximum ratings of its own. The kit's ratings for its 5 V devices
+apply to every node.
+
+3.2 Recommended operating conditions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of section 4 holds under the conditions below.
+
+=============================  =================  =======================================
+Condition                      Range              Note
+=============================  =================  =======================================
+Supply VDD                     3.0 V to 3.6 V
+Temperature                    −40 °C to 85 °C
+Shunt common mode, VSP         0.3 V to VDD       VSN ≥ 0.3 V
+VSP − VSN                      0 to 100 mV
+VREF                           0.5 V              source resistance 10 Ω in the benches
+Load on VOUT                   20 pF ‖ 10 kΩ
+Sense pin source resistance    1 Ω                as in the benches
+EN and TRIM source resistance  1 kΩ               10 ns edges in the benches
+=============================  =================  =======================================
+
+4. Electrical characteristics
+-----------------------------
+
+The table below gives every row of the sign-off, with its limit, its
+typical value (the median of the runs at tt: 27 °C, 3.3 V, typical
+devices, over their mismatch samples and read points where a row has them)
+and its worst value over the corners and samples with the place where that
+occurred. The corners are tt, ss (3.0 V, −40 °C, resistors and capacitors
+high), ff (3.6 V, 85 °C, low), ff_lv (3.0 V, 85 °C, low) and
+ss_cold_lv_rclow (3.0 V, −40 °C, ss devices, resistors and capacitors low).
+Rows with samples use 10 fixed-seed mismatch samples at tt. A dash marks a
+row whose figure is itself a statistic over the samples.
+
+Every figure comes from the run ``signoff run signoff/recalsense.toml``
+(SIGNOFF PASS, all 26 rows met, the four planted faults caught). The
+source "extracted core" means that the core was simulated from the
+extraction of its layout (capacitance only), with the bias cell and the
+trim DAC from their schematics with junction areas and the wire-load
+estimate of ip/wireload.spice. The two converter rows simulate the trim
+DAC's schematic alone, and the model rows compare the Verilog-A model with
+the transistors (section 8). Units follow the benches, and the row names
+are those of signoff/recalsense.limits.toml and signoff/recalsense.toml.
+
+.. include:: characteristics.rst
+
+The trimmed offset is read at −40 °C and 85 °C, each at 3.0 V and 3.6 V,
+after one trim at 27 °C and 3.3 V with the inputs shorted at 1.65 V. The
+300-sample record of doc/mismatch.rst (``make mismatch``, extracted core, tt)
+widens the mismatch figures: trimmed offset at worst 0.205 mV, untrimmed
+offset 0.70 mV sigma, DAC DNL at worst 0.38 LSB and DC CMRR at worst
+77.9 dB. The crossings of the ranges (doc/crossings.rst, ``make
+crossings``) hold every row except cm_step at ff, −40 °C and 3.6 V, which
+reads 27.7 mV against 25 mV.
+
+5. Trim procedure
+-----------------
+
+The offset is trimmed once in production, at 27 °C and 3.3 V, by
+recalsense/trim.py acting as a tester.
+
+1. Set VDD to 3.3 V, EN high, VREF to 0.5 V, and short VSP and VSN at
+   1.65 V.
+2. Starting from code 0, set each bit of TRIM6..TRIM0 in turn from the MSB,
+   read VOUT − VREF, and keep the bit while VOUT is still below VREF.
+3. Compare the code found with the code above it, and keep the one with
+   the smaller magnitude of VOUT − VREF, the lower on a tie.
+4. Store the code and apply it on TRIM6..TRIM0 whenever the part runs.
+
+A code of 0 with VOUT above VREF, or of 127 with VOUT below it, means that
+the offset lies outside the trim range (12.2 mV or more either way at every
+corner). Each code step moves the input offset by about 0.195 mV at tt.
+
+6. Typical curves
+-----------------
+
+Each figure is written by ``make plots`` (bench/plots.py) from the sign-off
+run of section 4 at tt, or from the 300-sample record, on the extracted
+core.
+
+.. figure:: figures/closed_loop_gain.png
+
+   Closed-loop gain against frequency at shunt common modes of 0.35 V,
+   1.65 V and VDD, tt. Bench loop of the sign-off run.
+
+.. figure:: figures/input_noise.png
+
+   Input-referred noise against frequency at three shunt common modes, tt,
+   with the limits of noise_100k and the stretch row noise_1k. Bench noise
+   of the sign-off run.
+
+.. figure:: figures/offset_temperature.png
+
+   Trimmed offset against temperature of the 300 mismatch samples, trimmed
+   at 27 °C and 3.3 V and read at 3.0 V (left) and 3.6 V (right). Bench
+   trim of ``make mismatch``.
+
+.. figure:: figures/dac_offset.png
+
+   Input offset against trim code at 27 °C and 3.3 V: the transistors at
+   the codes that the dac bench reads, 300 samples of ``make mismatch``,
+   and the model's nominal part at every code (bench model of the sign-off
+   run, tt). Below, the model's DNL and the measured 63-to-64 step of each
+   sample.
+
+7. Layout
+---------
+
+The core, the amplifier with its difference network, is drawn by
+layout/recalsense_core.tcl in Magic with the kit's device generators and
+measures 437 µm by 612 µm (0.267 mm²). It holds 275 transistors, 6 of
+them dummies, 80 res_high_po units, 2 of them dummies, and 13 MIM units.
+It passes Magic's and KLayout's DRC and the netgen LVS match
+(``signoff run signoff/core.toml``, SIGNOFF PASS). doc/layout.rst describes
+the floorplan and the matching patterns. The bias cell and the trim DAC
+are not drawn.
+
+.. figure:: figures/recalsense_core.png
+   :width: 60 %
+
+   The drawn core, rendered from the GDS of ``make layout`` by
+   layout/render.py.
+
+8. Behavioural model
+--------------------
+
+model/recalsense.va is a Verilog-A model of the front end for OpenVAF and
+ngspice, with the same pins. It carries the difference network, gm1 against
+the core common mode, the two-stage amplifier with its Miller
+compensation, the offset against the trim code with each bit's own weight,
+the temperature and supply laws of the offset and of the trim step, and
+white and flicker noise. doc/model.rst gives its equations, its
+parameters and their fit.
+
+The bench model fits the parameters at each corner from block runs on the
+transistors (extracted core) and then runs the model and the transistors
+under the same sources and load. The table below gives its figures in the
+sign-off run of section 4.
+
+================  ===========  ===========  =====  ==========  ==========  =============  =============
+Corner            BW trans.    BW model     Error  Yield 0.5   Yield 0.25  Noise 1 kHz    Noise 100 kHz
+                  (kHz)        (kHz)        (%)    mV (%)      mV (%)      trans./model   trans./model
+================  ===========  ===========  =====  ==========  ==========  =============  =============
+tt                681.3        674.8        2.08   100         100         54.18 / 54.20  29.61 / 29.64
+ss                521.4        517.9        2.17   100         100         49.88 / 49.89  27.43 / 27.45
+ff                914.5        897.4        2.50   100         99.9        56.46 / 56.48  30.41 / 30.43
+ff_lv             906.4        895.9        2.80   100         100         56.34 / 56.35  30.41 / 30.44
+ss_cold_lv_rclow  927.2        917.1        2.76   100         100         45.67 / 45.69  23.72 / 23.74
+================  ===========  ===========  =====  ==========  ==========  =============  =============
+
+The bandwidths are the worst of five shunt common modes, and the error the
+largest of the five. The yields count the draws, of 1000, whose trimmed
+offset stays within 0.5 mV or 0.25 mV at −40 °C and 85 °C and at 3.0 V and
+3.6 V; the worst draw reads 0.266 mV (ff). The noise is in nV/√Hz at the
+worst common mode. The row model_bandwidth (10 %) and the project row
+model_trim_yield (99 %) hold at every corner, and the planted fault
+dac_msb_swap_model, the trim DAC's MSB steered to the wrong folding node,
+brings the model's yield down to 74 % to 75.1 % at the five corners in the
+same run.
+
+The model's noise is fitted to the transistors' spectrum, so its
+agreement at 1 kHz and 100 kHz shows the fit, not a prediction. Its
+offset draws take their spreads from the 300-sample record, which was run
+at tt only, so the yields at the other corners combine the corner's own
+trim law with the spreads seen at tt.
