@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -276,8 +275,8 @@ def read_draws(path=DRAWS):
         }
     except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as exc:
         raise BenchError(f"cannot read the draw spreads in {path}: {exc}") from None
-    if len(spreads["bits"]) != BITS or not all(math.isfinite(value) for value in
-                                               [*spreads["bits"], *(v for k, v in spreads.items() if k != "bits")]):
+    values = [*spreads["bits"], *(value for name, value in spreads.items() if name != "bits")]
+    if len(spreads["bits"]) != BITS or not all(math.isfinite(value) for value in values):
         raise BenchError(f"{path} holds a wrong bit list or a value that is not finite")
     return spreads
 

@@ -87,9 +87,11 @@ and the bias and DAC from their schematics. The fit code is model/fit.py.
 The bench then runs the model and the transistors under the same sources
 (1 Ω at each sense pin, 10 Ω at VREF, 1 kΩ at EN and TRIM6..TRIM0) and
 the same load (20 pF ‖ 10 kΩ) at code 64, and compares the −3 dB bandwidth
-at shunt common modes 0.35 V, 0.9 V, 1.65 V, 2.4 V and VDD, 50 mV across
-the shunt. bw_error_pct is the largest magnitude of the model's bandwidth over the transistors' less one, in percent. The noise
-of both at 1 kHz and 100 kHz is printed at the worst common mode.
+at shunt common modes 0.35 V, 0.9 V, 1.65 V, 2.4 V and VDD, with 50 mV
+across the shunt. bw_error_pct is the largest difference of the five,
+relative to the transistors' bandwidth. The noise of both at 1 kHz and
+100 kHz is printed at the worst common mode. The datasheet gives the
+figures of every corner.
 
 3. Trim yield
 -------------

@@ -69,7 +69,7 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
     (*type="instance"*) parameter real vn_corner   = 2e3      from [0:inf);  // flicker corner (Hz)
     (*type="instance"*) parameter real vn_slope    = 1.0      from (0:2];    // flicker exponent
 
-    real supply, dt, drift, step_law, code_sum, core_cm, gain1, enabled, refer;
+    real supply, dt, drift, step_law, code_sum, cm_shift, gain1, enabled, refer;
     real correction, offset, vin, drive, source, sink, over, under;
 
     analog begin
@@ -101,9 +101,9 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
         I(inn, tap)      <+ V(inn, tap) / (0.5 * ratio * r1);
         I(tap, vout)     <+ V(tap, vout) / (0.5 * ratio * r1);
         I(tap, vss)      <+ cr2 * ddt(V(tap, vss));
-        I(inp, vss)  <+ cin * ddt(V(inp, vss));
-        I(inn, vss)  <+ cin * ddt(V(inn, vss));
-        I(inp, inn)  <+ cdiff * ddt(V(inp, inn));
+        I(inp, vss)      <+ cin * ddt(V(inp, vss));
+        I(inn, vss)      <+ cin * ddt(V(inn, vss));
+        I(inp, inn)      <+ cdiff * ddt(V(inp, inn));
 
         // Input noise on a 1 Ohm node. Offset and noise are referred to the
         // amplifier's inputs by ratio / (1 + ratio), because the network
@@ -114,14 +114,15 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
         I(noisy, vss) <+ flicker_noise(pow(refer * vn_white, 2) * pow(vn_corner, vn_slope), vn_slope, "flicker");
 
         // Input stage, gm1 following the core common mode
-        core_cm = 0.5 * (V(inp, vss) + V(inn, vss)) - 1.65;
-        gain1   = enabled * gm1 * (1.0 + gm1_slope * core_cm + gm1_curve * core_cm * core_cm);
-        vin     = V(inp, inn) + refer * offset + V(noisy, vss);
+        cm_shift = 0.5 * (V(inp, vss) + V(inn, vss)) - 1.65;
+        gain1    = enabled * gm1 * (1.0 + gm1_slope * cm_shift + gm1_curve * cm_shift * cm_shift);
+        vin      = V(inp, inn) + refer * offset + V(noisy, vss);
         I(stage, vss) <+ gain1 * vin;
         I(stage, vss) <+ V(stage, vss) / ro1;
         I(stage, vout) <+ cc * ddt(V(stage, vout));
 
-        // Output stage, sourcing from VDD and sinking to VSS
+        // Output stage, sourcing from VDD and sinking to VSS. The split is
+        // rounded over about 1 uA so that its derivative stays continuous.
         drive  = -enabled * gm2 * V(stage, vss);
         source = 0.5 * (drive + sqrt(drive * drive + 1e-12));
         sink   = source - drive;
