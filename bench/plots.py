@@ -42,7 +42,8 @@ SUPPLIES     = (3.0, 3.6)
 SIZE   = (6.4, 4.2)
 DPI    = 100
 STYLES = ("-", "--", ":")
-CORE = "core extracted with capacitance only, bias and trim DAC from schematic"
+CORE   = "core extracted with capacitance only, bias and trim DAC from schematic"
+
 
 # ---------------------------------------------------------------- limits
 
