@@ -9,16 +9,15 @@ import json
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from recalsense.measure import MeasureError                           # noqa: E402
+from recalsense.records import spec_rows                              # noqa: E402
 
 RUN     = ROOT / "build" / "signoff" / "recalsense"
-CONFIGS = (ROOT / "signoff" / "recalsense.limits.toml", ROOT / "signoff" / "recalsense.toml")
 OUTPUT  = ROOT / "doc" / "characteristics.rst"
 
 EXTRACTED = "extracted core"
@@ -101,18 +100,6 @@ def read_typical(values):
     return {row: statistics.median(numbers) for row, numbers in entries.items()}
 
 
-def read_limits(paths=CONFIGS):
-    limits = {}
-    for path in paths:
-        try:
-            table = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise MeasureError(f"cannot read {path}: {error}") from None
-        for spec in table.get("spec", []):
-            limits[spec["name"]] = spec
-    return limits
-
-
 # ---------------------------------------------------------------- table
 
 def number(value):
@@ -155,7 +142,7 @@ def main(argv=None):
     try:
         results = read_results(run / "report.json")
         typical = read_typical(run / "spec" / "values.csv")
-        text = table_text(results, typical, read_limits(), "signoff run signoff/recalsense.toml")
+        text = table_text(results, typical, spec_rows(), "signoff run signoff/recalsense.toml")
     except MeasureError as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 1

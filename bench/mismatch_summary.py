@@ -8,11 +8,14 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = (ROOT / "signoff" / "recalsense.limits.toml", ROOT / "signoff" / "recalsense.toml")
+sys.path.insert(0, str(ROOT))
+
+from recalsense.measure import MeasureError                           # noqa: E402
+from recalsense.records import CONFIGS, spec_rows                     # noqa: E402
+
 SAMPLE = re.compile(r"^(?P<point>.*?)\s*sample (?P<sample>\d+)$")
 
 
@@ -24,15 +27,11 @@ class SummaryError(RuntimeError):
 
 def limits(paths=CONFIGS):
     """Row name to (min, max) from the [[spec]] tables of the configurations."""
-    found = {}
-    for path in paths:
-        try:
-            table = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise SummaryError(f"cannot read {path}: {error}") from None
-        for spec in table.get("spec", []):
-            found[spec["name"]] = (spec.get("min"), spec.get("max"))
-    return found
+    try:
+        rows = spec_rows(paths)
+    except MeasureError as error:
+        raise SummaryError(str(error)) from None
+    return {name: (spec.get("min"), spec.get("max")) for name, spec in rows.items()}
 
 
 # ---------------------------------------------------------------- record

@@ -196,8 +196,10 @@ def amplifier_runs(run, log):
     r1 = raw[f"r1_{CENTRE_POINT + 1}"]
     responses, sweeps = {}, []
     for drive in ("vsn", "fb"):
-        frequency, responses[(drive, "inn")] = read_complex(run.folder / f"network_{drive}.dat", "nre", "nim")
-        _, responses[(drive, "inp")] = read_complex(run.folder / f"network_{drive}.dat", "pre", "pim")
+        table = measure.read_table(run.folder / f"network_{drive}.dat", ("nre", "nim", "pre", "pim"))
+        responses[(drive, "inn")] = table["nre"] + 1j * table["nim"]
+        responses[(drive, "inp")] = table["pre"] + 1j * table["pim"]
+        frequency = table["frequency"]
         sweeps.append(frequency)
     if not np.array_equal(*sweeps):
         raise BenchError("the network sweeps have different frequencies")
@@ -256,7 +258,7 @@ def model_front(run, parameters, log):
     deck = folder / "front.sp"
     deck.write_text(front_deck("recalsense front end, Verilog-A model", (card, cell), run.vdd))
     run_batch(folder, deck, "front.log", (f"osdi {OSDI}",))
-    return front_figures(folder, log, "model")
+    return (*front_figures(folder, log, "model"), card, cell)
 
 
 # ---------------------------------------------------------------- trim yield
@@ -304,10 +306,8 @@ def yield_pct(worst_offsets, limit):
     return 100.0 * float(np.count_nonzero(values <= limit)) / values.size
 
 
-def trim_draws(run, parameters, spreads, log):
-    folder = run.folder / "model"
-    card, cell = model_files(folder, {**parameters, "drift_curve": spreads["drift_curve"],
-                                      "vos_tc": spreads["vos_tc"]})
+def trim_draws(card, cell, parameters, spreads, log):
+    folder = card.parent
     deck = folder / "trim.sp"
     deck.write_text(deck_text("recalsense trim yield on the Verilog-A model", card, cell, ()))
     worst = []
@@ -357,9 +357,12 @@ def run_all(log):
     parameters.update(fit.fit_noise(table["frequency"], table["inoise_spectrum"]))
     parameters["idd"] = supply
 
-    m_bandwidths, m_1k, m_100k, _ = model_front(run, parameters, log)
+    # The drift law, which the nominal part of the front-end runs does not feel
+    parameters.update(drift_curve=spreads["drift_curve"], vos_tc=spreads["vos_tc"])
+
+    m_bandwidths, m_1k, m_100k, _, card, cell = model_front(run, parameters, log)
     errors = [abs(model / transistor - 1) * 100 for model, transistor in zip(m_bandwidths, bandwidths)]
-    worst = trim_draws(run, parameters, spreads, log)
+    worst = trim_draws(card, cell, parameters, spreads, log)
 
     figures = {
         "bw_error_pct": max(errors),

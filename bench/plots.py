@@ -5,7 +5,6 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -20,11 +19,10 @@ sys.path.insert(0, str(ROOT))
 
 from recalsense import measure                                         # noqa: E402
 from recalsense.measure import MeasureError                            # noqa: E402
-from recalsense.records import read_dac_log, read_trim_log             # noqa: E402
+from recalsense.records import CONFIGS, read_dac_log, read_trim_log, spec_rows  # noqa: E402
 from recalsense.tester import TRIM_TEMP, TRIM_VDD                      # noqa: E402
 from recalsense.trim import CODE_MAX, NOMINAL_CODE                     # noqa: E402
 
-CONFIGS  = (ROOT / "signoff" / "recalsense.limits.toml", ROOT / "signoff" / "recalsense.toml")
 SIGNOFF  = ROOT / "build" / "signoff" / "recalsense" / "spec"
 MISMATCH = ROOT / "build" / "mismatch" / "spec"
 FIGURES  = ROOT / "doc" / "figures"
@@ -49,17 +47,12 @@ CORE   = "core extracted with capacitance only, bias and trim DAC from schematic
 
 def limit(row, paths=CONFIGS):
     """Upper limit of a [[spec]] row of the configurations."""
-    for path in paths:
-        try:
-            table = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise MeasureError(f"cannot read {path}: {error}") from None
-        for spec in table.get("spec", []):
-            if spec.get("name") == row:
-                if "max" not in spec:
-                    raise MeasureError(f"row {row} has no upper limit")
-                return float(spec["max"])
-    raise MeasureError(f"no row {row} in {', '.join(str(path) for path in paths)}")
+    spec = spec_rows(paths).get(row)
+    if spec is None:
+        raise MeasureError(f"no row {row} in {', '.join(str(path) for path in paths)}")
+    if "max" not in spec:
+        raise MeasureError(f"row {row} has no upper limit")
+    return float(spec["max"])
 
 
 # ---------------------------------------------------------------- sweeps

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
-# records.py   Readers for the logs of the mismatch record
+# records.py   Readers for recorded runs and the row limits
 # ----------------------------------------------------------------------------
 
 import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,11 +12,28 @@ from recalsense import measure
 from recalsense.measure import MeasureError
 from recalsense.trim import CODE_MAX, NOMINAL_CODE, input_offset
 
+ROOT      = Path(__file__).resolve().parent.parent
+CONFIGS   = (ROOT / "signoff" / "recalsense.limits.toml", ROOT / "signoff" / "recalsense.toml")
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 63, 127)
 
 HEAD_LINE  = re.compile(r"^trim: corner \S+\s+process \S+\s+seed \d+$")
 CODE_LINE  = re.compile(r"^trim: code\s+(\d+)\s+vout-vref\s+(\S+)\s+mV$")
 FOUND_LINE = re.compile(r"^trim: found code (\d+), saturated (True|False)$")
+
+
+# ---------------------------------------------------------------- rows
+
+def spec_rows(paths=CONFIGS):
+    """Every [[spec]] table of the configurations, by row name."""
+    rows = {}
+    for path in paths:
+        try:
+            table = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise MeasureError(f"cannot read {path}: {error}") from None
+        for spec in table.get("spec", []):
+            rows[spec["name"]] = spec
+    return rows
 
 
 # ---------------------------------------------------------------- trim bench

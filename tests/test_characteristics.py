@@ -78,4 +78,4 @@ def test_limits_are_written_as_the_rows_give_them():
 def test_table_with_a_row_missing_fails(tmp_path):
     results = characteristics.read_results(write(tmp_path / "report.json", json.dumps(REPORT)))
     with pytest.raises(MeasureError):
-        characteristics.table_text(results, {}, characteristics.read_limits(), "a run")
+        characteristics.table_text(results, {}, characteristics.spec_rows(), "a run")

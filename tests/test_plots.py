@@ -17,22 +17,7 @@ spec.loader.exec_module(plots)
 MeasureError = plots.MeasureError
 
 # A search that ends on the neighbour compare, 62 against 63
-TRIM_LOG = """\
-trim: corner tt  process tt  seed 7
-trim: code  64  vout-vref    +5.9000 mV
-trim: code  32  vout-vref  -115.6000 mV
-trim: code  48  vout-vref   -55.0000 mV
-trim: code  56  vout-vref   -25.0000 mV
-trim: code  60  vout-vref   -10.0000 mV
-trim: code  62  vout-vref    -2.4000 mV
-trim: code  63  vout-vref    +1.6000 mV
-trim: found code 63, saturated False
-trim: code  63  vout-vref    -3.0000 mV
-trim: code  64  vout-vref    +1.0000 mV
-offset_trimmed_mv = 0.15
-offset_untrimmed_mv = 0.05
-code = 63
-"""
+TRIM_LOG = (Path(__file__).parent / "cases" / "trim_command.log").read_text()
 
 # Offsets (mV) of code 0 and the single-bit codes, and the measured end codes
 WEIGHTS = (0.21, 0.40, 0.80, 1.60, 3.20, 6.40, 12.80)

@@ -14,22 +14,7 @@ from recalsense import records                                        # noqa: E4
 from recalsense.measure import MeasureError                           # noqa: E402
 
 # A search that ends on the neighbour compare, 62 against 63
-TRIM_LOG = """\
-trim: corner tt  process tt  seed 7
-trim: code  64  vout-vref    +5.9000 mV
-trim: code  32  vout-vref  -115.6000 mV
-trim: code  48  vout-vref   -55.0000 mV
-trim: code  56  vout-vref   -25.0000 mV
-trim: code  60  vout-vref   -10.0000 mV
-trim: code  62  vout-vref    -2.4000 mV
-trim: code  63  vout-vref    +1.6000 mV
-trim: found code 63, saturated False
-trim: code  63  vout-vref    -3.0000 mV
-trim: code  64  vout-vref    +1.0000 mV
-offset_trimmed_mv = 0.15
-offset_untrimmed_mv = 0.05
-code = 63
-"""
+TRIM_LOG = (Path(__file__).parent / "cases" / "trim_command.log").read_text()
 
 OFFSETS = {0: -10.0e-3, 1: -9.8e-3, 2: -9.6e-3, 4: -9.2e-3, 8: -8.4e-3, 16: -6.8e-3, 32: -3.6e-3,
            64: 2.8e-3, 63: 2.5e-3, 127: 15.4e-3}
