@@ -102,12 +102,18 @@ XCVB vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
 XCVC vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
 XCVD vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
 
-* Loop start-up: su rises while ng is low and XMSL pulls pg down
+* Loop start-up: lsu rises while ng is low, XMSL pulls pg down and XMSN
+* lifts nt. With the sense pins near VDD the tail sits high, so ts can only
+* fall through MNT, and the loop would otherwise regrow from a few percent of
+* its current while nt charges with the one IB by which MLT exceeds MNT's
+* share (about 100 us). XMSN's source follows lsu a threshold down and is off
+* once lsu is low.
 XMSP lsp  ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XMSQ lsq  NB  lsp VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
 XMSR lsu  NB  lsq VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
 XMSS lsu  ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5.8 pd=21.16 ps=21.16
 XMSL pg   lsu VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XMSN VDD  lsu nt  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
 
 * --------------------------------------------------------------- folded cascode
 * Folding sources, 11 PB units (55 uA): one side can take the whole tail

@@ -90,6 +90,7 @@ lappend rows [list n right [list \
     [list DC2  $nvt $dummy_n {VSS VSS VSS}] \
     [list XMSS $nhv {w 10 l 1 nf 1} {lsu ng VSS}] \
     [list XMSL $nhv {w 1 l 2 nf 1} {pg lsu VSS}] \
+    [list XMSN $nhv {w 2 l 1 nf 1} {VDD lsu nt}] \
     [list XPLS $nhv {w 1 l 0.5 nf 1} {lsu ENB VSS}] \
     [list XPNG $nhv {w 1 l 0.5 nf 1} {ng ENB VSS}] \
     [list XMNC $nhv {w 20 l 20 nf 2} {vc ng VSS}] \
