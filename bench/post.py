@@ -138,11 +138,20 @@ def idle(place):
     say("idd_ua", measure.idle_current(table["time"], table["supply"], table["v(out)"], LOAD) * 1e6)
 
 
-# Transient windows of the start-up deck: supply ramp ends, EN edges, and
-# the settled stretches where the start-up devices are read
-FAST_START, EN_LOW, EN_HIGH, FAST_STOP = 2e-6, 100e-6, 150.01e-6, 250e-6
+# Start-up deck: three shunt common modes (VSN 0.3 V, VSP 1.65 V, VSP = VDD),
+# each with a long run from a 1 us supply ramp, a short run with the pins
+# ramping with the supply, and 1 ms ramps with the pins before and ramping.
+# Each window ends before the next event, and the start-up devices are read
+# where every run has settled.
+COMMON_MODES = {1: "low", 2: "mid", 3: "top"}
+FAST_START, FAST_STOP, RAMPED_STOP = 2e-6, 360e-6, 60e-6
 SLOW_START, SLOW_STOP = 1001e-6, 1100e-6
-FAST_SETTLED, SLOW_SETTLED = (80e-6, 98e-6), (1080e-6, SLOW_STOP)
+POWER_UP = (0.0, 58e-6)
+EN_RISE, EN_WINDOW = 120.01e-6, (119e-6, 178e-6)
+EN_PULSE, PULSE_WINDOW = 180e-6, (179e-6, 238e-6)
+SUPPLY_STEPS = ((240e-6, (239e-6, 298e-6)), (300e-6, (299e-6, 358e-6)))
+FAST_SETTLED, SLOW_SETTLED = (40e-6, 58e-6), (1080e-6, SLOW_STOP)
+START_UP_DEVICES = ("bias", "tail", "kick")
 
 
 def require_end(table, stop, what):
@@ -166,29 +175,63 @@ def settle_or_span(name, table, start, target):
 
 
 def startup(place):
-    raw = measure.read_raw(log_text(place), ["target", "idd_pd"])
-    columns = ["time", "v(out)", "su_bias", "su_tail"]
-    fast = measure.read_table(place / "startup_fast.dat", columns)
-    slow = measure.read_table(place / "startup_slow.dat", columns)
-    require_end(fast, FAST_STOP, "fast transient")
-    require_end(slow, SLOW_STOP, "slow transient")
-    slow = measure.window(slow, 0.0, SLOW_STOP)
-    ramp = measure.window(fast, 0.0, EN_LOW - 5e-6)
-    wake = measure.window(fast, EN_HIGH - 1e-6, FAST_STOP)
-    say("settle_fast_us", settle_or_span("settle_fast_us", ramp, FAST_START, raw["target"]) * 1e6)
-    say("settle_slow_us", settle_or_span("settle_slow_us", slow, SLOW_START, raw["target"]) * 1e6)
-    say("settle_en_us", settle_or_span("settle_en_us", wake, EN_HIGH, raw["target"]) * 1e6)
-    say("idd_pd_ua", abs(raw["idd_pd"]) * 1e6)
+    keys = ["target"] + [f"idd_{phase}_{point}" for point in COMMON_MODES for phase in ("levels", "rails")]
+    raw = measure.read_raw(log_text(place), keys)
+    target = raw["target"]
+    columns = ["time", "v(out)"] + [f"su_{device}" for device in START_UP_DEVICES]
+    runs = {"fast": FAST_STOP, "ramped": RAMPED_STOP, "slow": SLOW_STOP, "slowramped": SLOW_STOP}
+    settle = {name: {} for name in ("fast", "slow", "en", "pulse", "supply")}
+    currents = {(device, ramp): [] for device in START_UP_DEVICES for ramp in ("fast", "slow")}
+
+    for point, where in COMMON_MODES.items():
+        tables = {}
+        for run, stop in runs.items():
+            tables[run] = measure.read_table(place / f"startup_{run}_{point}.dat", columns)
+            require_end(tables[run], stop, f"{run} transient at the {where} common mode")
+
+        fast = tables["fast"]
+        settle["fast"][f"{where}"] = settle_or_span(
+            f"settle_fast_{where}", measure.window(fast, *POWER_UP), FAST_START, target)
+        settle["fast"][f"{where}_ramped"] = settle_or_span(
+            f"settle_fast_{where}_ramped", measure.window(tables["ramped"], *POWER_UP), FAST_START, target)
+        for run in ("slow", "slowramped"):
+            settle["slow"][f"{where}_{run}"] = settle_or_span(
+                f"settle_{run}_{where}", measure.window(tables[run], 0.0, SLOW_STOP), SLOW_START, target)
+        settle["en"][where] = settle_or_span(
+            f"settle_en_{where}", measure.window(fast, *EN_WINDOW), EN_RISE, target)
+        settle["pulse"][where] = settle_or_span(
+            f"settle_pulse_{where}", measure.window(fast, *PULSE_WINDOW), EN_PULSE, target)
+        for index, (edge, span) in enumerate(SUPPLY_STEPS):
+            settle["supply"][f"{where}_{index}"] = settle_or_span(
+                f"settle_supply_{where}_{index}", measure.window(fast, *span), edge, target)
+
+        for ramp, names, span in (("fast", ("fast", "ramped"), FAST_SETTLED), ("slow", ("slow", "slowramped"), SLOW_SETTLED)):
+            for name in names:
+                part = measure.window(tables[name], *span)
+                for device in START_UP_DEVICES:
+                    current = abs(measure.time_average(part["time"], part[f"su_{device}"])) * 1e9
+                    currents[(device, ramp)].append(current)
+
+    for where in COMMON_MODES.values():
+        say(f"settle_fast_{where}_us", max(settle["fast"][where], settle["fast"][f"{where}_ramped"]) * 1e6)
+        say(f"settle_en_{where}_us", settle["en"][where] * 1e6)
+    say("settle_fast_us", max(settle["fast"].values()) * 1e6)
+    say("settle_slow_us", max(settle["slow"].values()) * 1e6)
+    say("settle_en_us", max(settle["en"].values()) * 1e6)
+    say("settle_pulse_us", max(settle["pulse"].values()) * 1e6)
+    say("settle_supply_us", max(settle["supply"].values()) * 1e6)
+
+    # Power-down with the pins at VIL and VIH, and at the rails
+    levels = max(abs(raw[f"idd_levels_{point}"]) for point in COMMON_MODES)
+    rails = max(abs(raw[f"idd_rails_{point}"]) for point in COMMON_MODES)
+    say("idd_pd_levels_ua", levels * 1e6)
+    say("idd_pd_rails_ua", rails * 1e6)
+    say("idd_pd_ua", max(levels, rails) * 1e6)
 
     # Start-up device currents once settled
-    settled = {"fast": measure.window(fast, *FAST_SETTLED), "slow": measure.window(slow, *SLOW_SETTLED)}
-    currents = []
-    for device in ("bias", "tail"):
-        for ramp_name, table in settled.items():
-            current = abs(measure.time_average(table["time"], table[f"su_{device}"])) * 1e9
-            say(f"su_{device}_{ramp_name}_na", current)
-            currents.append(current)
-    say("su_worst_na", max(currents))
+    for (device, ramp), values in currents.items():
+        say(f"su_{device}_{ramp}_na", max(values))
+    say("su_worst_na", max(max(values) for values in currents.values()))
 
 
 # Phases of the pins deck, each read over 10 us that end 1 us before the

@@ -73,45 +73,57 @@ XNGD   NG    ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 a
 * ---------------------------------------------------------------- trim decode
 * Each pin drives only a long-channel input inverter, which draws under
 * 0.3 uA at 0.3 VDD or 0.7 VDD. Two minimum inverters after it give the
-* full-swing TTk and TBk for the switches.
-XT6IN  TI6   TRIM6 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT6IP  TI6   TRIM6 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* full-swing TTk and TBk for the switches. The input inverters hang from a
+* header and a footer that EN opens, because a pin held at VIL or VIH would
+* otherwise draw through them in power-down (1.6 uA for the seven at ff).
+* Disabled, each TIk is pulled low so that the inverters after it sit still.
+XTGP   VDDT  ENB   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTGN   VSST  ENT   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT6IN  TI6   TRIM6 VSST  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT6IP  TI6   TRIM6 VDDT  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT6ID  TI6   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT6TN  TT6   TI6   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT6TP  TT6   TI6   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT6BN  TB6   TT6   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT6BP  TB6   TT6   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT5IN  TI5   TRIM5 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT5IP  TI5   TRIM5 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT5IN  TI5   TRIM5 VSST  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT5IP  TI5   TRIM5 VDDT  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT5ID  TI5   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT5TN  TT5   TI5   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT5TP  TT5   TI5   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT5BN  TB5   TT5   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT5BP  TB5   TT5   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT4IN  TI4   TRIM4 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4IP  TI4   TRIM4 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4IN  TI4   TRIM4 VSST  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4IP  TI4   TRIM4 VDDT  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4ID  TI4   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT4TN  TT4   TI4   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT4TP  TT4   TI4   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT4BN  TB4   TT4   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT4BP  TB4   TT4   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3IN  TI3   TRIM3 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT3IP  TI3   TRIM3 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3IN  TI3   TRIM3 VSST  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3IP  TI3   TRIM3 VDDT  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3ID  TI3   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3TN  TT3   TI3   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3TP  TT3   TI3   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT3BN  TB3   TT3   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3BP  TB3   TT3   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2IN  TI2   TRIM2 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2IP  TI2   TRIM2 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2IN  TI2   TRIM2 VSST  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2IP  TI2   TRIM2 VDDT  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2ID  TI2   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2TN  TT2   TI2   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2TP  TT2   TI2   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT2BN  TB2   TT2   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2BP  TB2   TT2   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT1IN  TI1   TRIM1 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1IP  TI1   TRIM1 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1IN  TI1   TRIM1 VSST  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1IP  TI1   TRIM1 VDDT  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1ID  TI1   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1TN  TT1   TI1   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1TP  TT1   TI1   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT1BN  TB1   TT1   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1BP  TB1   TT1   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT0IN  TI0   TRIM0 VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT0IP  TI0   TRIM0 VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT0IN  TI0   TRIM0 VSST  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT0IP  TI0   TRIM0 VDDT  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT0ID  TI0   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT0TN  TT0   TI0   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT0TP  TT0   TI0   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT0BN  TB0   TT0   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -162,134 +162,149 @@ def test_pins_unsettled_output_fails(monkeypatch, tmp_path, capsys):
 
 # ---------------------------------------------------------------- start-up
 
-def startup_run(folder, fast_su, slow_su, tail_su=(1e-12, 1e-12), columns=("time", "v(out)", "su_bias", "su_tail"),
-                settled=1.5, fast_stop=250e-6):
-    """A made-up start-up run: VOUT goes to settled at once, start-up devices at the given currents."""
-    (folder / "run.log").write_text("raw target 1.5\nraw idd_pd -2e-10\n")
-    for name, stop, step, current, tail in (("fast", fast_stop, 0.1e-6, fast_su, tail_su[0]),
-                                            ("slow", 1100e-6, 1e-6, slow_su, tail_su[1])):
-        time = np.arange(0, stop + 1e-9, step)
-        output = np.where(time < 1e-6, 0.04, settled)
-        su = np.where(time < 5e-6, 50e-6, current)
-        su_tail = np.where(time < 5e-6, 20e-6, tail)
-        data = np.column_stack([time, output, su, su_tail])[:, :len(columns)]
-        rows = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in data)
-        (folder / f"startup_{name}.dat").write_text(" " + " ".join(columns) + "\n" + rows + "\n")
+STARTUP_RUNS = {"fast": (360e-6, 0.1e-6), "ramped": (60e-6, 0.1e-6),
+                "slow": (1100e-6, 1e-6), "slowramped": (1100e-6, 1e-6)}
+STARTUP_COLUMNS = ("time", "v(out)", "su_bias", "su_tail", "su_kick")
 
 
-def test_startup_prints_released_currents(monkeypatch, tmp_path, capsys):
-    startup_run(tmp_path, 2e-12, 9.3e-6)
-    assert run(monkeypatch, tmp_path, "startup") == 0
-    result = figures(capsys)
-    assert result["su_bias_fast_na"] == pytest.approx(0.002, rel=1e-3)
-    assert result["su_bias_slow_na"] == pytest.approx(9300, rel=1e-3)
-    assert result["su_tail_fast_na"] == pytest.approx(0.001, rel=1e-3)
-    assert result["su_worst_na"] == pytest.approx(9300, rel=1e-3)
-    assert result["idd_pd_ua"] == pytest.approx(2e-4)
+def startup_run(folder, settled=1.5, late=None, events=None, currents=None, idd=None,
+                columns=STARTUP_COLUMNS, stops=None, skip=()):
+    """A made-up start-up run.
 
-
-def test_startup_worst_comes_from_either_ramp(monkeypatch, tmp_path, capsys):
-    startup_run(tmp_path, 4e-9, 1e-12)
-    assert run(monkeypatch, tmp_path, "startup") == 0
-    assert figures(capsys)["su_worst_na"] == pytest.approx(4.0, rel=1e-3)
-
-
-@pytest.mark.parametrize("tail_su", [(3e-9, 1e-12), (1e-12, 3e-9)])
-def test_startup_worst_comes_from_the_tail_loop(monkeypatch, tmp_path, capsys, tail_su):
-    startup_run(tmp_path, 1e-12, 2e-12, tail_su=tail_su)
-    assert run(monkeypatch, tmp_path, "startup") == 0
-    result = figures(capsys)
-    assert result["su_worst_na"] == pytest.approx(3.0, rel=1e-3)
-    assert result["su_bias_slow_na"] == pytest.approx(0.002, rel=1e-3)
+    VOUT sits at 40 mV until its run's ramp ends, plus late[(run, point)], and
+    at settled after that. events[(event, point)] = (start, length) holds VOUT
+    100 mV off for that stretch of the long run. currents[(device, run, point)]
+    sets a start-up device's settled current, idd[(phase, point)] the
+    power-down current.
+    """
+    late, events, currents = late or {}, events or {}, currents or {}
+    idd = idd or {}
+    log = ["raw target 1.5"]
+    for point in (1, 2, 3):
+        for phase in ("levels", "rails"):
+            log.append(f"raw idd_{phase}_{point} {idd.get((phase, point), -2e-10)}")
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+    for point in (1, 2, 3):
+        for run, (stop, step) in STARTUP_RUNS.items():
+            if (run, point) in skip:
+                continue
+            stop = (stops or {}).get((run, point), stop)
+            time = np.arange(0, stop + step / 2, step)
+            ramp_end = 2e-6 if run in ("fast", "ramped") else 1001e-6
+            output = np.where(time < ramp_end + late.get((run, point), 0.0), 0.04, settled)
+            if run == "fast":
+                for (event, where), (begin, length) in events.items():
+                    if where == point:
+                        output = np.where((time >= begin) & (time < begin + length), settled + 0.1, output)
+            table = [time, output]
+            for device in ("bias", "tail", "kick"):
+                table.append(np.where(time < 5e-6, 50e-6, currents.get((device, run, point), 1e-12)))
+            data = np.column_stack(table)[:, :len(columns)]
+            rows = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in data)
+            (folder / f"startup_{run}_{point}.dat").write_text(" " + " ".join(columns) + "\n" + rows + "\n")
 
 
 def test_startup_settled_at_once_is_zero(monkeypatch, tmp_path, capsys):
-    startup_run(tmp_path, 1e-12, 1e-12)
+    startup_run(tmp_path)
     assert run(monkeypatch, tmp_path, "startup") == 0
     result = figures(capsys)
-    assert result["settle_fast_us"] == 0.0 and result["settle_slow_us"] == 0.0 and result["settle_en_us"] == 0.0
+    for name in ("fast", "slow", "en", "pulse", "supply"):
+        assert result[f"settle_{name}_us"] == 0.0
+    assert result["idd_pd_ua"] == pytest.approx(2e-4)
+
+
+@pytest.mark.parametrize("first, third", [(12e-6, 30e-6), (30e-6, 12e-6)])
+def test_startup_fast_is_the_worst_common_mode(monkeypatch, tmp_path, capsys, first, third):
+    startup_run(tmp_path, late={("fast", 1): first, ("fast", 3): third})
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    result = figures(capsys)
+    assert result["settle_fast_us"] == pytest.approx(30.0, abs=0.11)
+    assert result["settle_fast_low_us"] == pytest.approx(first * 1e6, abs=0.11)
+    assert result["settle_fast_top_us"] == pytest.approx(third * 1e6, abs=0.11)
+    assert result["settle_fast_mid_us"] == 0.0
+
+
+def test_startup_fast_includes_the_pins_ramping_with_the_supply(monkeypatch, tmp_path, capsys):
+    startup_run(tmp_path, late={("ramped", 2): 21e-6, ("fast", 2): 4e-6})
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    result = figures(capsys)
+    assert result["settle_fast_us"] == pytest.approx(21.0, abs=0.11)
+    assert result["settle_fast_mid_us"] == pytest.approx(21.0, abs=0.11)
+
+
+@pytest.mark.parametrize("slow, ramped", [(40e-6, 9e-6), (9e-6, 40e-6)])
+def test_startup_slow_is_the_worst_of_both_slow_ramps(monkeypatch, tmp_path, capsys, slow, ramped):
+    startup_run(tmp_path, late={("slow", 3): slow, ("slowramped", 1): ramped})
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    assert figures(capsys)["settle_slow_us"] == pytest.approx(40.0, abs=1.01)
+
+
+def test_startup_events_are_timed_from_their_own_edges(monkeypatch, tmp_path, capsys):
+    events = {("en", 2): (120.01e-6, 7e-6), ("pulse", 3): (180e-6, 11e-6), ("supply", 1): (300e-6, 3e-6)}
+    startup_run(tmp_path, events=events)
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    result = figures(capsys)
+    assert result["settle_en_us"] == pytest.approx(7.0, abs=0.11)
+    assert result["settle_en_mid_us"] == pytest.approx(7.0, abs=0.11)
+    assert result["settle_en_low_us"] == 0.0
+    assert result["settle_pulse_us"] == pytest.approx(11.0, abs=0.11)
+    assert result["settle_supply_us"] == pytest.approx(3.0, abs=0.11)
+    assert result["settle_fast_us"] == 0.0
+
+
+@pytest.mark.parametrize("levels, rails", [(-3e-7, -1e-8), (-1e-8, -3e-7)])
+def test_startup_power_down_is_the_worse_of_levels_and_rails(monkeypatch, tmp_path, capsys, levels, rails):
+    startup_run(tmp_path, idd={("levels", 2): levels, ("rails", 3): rails})
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    result = figures(capsys)
+    assert result["idd_pd_ua"] == pytest.approx(0.3)
+    assert result["idd_pd_levels_ua"] == pytest.approx(abs(levels) * 1e6)
+    assert result["idd_pd_rails_ua"] == pytest.approx(abs(rails) * 1e6)
+
+
+@pytest.mark.parametrize("device, run_name, point", [("bias", "slow", 1), ("tail", "ramped", 3), ("kick", "slowramped", 2)])
+def test_startup_released_current_is_the_worst_device_and_run(monkeypatch, tmp_path, capsys, device, run_name, point):
+    startup_run(tmp_path, currents={(device, run_name, point): 4e-9, ("bias", "fast", 1): 1e-9})
+    assert run(monkeypatch, tmp_path, "startup") == 0
+    result = figures(capsys)
+    ramp = "slow" if run_name.startswith("slow") else "fast"
+    assert result["su_worst_na"] == pytest.approx(4.0, rel=1e-3)
+    assert result[f"su_{device}_{ramp}_na"] == pytest.approx(4.0, rel=1e-3)
+    assert result["su_bias_fast_na"] == pytest.approx(1.0 if (device, ramp) != ("bias", "fast") else 4.0, rel=1e-3)
 
 
 def test_startup_stuck_output_gives_the_window_as_a_failing_figure(monkeypatch, tmp_path, capsys):
     # VOUT dead at 1.7 mV: each window's length after its start, a lower bound
-    startup_run(tmp_path, 1e-12, 1e-12, settled=0.0017)
+    startup_run(tmp_path, settled=0.0017)
     assert run(monkeypatch, tmp_path, "startup") == 0
     out = capsys.readouterr().out
     result = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
-    assert result["settle_fast_us"] == pytest.approx(95.0 - 2.0, abs=0.11)
+    assert result["settle_fast_us"] == pytest.approx(58.0 - 2.0, abs=0.11)
     assert result["settle_slow_us"] == pytest.approx(1100.0 - 1001.0, abs=1.01)
-    assert result["settle_en_us"] == pytest.approx(250.0 - 150.01, abs=0.11)
+    assert result["settle_en_us"] == pytest.approx(178.0 - 120.01, abs=0.11)
     assert "lower bound" in out
 
 
 def test_startup_with_a_short_record_fails(monkeypatch, tmp_path):
     # a transient cut short is a missing result, not an unsettled output
-    startup_run(tmp_path, 1e-12, 1e-12, settled=0.0017, fast_stop=200e-6)
+    startup_run(tmp_path, settled=0.0017, stops={("fast", 3): 300e-6})
     assert run(monkeypatch, tmp_path, "startup") == 1
 
 
-def test_startup_without_the_device_current_fails(monkeypatch, tmp_path):
-    startup_run(tmp_path, 2e-12, 2e-12, columns=("time", "v(out)"))
+def test_startup_with_a_missing_run_fails(monkeypatch, tmp_path):
+    startup_run(tmp_path, skip={("slowramped", 2)})
     assert run(monkeypatch, tmp_path, "startup") == 1
 
 
-def test_startup_without_the_tail_loop_current_fails(monkeypatch, tmp_path):
-    startup_run(tmp_path, 2e-12, 2e-12, columns=("time", "v(out)", "su_bias"))
+def test_startup_without_the_kick_current_fails(monkeypatch, tmp_path):
+    startup_run(tmp_path, columns=STARTUP_COLUMNS[:4])
     assert run(monkeypatch, tmp_path, "startup") == 1
 
 
-def loop_files(folder, bands, skip=()):
-    freq = np.logspace(3, 8, 101)
-    loop_gain = 1e3 / (1 + 1j * freq / 1e3)
-    for index, band in enumerate(bands, 1):
-        if index in skip:
-            continue
-        closed = 20 / np.sqrt(1 + (freq / band) ** 2)
-        voltage = "\n".join(f"{f:.9e} {t.real:.9e} {t.imag:.9e}" for f, t in zip(freq, loop_gain))
-        current = "\n".join(f"{f:.9e} 1e12 0" for f in freq)
-        (folder / f"loop_{index}_v.dat").write_text(" frequency tvre tvim\n" + voltage + "\n")
-        (folder / f"loop_{index}_i.dat").write_text(" frequency tire tiim\n" + current + "\n")
-        (folder / f"loop_{index}_c.dat").write_text(" frequency closed\n" +
-                                                    "\n".join(f"{f:.9e} {c:.9e}" for f, c in zip(freq, closed)) + "\n")
+def test_startup_without_a_power_down_reading_fails(monkeypatch, tmp_path):
+    startup_run(tmp_path)
+    log = (tmp_path / "run.log").read_text().replace("raw idd_rails_3", "idd_rails_3")
+    (tmp_path / "run.log").write_text(log)
+    assert run(monkeypatch, tmp_path, "startup") == 1
 
 
-@pytest.mark.parametrize("bands", [(520e3, 500e3, 550e3, 600e3, 540e3), (600e3, 540e3, 550e3, 520e3, 500e3)])
-def test_loop_prints_worst_bandwidth_and_spread(monkeypatch, tmp_path, capsys, bands):
-    loop_files(tmp_path, bands)
-    assert run(monkeypatch, tmp_path, "loop") == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    assert float(figures["bw_khz"]) == pytest.approx(500, rel=0.01)
-    assert float(figures["bw_spread_pct"]) == pytest.approx(20, abs=0.3)
-    assert float(figures["pm_deg"]) == pytest.approx(90, abs=0.5)
-
-
-def test_loop_with_a_common_mode_missing_fails(monkeypatch, tmp_path):
-    loop_files(tmp_path, (520e3, 500e3, 550e3, 600e3, 540e3), skip=(4,))
-    assert run(monkeypatch, tmp_path, "loop") == 1
-
-
-def cmstep_file(folder, rise, fall):
-    time = np.linspace(0, 100e-6, 20001)
-    value = np.full_like(time, 1.5)
-    for edge, height in ((20e-6, rise), (60e-6, fall)):
-        after = time >= edge
-        value[after] += height * np.exp(-(time[after] - edge) / 1e-6)
-    rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, value))
-    (folder / "cmstep.dat").write_text(" time v(out)\n" + rows + "\n")
-
-
-@pytest.mark.parametrize("rise, fall", [(0.015, -0.006), (0.006, -0.015)])
-def test_cmstep_prints_the_larger_glitch(monkeypatch, tmp_path, capsys, rise, fall):
-    cmstep_file(tmp_path, rise, fall)
-    assert run(monkeypatch, tmp_path, "cmstep") == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    assert float(figures["glitch_mv"]) == pytest.approx(15, rel=0.01)
-    assert float(figures["glitch_rise_mv"]) == pytest.approx(abs(rise) * 1e3, rel=0.01)
-    assert float(figures["glitch_fall_mv"]) == pytest.approx(abs(fall) * 1e3, rel=0.01)
-
-
-def test_cmstep_with_a_short_record_fails(monkeypatch, tmp_path):
-    time = np.linspace(0, 50e-6, 101)
-    rows = "\n".join(f"{t:.9e} 1.5" for t in time)
-    (tmp_path / "cmstep.dat").write_text(" time v(out)\n" + rows + "\n")
-    assert run(monkeypatch, tmp_path, "cmstep") == 1

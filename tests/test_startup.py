@@ -19,6 +19,7 @@ xota vdd vss pg recalsense_ota
 .subckt recalsense_ota vdd vss pg
 xmsl pg lsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
 xmss lsu pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+xmsn vdd lsu nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 .ends recalsense_ota
 """
 
@@ -27,6 +28,7 @@ EXTRACTED = """
 .subckt recalsense_core vdd vss pg
 X0 xota_lsu pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
 X1 pg xota_lsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
+X2 vdd xota_lsu xota_nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 .ends recalsense_core
 """
 
@@ -36,44 +38,56 @@ TEMPLATE = """startup.sp   title
 VDD vdd 0 {vdd}
 .control
 let su_tail = @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
+let su_kick = @m.xdut.xcore.xota.xmsn.msky130_fd_pr__nfet_g5v0d10v5[id]
 .endc
 .end
 """
 
 
-def test_extracted_start_up_device_is_found_by_its_nets():
-    assert startup.extracted_instance(EXTRACTED, SCHEMATIC) == "x1"
+DRAWN = {"xota.xmsl": "x1", "xota.xmsn": "x2"}
+
+
+def test_extracted_start_up_devices_are_found_by_their_nets():
+    assert startup.extracted_instances(EXTRACTED, SCHEMATIC) == DRAWN
 
 
 def test_schematic_core_keeps_its_names():
-    assert startup.extracted_instance(SCHEMATIC, SCHEMATIC) is None
+    assert startup.extracted_instances(SCHEMATIC, SCHEMATIC) is None
 
 
 def test_missing_core_fails():
     with pytest.raises(startup.BenchError):
-        startup.extracted_instance(".subckt other a\n.ends other\n", SCHEMATIC)
+        startup.extracted_instances(".subckt other a\n.ends other\n", SCHEMATIC)
 
 
 def test_start_up_device_drawn_twice_fails():
     # Probing one of two parallel fingers would read half the current
-    twice = EXTRACTED.replace(".ends", "X2 pg xota_lsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2\n.ends")
+    twice = EXTRACTED.replace(".ends", "X3 pg xota_lsu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2\n.ends")
     with pytest.raises(startup.BenchError, match="2 extracted"):
-        startup.extracted_instance(twice, SCHEMATIC)
+        startup.extracted_instances(twice, SCHEMATIC)
 
 
-def test_deck_takes_the_sign_off_files_and_the_extracted_name():
-    text = startup.deck_text(TEMPLATE, "h.spice", "n.spice", ["w.spice"], "x1")
+def test_start_up_device_not_drawn_fails():
+    missing = EXTRACTED.replace("X2 vdd xota_lsu xota_nt", "X2 vdd xota_lsu xota_ng")
+    with pytest.raises((startup.BenchError, startup.SaturationError)):
+        startup.extracted_instances(missing, SCHEMATIC)
+
+
+def test_deck_takes_the_sign_off_files_and_the_extracted_names():
+    text = startup.deck_text(TEMPLATE, "h.spice", "n.spice", ["w.spice"], DRAWN)
     lines = text.splitlines()
     assert lines[0] == "startup.sp   title"
     assert lines[1:4] == ['.include "h.spice"', '.include "n.spice"', '.include "w.spice"']
     assert "ip/" not in text
-    assert "@m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5[id]" in text
-    assert "xota.xmsl" not in text
+    assert "su_tail = @m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5[id]" in text
+    assert "su_kick = @m.xdut.xcore.x2.msky130_fd_pr__nfet_g5v0d10v5[id]" in text
+    assert "xota.xms" not in text
 
 
-def test_deck_without_the_probe_fails():
+@pytest.mark.parametrize("device", ["xota.xmsl", "xota.xmsn"])
+def test_deck_without_a_probe_fails(device):
     with pytest.raises(startup.BenchError):
-        startup.deck_text(TEMPLATE.replace("xota.xmsl", "xota.xmss"), "h", "n", [], "x1")
+        startup.deck_text(TEMPLATE.replace(device, "xota.xmss"), "h", "n", [], DRAWN)
 
 
 def test_deck_without_a_title_fails():
