@@ -17,7 +17,7 @@ from recalsense.session import SessionError                           # noqa: E4
 from recalsense.tester import (LEVELS, TRIM_TEMP, TRIM_VDD, BenchError,  # noqa: E402
                                Tester, open_session, setup)
 from recalsense.trim import (CODE_MAX, GAIN, NOMINAL_CODE, TrimError,  # noqa: E402
-                             input_offset, successive_approximation)
+                             TrimReject, input_offset, successive_approximation)
 
 # ---------------------------------------------------------------- conditions
 
@@ -41,7 +41,7 @@ def decibels(cm_gain):
 def trimmed(tester, temp, vdd):
     """Trim as production does, then sweep at the row's point at the code found and at 64."""
     tester.condition(TRIM_TEMP, TRIM_VDD)
-    result = successive_approximation(tester.measure)
+    result = successive_approximation(tester.measure, tester.check)
 
     tester.condition(temp, vdd)
     at_code = rejection(tester, result.code)
@@ -95,6 +95,9 @@ def main():
     args = parser.parse_args()
     try:
         figures = run(args.bench, args.levels, sys.stderr)
+    except TrimReject as reject:
+        print(f"cmrr: part rejected by the trim (1 reject), {reject}", file=sys.stderr)
+        return 1
     except (BenchError, MeasureError, SessionError, TrimError, ValueError, OSError) as exc:
         print(f"cmrr: failed: {exc}", file=sys.stderr)
         return 1

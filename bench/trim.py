@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from recalsense.session import SessionError                           # noqa: E402
 from recalsense.tester import (LEVELS, TRIM_TEMP, TRIM_VDD, BenchError,  # noqa: E402
                                Tester, open_session, setup)
-from recalsense.trim import (NOMINAL_CODE, TrimError, input_offset,   # noqa: E402
-                             successive_approximation)
+from recalsense.trim import (NOMINAL_CODE, TrimError, TrimReject,     # noqa: E402
+                             input_offset, successive_approximation)
 
 
 def run(levels, log):
@@ -24,7 +24,7 @@ def run(levels, log):
 
         # Trim at 27 C and 3.3 V
         tester.condition(TRIM_TEMP, TRIM_VDD)
-        result = successive_approximation(tester.measure)
+        result = successive_approximation(tester.measure, tester.check)
         print(f"trim: found code {result.code}, saturated {result.saturated}", file=log)
 
         # Row point
@@ -42,6 +42,9 @@ def main():
     args = parser.parse_args()
     try:
         trimmed, untrimmed, code = run(args.levels, sys.stderr)
+    except TrimReject as reject:
+        print(f"trim: part rejected (1 reject), {reject}", file=sys.stderr)
+        return 1
     except (BenchError, SessionError, TrimError, ValueError, OSError) as exc:
         print(f"trim: failed: {exc}", file=sys.stderr)
         return 1

@@ -99,13 +99,17 @@ class Tester:
             level = self.supply if code >> bit & 1 else 0.0
             self.session.alter(f"vtrim{bit}", level)
 
-    def measure(self, code):
+    def measure(self, code, label=None):
         """VOUT - VREF at one code, inputs shorted at the trim common mode."""
         self.apply(code)
         self.session.op()
         error = self.session.value("v(vout)") - self.session.value("v(vref)")
-        print(f"{self.name}: code {code:3d}  vout-vref {error * 1e3:+10.4f} mV", file=self.log)
+        print(f"{label or self.name}: code {code:3d}  vout-vref {error * 1e3:+10.4f} mV", file=self.log)
         return error
+
+    def check(self, code):
+        """A check read of the trim, logged apart from the search."""
+        return self.measure(code, "check")
 
     def sweep(self, code, start, step, shunt):
         """VSP and VOUT as VSP runs from start to the supply with VSN = VSP - shunt.

@@ -21,7 +21,7 @@ from recalsense.measure import MeasureError                       # noqa: E402
 from recalsense.session import Session                            # noqa: E402
 from recalsense.tester import deck_text                           # noqa: E402
 from recalsense import tester as production                       # noqa: E402
-from recalsense.trim import TrimError                             # noqa: E402
+from recalsense.trim import TrimError, TrimReject                 # noqa: E402
 
 spec = importlib.util.spec_from_file_location("cmrr_bench", ROOT / "bench" / "cmrr.py")
 cmrr = importlib.util.module_from_spec(spec)
@@ -46,6 +46,9 @@ class Part:
     def measure(self, code):
         step = self.step_up if code >= 64 else self.step_down
         return 20 * (self.offset + step * (code - 64))
+
+    def check(self, code):
+        return self.measure(code)
 
     def sweep(self, code, start, step, shunt):
         common = np.arange(start, self.supply + step / 2, step)
@@ -75,6 +78,26 @@ def test_trimmed_keeps_the_sign():
     assert figures["code"] == 59
     assert figures["cm_gain_uvv"] == pytest.approx(-90.0, rel=1e-6)
     assert figures["cmrr_db"] == pytest.approx(decibels(90e-6), abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_mv", [14.0, -14.0])
+def test_trimmed_rejects_a_part_beyond_the_span(offset_mv):
+    part = Part(offset_mv, 0.19, lambda code: 100e-6)
+    with pytest.raises(TrimReject, match="beyond the trim span"):
+        cmrr.trimmed(part, 85.0, 3.6)
+    assert part.conditions == [(27.0, 3.3)]
+
+
+def test_reject_fails_the_run(monkeypatch, capsys):
+    def rejected(bench, levels, log):
+        raise TrimReject("offset beyond the trim span", 0, {0: 0.01}, (0.01,) * 4)
+
+    monkeypatch.setattr(cmrr, "run", rejected)
+    monkeypatch.setattr(sys, "argv", ["cmrr.py", "trimmed"])
+    assert cmrr.main() == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "rejected" in output.err and "beyond the trim span" in output.err
 
 
 # ---------------------------------------------------------------- trim span
