@@ -21,8 +21,8 @@ from recalsense.measure import MeasureError                           # noqa: E4
 from recalsense.session import Session, SessionError                  # noqa: E402
 from recalsense.tester import (LEVELS, TRIM_TEMP, TRIM_VDD, BenchError,  # noqa: E402
                                Tester, deck_text, open_session, run_batch, setup)
-from recalsense.trim import (BITS, NOMINAL_CODE, TrimError, input_offset,  # noqa: E402
-                             successive_approximation)
+from recalsense.trim import (BITS, GAIN, NOMINAL_CODE, TrimError,    # noqa: E402
+                             TrimReject, input_offset, successive_approximation)
 
 OSDI  = ROOT / "build" / "model" / "recalsense.osdi"
 DRAWS = ROOT / "model" / "draws.toml"
@@ -39,6 +39,14 @@ DRAW_SEED   = 1729
 READ_POINTS = ((-40.0, 3.0), (-40.0, 3.6), (85.0, 3.0), (85.0, 3.6))
 LIMIT       = 0.5e-3
 TIGHT_LIMIT = 0.25e-3
+
+# Tester noise on every trim reading. It is the front end's own input noise,
+# as fitted at the corner, integrated over one reading's noise bandwidth
+# (a 1 ms aperture gives 500 Hz) down to 10 Hz, because flicker slower than
+# the 100 ms of one part's trim reads as offset. Times the gain of 20.
+NOISE_SEED  = 4104
+NOISE_LOW   = 10.0
+NOISE_HIGH  = 500.0
 
 LOAD_R = 10e3
 LOAD_C = 20e-12
@@ -298,21 +306,54 @@ def offset_draws(parameters, spreads, count=DRAW_COUNT, seed=DRAW_SEED):
     return draws
 
 
-def yield_pct(worst_offsets, limit):
-    """Share of draws whose worst trimmed offset magnitude is within limit, in percent."""
+def yield_pct(worst_offsets, rejects, limit):
+    """Share of draws whose worst trimmed offset magnitude is within limit, in percent.
+
+    worst_offsets holds the accepted draws, and every reject counts as a failed draw.
+    """
+    values = np.asarray(worst_offsets, float)
+    if isinstance(rejects, bool) or not isinstance(rejects, int) or rejects < 0:
+        raise BenchError(f"the reject count {rejects!r} is not a count")
+    if values.size + rejects == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise BenchError("the trimmed offsets are missing, not finite or signed")
+    return 100.0 * float(np.count_nonzero(values <= limit)) / (values.size + rejects)
+
+
+def percentile_999(worst_offsets):
     values = np.asarray(worst_offsets, float)
     if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
-        raise BenchError("the trimmed offsets are missing, not finite or signed")
-    return 100.0 * float(np.count_nonzero(values <= limit)) / values.size
+        raise BenchError("no accepted draw, or an offset that is not finite or signed")
+    return float(np.percentile(values, 99.9))
+
+
+def tester_noise(parameters, low=NOISE_LOW, high=NOISE_HIGH):
+    """RMS noise of one trim reading at VOUT, from the fitted input noise."""
+    try:
+        white, corner, slope = (float(parameters[name]) for name in ("vn_white", "vn_corner", "vn_slope"))
+    except (KeyError, TypeError, ValueError) as exc:
+        raise BenchError(f"no fitted noise for the tester: {exc}") from None
+    if not all(math.isfinite(value) and value > 0 for value in (white, corner, slope)):
+        raise BenchError(f"fitted noise {white}, {corner}, {slope} is not finite and positive")
+    frequency = np.logspace(math.log10(low), math.log10(high), 2001)
+    power = white ** 2 * (1 + (corner / frequency) ** slope)
+    return GAIN * math.sqrt(np.trapezoid(power, frequency))
 
 
 def trim_draws(card, cell, parameters, spreads, log):
     folder = card.parent
     deck = folder / "trim.sp"
     deck.write_text(deck_text("recalsense trim yield on the Verilog-A model", card, cell, ()))
-    worst = []
+    noise = tester_noise(parameters)
+    generator = np.random.default_rng(NOISE_SEED)
+    worst, rejects = [], 0
     with open(folder / "trim.log", "w") as trace, Session(deck, (f"osdi {OSDI}",)) as session:
         tester = Tester(session, trace, "draw")
+
+        def noisy(code):
+            return tester.measure(code) + noise * generator.standard_normal()
+
+        def noisy_check(code):
+            return tester.check(code) + noise * generator.standard_normal()
 
         # Offset against code of the nominal part, for the datasheet
         tester.condition(TRIM_TEMP, TRIM_VDD)
@@ -325,7 +366,15 @@ def trim_draws(card, cell, parameters, spreads, log):
             for name, value in draw.items():
                 session.command(f"alter n.xdut.ndut {name} = {value:.12g}")
             tester.condition(TRIM_TEMP, TRIM_VDD)
-            result = successive_approximation(tester.measure)
+            try:
+                result = successive_approximation(noisy, noisy_check)
+            except TrimReject as reject:
+                rejects += 1
+                session.command("destroy all")
+                print(f"draw {number}: vos {draw['vos'] * 1e3:+.4f} mV  rejected, {reject}", file=trace)
+                continue
+
+            # The read points judge the part itself, so they carry no tester noise
             offsets = []
             for point in READ_POINTS:
                 tester.condition(*point)
@@ -336,8 +385,9 @@ def trim_draws(card, cell, parameters, spreads, log):
             session.command("destroy all")
             print(f"draw {number}: vos {draw['vos'] * 1e3:+.4f} mV  code {result.code}  "
                   f"worst {worst[-1] * 1e3:.4f} mV", file=trace)
-    print(f"model: {len(worst)} draws, worst trimmed offset {max(worst) * 1e3:.4f} mV", file=log)
-    return worst
+    print(f"model: {len(worst) + rejects} draws, {rejects} rejected, tester noise {noise * 1e6:.2f} uV rms "
+          f"at VOUT, worst accepted offset {max(worst, default=math.nan) * 1e3:.4f} mV", file=log)
+    return worst, rejects, noise
 
 
 # ---------------------------------------------------------------- main
@@ -362,15 +412,18 @@ def run_all(log):
 
     m_bandwidths, m_1k, m_100k, _, card, cell = model_front(run, parameters, log)
     errors = [abs(model / transistor - 1) * 100 for model, transistor in zip(m_bandwidths, bandwidths)]
-    worst = trim_draws(card, cell, parameters, spreads, log)
+    worst, rejects, noise = trim_draws(card, cell, parameters, spreads, log)
 
     figures = {
         "bw_error_pct": max(errors),
         "bw_model_khz": min(m_bandwidths) / 1e3,
         "bw_transistor_khz": min(bandwidths) / 1e3,
-        "trim_yield_pct": yield_pct(worst, LIMIT),
-        "trim_yield_tight_pct": yield_pct(worst, TIGHT_LIMIT),
+        "trim_yield_pct": yield_pct(worst, rejects, LIMIT),
+        "trim_yield_tight_pct": yield_pct(worst, rejects, TIGHT_LIMIT),
+        "trim_rejects": rejects,
+        "trim_p999_mv": percentile_999(worst) * 1e3,
         "trim_worst_mv": max(worst) * 1e3,
+        "trim_noise_uv": noise * 1e6,
         "vn_1k_model_nv": m_1k[worst_noise] * 1e9,
         "vn_1k_transistor_nv": t_1k[worst_noise] * 1e9,
         "vn_100k_model_nv": m_100k[worst_noise] * 1e9,

@@ -179,14 +179,55 @@ def test_noise_fit_refuses_a_short_spectrum():
 # ---------------------------------------------------------------- yield and draws
 
 def test_yield_counts_within_the_limit():
-    assert model_bench.yield_pct([0.1e-3, 0.6e-3, 0.4e-3, 0.5e-3], 0.5e-3) == pytest.approx(75.0)
-    assert model_bench.yield_pct([0.6e-3, 0.1e-3], 0.5e-3) == pytest.approx(50.0)
+    assert model_bench.yield_pct([0.1e-3, 0.6e-3, 0.4e-3, 0.5e-3], 0, 0.5e-3) == pytest.approx(75.0)
+    assert model_bench.yield_pct([0.6e-3, 0.1e-3], 0, 0.5e-3) == pytest.approx(50.0)
+
+
+def test_yield_counts_rejects_as_failures():
+    assert model_bench.yield_pct([0.1e-3, 0.2e-3, 0.3e-3], 1, 0.5e-3) == pytest.approx(75.0)
+    assert model_bench.yield_pct([0.1e-3], 3, 0.5e-3) == pytest.approx(25.0)
+    assert model_bench.yield_pct([], 2, 0.5e-3) == 0.0
 
 
 @pytest.mark.parametrize("values", [[], [0.1e-3, math.nan], [-0.1e-3]])
 def test_yield_refuses_bad_offsets(values):
     with pytest.raises(BenchError):
-        model_bench.yield_pct(values, 0.5e-3)
+        model_bench.yield_pct(values, 0, 0.5e-3)
+
+
+@pytest.mark.parametrize("rejects", [-1, 1.5, None, True])
+def test_yield_refuses_a_bad_reject_count(rejects):
+    with pytest.raises(BenchError):
+        model_bench.yield_pct([0.1e-3], rejects, 0.5e-3)
+
+
+def test_percentile_takes_the_tail_in_either_order():
+    values = [0.1e-3] * 999 + [0.4e-3]
+    high = model_bench.percentile_999(values)
+    assert 0.1e-3 < high < 0.4e-3
+    assert high == pytest.approx(0.1e-3 + 0.001 * 0.3e-3, rel=1e-9)
+    assert model_bench.percentile_999(values[::-1]) == high
+    with pytest.raises(BenchError):
+        model_bench.percentile_999([])
+    with pytest.raises(BenchError):
+        model_bench.percentile_999([0.1e-3, math.inf])
+
+
+def test_tester_noise_white_and_flicker():
+    white = {"vn_white": 30e-9, "vn_corner": 1e-9, "vn_slope": 1.0}
+    expected = 20 * 30e-9 * math.sqrt(490.0)
+    assert model_bench.tester_noise(white) == pytest.approx(expected, rel=1e-3)
+    flicker = {"vn_white": 30e-9, "vn_corner": 2e3, "vn_slope": 1.0}
+    expected = 20 * 30e-9 * math.sqrt(490.0 + 2e3 * math.log(50.0))
+    assert model_bench.tester_noise(flicker) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("parameters", [{}, {"vn_white": 30e-9, "vn_corner": 2e3, "vn_slope": math.nan},
+                                        {"vn_white": -30e-9, "vn_corner": 2e3, "vn_slope": 1.0},
+                                        {"vn_white": "x", "vn_corner": 2e3, "vn_slope": 1.0}])
+def test_tester_noise_refuses_a_bad_fit(parameters):
+    with pytest.raises(BenchError):
+        model_bench.tester_noise(parameters)
 
 
 def test_draws_are_fixed_and_spread_as_recorded():
