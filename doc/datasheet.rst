@@ -150,11 +150,35 @@ recalsense/trim.py acting as a tester.
    read VOUT − VREF, and keep the bit while VOUT is still below VREF.
 3. Compare the code found with the code above it, and keep the one with
    the smaller magnitude of VOUT − VREF, the lower on a tie.
-4. Store the code and apply it on TRIM6..TRIM0 whenever the part runs.
+4. Read VOUT − VREF four more times at the kept code and take the mean.
+5. Reject the part on any condition of the table below. Otherwise store
+   the code and apply it on TRIM6..TRIM0 whenever the part runs.
 
-A code of 0 with VOUT above VREF, or of 127 with VOUT below it, means that
-the offset lies outside the trim range (12.2 mV or more either way at every
-corner). Each code step moves the input offset by about 0.195 mV at tt.
+Each code step moves the input offset by about 0.195 mV at tt, and the
+trim range reaches 12.2 mV or more either way at every corner. The reject
+limits below are set at VOUT from the nominal step of 0.19 mV and the gain
+of 20.
+
+===================================================  ============================
+Reject condition                                     Limit at VOUT
+===================================================  ============================
+Mean of step 4 against the search's reading          more than 1.9 mV apart
+Code 0 with VOUT above VREF, or 127 with VOUT below  mean beyond 1.9 mV
+Mean of step 4                                       beyond 10 mV (0.5 mV input)
+===================================================  ============================
+
+The first limit is half a step, because two readings of one code that
+differ by that much could have turned a compare of the search. The second
+marks an offset outside the trim range by more than half a step. A reading
+that is missing or not a number stops the trim with an error, which the
+tester must treat as a failed part. The trim and cmrr benches fail their
+run on a reject.
+
+Tester noise up to a few tenths of a millivolt at VOUT costs no good
+parts. On the 400 linear parts of tests/test_trim.py (``python3 -m pytest
+-q tests``, computed parts, not a simulation), a tester with 0.05 mV or
+0.2 mV rms of noise at VOUT accepts every part, and one with 1 mV rms
+accepts 360 (90 %). No accepted part leaves more than 0.15 mV.
 
 6. Typical curves
 -----------------

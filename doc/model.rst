@@ -99,12 +99,44 @@ figures of every corner.
 The model's trim yield uses recalsense/trim.py unchanged, through the same
 tester code as the trim bench, on a libngspice session of the model. For
 each of 1000 draws (seed 1729) the bench sets vos, vos_drift and the seven
-weights, trims at 27 °C and 3.3 V, and reads the offset at the found code
-at −40 °C and 85 °C, each at 3.0 V and 3.6 V. A draw passes when all four
-are within the limit. trim_yield_pct is judged against 0.5 mV, and
-trim_yield_tight_pct is printed against 0.25 mV. The project row
-model_trim_yield holds the first at 99 % or more at every corner, and the
-planted fault dac_msb_swap_model fails it.
+weights, trims at 27 °C and 3.3 V with the check reads and reject limits
+of the datasheet's trim procedure, and reads the offset at the code found
+at −40 °C and 85 °C, each at 3.0 V and 3.6 V. A draw passes when the trim
+accepts it and all four readings are within the limit, so a reject counts
+as a failed draw. The project row model_trim_yield holds trim_yield_pct at
+99 % or more at every corner, and the planted fault dac_msb_swap_model
+fails it.
+
+Every reading of the trim carries seeded Gaussian tester noise (seed
+4104). Its rms at VOUT is the front end's own input noise, fitted at the
+corner (vn_white, vn_corner, vn_slope), integrated from 10 Hz to 500 Hz
+and multiplied by the gain of 20. The upper edge is the noise bandwidth of
+a 1 ms reading aperture. Flicker slower than the 100 ms that one part's
+trim takes reads as offset, which the trim removes, so it is left out
+below 10 Hz. The four read points carry no noise, because they judge the
+part and not the tester.
+
+The bench prints the trim yield figures listed below.
+
+====================  =====================================================
+Figure                Meaning
+====================  =====================================================
+trim_yield_pct        draws accepted and within 0.5 mV at all four points
+trim_yield_tight_pct  the same within 0.25 mV
+trim_rejects          draws rejected by the trim
+trim_p999_mv          99.9th percentile of the worst offset, accepted draws
+trim_worst_mv         largest worst offset of the accepted draws
+trim_noise_uv         tester noise per reading, rms at VOUT
+====================  =====================================================
+
+At tt (``signoff sim signoff/recalsense.toml model --corner tt``, model
+fitted on the extracted core) the tester noise is 53.4 µV rms at VOUT, no
+draw is rejected, both yields are 100 %, and trim_p999_mv is 0.229 mV
+(worst 0.231 mV). With the planted fault dac_msb_swap applied to a copy of
+the tree (``git apply tests/faults/dac_msb_swap.patch``, ``make model``,
+the same command at tt), the fitted MSB weight falls from 12.48 mV to
+0.12 mV and half the span is lost. 435 draws are rejected at code 127 as
+beyond the span, and trim_yield_pct falls to 56.5 % against 99 %.
 
 The spreads of the draws come from the 300-sample record of doc/mismatch.rst
 and are kept in model/draws.toml, which model/draws.py writes from that
