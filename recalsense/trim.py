@@ -13,7 +13,7 @@ NOMINAL_CODE = 64
 GAIN         = 20.0
 COMMON_MODE  = 1.65
 
-STEP         = 0.19e-3      # V per code, input-referred, low end of the corners
+STEP         = 0.19e-3      # V per code, input-referred, nominal
 REREADS      = 4
 OFFSET_LIMIT = 0.5e-3       # V, input-referred, the offset_trimmed row
 
