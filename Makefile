@@ -35,10 +35,15 @@ model:
 	mkdir -p build/model
 	openvaf model/recalsense.va -o build/model/recalsense.osdi
 
+# The commit each run is made at, written beside the run for the datasheet
+STAMP := git describe --always --dirty --abbrev=12
+
 # SIGNOFF OPEN (pending rows only) exits 0, FAIL and ERROR do not.
 signoff:
+	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
+	  $(STAMP) > build/signoff/$$(basename $$config .toml).commit || exit 1; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
@@ -55,18 +60,20 @@ pair-char:
 # ---------------------------------------------------------------- long runs
 
 CROSSINGS       := ss_cold_lv_rclow,ff_hot_lv_rchigh,ff_cold_hv,ss_hot_hv
-CROSSING_BENCHES := startup ota_ac loop cmstep transfer cmrr_span dac dacconv margins
+CROSSING_BENCHES := startup ota_ac loop noise cmstep transfer cmrr_span dac dacconv margins
 JOBS            ?= 7
 
 # The shortest bench of each block at the crossings of the ranges
 crossings: layout
 	$(SIGNOFF) sim signoff/crossings/recalsense_crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	$(STAMP) > build/crossings/commit
 	@cat build/crossings/spec/table.md
 
 # 300 mismatch samples of the trim, CMRR and DAC rows at tt, 105 minutes on 7 cores
 mismatch: layout
 	$(SIGNOFF) sim signoff/recalsense.toml trim cmrr dac --corner tt --samples 300 -j $(JOBS) --out build/mismatch
+	$(STAMP) > build/mismatch/commit
 	$(PYTHON) bench/mismatch_summary.py build/mismatch/spec/values.csv
 
 # The model's offset draw spreads, from the record of make mismatch

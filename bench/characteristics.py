@@ -15,10 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from recalsense.measure import MeasureError                           # noqa: E402
-from recalsense.records import spec_rows                              # noqa: E402
+from recalsense.records import read_stamp, spec_rows                  # noqa: E402
 
-RUN     = ROOT / "build" / "signoff" / "recalsense"
-OUTPUT  = ROOT / "doc" / "characteristics.rst"
+RUN       = ROOT / "build" / "signoff" / "recalsense"
+CROSSINGS = ROOT / "build" / "crossings"
+OUTPUT    = ROOT / "doc" / "characteristics.rst"
 
 EXTRACTED = "extracted core"
 SCHEMATIC = "schematic"
@@ -48,9 +49,11 @@ ROWS = (
     ("pin_levels",           "VOUT shift with the pins at VIH and VIL",             EXTRACTED),
     ("pin_levels_idd",       "Supply current less load, pins at VIH and VIL",       EXTRACTED),
     ("power_down",           "Supply current, EN low",                              EXTRACTED),
-    ("startup_fast",         "Settling after a 1 µs supply ramp",                   EXTRACTED),
-    ("startup_slow",         "Settling after a 1 ms supply ramp",                   EXTRACTED),
-    ("en_wakeup",            "Settling after EN rises",                             EXTRACTED),
+    ("startup_fast",         "Settling after a 1 µs supply ramp, worst shunt CM",   EXTRACTED),
+    ("startup_slow",         "Settling after a 1 ms supply ramp, worst shunt CM",   EXTRACTED),
+    ("en_wakeup",            "Settling after EN rises, worst shunt CM",             EXTRACTED),
+    ("en_pulse",             "Settling after a 2 µs EN-low pulse, worst shunt CM",  EXTRACTED),
+    ("supply_step",          "Settling after a 0.3 V supply step, worst shunt CM",  EXTRACTED),
     ("startup_released",     "Start-up device current once settled",                EXTRACTED),
     ("dac_conv_pm",          "Trim DAC converter phase margin",                     SCHEMATIC),
     ("dac_conv_settle",      "Trim DAC converter settling from EN",                 SCHEMATIC),
@@ -100,6 +103,50 @@ def read_typical(values):
     return {row: statistics.median(numbers) for row, numbers in entries.items()}
 
 
+def read_crossings(values):
+    """Every value of a crossings run, as {row: [(value, where), ...]}."""
+    entries = {}
+    try:
+        with open(values, newline="") as table:
+            for line in csv.DictReader(table):
+                entries.setdefault(line["row"], []).append((float(line["value"]), line["where"]))
+    except (OSError, KeyError, ValueError, TypeError) as error:
+        raise MeasureError(f"cannot read {values}: {error}") from None
+    if not entries:
+        raise MeasureError(f"{values} holds no values")
+    return entries
+
+
+def worse(spec, first, second):
+    """The worse of two (value, where) pairs against a row's limits."""
+    if "min" in spec and "max" in spec:
+        middle = (spec["min"] + spec["max"]) / 2
+        return second if abs(second[0] - middle) > abs(first[0] - middle) else first
+    if "min" in spec:
+        return second if second[0] < first[0] else first
+    if "max" in spec:
+        return second if second[0] > first[0] else first
+    raise MeasureError("a reported row has no worst")
+
+
+def merge_crossings(results, crossings, limits):
+    """Rows whose worst value lies at a crossing take that value and place.
+
+    Rows judged as a statistic over samples are left alone, because the
+    crossings run the nominal part only.
+    """
+    merged = {row: dict(result) for row, result in results.items()}
+    for row, values in crossings.items():
+        spec = limits.get(row)
+        if row not in merged or spec is None or "statistic" in spec or not ("min" in spec or "max" in spec):
+            continue
+        worst = (merged[row]["value"], merged[row]["where"])
+        for value in values:
+            worst = worse(spec, worst, value)
+        merged[row]["value"], merged[row]["where"] = worst
+    return merged
+
+
 # ---------------------------------------------------------------- table
 
 def number(value):
@@ -136,13 +183,18 @@ def table_text(results, typical, limits, run):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet characteristics table from a sign-off run")
     parser.add_argument("--run", default=RUN, help="the sign-off run's folder")
+    parser.add_argument("--crossings", default=CROSSINGS, help="the folder of make crossings")
     parser.add_argument("--out", default=OUTPUT)
     args = parser.parse_args(argv)
-    run = Path(args.run)
+    run, crossings = Path(args.run), Path(args.crossings)
     try:
+        limits = spec_rows()
         results = read_results(run / "report.json")
         typical = read_typical(run / "spec" / "values.csv")
-        text = table_text(results, typical, spec_rows(), "signoff run signoff/recalsense.toml")
+        merged = merge_crossings(results, read_crossings(crossings / "spec" / "values.csv"), limits)
+        source = (f"signoff run signoff/recalsense.toml at {read_stamp(run.parent / (run.name + '.commit'))} "
+                  f"and make crossings at {read_stamp(crossings / 'commit')}")
+        text = table_text(merged, typical, limits, source)
     except MeasureError as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 1

@@ -106,3 +106,14 @@ def read_dac_log(path):
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     return {code: raw[f"offset_{code}"] for code in DAC_CODES}
+
+
+def read_stamp(path):
+    """The commit that a run was made at, as make wrote it beside the run."""
+    try:
+        stamp = Path(path).read_text().strip()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's commit: {error}") from None
+    if not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", stamp):
+        raise MeasureError(f"{path} holds no commit: {stamp!r}")
+    return stamp

@@ -79,3 +79,72 @@ def test_table_with_a_row_missing_fails(tmp_path):
     results = characteristics.read_results(write(tmp_path / "report.json", json.dumps(REPORT)))
     with pytest.raises(MeasureError):
         characteristics.table_text(results, {}, characteristics.spec_rows(), "a run")
+
+
+# ---------------------------------------------------------------- crossings and stamps
+
+CROSSING_VALUES = """row,where,value,unit,netlist
+bandwidth,ff_hot_lv_rchigh,508.2,kHz,schematic
+bandwidth,ff_cold_hv,702.0,kHz,schematic
+noise_100k,ff_hot_lv_rchigh,35.2,nV/rtHz,schematic
+"""
+
+LIMITS = {"bandwidth": {"min": 400}, "noise_100k": {"max": 40}, "function_typical": {"min": 19.8, "max": 20.2},
+          "offset_untrimmed": {"statistic": "sigma", "stretch": True}}
+
+
+@pytest.mark.parametrize("text", ["0123456789ab\n", "0123456789ab-dirty\n"])
+def test_stamp_is_read(tmp_path, text):
+    assert characteristics.read_stamp(write(tmp_path / "commit", text)) == text.strip()
+
+
+@pytest.mark.parametrize("text", ["", "not a commit\n", "0123456789ab extra\n"])
+def test_garbled_stamp_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        characteristics.read_stamp(write(tmp_path / "commit", text))
+
+
+def test_missing_stamp_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        characteristics.read_stamp(tmp_path / "commit")
+
+
+def test_crossings_take_the_worst_value_and_place(tmp_path):
+    results = {"bandwidth": {"value": 521.4, "unit": "kHz", "where": "ss"},
+               "noise_100k": {"value": 30.4, "unit": "nV/rtHz", "where": "ff"}}
+    crossings = characteristics.read_crossings(write(tmp_path / "values.csv", CROSSING_VALUES))
+    merged = characteristics.merge_crossings(results, crossings, LIMITS)
+    assert merged["bandwidth"]["value"] == 508.2 and merged["bandwidth"]["where"] == "ff_hot_lv_rchigh"
+    assert merged["noise_100k"]["value"] == 35.2
+    assert results["bandwidth"]["value"] == 521.4
+
+
+def test_crossings_better_than_the_corners_change_nothing(tmp_path):
+    results = {"bandwidth": {"value": 480.0, "unit": "kHz", "where": "ss"},
+               "noise_100k": {"value": 36.0, "unit": "nV/rtHz", "where": "ff"}}
+    crossings = characteristics.read_crossings(write(tmp_path / "values.csv", CROSSING_VALUES))
+    merged = characteristics.merge_crossings(results, crossings, LIMITS)
+    assert merged == results
+
+
+@pytest.mark.parametrize("row, low, high, worst", [
+    ("bandwidth", 500.0, 600.0, 500.0),
+    ("noise_100k", 30.0, 35.0, 35.0),
+    ("function_typical", 19.95, 20.1, 20.1),
+])
+def test_worse_picks_by_the_limit_in_both_orders(row, low, high, worst):
+    spec = LIMITS[row]
+    assert characteristics.worse(spec, (low, "a"), (high, "b"))[0] == worst
+    assert characteristics.worse(spec, (high, "b"), (low, "a"))[0] == worst
+
+
+def test_statistic_rows_keep_their_corner_figure():
+    results = {"offset_untrimmed": {"value": 0.6, "unit": "mV", "where": "tt"}}
+    merged = characteristics.merge_crossings(results, {"offset_untrimmed": [(3.0, "ff_cold_hv")]}, LIMITS)
+    assert merged["offset_untrimmed"]["value"] == 0.6
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value\nbandwidth,ss,fast\n"])
+def test_garbled_crossings_fail(tmp_path, text):
+    with pytest.raises(MeasureError):
+        characteristics.read_crossings(write(tmp_path / "values.csv", text))
