@@ -117,6 +117,10 @@ KLayout Python module ($PYTHON_EXE). Only the verdict SIGNOFF PASS on the
 last line of `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list.
 
+The Python packages, from PyPI:
+
+    python3 -m pip install numpy scipy pytest matplotlib
+
 The core's GDS, in build/layout (not committed), and the compiled model,
 build/model/recalsense.osdi:
 
