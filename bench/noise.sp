@@ -40,24 +40,31 @@ CL out 0 20p
 
 .control
 let supply = @VDD[dc]
+let point = 0
 set wr_singlescale
 set wr_vecnames
 
-alter VSP dc = 0.35
-noise v(out) VDIF dec 20 100 1meg
-setplot noise1
-wrdata noise_1.dat inoise_spectrum
-setplot const
-
-alter VSP dc = 1.65
-noise v(out) VDIF dec 20 100 1meg
-setplot noise3
-wrdata noise_2.dat inoise_spectrum
-setplot const
-
-alter VSP dc = $&supply
-noise v(out) VDIF dec 20 100 1meg
-setplot noise5
-wrdata noise_3.dat inoise_spectrum
+* Codes 64, 0 and 127, each at VSP = 0.35 V, 1.65 V and VDD. Files 1 to 3
+* hold code 64, which the datasheet plots read.
+foreach code 64 0 127
+  let msb = supply * ($code gt 0)
+  let rest = supply * ($code gt 64)
+  alter VT6 dc = $&msb
+  alter VT5 dc = $&rest
+  alter VT4 dc = $&rest
+  alter VT3 dc = $&rest
+  alter VT2 dc = $&rest
+  alter VT1 dc = $&rest
+  alter VT0 dc = $&rest
+  foreach common 0.35 1.65 $&supply
+    alter VSP dc = $common
+    let point = point + 1
+    set file = noise_{$&point}.dat
+    noise v(out) VDIF dec 20 100 1meg
+    setplot previous
+    wrdata $file inoise_spectrum
+    setplot const
+  end
+end
 .endc
 .end

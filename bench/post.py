@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from recalsense import measure  # noqa: E402
@@ -49,8 +51,10 @@ def transfer(place):
     say("gain_error_pct", measure.gain_error_pct(points, GAIN))
 
 
-# Common modes written by the ota_ac, noise and loop decks, one file each
+# Common modes written by the ota_ac, noise and loop decks, one file each.
+# The noise deck repeats its three at each trim code, in this order.
 OTA_POINTS, NOISE_POINTS, LOOP_POINTS = 5, 3, 5
+NOISE_CODES = (64, 0, 127)
 
 
 def ota_ac(place):
@@ -69,13 +73,18 @@ def ota_ac(place):
 
 
 def noise(place):
-    at_100k, at_1k = [], []
-    for point in range(1, NOISE_POINTS + 1):
-        table = measure.read_table(place / f"noise_{point}.dat")
-        at_100k.append(measure.value_at(table["frequency"], table["inoise_spectrum"], 100e3))
-        at_1k.append(measure.value_at(table["frequency"], table["inoise_spectrum"], 1e3))
-    say("vn_100k_nv", max(at_100k) * 1e9)
-    say("vn_1k_nv", max(at_1k) * 1e9)
+    """Worst over the trim codes and common modes, and code 64 alone."""
+    spectra = {}
+    for index, code in enumerate(NOISE_CODES):
+        for point in range(1, NOISE_POINTS + 1):
+            table = measure.read_table(place / f"noise_{index * NOISE_POINTS + point}.dat", ["inoise_spectrum"])
+            spectra[code, point] = table
+    at_100k = {key: measure.value_at(table["frequency"], table["inoise_spectrum"], 100e3) for key, table in spectra.items()}
+    at_1k = {key: measure.value_at(table["frequency"], table["inoise_spectrum"], 1e3) for key, table in spectra.items()}
+    say("vn_100k_nv", max(at_100k.values()) * 1e9)
+    say("vn_1k_nv", max(at_1k.values()) * 1e9)
+    say("vn_100k_64_nv", max(value for (code, _), value in at_100k.items() if code == 64) * 1e9)
+    say("vn_1k_64_nv", max(value for (code, _), value in at_1k.items() if code == 64) * 1e9)
 
 
 def dac(place):
@@ -237,9 +246,245 @@ def cmstep(place):
     say("glitch_mv", max(glitches) * 1e3)
 
 
+# ---------------------------------------------------------------- integration
+
+PSRR_MODES = ("mid", "top")
+PSRR_POINTS = {"dc": None, "10k": 10e3, "100k": 100e3, "1m": 1e6}
+DC_STAND_IN = 10.0
+
+
+def supply_rejection_db(gain):
+    """Input-referred PSRR in dB from |dVOUT/dVDD|, positive for rejection."""
+    if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"supply gain {gain!r} is not a positive number")
+    return -20 * math.log10(gain / GAIN)
+
+
+def psrr(place):
+    worst = {}
+    for index, mode in enumerate(PSRR_MODES, 1):
+        table = measure.read_table(place / f"psrr_{index}.dat", ["frequency", "gain"])
+        if table["frequency"][0] > DC_STAND_IN:
+            raise MeasureError(f"psrr_{index}.dat starts above {DC_STAND_IN:g} Hz, so it has no DC point")
+        for label, frequency in PSRR_POINTS.items():
+            if frequency is None:
+                gain = float(table["gain"][0])
+            else:
+                gain = measure.value_at(table["frequency"], table["gain"], frequency)
+            value = supply_rejection_db(gain)
+            say(f"psrr_{label}_{mode}_db", value)
+            worst[label] = min(worst.get(label, math.inf), value)
+    for label, value in worst.items():
+        say(f"psrr_{label}_db", value)
+
+
+# VREF source resistances run by the vref deck, the ramp's end, and the
+# levels and codes of its shorted-input points
+VREF_RUNS = 4
+VREF_RAMP = (20e-6, 10.02e-3)
+VREF_LEVELS = ("0.45", "0.5", "0.55")
+VREF_NOMINAL = "0.5"
+EDGE_CODES = (0, 127)
+CMRR_LIMIT = 10 ** (-70 / 20)
+OFFSET_LIMIT = 0.5e-3
+
+
+def largest_source(resistances, cm_gains, limit=CMRR_LIMIT):
+    """Largest source resistance whose |common-mode gain| stays within limit.
+
+    The gain is taken as linear in the resistance between the two runs that
+    bracket the limit.
+    """
+    pairs = sorted(zip(resistances, cm_gains))
+    if len(pairs) < 2 or len(pairs) != len(resistances) or len(resistances) != len(cm_gains):
+        raise MeasureError("the source resistance needs two or more runs")
+    for resistance, gain in pairs:
+        if not (math.isfinite(resistance) and math.isfinite(gain)) or resistance <= 0:
+            raise MeasureError(f"run at {resistance!r} Ohm reads {gain!r}")
+    if len({resistance for resistance, _ in pairs}) != len(pairs):
+        raise MeasureError("two runs share one source resistance")
+    if abs(pairs[0][1]) > limit:
+        raise MeasureError(f"the smallest source resistance, {pairs[0][0]:g} Ohm, already misses the limit")
+    for (r1, g1), (r2, g2) in zip(pairs, pairs[1:]):
+        if abs(g2) > limit:
+            return r1 + (limit - abs(g1)) * (r2 - r1) / (abs(g2) - abs(g1))
+    raise MeasureError(f"every run up to {pairs[-1][0]:g} Ohm meets the limit, so the sweep stops short")
+
+
+def vref_tolerance(offsets, references, limit=OFFSET_LIMIT):
+    """VREF tolerance for the offset row of a part trimmed to an end code.
+
+    offsets and references hold the input offset and the VREF pin voltage by
+    (code, level), with the inputs shorted. A part whose own offset puts it at
+    an end code is trimmed exactly at the nominal level and keeps half a code
+    step, so the rest of the limit is spent on the shift of the correction,
+    taken as linear in the relative VREF difference.
+    """
+    needed = [(code, level) for code in EDGE_CODES for level in VREF_LEVELS]
+    missing = [key for key in needed if key not in offsets or key not in references]
+    if missing:
+        raise MeasureError(f"missing trim points: {missing}")
+    step = (offsets[EDGE_CODES[1], VREF_NOMINAL] - offsets[EDGE_CODES[0], VREF_NOMINAL]) / (EDGE_CODES[1] - EDGE_CODES[0])
+    if step <= 0:
+        raise MeasureError("the offset does not rise with the code")
+    shifts, sensitivity = {}, 0.0
+    for level in VREF_LEVELS:
+        if level == VREF_NOMINAL:
+            continue
+        worst = 0.0
+        for code in EDGE_CODES:
+            shift = offsets[code, level] - offsets[code, VREF_NOMINAL]
+            difference = references[code, level] / references[code, VREF_NOMINAL] - 1
+            if abs(difference) < 1e-3:
+                raise MeasureError(f"VREF at {level} V does not differ from the nominal level")
+            sensitivity = max(sensitivity, abs(shift / difference))
+            worst = shift if abs(shift) > abs(worst) else worst
+        shifts[level] = worst
+    budget = limit - step / 2
+    if budget <= 0 or sensitivity <= 0:
+        raise MeasureError("the trim leaves no budget for VREF")
+    return step, shifts, budget / sensitivity
+
+
+def vref(place):
+    text = log_text(place)
+    keys = [f"rref_{run}" for run in range(1, VREF_RUNS + 1)]
+    keys += [f"{part}_{code}_{level}" for part in ("error", "ref") for code in EDGE_CODES + (64,) for level in VREF_LEVELS]
+    raw = measure.read_raw(text, keys)
+
+    # Common-mode ramps
+    resistances, gains, ramps = [], [], []
+    for run in range(1, VREF_RUNS + 1):
+        table = measure.read_table(place / f"vref_{run}.dat", ["time", "v(sp)", "v(out)", "isp", "isn", "iref"])
+        require_end(table, VREF_RAMP[1], f"ramp of run {run}")
+        table = measure.window(table, *VREF_RAMP)
+        gain = measure.common_mode_gain(table["v(sp)"], table["v(out)"], GAIN)
+        resistance = raw[f"rref_{run}"]
+        say(f"cmrr_{resistance:g}_ohm_db", -20 * math.log10(abs(gain)))
+        resistances.append(resistance)
+        gains.append(gain)
+        ramps.append(table)
+    say("rref_max_kohm", largest_source(resistances, gains) / 1e3)
+
+    # Pin currents at the smallest source resistance
+    table = ramps[resistances.index(min(resistances))]
+    for pin in ("iref", "isp", "isn"):
+        say(f"{pin}_min_ua", table[pin].min() * 1e6)
+        say(f"{pin}_max_ua", table[pin].max() * 1e6)
+    say("isp_isn_max_ua", float(np.max(np.abs(table["isp"] - table["isn"]))) * 1e6)
+
+    # Trim correction against VREF
+    offsets = {(code, level): raw[f"error_{code}_{level}"] / GAIN for code in EDGE_CODES for level in VREF_LEVELS}
+    references = {(code, level): raw[f"ref_{code}_{level}"] for code in EDGE_CODES for level in VREF_LEVELS}
+    step, shifts, tolerance = vref_tolerance(offsets, references)
+    say("trim_step_uv", step * 1e6)
+    for level, shift in shifts.items():
+        say(f"trim_shift_{level.replace('.', 'p')}_mv", shift * 1e3)
+    say("vref_tolerance_pct", tolerance * 100)
+
+
+# Swing deck: VDD and VSN of each run, and the ramp
+SWING_RUNS = (("30", 3.0, "low"), ("30", 3.0, "top"), ("36", 3.6, "low"), ("36", 3.6, "top"))
+SWING_RAMP_END = 2.02e-3
+SWING_START = 1.5
+SWING_BAND = 0.01
+
+
+def swing_top(shunt, reference, output, start=SWING_START, band=SWING_BAND):
+    """Largest VOUT within band (relative) of 20 * shunt + VREF, walking up from start.
+
+    The walk begins at the first point whose ideal output reaches start, so
+    an offset near VREF, where one percent is only 5 mV, does not end it.
+    The band's edge is interpolated between the last point inside it and the
+    first outside.
+    """
+    shunt, reference, output = (np.asarray(column, float) for column in (shunt, reference, output))
+    if shunt.size < 2 or not shunt.size == reference.size == output.size:
+        raise MeasureError("the swing needs matching points")
+    ideal = GAIN * shunt + reference
+    if np.any(ideal <= 0):
+        raise MeasureError("the ideal output is not positive")
+    error = np.abs(output / ideal - 1)
+    above = np.nonzero(ideal >= start)[0]
+    if above.size == 0:
+        raise MeasureError(f"the ideal output never reaches {start:g} V")
+    first = above[0]
+    if error[first] > band:
+        raise MeasureError(f"VOUT is {error[first] * 100:.2f} % off at {ideal[first]:.3f} V, where the walk starts")
+    outside = np.nonzero(error[first:] > band)[0]
+    if outside.size == 0:
+        raise MeasureError("the sweep never leaves the band, so it stops short of overload")
+    index = first + outside[0]
+    fraction = (band - error[index - 1]) / (error[index] - error[index - 1])
+    return float(output[index - 1] + fraction * (output[index] - output[index - 1]))
+
+
+def swing(place):
+    worst = {}
+    for run, (label, supply, base) in enumerate(SWING_RUNS, 1):
+        table = measure.read_table(place / f"swing_{run}.dat", ["time", "v(vdd)", "v(sp)", "v(sn)", "v(ref)", "v(out)"])
+        require_end(table, SWING_RAMP_END, f"ramp of run {run}")
+        if abs(table["v(vdd)"][-1] - supply) > 1e-3:
+            raise MeasureError(f"swing_{run}.dat runs at {table['v(vdd)'][-1]:g} V, not {supply:g} V")
+        top = swing_top(table["v(sp)"] - table["v(sn)"], table["v(ref)"], table["v(out)"])
+        say(f"swing_{label}_{base}_v", top)
+        worst[label] = min(worst.get(label, math.inf), top)
+    for label, top in worst.items():
+        say(f"swing_{label}_v", top)
+
+
+ABOVE_POINTS = ("0", "100", "150", "200")
+
+
+def above(place):
+    keys = [f"{part}_{point}" for point in ABOVE_POINTS for part in ("shunt", "ref", "out")]
+    raw = measure.read_raw(log_text(place), keys)
+    errors = {point: raw[f"out_{point}"] - (GAIN * raw[f"shunt_{point}"] + raw[f"ref_{point}"]) for point in ABOVE_POINTS}
+    say("above_0_mv", errors["0"] * 1e3)
+    for point in ABOVE_POINTS[1:]:
+        say(f"above_{point}_mv", (errors[point] - errors["0"]) * 1e3)
+
+
+# Shutdown deck: EN levels as fractions of VDD, and VSP at 0.35 V, 1.65 V and VDD
+SHUTDOWN_LEVELS = {"0.3": "vil", "0": "zero"}
+SHUTDOWN_POINTS = {1: "low", 2: "mid", 3: "top"}
+SHUTDOWN_CURRENTS = ("isp", "isn", "iref")
+EN_LOW_MAX = 0.05
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no finite values to compare")
+    return max(values, key=abs)
+
+
+def shutdown(place):
+    keys = [f"{level}_{point}_{part}" for level in SHUTDOWN_LEVELS for point in SHUTDOWN_POINTS
+            for part in ("en",) + SHUTDOWN_CURRENTS + ("vout",)]
+    raw = measure.read_raw(log_text(place), keys)
+    for point in SHUTDOWN_POINTS:
+        if raw[f"0_{point}_en"] > EN_LOW_MAX or raw[f"0.3_{point}_en"] < raw[f"0_{point}_en"] + 0.5:
+            raise MeasureError("EN does not sit at VIL and at 0 V in the two passes")
+    currents, outputs = [], []
+    for level, level_name in SHUTDOWN_LEVELS.items():
+        for point, point_name in SHUTDOWN_POINTS.items():
+            for part in SHUTDOWN_CURRENTS:
+                value = raw[f"{level}_{point}_{part}"] * 1e6
+                say(f"off_{level_name}_{point_name}_{part}_ua", value)
+                currents.append(value)
+            output = raw[f"{level}_{point}_vout"] * 1e3
+            say(f"off_{level_name}_{point_name}_vout_mv", output)
+            outputs.append(output)
+    say("off_pin_max_ua", largest_magnitude(currents))
+    say("off_vout_max_mv", largest_magnitude(outputs))
+
+
 BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise,
            "dac": dac, "dacconv": dacconv, "loop": loop, "idle": idle,
-           "startup": startup, "pins": pins, "cmstep": cmstep}
+           "startup": startup, "pins": pins, "cmstep": cmstep, "psrr": psrr, "vref": vref,
+           "swing": swing, "above": above, "shutdown": shutdown}
 
 
 def main(argv):
