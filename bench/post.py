@@ -278,10 +278,10 @@ def psrr(place):
         say(f"psrr_{label}_db", value)
 
 
-# VREF source resistances run by the vref deck, the ramp's end, and the
-# levels and codes of its shorted-input points
+# Runs of the vref deck, its ramp read from the second half of the hold at
+# 0.35 V, and the levels and codes of its shorted-input points
 VREF_RUNS = 4
-VREF_RAMP = (20e-6, 10.02e-3)
+VREF_RAMP = (10e-6, 10.02e-3)
 VREF_LEVELS = ("0.45", "0.5", "0.55")
 VREF_NOMINAL = "0.5"
 EDGE_CODES = (0, 127)
