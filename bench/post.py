@@ -237,9 +237,32 @@ def cmstep(place):
     say("glitch_mv", max(glitches) * 1e3)
 
 
+# Short deck: six transients from EN low, read once the limit has settled
+SHORT_COMMON_MODES = ("low", "mid", "top")
+SHORT_STOP, SHORT_SETTLED = 30e-6, (20e-6, 30e-6)
+SHORT_BAND = 0.1e-3
+
+
+def short(place):
+    # iout is positive when the part sources, so the sink cases read negative
+    for kind, sign in (("source", 1), ("sink", -1)):
+        currents = []
+        for common_mode in SHORT_COMMON_MODES:
+            what = f"{kind} short at the {common_mode} common mode"
+            table = measure.read_table(place / f"short_{kind}_{common_mode}.dat", ["time", "iout"])
+            require_end(table, SHORT_STOP, what)
+            part = measure.window(table, *SHORT_SETTLED)
+            current = sign * measure.settled_average(part["time"], part["iout"], SHORT_BAND)
+            if current <= 0:
+                raise MeasureError(f"the {what} flows the wrong way ({current * 1e3:.4g} mA)")
+            say(f"short_{kind}_{common_mode}_ma", current * 1e3)
+            currents.append(current)
+        say(f"short_{kind}_ma", max(currents) * 1e3)
+
+
 BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise,
            "dac": dac, "dacconv": dacconv, "loop": loop, "idle": idle,
-           "startup": startup, "pins": pins, "cmstep": cmstep}
+           "startup": startup, "pins": pins, "cmstep": cmstep, "short": short}
 
 
 def main(argv):
