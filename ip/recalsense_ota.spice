@@ -165,6 +165,45 @@ XCC2B gb OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
 XCC2C gb OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
 XCC2D gb OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
 
+* --------------------------------------------------------------- current limit
+* Each output device has a sense copy on its gate. Its current, mirrored, is
+* compared with one bias unit at the limit node, and the excess runs through
+* a diode whose mirror pulls the output gate back. The diode keeps the limit
+* node low-impedance, so the limit loop has one slow pole, at the gate.
+
+* Source side, threshold near 1 mA in MP
+* 1/20 of MP at its channel length. Narrower copies read up to twice their
+* share, because the kit's model raises the current density below 10 um.
+XLPS psense ga     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5.8 as=5.8 pd=21.16 ps=21.16
+* 10:1 mirror, so 50 uA of sense current meets the 5 uA reference
+XLPD psense psense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=11.6 as=11.6 pd=41.16 ps=41.16
+XLPM plimit psense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
+* One PB unit, 5 uA
+XLPR plimit PB     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16
+* The clamp is 32 diodes wide, so about 1.5 uA of excess gives the 50 uA
+* that overrides the largest pull-down of the folded cascode on ga
+XLPK plimit plimit VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XLPC ga     plimit VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=9.28 as=18.56 pd=33.16 ps=66.32
+
+* Sink side, threshold near 1 mA in MN
+* 1/50 of MN at its channel length. The NMOS density holds down to 1 um.
+XLNS nsense gb     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+* 4:1 mirror, so the comparison runs at 5 uA as on the source side
+XLND nsense nsense VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
+XLNM nlimit nsense VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
+* One NB unit, 5 uA
+XLNR nlimit NB     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=58 as=58 pd=201.16 ps=201.16
+* The clamp is 16 diodes wide, so about 2.5 uA of excess gives the 40 uA
+* that overrides the largest pull-up of the folded cascode on gb
+XLNK nlimit nlimit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XLNC gb     nlimit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=9.28 as=9.28 pd=33.16 ps=33.16
+
+* Power-down holds the sense nodes and both clamps off
+XPLA psense ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPLB plimit ENT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPLC nsense ENT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPLD nlimit ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+
 * --------------------------------------------------------------- power-down
 * ENT and ENB come buffered from the bias cell. Disabled, both output gates
 * are pulled off and the inner bias nodes parked, so VOUT is held only by

@@ -138,7 +138,15 @@ lappend rows [list n {axis XMN11 XMN12} [list \
     [list XMFN  $nhv {w 7.5 l 1 nf 1} {ga vbn gb}] \
     [list XPB   $nhv {w 2 l 0.5 nf 1} {gb ENB VSS}] \
     [list XMN   $nhv {w 25 l 0.5 nf 2} {VOUT gb VSS}] \
-    [list XPGT  $nhv {w 1 l 0.5 nf 1} {gt ENB VSS}] ]]
+    [list XLNS  $nhv {w 1 l 0.5 nf 1} {nsense gb VSS}] \
+    [list XPGT  $nhv {w 1 l 0.5 nf 1} {gt ENB VSS}] \
+    [list XLPD  $nhv {w 20 l 1 nf 1} {psense psense VSS}] \
+    [list XLPM  $nhv {w 2 l 1 nf 1} {plimit psense VSS}] \
+    [list XPLA  $nhv {w 1 l 0.5 nf 1} {psense ENB VSS}] \
+    [list XLNR  $nhv {w 25 l 4 nf 4} {nlimit NB VSS}] \
+    [list XLNK  $nhv {w 1 l 0.5 nf 1} {nlimit nlimit VSS}] \
+    [list XLNC  $nhv {w 16 l 0.5 nf 1} {gb nlimit VSS}] \
+    [list XPLD  $nhv {w 1 l 0.5 nf 1} {nlimit ENB VSS}] ]]
 
 # Folding sources and cascodes, mirrored about the axis
 lappend rows [list p {axis XMC1 XMC2} [list \
@@ -147,15 +155,24 @@ lappend rows [list p {axis XMC1 XMC2} [list \
     [list XMF2 $phv {w 22 l 4 nf 20} {FOLDN PB VDD}] \
     [list XMC2 $phv {w 20 l 1 nf 3} {xm PC FOLDN}] ]]
 
-# Output device and stacks
+# Output device and stacks, then the current limit with each sense device
+# beside its output device
 lappend rows [list p right [list \
     [list XMP  $phv {w 25 l 0.5 nf 8} {VOUT ga VDD}] \
+    [list XLPS $phv {w 10 l 0.5 nf 1} {psense ga VDD}] \
     [list XPA  $phv {w 2 l 0.5 nf 1} {ga ENT VDD}] \
     [list XMFP $phv {w 15 l 1 nf 1} {gb vbp ga}] \
     [list XMD1 $phv {w 10 l 0.5 nf 1} {pd1 pd1 VDD}] \
     [list XMD2 $phv {w 4 l 1 nf 1} {vbp vbp pd1}] \
     [list XPVP $phv {w 1 l 0.5 nf 1} {vbp ENT VDD}] \
-    [list XMS2 $phv {w 20 l 4 nf 2} {vbn PB VDD}] ]]
+    [list XMS2 $phv {w 20 l 4 nf 2} {vbn PB VDD}] \
+    [list XLPR $phv {w 20 l 4 nf 2} {plimit PB VDD}] \
+    [list XLPK $phv {w 1 l 0.5 nf 1} {plimit plimit VDD}] \
+    [list XLPC $phv {w 16 l 0.5 nf 2} {ga plimit VDD}] \
+    [list XPLB $phv {w 1 l 0.5 nf 1} {plimit ENT VDD}] \
+    [list XLND $phv {w 8 l 1 nf 1} {nsense nsense VDD}] \
+    [list XLNM $phv {w 2 l 1 nf 1} {nlimit nsense VDD}] \
+    [list XPLC $phv {w 1 l 0.5 nf 1} {nsense ENT VDD}] ]]
 
 # MIM capacitors, top plate first. The generator draws no side over 30 um,
 # so the larger ones are four units each, the two Miller capacitors

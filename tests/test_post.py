@@ -293,3 +293,63 @@ def test_cmstep_with_a_short_record_fails(monkeypatch, tmp_path):
     rows = "\n".join(f"{t:.9e} 1.5" for t in time)
     (tmp_path / "cmstep.dat").write_text(" time v(out)\n" + rows + "\n")
     assert run(monkeypatch, tmp_path, "cmstep") == 1
+
+
+# ---------------------------------------------------------------- short
+
+SHORT_CASES = [f"{kind}_{common_mode}" for kind in ("source", "sink") for common_mode in ("low", "mid", "top")]
+
+
+def short_files(folder, currents, stop=30e-6, skip=(), ripple=0.0):
+    """Made-up short runs: iout steps to its value at 1 us, signed as the deck writes it."""
+    time = np.arange(0, stop + 1e-9, 0.1e-6)
+    for case, current in zip(SHORT_CASES, currents):
+        if case in skip:
+            continue
+        value = np.where(time < 1e-6, 0.0, current) + ripple * np.sin(2 * np.pi * time / 1e-6)
+        rows = "\n".join(f"{t:.9e} {i:.9e}" for t, i in zip(time, value))
+        (folder / f"short_{case}.dat").write_text(" time iout\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("source, sink", [
+    ((2.0e-3, 1.5e-3, 1.8e-3), (-1.2e-3, -1.6e-3, -1.4e-3)),
+    ((1.8e-3, 1.5e-3, 2.0e-3), (-1.4e-3, -1.2e-3, -1.6e-3)),
+])
+def test_short_prints_the_worst_magnitudes(monkeypatch, tmp_path, capsys, source, sink):
+    short_files(tmp_path, source + sink)
+    assert run(monkeypatch, tmp_path, "short") == 0
+    result = figures(capsys)
+    assert result["short_source_ma"] == pytest.approx(2.0, abs=1e-3)
+    assert result["short_sink_ma"] == pytest.approx(1.6, abs=1e-3)
+    assert result["short_source_mid_ma"] == pytest.approx(1.5, abs=1e-3)
+    assert result["short_sink_low_ma"] == pytest.approx(-sink[0] * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("skip", [("source_mid",), ("sink_top",)])
+def test_short_with_a_case_missing_fails(monkeypatch, tmp_path, skip):
+    short_files(tmp_path, (2e-3, 2e-3, 2e-3, -1e-3, -1e-3, -1e-3), skip=skip)
+    assert run(monkeypatch, tmp_path, "short") == 1
+
+
+def test_short_with_a_swapped_sign_fails(monkeypatch, tmp_path, capsys):
+    short_files(tmp_path, (2e-3, 2e-3, 2e-3, 1e-3, 1e-3, 1e-3))
+    assert run(monkeypatch, tmp_path, "short") == 1
+    assert "wrong way" in capsys.readouterr().err
+
+
+def test_short_with_a_short_record_fails(monkeypatch, tmp_path):
+    short_files(tmp_path, (2e-3, 2e-3, 2e-3, -1e-3, -1e-3, -1e-3), stop=25e-6)
+    assert run(monkeypatch, tmp_path, "short") == 1
+
+
+def test_short_ringing_limit_fails(monkeypatch, tmp_path, capsys):
+    short_files(tmp_path, (2e-3, 2e-3, 2e-3, -1e-3, -1e-3, -1e-3), ripple=0.2e-3)
+    assert run(monkeypatch, tmp_path, "short") == 1
+    assert "moves by" in capsys.readouterr().err
+
+
+def test_short_garbled_file_fails(monkeypatch, tmp_path):
+    short_files(tmp_path, (2e-3, 2e-3, 2e-3, -1e-3, -1e-3, -1e-3))
+    path = tmp_path / "short_sink_mid.dat"
+    path.write_text(path.read_text().replace("e-03", "e-0x", 1))
+    assert run(monkeypatch, tmp_path, "short") == 1
