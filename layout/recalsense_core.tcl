@@ -140,7 +140,7 @@ lappend rows [list n {axis XMN11 XMN12} [list \
     [list XMN   $nhv {w 25 l 0.5 nf 2} {VOUT gb VSS}] \
     [list XLNS  $nhv {w 1 l 0.5 nf 1} {nsense gb VSS}] \
     [list XPGT  $nhv {w 1 l 0.5 nf 1} {gt ENB VSS}] \
-    [list XLPD  $nhv {w 20 l 1 nf 1} {psense psense VSS}] \
+    [list XLPD  $nhv {w 10 l 1 nf 1} {psense psense VSS}] \
     [list XLPM  $nhv {w 2 l 1 nf 1} {plimit psense VSS}] \
     [list XPLA  $nhv {w 1 l 0.5 nf 1} {psense ENB VSS}] \
     [list XLNR  $nhv {w 25 l 4 nf 4} {nlimit NB VSS}] \
@@ -159,7 +159,7 @@ lappend rows [list p {axis XMC1 XMC2} [list \
 # beside its output device
 lappend rows [list p right [list \
     [list XMP  $phv {w 25 l 0.5 nf 8} {VOUT ga VDD}] \
-    [list XLPS $phv {w 10 l 0.5 nf 1} {psense ga VDD}] \
+    [list XLPS $phv {w 5 l 0.5 nf 1} {psense ga VDD}] \
     [list XPA  $phv {w 2 l 0.5 nf 1} {ga ENT VDD}] \
     [list XMFP $phv {w 15 l 1 nf 1} {gb vbp ga}] \
     [list XMD1 $phv {w 10 l 0.5 nf 1} {pd1 pd1 VDD}] \
