@@ -73,6 +73,30 @@ VOUT is held by its load. 1.8 V logic is not supported on EN and TRIM,
 because an input threshold low enough to read 1.62 V as high would leave
 the PMOS of each input inverter conducting at VDD = 3.6 V.
 
+VOUT is limited in current. A copy of each output device on the same gate
+(1/40 of the PMOS, 1/50 of the NMOS) is mirrored against one 5 µA bias
+unit, and its excess drives a clamp that pulls the output gate back. The
+threshold is about 1.4 mA in the PMOS and 1 mA in the NMOS, well above the
+0.25 mA that the specified load needs at 2.5 V, so the limit does not act
+in normal operation. The table below gives the current into VOUT shorted
+through 1 Ω, worst of the shunt common modes 0.3 V, 1.65 V and VDD, read
+20 µs to 30 µs after EN rises (``signoff sim signoff/recalsense.toml short
+--corner tt,ss,ff,ff_lv,ss_cold_lv_rclow``, extracted core).
+
+================  =================================  ===============================
+Corner            Source, VOUT to VSS, 100 mV (mA)   Sink, VOUT to VDD, 0 V (mA)
+================  =================================  ===============================
+tt                2.45                               1.54
+ss                2.00                               1.16
+ff                2.98                               1.96
+ff_lv             3.05                               1.96
+ss_cold_lv_rclow  2.57                               1.53
+================  =================================  ===============================
+
+When EN rises with VOUT already shorted to VSS, the source current peaks at
+up to 15.0 mA (ff) for less than 0.1 µs before the limit takes hold. The
+sink current stays below 4.7 mA throughout.
+
 3. Operating conditions
 -----------------------
 

@@ -615,3 +615,59 @@ INN between 100 kHz and 800 kHz in the closed front end, near antiphase,
 and the model had INP held by cin alone. The model's lumped cdiff (0.59 pF
 at tt) carries this path, and the error is 2.1 % to 2.8 % at the five CI
 corners.
+
+22. Output current into a short
+-------------------------------
+
+With VOUT shorted to VSS through 1 Ω and 100 mV across the shunt, the front
+end sourced 31.3 mA at tt, and shorted to VDD with no voltage across the
+shunt it sank 16.5 mA (``signoff sim signoff/recalsense.toml short --corner
+tt``, extracted core). Nothing bounded the gate drive of MP and MN, and the
+specified load needs only 0.25 mA. A current limit was added to the
+class-AB stage. A sense copy on each output gate is mirrored against one
+bias unit, and the excess drives a clamp on the gate. The rows
+output_short_source and output_short_sink hold the current at 5 mA. Each
+attempt below was run with ``signoff sim signoff/recalsense.toml short
+transfer`` on the extracted core, the short current at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Short current, source / sink, worst corner
+     - transfer_gain at tt
+   * - 1
+     - MP copy w = 1 µm (1/200) on a 1:1 mirror, MN copy w = 1 µm (1/50) on a 4:1 mirror, clamps 16 diodes wide
+     - 1.53 / 1.54 mA at tt, the only corner run
+     - 1.14 %, missed
+   * - 2
+     - MP copy w = 10 µm (1/20) on a 10:1 mirror, its clamp 32 diodes wide
+     - 2.27 / 1.96 mA (ff_lv)
+     - 0.031 %
+   * - 3
+     - MP copy w = 5 µm (1/40) on a 5:1 mirror
+     - 2.17 / 1.96 mA (ff_lv)
+     - 0.031 %
+   * - 4
+     - MP copy's mirror 7:1
+     - 3.05 / 1.96 mA (ff_lv)
+     - 0.031 %
+
+In attempt 1 the source limit pulled ga back at the top of the swing, and
+VOUT reached 2.484 V instead of 2.505 V with 100 mV at the input. The kit's
+model gives a 1 µm PMOS almost twice the current density of MP's 25 µm
+fingers near threshold (4.28 µA/µm against 2.28 µA/µm at VSG = 1.1 V, tt),
+and at VOUT = 2.5 V MP has 0.8 V across it while the copy has 2.3 V. The
+copy read 5 µA with MP at 0.3 mA. A copy of 5 µm or more holds the density
+of MP within 20 %, and the mirror brings the threshold back above 1 mA.
+
+Attempt 3 halved the copy's share of the quiescent current, but its
+operating point at VOUT = 2.5 V, VDD = 3.0 V and ff_lv put 3.9 µA of
+mirrored sense current against the 5 µA reference, a margin of 1.3. The
+7:1 mirror of attempt 4 brings that to 2.9 µA (margin 1.75) and 2.0 µA at
+ss, and leaves the short current at 1.64 times below its row. The supply
+current of the idle bench at tt rose from 304.6 µA to 320.1 µA in attempt 2
+and to 316.7 µA in attempt 4. Of the 12.1 µA added, the two copies carry
+9.5 µA and their mirrors the rest, while MP and MN keep their quiescent
+currents at VOUT = VREF (173.0 µA and 125.2 µA at tt) to five digits.

@@ -171,12 +171,14 @@ XCC2D gb OUT sky130_fd_pr__cap_mim_m3_1 w=21.635 l=21.635
 * a diode whose mirror pulls the output gate back. The diode keeps the limit
 * node low-impedance, so the limit loop has one slow pole, at the gate.
 
-* Source side, threshold near 1 mA in MP
+* Source side, threshold near 1.4 mA in MP
 * 1/40 of MP at its channel length. Narrower copies read up to twice their
 * share, because the kit's model raises the current density below 5 um.
 XLPS psense ga     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.9 as=2.9 pd=11.16 ps=11.16
-* 5:1 mirror, so 25 uA of sense current meets the 5 uA reference
-XLPD psense psense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5.8 pd=21.16 ps=21.16
+* 7:1 mirror, so 35 uA of sense current meets the 5 uA reference. At
+* VOUT = 2.5 V and VDD = 3.0 V, MP is near triode and the copy reads about
+* twice its share, so a 5:1 mirror kept only 1.3x margin there at ff_lv.
+XLPD psense psense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=8.12 as=8.12 pd=29.16 ps=29.16
 XLPM plimit psense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
 * One PB unit, 5 uA
 XLPR plimit PB     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=23.2 as=23.2 pd=81.16 ps=81.16

@@ -140,7 +140,7 @@ lappend rows [list n {axis XMN11 XMN12} [list \
     [list XMN   $nhv {w 25 l 0.5 nf 2} {VOUT gb VSS}] \
     [list XLNS  $nhv {w 1 l 0.5 nf 1} {nsense gb VSS}] \
     [list XPGT  $nhv {w 1 l 0.5 nf 1} {gt ENB VSS}] \
-    [list XLPD  $nhv {w 10 l 1 nf 1} {psense psense VSS}] \
+    [list XLPD  $nhv {w 14 l 1 nf 1} {psense psense VSS}] \
     [list XLPM  $nhv {w 2 l 1 nf 1} {plimit psense VSS}] \
     [list XPLA  $nhv {w 1 l 0.5 nf 1} {psense ENB VSS}] \
     [list XLNR  $nhv {w 25 l 4 nf 4} {nlimit NB VSS}] \
