@@ -31,6 +31,7 @@ SAMPLES  = 300
 # Output files of the loop and noise decks by shunt common mode
 LOOP_POINTS  = ((1, "VSP = 0.35 V"), (3, "VSP = 1.65 V"), (5, "VSP = VDD = 3.3 V"))
 NOISE_POINTS = ((1, "VSP = 0.35 V"), (2, "VSP = 1.65 V"), (3, "VSP = VDD = 3.3 V"))
+SWING_POINTS = ((1, "VDD = 3.0 V"), (3, "VDD = 3.6 V"))
 LOOP_SPAN    = (1e3, 100e6)
 NOISE_SPAN   = (100.0, 1e6)
 
@@ -80,6 +81,18 @@ def read_noise(folder):
     """Frequency and input-referred noise (V/rtHz) by common-mode label."""
     return {label: read_sweep(Path(folder) / f"noise_{point}.dat", "inoise_spectrum", NOISE_SPAN)
             for point, label in NOISE_POINTS}
+
+
+def read_swing(folder):
+    """VSP - VSN and VOUT (V) of the swing deck's runs at VSN = 0.3 V, by supply label."""
+    curves = {}
+    for point, label in SWING_POINTS:
+        table = measure.read_table(Path(folder) / f"swing_{point}.dat", ["v(vdd)", "v(sp)", "v(sn)", "v(ref)", "v(out)"])
+        shunt = table["v(sp)"] - table["v(sn)"]
+        if shunt.size < 10 or not np.all(np.diff(shunt) >= -1e-6) or shunt[-1] < 0.1:
+            raise MeasureError(f"swing_{point}.dat does not ramp the shunt voltage past 100 mV")
+        curves[label] = (shunt, table["v(ref)"], table["v(out)"])
+    return curves
 
 
 # ---------------------------------------------------------------- trim
@@ -196,6 +209,24 @@ def plot_noise(curves, path, source):
     save(figure, path, source)
 
 
+def plot_swing(curves, path, source):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, (label, (shunt, reference, output)) in enumerate(curves.items()):
+        axes.plot(shunt * 1e3, output, color=f"C{index}", linestyle=STYLES[index], label=label)
+    shunt, reference, _ = next(iter(curves.values()))
+    axes.plot(shunt * 1e3, 20 * shunt + reference, color="0.5", linewidth=0.8, label="20·(VSP − VSN) + VREF")
+    axes.axhspan(0.5, 2.5, color="0.9", zorder=0, label="specified output range")
+    axes.set_xlim(0, shunt[-1] * 1e3)
+    axes.set_ylim(0, 4)
+    axes.set_xlabel("VSP − VSN (mV)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title("Output swing, VSN = 0.3 V, 20 pF ‖ 10 kΩ", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    save(figure, path, source)
+
+
 def plot_trim(record, path, source):
     loose, tight = limit("offset_trimmed"), limit("offset_trimmed_tight")
     temperatures = [TEMPERATURES[0], TRIM_TEMP, TEMPERATURES[1]]
@@ -263,6 +294,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from recorded runs")
     parser.add_argument("--loop", default=SIGNOFF / "loop" / "tt", help="loop bench folder at tt")
     parser.add_argument("--noise", default=SIGNOFF / "noise" / "tt", help="noise bench folder at tt")
+    parser.add_argument("--swing", default=SIGNOFF / "swing" / "tt", help="swing bench folder at tt")
+    parser.add_argument("--only", choices=("signoff", "mismatch"),
+                        help="only the figures of the sign-off run, or of the mismatch record")
     parser.add_argument("--trim", default=MISMATCH / "trim", help="trim folder of the mismatch run")
     parser.add_argument("--dac", default=MISMATCH / "dac", help="dac folder of the mismatch run")
     parser.add_argument("--model", default=SIGNOFF / "model" / "tt" / "model" / "dac_codes.dat",
@@ -279,22 +313,29 @@ def main(argv=None):
 
     # Every input is read before the first figure is written, so a bad record
     # leaves the previous figures in place.
+    signoff_part, mismatch_part = args.only in (None, "signoff"), args.only in (None, "mismatch")
     try:
-        loop = read_loop(args.loop)
-        noise = read_noise(args.noise)
-        trim = read_trim(args.trim, args.samples)
-        dac = read_dac(args.dac, args.samples)
-        transfer = read_model_transfer(args.model)
         signoff = f"signoff run signoff/recalsense.toml at {read_stamp(args.signoff_commit)}, tt, {CORE}"
-        mismatch = f"make mismatch at {read_stamp(args.mismatch_commit)}, {args.samples} samples at tt, {CORE}"
+        if signoff_part:
+            loop = read_loop(args.loop)
+            noise = read_noise(args.noise)
+            swing = read_swing(args.swing)
+        if mismatch_part:
+            trim = read_trim(args.trim, args.samples)
+            dac = read_dac(args.dac, args.samples)
+            transfer = read_model_transfer(args.model)
+            mismatch = f"make mismatch at {read_stamp(args.mismatch_commit)}, {args.samples} samples at tt, {CORE}"
 
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
-        plot_loop(loop, out / "closed_loop_gain.png", f"{shown(args.loop)} ({signoff})")
-        plot_noise(noise, out / "input_noise.png", f"{shown(args.noise)} ({signoff})")
-        plot_trim(trim, out / "offset_temperature.png", f"{shown(args.trim)} ({mismatch})")
-        plot_dac(dac, transfer, out / "dac_offset.png",
-                 f"{shown(args.dac)} ({mismatch}) and {shown(args.model)} ({signoff}, bench model)")
+        if signoff_part:
+            plot_loop(loop, out / "closed_loop_gain.png", f"{shown(args.loop)} ({signoff})")
+            plot_noise(noise, out / "input_noise.png", f"{shown(args.noise)} ({signoff})")
+            plot_swing(swing, out / "output_swing.png", f"{shown(args.swing)} ({signoff})")
+        if mismatch_part:
+            plot_trim(trim, out / "offset_temperature.png", f"{shown(args.trim)} ({mismatch})")
+            plot_dac(dac, transfer, out / "dac_offset.png",
+                     f"{shown(args.dac)} ({mismatch}) and {shown(args.model)} ({signoff}, bench model)")
     except (MeasureError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
