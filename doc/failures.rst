@@ -671,3 +671,57 @@ current of the idle bench at tt rose from 304.6 µA to 320.1 µA in attempt 2
 and to 316.7 µA in attempt 4. Of the 12.1 µA added, the two copies carry
 9.5 µA and their mirrors the rest, while MP and MN keep their quiescent
 currents at VOUT = VREF (173.0 µA and 125.2 µA at tt) to five digits.
+
+23. Tail loop starved with the sense pins at VDD
+------------------------------------------------
+
+With VSP = VDD and VSN = VDD − 0.1 V present before a 1 µs supply ramp,
+VOUT settled within 10 mV of 2.505 V only 119 µs after the ramp at tt, and
+EN rising at VSP = 3.0 V with the supply up took 125 µs. Both were read on
+the schematic with a deck of the start-up bench's sources, not kept. The
+start-up bench had powered up and woken the part only at a 1.65 V common
+mode, where both take under 4 µs.
+
+The loop's currents in that run showed the cause. With the core's inputs
+near VDD the tail sits at 2.7 V, above ts, so ts can only fall through
+MNT. After the start-up pulse the loop sat starved, with ts at vc, MW off
+and MA + MB equal to MNT's current, and nt far below its final 0.83 V.
+nt, the gate of MNT (about 15 pF), was then charged only by the one IB in
+eighteen by which MLT exceeds MNS's share, so the loop grew back with a
+time constant near 90 µs at a tenth of its current. The start-up detector
+on ng had released lsu at about a tenth of the loop current, which the
+starved state already passes, and lsu toggled for 70 µs before that. At a
+low common mode the tail sinks ts through MW, which is why the old bench
+never saw it.
+
+The attempts are listed below. The figures are the worst of the three
+shunt common modes (VSN = 0.3 V, VSP = 1.65 V, VSP = VDD) over the five CI
+corners, on the schematic from the same decks, and then on the extracted
+core from the start-up bench (``signoff sim signoff/recalsense.toml
+startup``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - 1 µs ramp, EN rising
+     - 1 ms ramp
+   * - 1
+     - XMSN, a follower from VDD on lsu, lifts nt while lsu is high
+     - 3.7 µs, 4.0 µs (schematic); 4.0 µs, 7.2 µs (extracted, bench)
+     - 45.1 µs at ss_cold_lv_rclow, VSP = VDD (extracted, bench)
+   * - 2
+     - a detector of the starved state holds lsu up until MW conducts: a quarter-size native replica of MW on vc and ts, level-shifted to lok, in series with the ng detector
+     - 3.7 µs, 4.0 µs (schematic)
+     - settled before the ramp ends at every corner and common mode (schematic)
+
+Attempt 1 left the slow ramp at VSP = VDD ending in a milder starved state,
+ts 0.53 V above its final value, and VOUT took 40 µs to 45 µs after the
+ramp to settle. The detector of attempt 2 changes the loop's start-up, so
+it was reviewed by reading before it was built (doc/design_review.rst,
+section 7). The review shortened lok's pull-down device XMSX to 1 µm so
+that lok falls within 1 µs to 3 µs of a starvation, and set XMDU's current
+to about 60 nA. The figures of the final circuit on the extracted core are
+in section 7 of the design review and in the characteristics of the
+datasheet.

@@ -102,18 +102,31 @@ XCVB vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
 XCVC vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
 XCVD vc   VSS sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
 
-* Loop start-up: lsu rises while ng is low, XMSL pulls pg down and XMSN
-* lifts nt. With the sense pins near VDD the tail sits high, so ts can only
-* fall through MNT, and the loop would otherwise regrow from a few percent of
-* its current while nt charges with the one IB by which MLT exceeds MNT's
-* share (about 100 us). XMSN's source follows lsu a threshold down and is off
-* once lsu is low.
+* Loop start-up: lsu rises unless ng is up and lok reports a healthy loop.
+* XMSL then pulls pg down and XMSN lifts nt. With the sense pins near VDD the
+* tail sits high, so ts can only fall through MNT, and a starved loop (MW
+* off, ts near vc) would regrow over about 100 us while nt charges with the
+* one IB by which MLT exceeds MNT's share. ng alone releases lsu at about a
+* tenth of the loop current, which the starved state already passes.
 XMSP lsp  ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XMSQ lsq  NB  lsp VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
 XMSR lsu  NB  lsq VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-XMSS lsu  ng  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5.8 pd=21.16 ps=21.16
+XMSS lsu  ng  lsm VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5.8 pd=21.16 ps=21.16
+* Small, so that lok's 10 nA sink turns it off within a microsecond or two
+XMSX lsm  lok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XMSL pg   lsu VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.16 ps=3.16
+* Off once lsu is low, since nt sits 0.75 V to 0.93 V above it
 XMSN VDD  lsu nt  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
+
+* Starved-loop detector. MW conducts one IB whenever the loop is healthy,
+* and only while vc - ts exceeds a native threshold. XMDR, a quarter of MW,
+* pulls sd down to ts against about 60 nA from the main bias, so XMDP holds
+* lok at VDD. Starved, ts rises to vc, sd goes to VDD and lok falls through
+* its 10 nA sink.
+XMDR sd   vc  ts  VSS sky130_fd_pr__nfet_05v0_nvt w=5 l=1 ad=2.9 as=2.9 pd=11.16 ps=11.16
+XMDU sd   PB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XMDP lok  sd  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XMDN lok  NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
 * --------------------------------------------------------------- folded cascode
 * Folding sources, 11 PB units (55 uA): one side can take the whole tail
@@ -220,5 +233,7 @@ XPPG pg  ENT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3
 XPNG ng  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XPNT nt  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XPLS lsu ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPSD sd  ENT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+XPLK lok ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
 .ends recalsense_ota

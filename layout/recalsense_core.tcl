@@ -87,8 +87,12 @@ lappend rows [list n right [list \
     [list DC1  $nvt $dummy_n {VSS VSS VSS}] \
     [list XMK1 $nvt $pair {pg rx dmb}] \
     [list XMW  $nvt {w 20 l 1 nf 1} {tail vc ts}] \
+    [list XMDR $nvt {w 5 l 1 nf 1} {sd vc ts}] \
     [list DC2  $nvt $dummy_n {VSS VSS VSS}] \
-    [list XMSS $nhv {w 10 l 1 nf 1} {lsu ng VSS}] \
+    [list XMSS $nhv {w 10 l 1 nf 1} {lsu ng lsm}] \
+    [list XMSX $nhv {w 1 l 1 nf 1} {lsm lok VSS}] \
+    [list XMDN $nhv {w 1 l 20 nf 1} {lok NB VSS}] \
+    [list XPLK $nhv {w 1 l 0.5 nf 1} {lok ENB VSS}] \
     [list XMSL $nhv {w 1 l 2 nf 1} {pg lsu VSS}] \
     [list XMSN $nhv {w 2 l 1 nf 1} {VDD lsu nt}] \
     [list XPLS $nhv {w 1 l 0.5 nf 1} {lsu ENB VSS}] \
@@ -104,6 +108,9 @@ lappend rows [list p right [list \
     [list XMSQ $phv {w 0.42 l 20 nf 1} {lsq NB lsp}] \
     [list XMSR $phv {w 0.42 l 20 nf 1} {lsu NB lsq}] \
     [list XPPG $phv {w 1 l 0.5 nf 1} {pg ENT VDD}] \
+    [list XMDU $phv {w 1 l 16 nf 1} {sd PB VDD}] \
+    [list XMDP $phv {w 1 l 1 nf 1} {lok sd VDD}] \
+    [list XPSD $phv {w 1 l 0.5 nf 1} {sd ENT VDD}] \
     [list XMRI $phv {w 16 l 8 nf 4} {gt pg VDD}] \
     [list XMLA $phv {w 16 l 8 nf 17} {rx pg VDD}] \
     [list XMLD $phv {w 16 l 8 nf 1} {pg pg VDD}] \
