@@ -3,6 +3,11 @@ dacconv trim DAC converter stability and settling
 * dacconv.sp   trim DAC converter loop, settling and current
 * ----------------------------------------------------------------------------
 
+* Gear integration, because the trapezoidal rule rings on the current of the
+* source that holds FOLDP, flipping it between 2.2 uA and 7.1 uA each step
+* about the right 4.6 uA at code 100 (ss), and the settling read fails.
+.option method=gear
+
 * ---------------------------------------------------------------- supplies
 vdut   vddd   0      {vdd}
 vbench vddb   0      {vdd}

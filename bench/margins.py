@@ -33,7 +33,7 @@ EXCLUDED = {
     "logic and power-down": (
         "xbias.xi[1-3][np]", "xbias.xp*",
         "xcore.xota.xp*",
-        "xdac.xt[0-6]*",
+        "xdac.xt[0-6]*", "xdac.xtg[pn]",
         "xdac.xnbd", "xdac.xtpu", "xdac.xtd", "xdac.xgd", "xdac.xpgu", "xdac.xngd",
     ),
     # One switch of each steering pair is off. The conducting one and the
@@ -46,8 +46,13 @@ EXCLUDED = {
     # MW is a closed switch at a low common mode and a saturated clamp near
     # the top, so its region changes by design.
     "replica-loop switch": ("xcore.xota.xmw",),
-    # Start-up devices are off or pinned to a rail once the bias runs.
-    "start-up": ("xbias.xms[0-4]", "xcore.xota.xms[pqrsl]"),
+    # Start-up devices are off or pinned to a rail once the bias runs. The
+    # tail loop's detector replica and its level shift are closed switches
+    # while the loop is healthy.
+    "start-up": ("xbias.xms[0-4]", "xcore.xota.xms[pqrslnx]", "xcore.xota.xmd[rp]"),
+    # Below the limit the output-current comparators hold their node at a
+    # rail, so the reference is in triode and the clamp and its diode are off.
+    "current-limit comparators": ("xcore.xota.xl[pn][rkc]",),
 }
 
 

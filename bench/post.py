@@ -156,8 +156,8 @@ COMMON_MODES = {1: "low", 2: "mid", 3: "top"}
 FAST_START, FAST_STOP, RAMPED_STOP = 2e-6, 360e-6, 60e-6
 SLOW_START, SLOW_STOP = 1001e-6, 1100e-6
 POWER_UP = (0.0, 58e-6)
-EN_RISE, EN_WINDOW = 120.01e-6, (119e-6, 178e-6)
-EN_PULSE, PULSE_WINDOW = 180e-6, (179e-6, 238e-6)
+WAKE_EDGE, WAKE_WINDOW = 120.01e-6, (119e-6, 178e-6)
+PULSE_EDGE, PULSE_WINDOW = 180e-6, (179e-6, 238e-6)
 SUPPLY_STEPS = ((240e-6, (239e-6, 298e-6)), (300e-6, (299e-6, 358e-6)))
 FAST_SETTLED, SLOW_SETTLED = (40e-6, 58e-6), (1080e-6, SLOW_STOP)
 START_UP_DEVICES = ("bias", "tail", "kick")
@@ -207,9 +207,9 @@ def startup(place):
             settle["slow"][f"{where}_{run}"] = settle_or_span(
                 f"settle_{run}_{where}", measure.window(tables[run], 0.0, SLOW_STOP), SLOW_START, target)
         settle["en"][where] = settle_or_span(
-            f"settle_en_{where}", measure.window(fast, *EN_WINDOW), EN_RISE, target)
+            f"settle_en_{where}", measure.window(fast, *WAKE_WINDOW), WAKE_EDGE, target)
         settle["pulse"][where] = settle_or_span(
-            f"settle_pulse_{where}", measure.window(fast, *PULSE_WINDOW), EN_PULSE, target)
+            f"settle_pulse_{where}", measure.window(fast, *PULSE_WINDOW), PULSE_EDGE, target)
         for index, (edge, span) in enumerate(SUPPLY_STEPS):
             settle["supply"][f"{where}_{index}"] = settle_or_span(
                 f"settle_supply_{where}_{index}", measure.window(fast, *span), edge, target)

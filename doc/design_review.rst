@@ -256,3 +256,118 @@ start-up under 1 µs and 1 ms ramps at three corners, the bottom headroom at
 ss and −40 °C, and the cost of freezing the loop above the clamp (1.2 % to
 1.5 %). Those decks used their own device sizes, so the project's figures
 come from its own benches.
+
+7. Review of the signed-off part
+--------------------------------
+
+After every row passed on the extracted core, the part as it ships was
+reviewed again, by reading its netlists, layout script, model and trim
+routine and with benches that power it up, trim it and load it as a module
+tester and an integrator would. The findings are listed below with the run
+that now covers each. SR3 and SR5 to SR7 concern the model and the drawn
+core, which later work redraws, and they stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 32 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - With the sense pins at VDD before a 1 µs supply ramp, VOUT settled 90 µs to 175 µs after the ramp, and EN rising at VSP = 3.0 V took 125 µs to 155 µs. The tail loop sat starved, ts at vc with MW off, and nt charged with one IB in eighteen. The start-up bench powered up only at 1.65 V.
+     - serious
+     - XMSN lifts nt while the loop's start-up node lsu is high, and a quarter-size replica of MW holds lsu up until MW conducts (doc/failures.rst item 23). The start-up bench powers up at VSN = 0.3 V, VSP = 1.65 V and VSP = VDD with the pins present and ramping, wakes from EN, pulses EN low for 2 µs and steps the supply by 0.3 V at each.
+     - startup (startup_fast, startup_slow, en_wakeup, en_pulse, supply_step, startup_released) at every corner and crossing
+   * - SR2
+     - An offset of ±14 mV, beyond the span, returned code 0 or 127 with 1.5 mV to 1.7 mV left, and one glitched reading left a +4 mV part at code 64, unflagged.
+     - serious
+     - The code found is read four more times and averaged. The part is rejected when the end code leaves more than half a step, when the check reads and the search disagree by more than half a step, or when more than 0.5 mV is left. The trim and CMRR benches fail on a reject, and the model's trim yield counts rejects as failed draws under seeded tester noise.
+     - tests/test_trim.py (span, glitches at every reading, noisy tester), trim, cmrr, model (trim_rejects, trim_p999_mv)
+   * - SR3
+     - The model neither clips nor slews, and its Miller capacitance and output resistance are typed constants.
+     - major
+     - Open. The model's swing, slew and current limits are later work.
+     - none yet
+   * - SR4
+     - Noise and bandwidth at ff, 85 °C, 3.0 V with the resistors high (35.2 nV/√Hz, 508 kHz) were worse than the datasheet's headline, which held only at the CI corners.
+     - major
+     - The noise bench joins the crossings, its figure is the worst of codes 0, 64 and 127, and the datasheet's worst figures are taken over the CI corners and the crossings, each naming its run and commit.
+     - make crossings, bench/characteristics.py, noise
+   * - SR5
+     - INP couples 7.08 fF to gbr against INN's 0.30 fF, which moves cm_step at ff_cold_hv by 3 mV.
+     - major
+     - Open. The core is redrawn with mirrored, shielded input routing in later work.
+     - make crossings (crossing_cm_step in signoff/pending)
+   * - SR6
+     - LVS cannot see placement, and the folded-cascode pairs are not common-centroid.
+     - major
+     - Open, with the redrawn core.
+     - none yet
+   * - SR7
+     - Magic counts each MIM unit's plate capacitance twice.
+     - minor
+     - Open, with the redrawn core.
+     - none yet
+   * - SR8
+     - VOUT shorted to VSS sourced 31.2 mA to 36.7 mA, and shorted to VDD sank 16.4 mA to 17.5 mA.
+     - serious
+     - A copy of each output device is mirrored against one bias unit and its excess clamps the output gate (doc/failures.rst item 22). Swing, gain, phase margin and bandwidth moved by less than 0.1 %.
+     - short (output_short_source, output_short_sink) at every corner
+   * - SR9
+     - With EN at VIL and the trim pins at VIH or VIL the supply drew 1.57 µA at ff, because the trim input inverters were not gated. With EN low the network still joins the sense pins to VREF and VOUT.
+     - major
+     - The trim input inverters hang from a header and a footer that EN opens. power_down is judged at the pin levels as well as at the rails. The network stays connected, because opening it would put switches at nodes that follow the common mode, and the sense pins draw the same through it when the part runs. The datasheet gives the pin currents and VOUT in shutdown.
+     - startup (power_down), shutdown, doc/integration.rst
+   * - SR10
+     - The VREF pin current follows the shunt common mode, so a 2.7 kΩ VREF source brings DC CMRR to 69.8 dB, and the trim step scales with VREF.
+     - major
+     - The datasheet gives the VREF current, DC CMRR against the VREF source resistance, the largest source resistance for 70 dB at every corner and the VREF tolerance of the stored trim.
+     - vref, doc/integration.rst
+   * - SR11
+     - At ff_lv the output error grows from 0.4 mV at VSP = VDD to 155 mV at VDD + 0.2 V.
+     - minor
+     - The datasheet gives the curve and the absolute range of the sense pins.
+     - above, doc/integration.rst
+
+The start-up repair of SR1 changes the loop's start-up, so it was reviewed
+by reading before it was built, against the specification and the proposal
+alone, with small decks of the reviewer's own built around the detector.
+Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 32 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The detector was blind for 9 µs to 12 µs after a start or a starvation. lok falls through a 10 nA sink, and the proposed pull-down XMSX (w = 10 µm) put most of 35 fF on it, so lsu was released on ng alone in that window.
+     - major
+     - XMSX is 1 µm wide, which brings the reviewer's window to 0.2 µs (tt) and 2.5 µs (ss, −40 °C, 3.6 V).
+     - startup at every corner and crossing, cmstep
+   * - S2
+     - The lsu pull-up and the detector's bias draw 0.47 µA to 1.1 µA for as long as the part runs, against the 10 nA that startup_released allows.
+     - major
+     - Not changed. startup_released judges the devices that inject current (XMS3 in the bias, XMSL and XMSN in the loop), which carry picoamperes once released. The monitors' bias currents are part of the supply current and are held by idle_current (500 µA). Lowering them would slow the detector further.
+     - startup (startup_released), idle
+   * - S3
+     - The proposed XMDU (w = 1 µm, l = 8 µm) gave 104 nA to 131 nA, not 60 nA, so lok tripped at 0.49 µA to 0.75 µA of excess current into ts. A 30-sample mismatch run put the healthy excess at 1.64 µA at worst.
+     - minor
+     - XMDU is 16 µm long, about 60 nA.
+     - startup at every corner
+   * - S4
+     - The reviewer's own decks aborted on the kit's model check for the native device at the library's ff corner.
+     - minor
+     - The project's ff corners run through the sign-off's corner header, where the native devices simulate. Every start-up figure names its corner.
+     - startup at ff, ff_lv and the ff crossings
+
+The reviewer also found sound the healthy state at tt, ss, sf and fs from
+−40 °C to 85 °C and 3.0 V to 3.6 V (sd 25 mV to 37 mV above ts, lok at VDD),
+XMSN off once released, the power-down paths, EN toggling, and a 0.6 V
+supply step, which does not trigger the detector.

@@ -725,3 +725,20 @@ that lok falls within 1 µs to 3 µs of a starvation, and set XMDU's current
 to about 60 nA. The figures of the final circuit on the extracted core are
 in section 7 of the design review and in the characteristics of the
 datasheet.
+
+24. Trim DAC converter bench after the input gating
+---------------------------------------------------
+
+Once the trim input inverters hung from their EN header, the dacconv bench
+failed at four corners with "the current still moves at the end of the
+transient" (``signoff sim signoff/recalsense.toml dacconv``). The
+FOLDP current alternated between 2.2 µA and 7.1 µA at every time step
+about the right mean of 4.6 µA at code 100 (ss), while the steering
+switches carried a steady 4.64 µA. This is trapezoidal ringing on the
+current of the ideal source that holds FOLDP in the bench, not a circuit
+fault: with Gear integration the current settles to 4.641 µA with a
+peak-to-peak of 0.2 nA. The deck now sets ``method=gear``, and both
+converter rows hold at every corner (86.8° at worst, 14.8 µs at worst).
+The same run found two names of the post script set twice, so that the
+start-up bench's EN edge (120 µs) had replaced the converter's (1 µs). The
+start-up names were renamed, and a test now fails on a name set twice.

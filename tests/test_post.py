@@ -427,3 +427,16 @@ def test_short_garbled_file_fails(monkeypatch, tmp_path):
     path = tmp_path / "short_sink_mid.dat"
     path.write_text(path.read_text().replace("e-03", "e-0x", 1))
     assert run(monkeypatch, tmp_path, "short") == 1
+
+
+def test_constants_are_defined_once():
+    # Benches share this module, so a name set twice changes another bench's timing
+    import ast
+    tree = ast.parse((ROOT / "bench" / "post.py").read_text())
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.Assign):
+            for target in node.targets:
+                elements = target.elts if isinstance(target, ast.Tuple) else [target]
+                names += [element.id for element in elements if isinstance(element, ast.Name)]
+    assert sorted(name for name in set(names) if names.count(name) > 1) == []
