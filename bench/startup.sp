@@ -101,7 +101,7 @@ foreach point 1 2 3
   alter @VT2[pwl] = [ 0 0 60u 0 60.01u $&level_low 90u $&level_low 90.01u 0 ]
   alter @VT1[pwl] = [ 0 0 60u 0 60.01u $&level_low 90u $&level_low 90.01u 0 ]
   alter @VT0[pwl] = [ 0 0 60u 0 60.01u $&level_low 90u $&level_low 90.01u 0 ]
-  tran 20n 360u 0 20n
+  tran 50n 360u 0 50n
   let su_bias = @m.xdut.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_tail = @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_kick = @m.xdut.xcore.xota.xmsn.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -125,7 +125,7 @@ foreach point 1 2 3
   alter @VT2[pwl] = [ 0 0 1 0 ]
   alter @VT1[pwl] = [ 0 0 1 0 ]
   alter @VT0[pwl] = [ 0 0 1 0 ]
-  tran 20n 60u 0 20n
+  tran 50n 60u 0 50n
   let su_bias = @m.xdut.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_tail = @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_kick = @m.xdut.xcore.xota.xmsn.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -139,7 +139,7 @@ foreach point 1 2 3
   alter @VREF[pwl] = [ 0 0.5 1 0.5 ]
   alter @VEN[pwl] = [ 0 0 1u 0 1001u $&top ]
   alter @VT6[pwl] = [ 0 0 1u 0 1001u $&top ]
-  tran 200n 1100u 0 200n
+  tran 1u 1100u 0 1u
   let su_bias = @m.xdut.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_tail = @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_kick = @m.xdut.xcore.xota.xmsn.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -150,7 +150,7 @@ foreach point 1 2 3
   alter @VSP[pwl] = [ 0 0 1u 0 1001u $&plus ]
   alter @VSN[pwl] = [ 0 0 1u 0 1001u $&minus ]
   alter @VREF[pwl] = [ 0 0 1u 0 1001u 0.5 ]
-  tran 200n 1100u 0 200n
+  tran 1u 1100u 0 1u
   let su_bias = @m.xdut.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_tail = @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_kick = @m.xdut.xcore.xota.xmsn.msky130_fd_pr__nfet_g5v0d10v5[id]

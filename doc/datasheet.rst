@@ -68,8 +68,15 @@ EN            input      0 V to VDD        VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD  hig
 TRIM6..TRIM0  input      0 V to VDD        VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD  offset trim word, TRIM6 the MSB, nominal code 64
 ============  =========  ================  ============================  ================================================
 
-With EN low every current is off and both output devices are held off, so
-VOUT is held by its load. 1.8 V logic is not supported on EN and TRIM,
+With EN low the supply current is below 1 µA with EN and TRIM6..TRIM0 at
+their rails or at VIL and VIH, because every input stage after the EN
+inverter is gated by EN. Both output devices are held off. The difference
+network stays connected, so the sense pins still feed VREF and VOUT through
+it and VOUT rests at a few tens of millivolts set by the network and the
+load. doc/integration.rst (section 5) gives the pin currents and VOUT in
+shutdown at every corner. They are those of the running part, about
+(VSP − VREF)/420 kΩ, and the network is not opened, because a switch in it
+would sit at a node that follows the common mode. 1.8 V logic is not supported on EN and TRIM,
 because an input threshold low enough to read 1.62 V as high would leave
 the PMOS of each input inverter conducting at VDD = 3.6 V.
 
@@ -221,6 +228,12 @@ core.
    Input-referred noise against frequency at three shunt common modes, tt,
    with the limits of noise_100k and the stretch row noise_1k. Bench noise
    of the sign-off run.
+
+.. figure:: figures/output_swing.png
+
+   VOUT against VSP − VSN at VDD = 3.0 V and 3.6 V with VSN = 0.3 V, tt,
+   20 pF ‖ 10 kΩ, beyond the specified output range into overload. Bench
+   swing of the sign-off run.
 
 .. figure:: figures/offset_temperature.png
 
