@@ -254,7 +254,7 @@ core.
 
 The core, the amplifier with its difference network, is drawn by
 layout/recalsense_core.tcl in Magic with the kit's device generators and
-measures 437 µm by 612 µm (0.267 mm²). It holds 275 transistors, 6 of
+measures 444 µm by 641 µm (0.285 mm²). It holds 304 transistors, 6 of
 them dummies, 80 res_high_po units, 2 of them dummies, and 13 MIM units.
 It passes Magic's and KLayout's DRC and the netgen LVS match
 (``signoff run signoff/core.toml``, SIGNOFF PASS). doc/layout.rst describes

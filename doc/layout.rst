@@ -9,10 +9,12 @@ drawn by layout/recalsense_core.tcl, a Magic script that places the kit's
 generated devices in rows and wires them with explicit paths. ``make
 layout`` runs it through layout/build.tcl and writes
 build/layout/recalsense_core.gds and .mag, which are not committed. The
-cell is 436.98 µm by 611.74 µm (0.267 mm², Magic's bounding box of the
-run of ``make layout``; signoff's figure recalsense_core.area_um2 is
-2.673e5 µm²). It holds 275 transistors (six of them dummies), 80
-res_high_po units (two of them dummies) and 13 MIM units.
+cell is 444.18 µm by 640.74 µm (0.285 mm², Magic's bounding box of the
+run of ``make layout``). It holds 304 transistors (six of them dummies), 80
+res_high_po units (two of them dummies) and 13 MIM units. The output
+current limit and the tail loop's starved-state detector added 29
+transistors to the rows that already held their neighbours. The
+comparison of section 4 was extracted before they were added.
 
 .. image:: figures/recalsense_core.png
    :width: 60 %
@@ -46,45 +48,45 @@ right ends beside the spines, which keeps the tail loop's wiring short.
      - 127.2 to 206.9
      - 184.7 to 210.3
    * - 3
-     - MK1, MW, the loop's sinks MNR, MNB, MNC, start-up MSS, MSL
+     - MK1, MW, the detector replica MDR, the loop's sinks MNR, MNB, MNC, start-up MSS, MSX, MSL, MSN, lok's sink MDN
      - right
-     - 220.7 to 379.8
-     - 244.4 to 270.0
+     - 184.2 to 379.8
+     - 251.8 to 277.4
    * - 4
-     - the loop's PMOS mirror MLA, MLD, MLN, MLT, MLC, MRI, start-up
+     - the loop's PMOS mirror MLA, MLD, MLN, MLT, MLC, MRI, start-up, the detector's MDU and MDP
      - right
-     - 105.9 to 379.8
-     - 299.3 to 316.1
+     - 79.5 to 379.7
+     - 311.5 to 328.3
    * - 5
      - tail MTA, MR, MTB
      - axis
      - 96.0 to 238.2
-     - 339.4 to 364.9
+     - 354.0 to 379.5
    * - 6
      - loop sink MNT in two halves either side of MNS
      - axis
      - 0.0 to 337.2
-     - 383.4 to 408.0
+     - 398.0 to 422.6
    * - 7
-     - NMOS cascode mirror MN9 to MN12, class-AB stack, MN, switches
+     - NMOS cascode mirror MN9 to MN12, class-AB stack, MN with its current-limit copy and clamp, switches
      - axis
-     - 124.4 to 197.2
-     - 434.9 to 460.5
+     - 124.4 to 239.2
+     - 454.3 to 479.9
    * - 8
      - folding sources MF1, MF2 and cascodes MC1, MC2
      - axis
      - 73.1 to 261.0
-     - 487.4 to 510.2
+     - 509.2 to 532.0
    * - 9
-     - output device MP, class-AB stack, switches
+     - output device MP with its current-limit copy and clamp, class-AB stack, switches
      - right
-     - 343.4 to 379.8
-     - 534.7 to 560.5
+     - 306.2 to 379.8
+     - 561.3 to 587.1
    * - 10
      - MIM: Miller units, MW's gate capacitor, the loop's pg capacitor
      - axis
-     - 66.1 to 379.8
-     - 591.2 to 613.2
+     - 66.0 to 379.8
+     - 620.2 to 642.2
 
 2. Wiring
 ---------

@@ -96,8 +96,8 @@ lists both.
 ## 3. Layout
 
 The core, the amplifier with its difference network, is drawn by the Magic
-script layout/recalsense_core.tcl with the kit's device generators, 437 µm
-by 612 µm. The native pair is a common centroid over two rows with a dummy
+script layout/recalsense_core.tcl with the kit's device generators, 444 µm
+by 641 µm. The native pair is a common centroid over two rows with a dummy
 at each end of each row, the 80 resistor units are one generator call with
 R1a and R1b interdigitated at the centre and R2a and R2b around them, and
 the matched pairs of the folded cascode are mirrored about the core's axis
