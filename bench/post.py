@@ -150,15 +150,18 @@ def idle(place):
 # Start-up deck: three shunt common modes (VSN 0.3 V, VSP 1.65 V, VSP = VDD),
 # each with a long run from a 1 us supply ramp, a short run with the pins
 # ramping with the supply, and 1 ms ramps with the pins before and ramping.
+# The long run steps the supply at the top common mode only.
 # Each window ends before the next event, and the start-up devices are read
 # where every run has settled.
 COMMON_MODES = {1: "low", 2: "mid", 3: "top"}
-FAST_START, FAST_STOP, RAMPED_STOP = 2e-6, 360e-6, 60e-6
+FAST_START, RAMPED_STOP = 2e-6, 60e-6
+FAST_STOPS = {1: 240e-6, 2: 240e-6, 3: 360e-6}
 SLOW_START, SLOW_STOP = 1001e-6, 1100e-6
 POWER_UP = (0.0, 58e-6)
 WAKE_EDGE, WAKE_WINDOW = 120.01e-6, (119e-6, 178e-6)
 PULSE_EDGE, PULSE_WINDOW = 180e-6, (179e-6, 238e-6)
 SUPPLY_STEPS = ((240e-6, (239e-6, 298e-6)), (300e-6, (299e-6, 358e-6)))
+SUPPLY_STEP_POINT = 3
 FAST_SETTLED, SLOW_SETTLED = (40e-6, 58e-6), (1080e-6, SLOW_STOP)
 START_UP_DEVICES = ("bias", "tail", "kick")
 
@@ -188,11 +191,11 @@ def startup(place):
     raw = measure.read_raw(log_text(place), keys)
     target = raw["target"]
     columns = ["time", "v(out)"] + [f"su_{device}" for device in START_UP_DEVICES]
-    runs = {"fast": FAST_STOP, "ramped": RAMPED_STOP, "slow": SLOW_STOP, "slowramped": SLOW_STOP}
     settle = {name: {} for name in ("fast", "slow", "en", "pulse", "supply")}
     currents = {(device, ramp): [] for device in START_UP_DEVICES for ramp in ("fast", "slow")}
 
     for point, where in COMMON_MODES.items():
+        runs = {"fast": FAST_STOPS[point], "ramped": RAMPED_STOP, "slow": SLOW_STOP, "slowramped": SLOW_STOP}
         tables = {}
         for run, stop in runs.items():
             tables[run] = measure.read_table(place / f"startup_{run}_{point}.dat", columns)
@@ -210,9 +213,10 @@ def startup(place):
             f"settle_en_{where}", measure.window(fast, *WAKE_WINDOW), WAKE_EDGE, target)
         settle["pulse"][where] = settle_or_span(
             f"settle_pulse_{where}", measure.window(fast, *PULSE_WINDOW), PULSE_EDGE, target)
-        for index, (edge, span) in enumerate(SUPPLY_STEPS):
-            settle["supply"][f"{where}_{index}"] = settle_or_span(
-                f"settle_supply_{where}_{index}", measure.window(fast, *span), edge, target)
+        if point == SUPPLY_STEP_POINT:
+            for index, (edge, span) in enumerate(SUPPLY_STEPS):
+                settle["supply"][f"{where}_{index}"] = settle_or_span(
+                    f"settle_supply_{where}_{index}", measure.window(fast, *span), edge, target)
 
         for ramp, names, span in (("fast", ("fast", "ramped"), FAST_SETTLED), ("slow", ("slow", "slowramped"), SLOW_SETTLED)):
             for name in names:

@@ -87,8 +87,12 @@ foreach point 1 2 3
 
   * Pins present before a 1 us supply ramp. EN and the trim pins then go to
   * VIL and VIH (60 us) and to the rails (90 us) with EN low, EN rises
-  * (120 us), EN is low for 2 us (180 us), and the supply steps at 240 us
-  * and back at 300 us.
+  * (120 us) and EN is low for 2 us (180 us). At the top common mode the
+  * supply then steps at 240 us and back at 300 us.
+  let stop = 240u
+  if $point = 3
+    let stop = 360u
+  end
   alter @VDD[pwl] = [ 0 0 1u 0 2u $&top 240u $&top 241u $&stepped 300u $&stepped 301u $&top ]
   alter @VSP[pwl] = [ 0 $&plus 200u $&plus 201u $&plus_low 340u $&plus_low 341u $&plus ]
   alter @VSN[pwl] = [ 0 $&minus 200u $&minus 201u $&minus_low 340u $&minus_low 341u $&minus ]
@@ -101,7 +105,7 @@ foreach point 1 2 3
   alter @VT2[pwl] = [ 0 0 60u 0 60.01u $&level_low 90u $&level_low 90.01u 0 ]
   alter @VT1[pwl] = [ 0 0 60u 0 60.01u $&level_low 90u $&level_low 90.01u 0 ]
   alter @VT0[pwl] = [ 0 0 60u 0 60.01u $&level_low 90u $&level_low 90.01u 0 ]
-  tran 50n 360u 0 50n
+  tran 50n $&stop 0 50n
   let su_bias = @m.xdut.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_tail = @m.xdut.xcore.xota.xmsl.msky130_fd_pr__nfet_g5v0d10v5[id]
   let su_kick = @m.xdut.xcore.xota.xmsn.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -21,9 +21,14 @@ Every figure comes from the run
    signoff sim signoff/recalsense.toml psrr vref swing above shutdown noise \
        --corner tt,ss,ff,ff_lv,ss_cold_lv_rclow -j 2
 
-on commit 686adc9. The core was simulated from the extraction of its layout
-(capacitance only), with the bias cell and the trim DAC from their
-schematics. The corners are those of the datasheet, and the column ss_rcl
+on commit 686adc9, before the output current limit and the tail loop's
+start-up detector were added. The core was simulated from the extraction
+of its layout (capacitance only), with the bias cell and the trim DAC from
+their schematics. The sign-off run ``make signoff`` at commit 25f5ec78022d
+(with uncommitted edits to the datasheet only) prints the same figures
+through the reported rows of signoff/recalsense.toml, and repeats every
+table below within its last digit except the output swing of section 4,
+which the current limit lowered and which is given from that run. The corners are those of the datasheet, and the column ss_rcl
 is ss_cold_lv_rclow. Currents are positive into the pin.
 
 The six benches are listed in the table below with their run time per
@@ -174,17 +179,20 @@ two common modes (swing_30_v, swing_36_v).
 =================  ======  ======  ======  ======  ======
 Largest VOUT (V)   tt      ss      ff      ff_lv   ss_rcl
 =================  ======  ======  ======  ======  ======
-VDD = 3.0 V        2.987   2.990   2.986   2.986   2.989
-VDD = 3.6 V        3.588   3.590   3.586   3.586   3.590
+VDD = 3.0 V        2.914   2.908   2.918   2.918   2.925
+VDD = 3.6 V        3.478   3.454   3.488   3.488   3.493
 =================  ======  ======  ======  ======  ======
 
-Both common modes agree within 0.3 mV. The curves are kept in the run
-folder (build/sheet/spec/swing/CORNER/swing_1.dat to swing_4.dat, for
-3.0 V with VSN at 0.3 V and at VDD − 0.15 V, then the same at 3.6 V). Each
-holds time, VDD, VSP, VSN, VREF and VOUT. VOUT stays within 3 mV of the
-ideal line, less its offset, up to 48 mV to 75 mV below VDD, then flattens
-10 mV to 14 mV below VDD, with no fold-back in the overload up to 170 mV. The specified
-output range ends at 2.5 V, so the output has at least 0.48 V of headroom.
+The curves are kept in the run folder
+(build/signoff/recalsense/spec/swing/CORNER/swing_1.dat to swing_4.dat,
+for 3.0 V with VSN at 0.3 V and at VDD − 0.15 V, then the same at 3.6 V).
+Each holds time, VDD, VSP, VSN, VREF and VOUT. In overload VOUT flattens
+48 mV to 59 mV below VDD at 3.0 V and 78 mV to 100 mV below it at 3.6 V,
+with no fold-back up to 170 mV. Before the output current limit was added
+the output flattened 10 mV to 14 mV below VDD. Once MP leaves saturation
+its sense copy reads up to twice its share, so the limit starts to act
+near the top of the swing at about a quarter of its threshold. The specified output range ends at 2.5 V, so the output
+keeps at least 0.40 V of headroom.
 
 5. Sense pins above VDD
 =======================

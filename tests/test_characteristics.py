@@ -23,7 +23,8 @@ REPORT = {"checks": {"spec": {
     ],
     "notes": ["stretch row cmrr_cm_gain, met on the schematic: -86.03556 uV/V (at least -316, at most 316) "
               "at tt, 3sigma of 10 samples; 2 values from -57.308 to 86.036",
-              "idle_current: the specification states quiescent current at the typical corner"],
+              "idle_current: the specification states quiescent current at the typical corner",
+              "stretch row psrr_dc, measured on the schematic: 80.2584 dB (no limit) at tt; 5 values from 69.009 to 80.418"],
 }}}
 
 VALUES = """row,where,value,unit,netlist
@@ -42,7 +43,7 @@ def write(path, text):
 
 def test_report_gives_value_unit_and_place(tmp_path):
     results = characteristics.read_results(write(tmp_path / "report.json", json.dumps(REPORT)))
-    assert results["bandwidth"] == {"value": 521.404, "unit": "kHz", "where": "ss"}
+    assert results["bandwidth"] == {"value": 521.404, "unit": "kHz", "where": "ss", "range": (521.4, 927.17)}
     assert results["offset_trimmed"]["where"] == "tt temp=-40 vdd=3.0 sample 9"
     assert results["cmrr_cm_gain"]["value"] == pytest.approx(-86.03556)
     assert results["cmrr_cm_gain"]["where"] == "tt, 3sigma of 10 samples"
@@ -148,3 +149,15 @@ def test_statistic_rows_keep_their_corner_figure():
 def test_garbled_crossings_fail(tmp_path, text):
     with pytest.raises(MeasureError):
         characteristics.read_crossings(write(tmp_path / "values.csv", text))
+
+
+def test_reported_row_in_the_table(tmp_path):
+    results = characteristics.read_results(write(tmp_path / "report.json", json.dumps(REPORT)))
+    assert results["psrr_dc"]["range"] == (69.009, 80.418)
+    limits = {"psrr_dc": {"stretch": True, "unit": "dB"}}
+    rows = (("psrr_dc", "PSRR at DC", characteristics.EXTRACTED),)
+    text = characteristics.table_text(results, {"psrr_dc": 80.26}, limits, "a run", rows)
+    assert "69.01 to 80.42" in text and "every corner" in text and "reported" in text
+    del results["psrr_dc"]["range"]
+    with pytest.raises(MeasureError):
+        characteristics.table_text(results, {}, limits, "a run", rows)

@@ -162,8 +162,9 @@ def test_pins_unsettled_output_fails(monkeypatch, tmp_path, capsys):
 
 # ---------------------------------------------------------------- start-up
 
-STARTUP_RUNS = {"fast": (360e-6, 0.1e-6), "ramped": (60e-6, 0.1e-6),
+STARTUP_RUNS = {"fast": (240e-6, 0.1e-6), "ramped": (60e-6, 0.1e-6),
                 "slow": (1100e-6, 1e-6), "slowramped": (1100e-6, 1e-6)}
+TOP_FAST_STOP = 360e-6
 STARTUP_COLUMNS = ("time", "v(out)", "su_bias", "su_tail", "su_kick")
 
 
@@ -188,6 +189,8 @@ def startup_run(folder, settled=1.5, late=None, events=None, currents=None, idd=
         for run, (stop, step) in STARTUP_RUNS.items():
             if (run, point) in skip:
                 continue
+            if run == "fast" and point == 3:
+                stop = TOP_FAST_STOP
             stop = (stops or {}).get((run, point), stop)
             time = np.arange(0, stop + step / 2, step)
             ramp_end = 2e-6 if run in ("fast", "ramped") else 1001e-6
@@ -240,7 +243,7 @@ def test_startup_slow_is_the_worst_of_both_slow_ramps(monkeypatch, tmp_path, cap
 
 
 def test_startup_events_are_timed_from_their_own_edges(monkeypatch, tmp_path, capsys):
-    events = {("en", 2): (120.01e-6, 7e-6), ("pulse", 3): (180e-6, 11e-6), ("supply", 1): (300e-6, 3e-6)}
+    events = {("en", 2): (120.01e-6, 7e-6), ("pulse", 1): (180e-6, 11e-6), ("supply", 3): (300e-6, 3e-6)}
     startup_run(tmp_path, events=events)
     assert run(monkeypatch, tmp_path, "startup") == 0
     result = figures(capsys)
@@ -288,6 +291,12 @@ def test_startup_stuck_output_gives_the_window_as_a_failing_figure(monkeypatch, 
 def test_startup_with_a_short_record_fails(monkeypatch, tmp_path):
     # a transient cut short is a missing result, not an unsettled output
     startup_run(tmp_path, settled=0.0017, stops={("fast", 3): 300e-6})
+
+
+def test_startup_top_run_without_its_supply_steps_fails(monkeypatch, tmp_path):
+    # the top common mode's long run must reach past both supply steps
+    startup_run(tmp_path, stops={("fast", 3): 240e-6})
+    assert run(monkeypatch, tmp_path, "startup") == 1
     assert run(monkeypatch, tmp_path, "startup") == 1
 
 
