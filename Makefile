@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep trim margins model
+BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep short trim margins model psrr vref swing above shutdown
 
 .PHONY: check test layout layout-picture model signoff table pair-char crossings mismatch draws plots
 
@@ -64,16 +64,19 @@ CROSSING_BENCHES := startup ota_ac loop noise short cmstep transfer cmrr_span da
 JOBS            ?= 7
 
 # The shortest bench of each block at the crossings of the ranges
+# A missed row fails the target, and the table is printed either way.
 crossings: layout
+	@mkdir -p build
+	$(STAMP) > build/crossings.commit
 	$(SIGNOFF) sim signoff/crossings/recalsense_crossings.toml $(CROSSING_BENCHES) \
-	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
-	$(STAMP) > build/crossings/commit
-	@cat build/crossings/spec/table.md
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings; status=$$?; \
+	  cat build/crossings/spec/table.md; exit $$status
 
 # 300 mismatch samples of the trim, CMRR and DAC rows at tt, 105 minutes on 7 cores
 mismatch: layout
+	@mkdir -p build
+	$(STAMP) > build/mismatch.commit
 	$(SIGNOFF) sim signoff/recalsense.toml trim cmrr dac --corner tt --samples 300 -j $(JOBS) --out build/mismatch
-	$(STAMP) > build/mismatch/commit
 	$(PYTHON) bench/mismatch_summary.py build/mismatch/spec/values.csv
 
 # The model's offset draw spreads, from the record of make mismatch

@@ -33,8 +33,8 @@ ROWS = (
     ("bw_cm_variation",      "Bandwidth spread, shunt CM 0.3 V to VDD",             EXTRACTED),
     ("bandwidth",            "−3 dB bandwidth, worst shunt CM",                     EXTRACTED),
     ("phase_margin",         "Loop phase margin, worst shunt CM",                   EXTRACTED),
-    ("noise_100k",           "Input noise at 100 kHz, worst shunt CM",              EXTRACTED),
-    ("noise_1k",             "Input noise at 1 kHz, worst shunt CM",                EXTRACTED),
+    ("noise_100k",           "Input noise at 100 kHz, worst shunt CM and trim code", EXTRACTED),
+    ("noise_1k",             "Input noise at 1 kHz, worst shunt CM and trim code",  EXTRACTED),
     ("offset_untrimmed",     "Input offset before trim, sigma",                     EXTRACTED),
     ("offset_trimmed",       "Input offset after trim, −40 °C to 85 °C, 3.0 V to 3.6 V", EXTRACTED),
     ("offset_trimmed_tight", "The same against the tighter limit",                  EXTRACTED),
@@ -219,7 +219,7 @@ def main(argv=None):
         typical = read_typical(run / "spec" / "values.csv")
         merged = merge_crossings(results, read_crossings(crossings / "spec" / "values.csv"), limits)
         source = (f"signoff run signoff/recalsense.toml at {read_stamp(run.parent / (run.name + '.commit'))} "
-                  f"and make crossings at {read_stamp(crossings / 'commit')}")
+                  f"and make crossings at {read_stamp(crossings.parent / (crossings.name + '.commit'))}")
         text = table_text(merged, typical, limits, source)
     except MeasureError as error:
         print(f"characteristics: {error}", file=sys.stderr)

@@ -303,7 +303,7 @@ def main(argv=None):
                         help="the model bench's offset against code at tt")
     parser.add_argument("--signoff-commit", default=SIGNOFF.parent.parent / "recalsense.commit",
                         help="the commit of the sign-off run, as make signoff wrote it")
-    parser.add_argument("--mismatch-commit", default=MISMATCH.parent / "commit",
+    parser.add_argument("--mismatch-commit", default=MISMATCH.parent.parent / "mismatch.commit",
                         help="the commit of the mismatch run, as make mismatch wrote it")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, numbered from 1")
     parser.add_argument("--out", default=FIGURES, help="folder for the PNG files")

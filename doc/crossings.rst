@@ -21,17 +21,19 @@ ff_cold_hv        ff       −40        3.6          typical
 ss_hot_hv         ss       85         3.6          typical
 ================  =======  =========  ===========  ==============
 
-The benches are startup (bias cell and tail loop start-up, start-up devices
-released), ota_ac (amplifier), loop, cmstep and transfer (front end),
-cmrr_span (trim at the ends of its span), dac and dacconv (trim DAC) and
-margins (every saturated device). The dac bench runs its ten fixed-seed
-mismatch samples at each crossing. The run is
-``signoff sim signoff/crossings/recalsense_crossings.toml startup ota_ac loop
+The benches are startup (bias cell and tail loop start-up and wake-up at
+three shunt common modes, start-up devices released), ota_ac (amplifier),
+loop, noise, short, cmstep and transfer (front end), cmrr_span (trim at the
+ends of its span), dac and dacconv (trim DAC) and margins (every saturated
+device). The dac bench runs its ten fixed-seed mismatch samples at each
+crossing. The run is ``make crossings``, that is ``signoff sim
+signoff/crossings/recalsense_crossings.toml startup ota_ac loop noise short
 cmstep transfer cmrr_span dac dacconv margins --corner <the four> -j 7``.
 It was run three times on the schematic with junction areas and the
 wire-load estimate (before MNT was widened, after it, and on the final
-circuit), and then on the drawn core's extraction, before and after the
-layout changes of doc/failures.rst item 20. Section 3 gives the last run.
+circuit), then on the drawn core's extraction, before and after the layout
+changes of doc/failures.rst item 20, and last after the repairs of the
+start-up, the output and the trim inputs. Section 3 gives the last run.
 
 2. What the first run found
 ---------------------------
@@ -47,56 +49,71 @@ signoff/recalsense.toml, so that CI judges every row at it.
 3. Figures
 ----------
 
-The table gives the figures of the last run, on the final circuit with the
-core drawn: every bench that holds the core simulates its extraction
-(capacitance only), with the bias cell and the trim DAC from their
-schematics. dac_conv_pm and dac_conv_settle come from the trim DAC alone,
-on its schematic. Where a row has mismatch samples the worst sample is
-given. The run took 3.5 minutes on seven cores.
+The table gives the figures of the last run, ``make crossings`` at commit
+595dbba80af6, on the circuit with the tail loop's start-up detector, the
+output current limit and the gated trim inputs. Every bench that holds the
+core simulates its extraction (capacitance only), with the bias cell and
+the trim DAC from their schematics. dac_conv_pm and dac_conv_settle come
+from the trim DAC alone, on its schematic. Where a row has mismatch samples
+the worst sample is given. The start-up rows are the worst of the shunt
+common modes VSN = 0.3 V, VSP = 1.65 V and VSP = VDD, and the noise rows
+the worst of those and of trim codes 0, 64 and 127. The run took 7 minutes
+on seven cores.
 
-=====================  =============  ================  ================  ==========  ==========
-Row                    Limit          ss_cold_lv_rclow  ff_hot_lv_rchigh  ff_cold_hv  ss_hot_hv
-=====================  =============  ================  ================  ==========  ==========
-transfer_gain (%)      ≤ 1            0.021             0.061             0.025       0.035
-ugf_cm_variation (%)   ≤ 15           5.42              3.31              3.94        4.05
-trim_span (mV)         ≥ 10           12.6              12.2              12.8        12.2
-bandwidth (kHz)        ≥ 400          927               508               675         680
-phase_margin (deg)     ≥ 55           74.4              76.0              75.7        75.0
-startup_fast (µs)      ≤ 50           2.46              3.02              2.72        2.94
-startup_slow (µs)      ≤ 50           0                 0                 0           0
-dac_dnl (LSB)          ≤ 0.5          0.32              0.32              0.45        0.22
-cmrr_trim_span (dB)    ≥ 70           77.7              81.0              80.7        83.5
-dac_conv_pm (deg)      ≥ 55           86.8              87.2              87.1        87.0
-dac_conv_settle (µs)   ≤ 25           11.5              14.2              12.7        13.0
-en_wakeup (µs)         ≤ 50           3.01              3.93              3.29        3.63
-power_down (µA)        ≤ 1            0.0040            0.046             0.0046      0.026
-startup_released (nA)  ≤ 10           < 0.001           0.0039            < 0.001     0.0011
-bw_cm_variation (%)    ≤ 15           5.62              3.34              3.76        4.04
-cm_step (mV)           ≤ 25           19.3              23.1              **27.7**    23.1
-sat_margin (mV)        ≥ 50           53.9              70.1              54.1        83.0
-=====================  =============  ================  ================  ==========  ==========
+=========================  =============  ================  ================  ==========  ==========
+Row                        Limit          ss_cold_lv_rclow  ff_hot_lv_rchigh  ff_cold_hv  ss_hot_hv
+=========================  =============  ================  ================  ==========  ==========
+transfer_gain (%)          ≤ 1            0.021             0.061             0.025       0.036
+ugf_cm_variation (%)       ≤ 15           5.62              3.46              3.93        4.17
+trim_span (mV)             ≥ 10           12.6              12.2              12.9        12.2
+bandwidth (kHz)            ≥ 400          926               508               674         679
+phase_margin (deg)         ≥ 55           74.4              76.0              75.7        75.0
+noise_100k (nV/√Hz)        ≤ 40           27.8              37.7              30.4        35.0
+noise_1k (nV/√Hz)          ≤ 150          53.5              66.4              57.1        63.2
+startup_fast (µs)          ≤ 50           3.27              4.82              4.04        3.94
+startup_slow (µs)          ≤ 50           0                 0                 0           0
+dac_dnl (LSB)              ≤ 0.5          0.29              0.23              0.32        0.20
+cmrr_trim_span (dB)        ≥ 70           77.7              81.0              80.6        83.5
+dac_conv_pm (deg)          ≥ 55           86.8              87.2              87.1        87.0
+dac_conv_settle (µs)       ≤ 25           11.5              14.2              12.7        13.0
+en_wakeup (µs)             ≤ 50           4.24              5.44              4.28        4.53
+en_pulse (µs)              ≤ 50           6.27              7.46              6.24        6.54
+supply_step (µs)           ≤ 50           1.23              1.57              1.38        1.38
+power_down (µA)            ≤ 1            0.035             0.13              0.19        0.22
+startup_released (nA)      ≤ 10           < 0.001           0.0039            < 0.001     0.0011
+bw_cm_variation (%)        ≤ 15           5.59              3.33              3.75        4.03
+cm_step (mV)               ≤ 25           19.5              23.5              **28.8**    23.7
+sat_margin (mV)            ≥ 50           53.9              69.1              54.1        83.0
+output_short_source (mA)   ≤ 5            2.57              2.34              2.02        2.73
+output_short_sink (mA)     ≤ 5            1.53              1.46              1.24        1.80
+=========================  =============  ================  ================  ==========  ==========
 
-cm_step is missed at ff_cold_hv, where the schematic with the wire-load
-estimate read 15.3 mV in the third run. The
-extracted capacitance of the tail loop's nodes, gbr above all, slows the
-loop while the common mode slews (doc/failures.rst, item 20, with nine
-layout attempts). The row holds at the five CI corners, 21.2 mV at worst,
-and the crossing's miss stands in signoff/pending as crossing_cm_step.
+cm_step is missed at ff_cold_hv. The previous run, before the start-up
+detector and the current limit were drawn, read 27.7 mV there, and the
+schematic with the wire-load estimate 15.3 mV. The extracted capacitance
+of the tail loop's nodes, gbr above all, slows the loop while the common
+mode slews (doc/failures.rst, item 20, with nine layout attempts), and the
+layout review measured INP coupling 7.08 fF to gbr against INN's 0.30 fF.
+The row holds at the five CI corners, 21.9 mV at worst, and the
+crossing's miss stands in signoff/pending as crossing_cm_step until the
+core is redrawn with mirrored input routing.
 
-The design targets of the tail loop, read from the same run: the spread of
-gm1 (gm1_spread_pct, \|A\|·f at 600 kHz over the five core common modes of
-ota_ac) is 3.40 %, 1.84 %, 2.76 % and 1.97 %, against a target of 3 %, and
-the spread of the front end's bandwidth over the shunt common mode is the
-bw_cm_variation row above, against a target of 5 %. Both targets are missed
-at ss_cold_lv_rclow, by 0.4 and 0.6 points. There the pair runs coldest at
-its largest current, nearest strong inversion, where the loop's
-weak-inversion law holds least; doc/failures.rst (items 9 and 16) gives the
-attempts.
+The noise at 100 kHz is highest at ff_hot_lv_rchigh, 37.7 nV/√Hz at trim
+code 0 or 127, where the high resistor corner raises the network's own
+noise; the datasheet's headline takes this figure. The design targets of
+the tail loop, read from the same run: the spread of gm1 (gm1_spread_pct,
+\|A\|·f at 600 kHz over the five core common modes of ota_ac) is 3.40 %, 1.85 %, 2.77 % and 1.98 %,
+against a target of 3 %, and the spread of the front end's bandwidth over
+the shunt common mode is the bw_cm_variation row above, against a target
+of 5 %. Both targets are missed at ss_cold_lv_rclow, by 0.4 and 0.6
+points. There the pair runs coldest at its largest current, nearest strong
+inversion, where the loop's weak-inversion law holds least;
+doc/failures.rst (items 9 and 16) gives the attempts.
 
 The lowest bandwidth is at ff_hot_lv_rchigh, where the high resistor corner
 lowers gm1 = 16·ln 16/R and the high capacitor corner raises the Miller
 capacitors; the highest is at ss_cold_lv_rclow for the opposite reasons.
-The tightest DAC sample is sample 10 at ff_cold_hv, 0.45 LSB at the 63/64
-carry. The tightest saturation margins are MB (XMB1) at ff_cold_hv, 54.1 mV
+The tightest DAC sample is sample 10 at ff_cold_hv, 0.32 LSB. The
+tightest saturation margins are MB (XMB1) at ff_cold_hv, 54.1 mV
 at the top of the range, and the tail reference XMR at ss_cold_lv_rclow,
 53.9 mV at the bottom.

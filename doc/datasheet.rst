@@ -20,12 +20,20 @@ folding nodes trims the input offset in steps of about 0.2 mV, with one trim
 at 27 °C and 3.3 V holding it within 0.5 mV over temperature and supply.
 
 - Gain of 20, error below 0.1 % over the common-mode range
-- −3 dB bandwidth of 520 kHz or more, phase margin of 73° or more
+- −3 dB bandwidth of 507 kHz or more, phase margin of 73° or more
 - Bandwidth moving by less than 6 % over the common mode
 - Input offset after trim within 0.25 mV in each of the 310 transistor-level
   mismatch samples run
-- Input noise of 30.4 nV/√Hz or less at 100 kHz, difference resistors included
-- Supply current of 305 µA at 27 °C, below 1 µA with EN low
+- Input noise of 37.7 nV/√Hz or less at 100 kHz, difference resistors
+  included, at every common mode and trim code
+- Start-up, wake-up from EN and recovery from a 0.3 V supply step within
+  8 µs at every shunt common mode
+- Output current limited to 3.1 mA into a short
+- Supply current of 317 µA at 27 °C, below 1 µA with EN low
+
+The figures above are the worst over the five CI corners and the four
+crossings of the ranges, from the runs named in section 4, on the extracted
+core.
 
 The block diagram below shows the difference network around the amplifier,
 the bias cell and the trim DAC. The amplifier and the network form the
@@ -148,15 +156,24 @@ ss_cold_lv_rclow (3.0 V, −40 °C, ss devices, resistors and capacitors low).
 Rows with samples use 10 fixed-seed mismatch samples at tt. A dash marks a
 row whose figure is itself a statistic over the samples.
 
-Every figure comes from the run ``signoff run signoff/recalsense.toml``
-(SIGNOFF PASS, all 26 rows met, the four planted faults caught). The
-source "extracted core" means that the core was simulated from the
+Every figure comes from the run ``make signoff`` (``signoff run
+signoff/recalsense.toml``) at commit 25f5ec78022d, whose tree differed
+from that commit only in edits to this datasheet (SIGNOFF PASS, all 30
+rows met, the four planted faults caught), and from ``make crossings`` at
+commit 595dbba80af6. Where a crossing is worse than every CI corner, the
+worst value and its place come from the crossings; cm_step at ff_cold_hv
+is the one row that a crossing misses, and it stays in signoff/pending.
+The source "extracted core" means that the core was simulated from the
 extraction of its layout (capacitance only), with the bias cell and the
 trim DAC from their schematics with junction areas and the wire-load
 estimate of ip/wireload.spice. The two converter rows simulate the trim
 DAC's schematic alone, and the model rows compare the Verilog-A model with
-the transistors (section 8). Units follow the benches, and the row names
-are those of signoff/recalsense.limits.toml and signoff/recalsense.toml.
+the transistors (section 8). Rows marked "reported" carry no limit and gate
+nothing, and their worst column gives their spread over the five CI
+corners. doc/integration.rst gives those figures corner by corner, with
+the shutdown pin currents and the curves behind them. Units follow the
+benches, and the row names are those of signoff/recalsense.limits.toml and
+signoff/recalsense.toml.
 
 .. include:: characteristics.rst
 
@@ -165,9 +182,11 @@ after one trim at 27 °C and 3.3 V with the inputs shorted at 1.65 V. The
 300-sample record of doc/mismatch.rst (``make mismatch``, extracted core, tt)
 widens the mismatch figures: trimmed offset at worst 0.205 mV, untrimmed
 offset 0.70 mV sigma, DAC DNL at worst 0.38 LSB and DC CMRR at worst
-77.9 dB. The crossings of the ranges (doc/crossings.rst, ``make
-crossings``) hold every row except cm_step at ff, −40 °C and 3.6 V, which
-reads 27.7 mV against 25 mV.
+77.9 dB. That record was made before the repairs of this revision (the
+start-up detector, the output current limit and the gated trim inputs),
+which do not touch the input pair, the network or the DAC's sinks. The
+crossings of the ranges (doc/crossings.rst) hold every row except cm_step
+at ff, −40 °C and 3.6 V, which reads 28.8 mV against 25 mV.
 
 5. Trim procedure
 -----------------
@@ -214,9 +233,11 @@ accepts 360 (90 %). No accepted part leaves more than 0.15 mV.
 6. Typical curves
 -----------------
 
-Each figure is written by ``make plots`` (bench/plots.py) from the sign-off
-run of section 4 at tt, or from the 300-sample record, on the extracted
-core.
+Each figure is written by ``make plots`` (bench/plots.py) on the extracted
+core and names its run and commit in its footer. The closed-loop gain, the
+noise and the output swing come from the sign-off run of section 4 at tt.
+The two trim figures come from the 300-sample record and the sign-off run
+of the previous revision, and were not drawn again.
 
 .. figure:: figures/closed_loop_gain.png
 
@@ -281,28 +302,30 @@ parameters and their fit.
 The bench model fits the parameters at each corner from block runs on the
 transistors (extracted core) and then runs the model and the transistors
 under the same sources and load. The table below gives its figures in the
-sign-off run of section 4.
+sign-off run of section 4, with the seeded tester noise of section 5 on
+every trim reading.
 
 ================  ===========  ===========  =====  ==========  ==========  =============  =============
 Corner            BW trans.    BW model     Error  Yield 0.5   Yield 0.25  Noise 1 kHz    Noise 100 kHz
                   (kHz)        (kHz)        (%)    mV (%)      mV (%)      trans./model   trans./model
 ================  ===========  ===========  =====  ==========  ==========  =============  =============
-tt                681.3        674.8        2.08   100         100         54.18 / 54.20  29.61 / 29.64
-ss                521.4        517.9        2.17   100         100         49.88 / 49.89  27.43 / 27.45
-ff                914.5        897.4        2.50   100         99.9        56.46 / 56.48  30.41 / 30.43
-ff_lv             906.4        895.9        2.80   100         100         56.34 / 56.35  30.41 / 30.44
-ss_cold_lv_rclow  927.2        917.1        2.76   100         100         45.67 / 45.69  23.72 / 23.74
+tt                680.4        673.8        2.13   100         100         54.23 / 54.25  29.62 / 29.65
+ss                520.4        516.8        2.19   100         100         49.94 / 49.95  27.44 / 27.46
+ff                913.7        896.4        2.53   100         100         56.50 / 56.52  30.41 / 30.44
+ff_lv             905.6        894.9        2.82   100         100         56.38 / 56.40  30.42 / 30.45
+ss_cold_lv_rclow  925.9        915.6        2.78   100         100         45.72 / 45.74  23.73 / 23.75
 ================  ===========  ===========  =====  ==========  ==========  =============  =============
 
 The bandwidths are the worst of five shunt common modes, and the error the
 largest of the five. The yields count the draws, of 1000, whose trimmed
 offset stays within 0.5 mV or 0.25 mV at −40 °C and 85 °C and at 3.0 V and
-3.6 V; the worst draw reads 0.266 mV (ff). The noise is in nV/√Hz at the
+3.6 V, with every rejected part counted as failed; no draw was rejected,
+and the worst accepted draw reads 0.243 mV (ff_lv). The noise is in nV/√Hz at the
 worst common mode. The row model_bandwidth (10 %) and the project row
 model_trim_yield (99 %) hold at every corner, and the planted fault
 dac_msb_swap_model, the trim DAC's MSB steered to the wrong folding node,
-brings the model's yield down to 74 % to 75.1 % at the five corners in the
-same run.
+brings the model's yield down to 54.8 % to 56.9 % at the five corners in
+the same run, most of the lost draws rejected as beyond the trim span.
 
 The model's noise is fitted to the transistors' spectrum, so its
 agreement at 1 kHz and 100 kHz shows the fit, not a prediction. Its

@@ -48,8 +48,10 @@ and the project's own rows at the corners tt, ss, ff, ff_lv and
 ss_cold_lv_rclow, with 10 fixed-seed mismatch samples at tt where a row has
 them. Every bench that holds the amplifier core simulates its extraction
 (capacitance only), with the bias cell and the trim DAC from their
-schematics. The last run gave SIGNOFF PASS, with all 26 rows met; its
-figures are in section 4 of the datasheet. signoff's own messages say "on
+schematics. The last run gave SIGNOFF PASS, with all 30 rows met, and
+printed the stretch rows and 15 reported figures without a limit (PSRR,
+VREF, swing, sense pins above VDD, shutdown); its figures are in section 4
+of the datasheet. signoff's own messages say "on
 the schematic" for these rows, because two of the three blocks are
 schematics. `signoff run signoff/core.toml` judges the drawn core alone:
 Magic's and KLayout's DRC, the netgen LVS match, the extraction and the
@@ -58,18 +60,18 @@ core's loop phase margin at tt, ss and ff (SIGNOFF PASS).
 Five planted faults, each a patch in tests/faults/, are caught by these
 runs. In signoff/recalsense.toml the trim DAC's MSB steered to the wrong
 folding node fails dac_dnl (128 LSB), and the same patch fails
-model_trim_yield through the model's fitted trim weights (74 % to 75.1 %
+model_trim_yield through the model's fitted trim weights (54.8 % to 56.9 %
 against 99 %). Each Miller capacitor drawn as one of its four MIM units
-fails phase_margin on the extraction (37.4° at ff_lv), and the bias
-start-up sense device's gate tied off fails startup_fast (VOUT stays near
-0 V; the figure is the 93 µs window, a lower bound). In signoff/core.toml
+fails phase_margin on the extraction (37.3° at ff_lv), and the bias
+start-up sense device's gate tied off fails startup_fast (VOUT never
+settles; the figure is the 56 µs window, a lower bound). In signoff/core.toml
 one INP finger of the common-centroid pair wired to FOLDN in the layout
 script fails lvs.
 
 Two longer records run outside CI. The 300-sample record at tt
 (doc/mismatch.rst, `make mismatch`) held every sampled row with no sample
 outside its limit. The crossings of the ranges (doc/crossings.rst, `make
-crossings`) miss one row, cm_step at ff, −40 °C, 3.6 V (27.7 mV against
+crossings`) miss one row, cm_step at ff, −40 °C, 3.6 V (28.8 mV against
 25 mV). Everything that is not met or not built yet is listed, with its
 reason, in signoff/pending, which CI prints.
 
@@ -81,13 +83,13 @@ the common mode. Its targets, read in the same run, are below.
 
 | Target                                              | Goal  | tt   | ss   | ff   | ff_lv | ss_cold_lv_rclow |
 |-----------------------------------------------------|-------|------|------|------|-------|------------------|
-| gm1 spread, core CM 0.3 V to VDD − 0.1 V, %          | ≤ 3   | 2.27 | 3.45 | 2.66 | 2.21  | 3.40             |
-| bandwidth spread, shunt CM 0.3 V to VDD, %           | ≤ 5   | 4.31 | 5.24 | 2.73 | 3.24  | 5.62             |
+| gm1 spread, core CM 0.3 V to VDD − 0.1 V, %          | ≤ 3   | 2.27 | 3.46 | 2.67 | 2.21  | 3.40             |
+| bandwidth spread, shunt CM 0.3 V to VDD, %           | ≤ 5   | 4.32 | 5.23 | 2.71 | 3.22  | 5.59             |
 
 gm1 is read as |A|·f at 600 kHz over the five core common modes of ota_ac
 (gm1_spread_pct), the bandwidth spread as bw_spread_pct of loop, both on
 the extracted core in the run above. The gm1 target is missed by 0.4 points
-at ss and at ss_cold_lv_rclow, and the bandwidth target by 0.24 and 0.62
+at ss and at ss_cold_lv_rclow, and the bandwidth target by 0.23 and 0.59
 points there; on the schematic the bandwidth spread was 4.62 % and 5.01 %.
 doc/failures.rst (items 9 and 16) records the attempts and the reasons,
 doc/layout.rst the move from schematic to extraction, and signoff/pending
@@ -132,12 +134,12 @@ Every bench at the typical corner, with its table:
     make table
 
 The tests, the layout, the model and the sign-off of every configuration in
-signoff/, as CI runs them (about eight minutes on eight cores):
+signoff/, as CI runs them (about 21 minutes on eight cores):
 
     make check
 
 The shortest bench of each block at the four crossings of the ranges, about
-six minutes on seven cores, outside CI:
+seven minutes on seven cores, outside CI:
 
     make crossings
 
