@@ -58,9 +58,23 @@ A rise of IB lifts rga by n·UT per e-fold of current and lowers gbr by the
 extra drop across R, so the loop gain is 1 − ln 16 ≈ −1.8, a negative loop
 at its operating point. At zero current R drops nothing and MB would carry
 sixteen times MA's current, so the zero state is unstable. A start-up
-device, released once the sink reference ng is up, pulls pg down after
-power-up or enable, and power-down holds pg at VDD and ng, nt and the
-start-up node at VSS.
+node lsu pulls pg down (XMSL) and lifts MNT's gate nt (XMSN) after power-up
+or enable, and power-down holds pg at VDD and ng, nt and lsu at VSS.
+
+The loop has a second, slow state. With the sense pins near VDD the tail
+sits above ts, so ts can only fall through MNT, and a loop that starts with
+nt low stays starved: ts at vc, MW off, MA and MB carrying only what MNT
+sinks, and nt charging with the one IB by which MLT exceeds MNS's share.
+It regrows over about 100 µs, while ng is already high enough to release a
+detector on ng alone (doc/failures.rst, item 23). lsu is therefore released
+only when ng is up and a second detector reports that MW conducts. XMDR, a
+quarter-size copy of MW on vc and ts, pulls sd towards ts against about
+60 nA from the main bias, and XMDP then holds lok at VDD against a 10 nA
+sink. In the starved state XMDR is off, lok falls and lsu kicks the loop
+until MNT pulls ts down. The detector was reviewed by reading before it was
+built (doc/design_review.rst, section 7). The start-up bench powers the
+part up, wakes it from EN and steps its supply at shunt common modes of
+0.3 V, 1.65 V and VDD.
 
 3. Range
 --------
