@@ -713,8 +713,8 @@ startup``).
      - 45.1 µs at ss_cold_lv_rclow, VSP = VDD (extracted, bench)
    * - 2
      - a detector of the starved state holds lsu up until MW conducts: a quarter-size native replica of MW on vc and ts, level-shifted to lok, in series with the ng detector
-     - 3.7 µs, 4.0 µs (schematic)
-     - settled before the ramp ends at every corner and common mode (schematic)
+     - 3.7 µs, 4.0 µs (schematic); 4.1 µs, 5.2 µs (extracted, ``make signoff``); 4.8 µs, 5.4 µs at the crossings (``make crossings``)
+     - settled before the ramp ends at every corner and common mode (schematic and extracted)
 
 Attempt 1 left the slow ramp at VSP = VDD ending in a milder starved state,
 ts 0.53 V above its final value, and VOUT took 40 µs to 45 µs after the
@@ -723,8 +723,7 @@ it was reviewed by reading before it was built (doc/design_review.rst,
 section 7). The review shortened lok's pull-down device XMSX to 1 µm so
 that lok falls within 1 µs to 3 µs of a starvation, and set XMDU's current
 to about 60 nA. The figures of the final circuit on the extracted core are
-in section 7 of the design review and in the characteristics of the
-datasheet.
+in the characteristics of the datasheet and in doc/crossings.rst.
 
 24. Trim DAC converter bench after the input gating
 ---------------------------------------------------
