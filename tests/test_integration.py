@@ -2,27 +2,12 @@
 # test_integration.py   Integration bench figures on made-up runs
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("post", ROOT / "bench" / "post.py")
-post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post)
-
-
-def run(monkeypatch, folder, bench):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    return post.main(["post.py", bench])
-
-
-def figures(capsys):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines() if " = " in line)}
+from test_post import figures, post, run
 
 
 def write_table(path, columns):
