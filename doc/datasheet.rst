@@ -157,10 +157,10 @@ Rows with samples use 10 fixed-seed mismatch samples at tt. A dash marks a
 row whose figure is itself a statistic over the samples.
 
 Every figure comes from the run ``make signoff`` (``signoff run
-signoff/recalsense.toml``) at commit 25f5ec78022d, whose tree differed
-from that commit only in edits to this datasheet (SIGNOFF PASS, all 30
-rows met, the four planted faults caught), and from ``make crossings`` at
-commit 595dbba80af6. Where a crossing is worse than every CI corner, the
+signoff/recalsense.toml``) of ``.ci/run`` on a clean clone of commit
+0e9a366d3d9d (SIGNOFF PASS, all 30 rows met, the four planted faults
+caught), and from ``make crossings`` at commit 595dbba80af6. The circuits
+and benches are the same at both commits. Where a crossing is worse than every CI corner, the
 worst value and its place come from the crossings; cm_step at ff_cold_hv
 is the one row that a crossing misses, and it stays in signoff/pending.
 The source "extracted core" means that the core was simulated from the
