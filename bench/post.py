@@ -155,12 +155,12 @@ def idle(place):
 # where every run has settled.
 COMMON_MODES = {1: "low", 2: "mid", 3: "top"}
 FAST_START, RAMPED_STOP = 2e-6, 60e-6
-FAST_STOPS = {1: 240e-6, 2: 240e-6, 3: 360e-6}
+FAST_STOPS = {1: 240e-6, 2: 240e-6, 3: 420e-6}
 SLOW_START, SLOW_STOP = 1001e-6, 1100e-6
 POWER_UP = (0.0, 58e-6)
 WAKE_EDGE, WAKE_WINDOW = 120.01e-6, (119e-6, 178e-6)
 PULSE_EDGE, PULSE_WINDOW = 180e-6, (179e-6, 238e-6)
-SUPPLY_STEPS = ((240e-6, (239e-6, 298e-6)), (300e-6, (299e-6, 358e-6)))
+SUPPLY_STEPS = ((300e-6, (299e-6, 358e-6)), (360e-6, (359e-6, 418e-6)))
 SUPPLY_STEP_POINT = 3
 FAST_SETTLED, SLOW_SETTLED = (40e-6, 58e-6), (1080e-6, SLOW_STOP)
 START_UP_DEVICES = ("bias", "tail", "kick")

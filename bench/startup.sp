@@ -53,7 +53,8 @@ echo "raw target $&target"
 
 * Supply step of 0.3 V: up from the corner's supply, or down where that
 * would leave the range. Stepping down, the pins of the top common mode move
-* to the lower supply 40 us ahead, so that they never rise above it.
+* to the lower supply 60 us ahead and stay there, so that they never rise
+* above it and their own step is over before the supply moves.
 let step = 0.3
 if top > 3.45
   let step = -0.3
@@ -88,17 +89,17 @@ foreach point 1 2 3
   * Pins present before a 1 us supply ramp. EN and the trim pins then go to
   * VIL and VIH (60 us) and to the rails (90 us) with EN low, EN rises
   * (120 us) and EN is low for 2 us (180 us). At the top common mode the
-  * supply then steps at 240 us and back at 300 us.
+  * supply then steps at 300 us and back at 360 us.
   let stop = 240u
   if $point = 3
-    let stop = 360u
+    let stop = 420u
   end
-  alter @VDD[pwl] = [ 0 0 1u 0 2u $&top 240u $&top 241u $&stepped 300u $&stepped 301u $&top ]
-  alter @VSP[pwl] = [ 0 $&plus 200u $&plus 201u $&plus_low 340u $&plus_low 341u $&plus ]
-  alter @VSN[pwl] = [ 0 $&minus 200u $&minus 201u $&minus_low 340u $&minus_low 341u $&minus ]
+  alter @VDD[pwl] = [ 0 0 1u 0 2u $&top 300u $&top 301u $&stepped 360u $&stepped 361u $&top ]
+  alter @VSP[pwl] = [ 0 $&plus 240u $&plus 241u $&plus_low ]
+  alter @VSN[pwl] = [ 0 $&minus 240u $&minus 241u $&minus_low ]
   alter @VREF[pwl] = [ 0 0.5 1 0.5 ]
-  alter @VEN[pwl] = [ 0 0 1u 0 2u $&top 60u $&top 60.01u $&level_low 90u $&level_low 90.01u 0 120u 0 120.01u $&top 180u $&top 180.01u 0 182u 0 182.01u $&top 240u $&top 241u $&stepped 300u $&stepped 301u $&top ]
-  alter @VT6[pwl] = [ 0 0 1u 0 2u $&top 60u $&top 60.01u $&level_high 90u $&level_high 90.01u $&top 240u $&top 241u $&stepped 300u $&stepped 301u $&top ]
+  alter @VEN[pwl] = [ 0 0 1u 0 2u $&top 60u $&top 60.01u $&level_low 90u $&level_low 90.01u 0 120u 0 120.01u $&top 180u $&top 180.01u 0 182u 0 182.01u $&top 300u $&top 301u $&stepped 360u $&stepped 361u $&top ]
+  alter @VT6[pwl] = [ 0 0 1u 0 2u $&top 60u $&top 60.01u $&level_high 90u $&level_high 90.01u $&top 300u $&top 301u $&stepped 360u $&stepped 361u $&top ]
   alter @VT5[pwl] = [ 0 0 60u 0 60.01u $&level_low 90u $&level_low 90.01u 0 ]
   alter @VT4[pwl] = [ 0 0 60u 0 60.01u $&level_low 90u $&level_low 90.01u 0 ]
   alter @VT3[pwl] = [ 0 0 60u 0 60.01u $&level_low 90u $&level_low 90.01u 0 ]

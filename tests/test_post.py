@@ -164,7 +164,7 @@ def test_pins_unsettled_output_fails(monkeypatch, tmp_path, capsys):
 
 STARTUP_RUNS = {"fast": (240e-6, 0.1e-6), "ramped": (60e-6, 0.1e-6),
                 "slow": (1100e-6, 1e-6), "slowramped": (1100e-6, 1e-6)}
-TOP_FAST_STOP = 360e-6
+TOP_FAST_STOP = 420e-6
 STARTUP_COLUMNS = ("time", "v(out)", "su_bias", "su_tail", "su_kick")
 
 
@@ -243,7 +243,7 @@ def test_startup_slow_is_the_worst_of_both_slow_ramps(monkeypatch, tmp_path, cap
 
 
 def test_startup_events_are_timed_from_their_own_edges(monkeypatch, tmp_path, capsys):
-    events = {("en", 2): (120.01e-6, 7e-6), ("pulse", 1): (180e-6, 11e-6), ("supply", 3): (300e-6, 3e-6)}
+    events = {("en", 2): (120.01e-6, 7e-6), ("pulse", 1): (180e-6, 11e-6), ("supply", 3): (360e-6, 3e-6)}
     startup_run(tmp_path, events=events)
     assert run(monkeypatch, tmp_path, "startup") == 0
     result = figures(capsys)
@@ -290,12 +290,12 @@ def test_startup_stuck_output_gives_the_window_as_a_failing_figure(monkeypatch, 
 
 def test_startup_with_a_short_record_fails(monkeypatch, tmp_path):
     # a transient cut short is a missing result, not an unsettled output
-    startup_run(tmp_path, settled=0.0017, stops={("fast", 3): 300e-6})
+    startup_run(tmp_path, settled=0.0017, stops={("fast", 3): 400e-6})
 
 
 def test_startup_top_run_without_its_supply_steps_fails(monkeypatch, tmp_path):
     # the top common mode's long run must reach past both supply steps
-    startup_run(tmp_path, stops={("fast", 3): 240e-6})
+    startup_run(tmp_path, stops={("fast", 3): 360e-6})
     assert run(monkeypatch, tmp_path, "startup") == 1
     assert run(monkeypatch, tmp_path, "startup") == 1
 
