@@ -38,13 +38,18 @@ model:
 # The commit each run is made at, written beside the run for the datasheet
 STAMP := git describe --always --dirty --abbrev=12
 
-# SIGNOFF OPEN (pending rows only) exits 0, FAIL and ERROR do not.
+# SIGNOFF OPEN (pending rows only) exits 0, FAIL and ERROR do not. The
+# planted faults share the jobs evenly, and the start-up fault, whose broken
+# bias oscillates through the 1 ms ramps, is the longest; twice the cores
+# lets it run four corners at a time.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff:
 	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(STAMP) > build/signoff/$$(basename $$config .toml).commit || exit 1; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 
 # ---------------------------------------------------------------- design
