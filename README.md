@@ -134,7 +134,7 @@ Every bench at the typical corner, with its table:
     make table
 
 The tests, the layout, the model and the sign-off of every configuration in
-signoff/, as CI runs them (about 21 minutes on eight cores):
+signoff/, as CI runs them (about 19 minutes on eight cores):
 
     make check
 
