@@ -53,7 +53,7 @@ ROWS = (
     ("startup_slow",         "Settling after a 1 ms supply ramp, worst shunt CM",   EXTRACTED),
     ("en_wakeup",            "Settling after EN rises, worst shunt CM",             EXTRACTED),
     ("en_pulse",             "Settling after a 2 µs EN-low pulse, worst shunt CM",  EXTRACTED),
-    ("supply_step",          "Settling after a 0.3 V supply step, worst shunt CM",  EXTRACTED),
+    ("supply_step",          "Settling after a 0.3 V supply step, VSP at VDD",      EXTRACTED),
     ("startup_released",     "Start-up device current once settled",                EXTRACTED),
     ("output_short_source",  "Current into VOUT shorted to VSS, 100 mV input",      EXTRACTED),
     ("output_short_sink",    "Current from VOUT shorted to VDD, no input",          EXTRACTED),

@@ -158,9 +158,11 @@ row whose figure is itself a statistic over the samples.
 
 Every figure comes from the run ``make signoff`` (``signoff run
 signoff/recalsense.toml``) of ``.ci/run`` on a clean clone of commit
-0e9a366d3d9d (SIGNOFF PASS, all 30 rows met, the four planted faults
+7e67929099bb (SIGNOFF PASS, all 30 rows met, the four planted faults
 caught), and from ``make crossings`` at commit 595dbba80af6. The circuits
-and benches are the same at both commits. Where a crossing is worse than every CI corner, the
+are the same at both commits. In the crossings run the start-up bench
+still moved the top common mode's pins inside the EN pulse's window, which
+left the figures at tt and ff unchanged when the two were compared. Where a crossing is worse than every CI corner, the
 worst value and its place come from the crossings; cm_step at ff_cold_hv
 is the one row that a crossing misses, and it stays in signoff/pending.
 The source "extracted core" means that the core was simulated from the

@@ -25,7 +25,7 @@ on commit 686adc9, before the output current limit and the tail loop's
 start-up detector were added. The core was simulated from the extraction
 of its layout (capacitance only), with the bias cell and the trim DAC from
 their schematics. The sign-off run ``make signoff`` of ``.ci/run`` on a
-clean clone of commit 0e9a366d3d9d prints the same figures through the
+clean clone of commit 7e67929099bb prints the same figures through the
 reported rows of signoff/recalsense.toml, and repeats every table below
 within its last digit except the output swing of section 4, which the
 current limit lowered and which is given from that run. The corners are those of the datasheet, and the column ss_rcl
