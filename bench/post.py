@@ -492,9 +492,9 @@ def above(place):
         say(f"above_{point}_mv", (errors[point] - errors["0"]) * 1e3)
 
 
-# Shutdown deck: EN levels as fractions of VDD, and VSP at 0.35 V, 1.65 V and VDD
+# Shutdown deck: EN levels as fractions of VDD, at the start-up deck's
+# common modes
 SHUTDOWN_LEVELS = {"0.3": "vil", "0": "zero"}
-SHUTDOWN_POINTS = {1: "low", 2: "mid", 3: "top"}
 SHUTDOWN_CURRENTS = ("isp", "isn", "iref")
 EN_LOW_MAX = 0.05
 
@@ -508,15 +508,15 @@ def largest_magnitude(values):
 
 
 def shutdown(place):
-    keys = [f"{level}_{point}_{part}" for level in SHUTDOWN_LEVELS for point in SHUTDOWN_POINTS
+    keys = [f"{level}_{point}_{part}" for level in SHUTDOWN_LEVELS for point in COMMON_MODES
             for part in ("en",) + SHUTDOWN_CURRENTS + ("vout",)]
     raw = measure.read_raw(log_text(place), keys)
-    for point in SHUTDOWN_POINTS:
+    for point in COMMON_MODES:
         if raw[f"0_{point}_en"] > EN_LOW_MAX or raw[f"0.3_{point}_en"] < raw[f"0_{point}_en"] + 0.5:
             raise MeasureError("EN does not sit at VIL and at 0 V in the two passes")
     currents, outputs = [], []
     for level, level_name in SHUTDOWN_LEVELS.items():
-        for point, point_name in SHUTDOWN_POINTS.items():
+        for point, point_name in COMMON_MODES.items():
             for part in SHUTDOWN_CURRENTS:
                 value = raw[f"{level}_{point}_{part}"] * 1e6
                 say(f"off_{level_name}_{point_name}_{part}_ua", value)
@@ -530,8 +530,8 @@ def shutdown(place):
 
 # ---------------------------------------------------------------- output short
 
-# Short deck: six transients from EN low, read once the limit has settled
-SHORT_COMMON_MODES = ("low", "mid", "top")
+# Short deck: six transients from EN low at the start-up deck's common
+# modes, read once the limit has settled
 SHORT_STOP, SHORT_SETTLED = 30e-6, (20e-6, 30e-6)
 SHORT_BAND = 0.1e-3
 
@@ -540,7 +540,7 @@ def short(place):
     # iout is positive when the part sources, so the sink cases read negative
     for kind, sign in (("source", 1), ("sink", -1)):
         currents = []
-        for common_mode in SHORT_COMMON_MODES:
+        for common_mode in COMMON_MODES.values():
             what = f"{kind} short at the {common_mode} common mode"
             table = measure.read_table(place / f"short_{kind}_{common_mode}.dat", ["time", "iout"])
             require_end(table, SHORT_STOP, what)
