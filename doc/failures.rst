@@ -741,3 +741,18 @@ converter rows hold at every corner (86.8° at worst, 14.8 µs at worst).
 The same run found two names of the post script set twice, so that the
 start-up bench's EN edge (120 µs) had replaced the converter's (1 µs). The
 start-up names were renamed, and a test now fails on a name set twice.
+
+25. Saturation margins after the repairs
+----------------------------------------
+
+The first sign-off run with the repairs (``make signoff``) failed
+sat_margin with −1673 mV at ff. The margins bench checks every biased
+device, and the new ones that are switches or comparators by design were
+read as if they had to be saturated: the trim inputs' EN header and footer
+(XTGP, XTGN), the detector replica XMDR and its level shift XMDP, the
+series pull-down XMSX, and the current-limit references and clamps (XLPR,
+XLNR and their diodes and clamps, in triode or off below the limit). They
+joined the bench's exclusions, each group with its reason, and the row
+reads 53.2 mV at worst (ss), as before the repairs. The current-limit
+mirrors and sense copies and the detector's current sources XMDU and XMDN
+stay checked.
