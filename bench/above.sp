@@ -27,8 +27,14 @@ RT3  t00  t3 1k
 RT2  t00  t2 1k
 RT1  t00  t1 1k
 RT0  t00  t0 1k
+RG5  t60  g5 1k
+RG4  t00  g4 1k
+RG3  t00  g3 1k
+RG2  t00  g2 1k
+RG1  t00  g1 1k
+RG0  t00  g0 1k
 
-XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 recalsense
+XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 g5 g4 g3 g2 g1 g0 recalsense
 
 * --------------------------------------------------------------- load
 RL out 0 10k

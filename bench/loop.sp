@@ -6,6 +6,7 @@ loop.sp   Closed-loop bandwidth and loop gain
 .include ip/wireload.spice
 .include ip/recalsense_bias.spice
 .include ip/recalsense_trimdac.spice
+.include ip/recalsense_gaintrim.spice
 .include ip/recalsense_core.spice
 
 * --------------------------------------------------------------- sources
@@ -35,13 +36,21 @@ RT3  t30  t3 1k
 RT2  t20  t2 1k
 RT1  t10  t1 1k
 RT0  t00  t0 1k
+RG5  t60  g5 1k
+RG4  t50  g4 1k
+RG3  t40  g3 1k
+RG2  t30  g2 1k
+RG1  t20  g1 1k
+RG0  t10  g0 1k
 
 XBIAS vdd 0 en nb pb pc nc ent enb recalsense_bias
 XDAC  vdd 0 ent enb ref nb t6 t5 t4 t3 t2 t1 t0 fp fn recalsense_trimdac
-XCORE vdd 0 ent enb sp sn ref out fb nb pb pc nc fp fn recalsense_core
+XGAIN vdd 0 ent enb g5 g4 g3 g2 g1 g0 sp sn spc snc ref refc fbo fb recalsense_gaintrim
+XCORE vdd 0 ent enb spc snc refc out fb nb pb pc nc fp fn recalsense_core
 XWIRE 0 nb pb pc nc ent enb recalsense_wireload_bias
-VPRB fb   out 0
-IPRB 0    fb  0
+XWGT  0 spc snc refc fb recalsense_wireload_gaintrim
+VPRB fbo  out 0
+IPRB 0    fbo 0
 
 RL out 0 10k
 CL out 0 20p
@@ -54,8 +63,8 @@ set wr_vecnames
 alter VSP dc = 0.35
 alter VPRB ac = 1
 ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fb))
-let tvim = imag(-v(out)/v(fb))
+let tvre = real(-v(out)/v(fbo))
+let tvim = imag(-v(out)/v(fbo))
 wrdata loop_1_v.dat tvre tvim
 alter VPRB ac = 0
 alter IPRB ac = 1
@@ -73,8 +82,8 @@ alter VDIF ac = 0
 alter VSP dc = 0.9
 alter VPRB ac = 1
 ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fb))
-let tvim = imag(-v(out)/v(fb))
+let tvre = real(-v(out)/v(fbo))
+let tvim = imag(-v(out)/v(fbo))
 wrdata loop_2_v.dat tvre tvim
 alter VPRB ac = 0
 alter IPRB ac = 1
@@ -92,8 +101,8 @@ alter VDIF ac = 0
 alter VSP dc = 1.65
 alter VPRB ac = 1
 ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fb))
-let tvim = imag(-v(out)/v(fb))
+let tvre = real(-v(out)/v(fbo))
+let tvim = imag(-v(out)/v(fbo))
 wrdata loop_3_v.dat tvre tvim
 alter VPRB ac = 0
 alter IPRB ac = 1
@@ -111,8 +120,8 @@ alter VDIF ac = 0
 alter VSP dc = 2.4
 alter VPRB ac = 1
 ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fb))
-let tvim = imag(-v(out)/v(fb))
+let tvre = real(-v(out)/v(fbo))
+let tvim = imag(-v(out)/v(fbo))
 wrdata loop_4_v.dat tvre tvim
 alter VPRB ac = 0
 alter IPRB ac = 1
@@ -130,8 +139,8 @@ alter VDIF ac = 0
 alter VSP dc = $&supply
 alter VPRB ac = 1
 ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fb))
-let tvim = imag(-v(out)/v(fb))
+let tvre = real(-v(out)/v(fbo))
+let tvim = imag(-v(out)/v(fbo))
 wrdata loop_5_v.dat tvre tvim
 alter VPRB ac = 0
 alter IPRB ac = 1

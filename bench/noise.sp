@@ -32,8 +32,14 @@ RT3  t30  t3 1k
 RT2  t20  t2 1k
 RT1  t10  t1 1k
 RT0  t00  t0 1k
+RG5  t60  g5 1k
+RG4  t50  g4 1k
+RG3  t40  g3 1k
+RG2  t30  g2 1k
+RG1  t20  g1 1k
+RG0  t10  g0 1k
 
-XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 recalsense
+XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 g5 g4 g3 g2 g1 g0 recalsense
 
 RL out 0 10k
 CL out 0 20p

@@ -34,13 +34,21 @@ RT3  t30  t3 1k
 RT2  t20  t2 1k
 RT1  t10  t1 1k
 RT0  t00  t0 1k
+RG5  t60  g5 1k
+RG4  t50  g4 1k
+RG3  t40  g3 1k
+RG2  t30  g2 1k
+RG1  t20  g1 1k
+RG0  t10  g0 1k
 
 XBIAS vdd 0 en nb pb pc nc ent enb recalsense_bias
 XDAC  vdd 0 ent enb ref nb t6 t5 t4 t3 t2 t1 t0 fp fn recalsense_trimdac
-XCORE vdd 0 ent enb sp sn ref out fb nb pb pc nc fp fn recalsense_core
+XGAIN vdd 0 ent enb g5 g4 g3 g2 g1 g0 sp sn spc snc ref refc fbo fb recalsense_gaintrim
+XCORE vdd 0 ent enb spc snc refc out fb nb pb pc nc fp fn recalsense_core
 XWIRE 0 nb pb pc nc ent enb recalsense_wireload_bias
-LFB  out  fb 1e9
-CFB  fb   0  1
+XWGT  0 spc snc refc fb recalsense_wireload_gaintrim
+LFB  out  fbo 1e9
+CFB  fbo  0  1
 
 RL out 0 10k
 CL out 0 20p

@@ -36,8 +36,14 @@ RT3  tb0  t3 1k
 RT2  ta0  t2 1k
 RT1  tb0  t1 1k
 RT0  ta0  t0 1k
+RG5  ta0  g5 1k
+RG4  tb0  g4 1k
+RG3  ta0  g3 1k
+RG2  tb0  g2 1k
+RG1  ta0  g1 1k
+RG0  tb0  g0 1k
 
-XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 recalsense
+XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 g5 g4 g3 g2 g1 g0 recalsense
 
 RL out 0 10k
 CL out 0 20p

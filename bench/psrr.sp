@@ -26,8 +26,14 @@ RT3  0    t3 1k
 RT2  0    t2 1k
 RT1  0    t1 1k
 RT0  0    t0 1k
+RG5  vdd  g5 1k
+RG4  0    g4 1k
+RG3  0    g3 1k
+RG2  0    g2 1k
+RG1  0    g1 1k
+RG0  0    g0 1k
 
-XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 recalsense
+XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 g5 g4 g3 g2 g1 g0 recalsense
 
 * --------------------------------------------------------------- load
 RL out 0 10k

@@ -15,3 +15,11 @@ CNC  NC  VSS 30f
 CENT ENT VSS 30f
 CENB ENB VSS 30f
 .ends recalsense_wireload_bias
+
+.subckt recalsense_wireload_gaintrim VSS VSPC VSNC REFC FBC
+* 200 um from the gain trim's paths and series resistors to the core's pins
+CVSP VSPC VSS 20f
+CVSN VSNC VSS 20f
+CREF REFC VSS 20f
+CFB  FBC  VSS 20f
+.ends recalsense_wireload_gaintrim
