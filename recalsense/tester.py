@@ -9,7 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from recalsense.session import ERROR_LINE, SETUP, Session
-from recalsense.trim import BITS, COMMON_MODE
+from recalsense.trim import (BITS, COMMON_MODE, GAIN_BITS, GAIN_NOMINAL_CODE, HIGH_INPUT, LOW_INPUT,
+                             gain_from_readings)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,6 +31,7 @@ class BenchError(RuntimeError):
 def deck_text(title, header, netlist, levels, shunt=False):
     """The part on the tester. With shunt, VSN is fed from vcommon through vshunt."""
     trim_pins = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
+    gain_pins = " ".join(f"gtrim{bit}" for bit in reversed(range(GAIN_BITS)))
     if shunt:
         inputs = ["* supply, inputs across the shunt source, and reference",
                   f"vsupply  vdd      0       dc {TRIM_VDD}",
@@ -60,13 +62,18 @@ def deck_text(title, header, netlist, levels, shunt=False):
     for bit in reversed(range(BITS)):
         lines += [f"vtrim{bit}   trim{bit}_src 0   dc 0",
                   f"rtrim{bit}   trim{bit}_src trim{bit} 1k"]
+    lines += ["", "* gain trim word at mid-scale"]
+    for bit in reversed(range(GAIN_BITS)):
+        level = TRIM_VDD if GAIN_NOMINAL_CODE >> bit & 1 else 0
+        lines += [f"vgtrim{bit}  gtrim{bit}_src 0  dc {level}",
+                  f"rgtrim{bit}  gtrim{bit}_src gtrim{bit} 1k"]
     lines += [
         "",
         "* load",
         "cload    vout     0       20p",
         "rload    vout     0       10k",
         "",
-        f"xdut vdd 0 vsp vsn vref vout en {trim_pins} recalsense",
+        f"xdut vdd 0 vsp vsn vref vout en {trim_pins} {gain_pins} recalsense",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -80,6 +87,7 @@ class Tester:
     def __init__(self, session, log, name="trim"):
         self.session = session
         self.supply = TRIM_VDD
+        self.gain_code = GAIN_NOMINAL_CODE
         self.log = log
         self.name = name
 
@@ -87,6 +95,7 @@ class Tester:
         self.supply = volts
         self.session.alter("vsupply", volts)
         self.session.alter("venable", volts)
+        self.apply_gain(self.gain_code)
 
     def condition(self, celsius, volts):
         self.session.set_temperature(celsius)
@@ -99,6 +108,14 @@ class Tester:
             level = self.supply if code >> bit & 1 else 0.0
             self.session.alter(f"vtrim{bit}", level)
 
+    def apply_gain(self, code):
+        if not 0 <= code < (1 << GAIN_BITS):
+            raise BenchError(f"gain trim code {code} out of range")
+        for bit in range(GAIN_BITS):
+            level = self.supply if code >> bit & 1 else 0.0
+            self.session.alter(f"vgtrim{bit}", level)
+        self.gain_code = code
+
     def measure(self, code, label=None):
         """VOUT - VREF at one code, inputs shorted at the trim common mode."""
         self.apply(code)
@@ -110,6 +127,30 @@ class Tester:
     def check(self, code):
         """A check read of the trim, logged apart from the search."""
         return self.measure(code, "check")
+
+    def gain(self, code, label=None):
+        """Gain at one gain code from VOUT at the two shunt voltages.
+
+        Needs a deck made with shunt=True. The shunt source is set back to
+        zero afterwards, so that measure() sees shorted inputs again.
+        """
+        self.apply_gain(code)
+        readings = []
+        try:
+            for shunt in (LOW_INPUT, HIGH_INPUT):
+                self.session.alter("vshunt", shunt)
+                self.session.op()
+                readings.append(self.session.value("v(vout)"))
+        finally:
+            self.session.alter("vshunt", 0.0)
+        gain = gain_from_readings(*readings)
+        print(f"{label or self.name}: gain code {code:2d}  vout {readings[0]:.6f} V, {readings[1]:.6f} V  "
+              f"gain {gain:.6f}", file=self.log)
+        return gain
+
+    def gain_check(self, code):
+        """A check read of the gain trim, logged apart from the search."""
+        return self.gain(code, "check")
 
     def sweep(self, code, start, step, shunt):
         """VSP and VOUT as VSP runs from start to the supply with VSN = VSP - shunt.
