@@ -21,8 +21,8 @@ from recalsense.measure import MeasureError                           # noqa: E4
 from recalsense.session import Session, SessionError                  # noqa: E402
 from recalsense.tester import (LEVELS, TRIM_TEMP, TRIM_VDD, BenchError,  # noqa: E402
                                Tester, deck_text, open_session, run_batch, setup)
-from recalsense.trim import (BITS, GAIN, NOMINAL_CODE, TrimError,    # noqa: E402
-                             TrimReject, input_offset, successive_approximation)
+from recalsense.trim import (BITS, GAIN, GAIN_BITS, GAIN_NOMINAL_CODE, NOMINAL_CODE,  # noqa: E402
+                             TrimError, TrimReject, input_offset, successive_approximation)
 
 OSDI  = ROOT / "build" / "model" / "recalsense.osdi"
 DRAWS = ROOT / "model" / "draws.toml"
@@ -70,6 +70,9 @@ def source_lines(vdd):
     for bit in reversed(range(BITS)):
         level = vdd if NOMINAL_CODE >> bit & 1 else 0
         lines += [f"VT{bit}  t{bit}0  0 dc {level}", f"RT{bit}  t{bit}0  t{bit} 1k"]
+    for bit in reversed(range(GAIN_BITS)):
+        level = vdd if GAIN_NOMINAL_CODE >> bit & 1 else 0
+        lines += [f"VG{bit}  g{bit}0  0 dc {level}", f"RG{bit}  g{bit}0  g{bit} 1k"]
     return lines
 
 
@@ -136,7 +139,7 @@ def front_deck(title, includes, vdd):
     """Closed-loop gain, noise and supply current of the front end at code 64."""
     lines = [f"* {title}", *[f'.include "{path}"' for path in includes], "",
              *source_lines(vdd), "",
-             "xdut vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 recalsense",
+             "xdut vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 g5 g4 g3 g2 g1 g0 recalsense",
              f"RL out 0 {LOAD_R:g}",
              f"CL out 0 {LOAD_C:g}",
              "", ".control", "set wr_singlescale", "set wr_vecnames", "alter VDIF ac = 1"]
@@ -169,6 +172,7 @@ def model_files(folder, parameters):
     cell = folder / "model_cell.spice"
     cell.write_text("* recalsense front end as its Verilog-A model\n"
                     ".subckt recalsense VDD VSS VSP VSN VREF VOUT EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0\n"
+                    "+ GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0\n"
                     "ndut VDD VSS VSP VSN VREF VOUT EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 recalsense_va\n"
                     f"{values}\n.ends recalsense\n")
     return card, cell
