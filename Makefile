@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep short trim margins model psrr vref swing above shutdown
+BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep short trim margins model psrr vref swing above shutdown gaincode gainstep gaintrim
 
 .PHONY: check test layout layout-picture model signoff table pair-char crossings mismatch draws plots
 

@@ -16,7 +16,8 @@ from recalsense.measure import MeasureError                           # noqa: E4
 from recalsense.session import SessionError                           # noqa: E402
 from recalsense.tester import (LEVELS, TRIM_TEMP, TRIM_VDD, BenchError,  # noqa: E402
                                Tester, open_session, setup)
-from recalsense.trim import (CODE_MAX, GAIN, NOMINAL_CODE, TrimError,  # noqa: E402
+from recalsense.trim import (CODE_MAX, GAIN, GAIN_CODE_MAX, GAIN_CODE_MIN,  # noqa: E402
+                             GAIN_NOMINAL_CODE, NOMINAL_CODE, TrimError,  # noqa: E402
                              TrimReject, input_offset, successive_approximation)
 
 # ---------------------------------------------------------------- conditions
@@ -26,9 +27,19 @@ SWEEP_STEP  = 0.05
 SHUNT       = 0.05
 CORRECTION  = 10e-3
 
+# The gain word's end codes are swept at a coarser step, because a whole-IP
+# operating point costs over a second here and the network's rejection is
+# smooth in common mode.
+END_STEP    = 0.2
+GAIN_ENDS   = (GAIN_CODE_MIN, GAIN_CODE_MAX)
 
-def rejection(tester, code):
-    common, output = tester.sweep(code, SWEEP_START, SWEEP_STEP, SHUNT)
+
+def rejection(tester, code, gain_code=GAIN_NOMINAL_CODE, step=SWEEP_STEP):
+    tester.apply_gain(gain_code)
+    try:
+        common, output = tester.sweep(code, SWEEP_START, step, SHUNT)
+    finally:
+        tester.apply_gain(GAIN_NOMINAL_CODE)
     return measure.common_mode_gain(common, output, GAIN)
 
 
@@ -46,9 +57,12 @@ def trimmed(tester, temp, vdd):
     tester.condition(temp, vdd)
     at_code = rejection(tester, result.code)
     at_nominal = rejection(tester, NOMINAL_CODE)
+    at_ends = [rejection(tester, result.code, gain_code, END_STEP) for gain_code in GAIN_ENDS]
     return {
-        "cmrr_db":           decibels(at_code),
+        "cmrr_db":           min(decibels(value) for value in (at_code, *at_ends)),
         "cmrr_untrimmed_db": decibels(at_nominal),
+        "cmrr_gain_low_db":  decibels(at_ends[0]),
+        "cmrr_gain_high_db": decibels(at_ends[1]),
         "cm_gain_uvv":       at_code * 1e6,
         "code":              result.code,
     }
@@ -62,10 +76,12 @@ def span(tester, temp, vdd):
 
     below = decibels(rejection(tester, minus))
     above = decibels(rejection(tester, plus))
+    ends = [decibels(rejection(tester, code, gain_code, END_STEP)) for code in (minus, plus) for gain_code in GAIN_ENDS]
     return {
-        "cmrr_db":       min(below, above),
+        "cmrr_db":       min(below, above, *ends),
         "cmrr_minus_db": below,
         "cmrr_plus_db":  above,
+        "cmrr_gain_ends_db": min(ends),
         "code_minus":    minus,
         "code_plus":     plus,
         "step_mv":       (offsets[CODE_MAX] - offsets[0]) / CODE_MAX * 1e3,

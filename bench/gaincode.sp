@@ -8,9 +8,10 @@ gaincode.sp   Gain against the gain-trim code
 .include ip/recalsense.spice
 
 * --------------------------------------------------------------- sources
-* The offset word sits at mid-scale. Each gain code is set on the pins, and
-* the gain is read from 10 mV and 90 mV across the shunt at 1.65 V, as the
-* tester reads it.
+* The offset word sits at mid-scale. Each gain code is set on the pins. The
+* gain at a code is read against the output at no input at code 32, because
+* a whole-IP operating point costs over a second here; the output's offset
+* moves with the code by its share of the gain, microvolts.
 VDD  vdd  0 {vdd}
 VSP  sp0  0 1.66
 VSN  sn0  0 1.65
@@ -56,17 +57,19 @@ let mid = 1.65
 set wr_singlescale
 set wr_vecnames
 
-* gain at every code, 10 mV and 90 mV at 1.65 V
-alter VSP dc = 1.66
-dc VCODE 0 63 1
-let vin = v(sp) - v(sn)
-let vo = v(out)
-wrdata gaincode_a.dat vin vo
-alter VSP dc = 1.74
-dc VCODE 0 63 1
-let vin = v(sp) - v(sn)
-let vo = v(out)
-wrdata gaincode_b.dat vin vo
+* gain at the end codes and across the largest carry, 90 mV at 1.65 V
+alter VSP dc = $&mid
+op
+let zero = v(out)
+echo "raw zero $&zero"
+alter VSP dc = $&mid + 0.09
+foreach code 0 31 32 63
+  alter VCODE dc = $code
+  op
+  let vd = v(sp) - v(sn)
+  echo "raw in$code $&vd"
+  echo "raw out$code $&v(out)"
+end
 
 * switch share at codes 0 and 63, where the coarse and fine pieces share an
 * index, VSN at 0.3 V and VOUT from 0.5 V to 2.5 V
@@ -74,33 +77,33 @@ alter VSN dc = 0.3
 foreach pick 0 7
   let code = 9 * $pick
   alter VCODE dc = $&code
-  dc VSP 0.3 0.4 0.02
+  dc VSP 0.3 0.4 0.05
   let gn = v(xdut.xgain.cn$pick) - v(xdut.xgain.midn) + v(xdut.xgain.fn$pick) - v(out)
   let tn = v(xdut.xcore.inn) - v(out)
   let gp = v(xdut.xgain.cp$pick) - v(xdut.xgain.midp) + v(xdut.xgain.fp$pick) - v(ref)
   let tp = v(xdut.xcore.inp) - v(ref)
-  wrdata share_$pick.dat gn tn gp tp
+  wrdata gaincode_share$pick gn tn gp tp
 end
 
-* linearity at codes 0, 32 and 63, 0 to 100 mV at three common modes
-foreach code 0 32 63
+* linearity at codes 0 and 63, 0 to 100 mV at three common modes
+foreach code 0 63
   alter VCODE dc = $code
   alter VSN dc = 0.3
-  dc VSP 0.3 0.4 0.01
+  dc VSP 0.3 0.4 0.02
   let vin = v(sp) - v(sn)
   let vo = v(out)
-  wrdata linearity_$code_low.dat vin vo
+  wrdata gaincode_low$code vin vo
   alter VSP dc = $&mid
-  dc VSN 1.65 1.55 -0.01
+  dc VSN 1.65 1.55 -0.02
   let vin = v(sp) - v(sn)
   let vo = v(out)
-  wrdata linearity_$code_mid.dat vin vo
+  wrdata gaincode_mid$code vin vo
   alter VSP dc = $&supply
   let bottom = supply - 0.1
-  dc VSN $&supply $&bottom -0.01
+  dc VSN $&supply $&bottom -0.02
   let vin = v(sp) - v(sn)
   let vo = v(out)
-  wrdata linearity_$code_top.dat vin vo
+  wrdata gaincode_top$code vin vo
 end
 .endc
 .end

@@ -36,12 +36,14 @@ RT3  t30  t3 1k
 RT2  t20  t2 1k
 RT1  t10  t1 1k
 RT0  t00  t0 1k
-RG5  t60  g5 1k
-RG4  t50  g4 1k
-RG3  t40  g3 1k
-RG2  t30  g2 1k
-RG1  t20  g1 1k
-RG0  t10  g0 1k
+VGH  gh0  0 {vdd}
+VGL  gl0  0 0
+RG5  gh0  g5 1k
+RG4  gl0  g4 1k
+RG3  gl0  g3 1k
+RG2  gl0  g2 1k
+RG1  gl0  g1 1k
+RG0  gl0  g0 1k
 
 XBIAS vdd 0 en nb pb pc nc ent enb recalsense_bias
 XDAC  vdd 0 ent enb ref nb t6 t5 t4 t3 t2 t1 t0 fp fn recalsense_trimdac
@@ -57,102 +59,41 @@ CL out 0 20p
 
 .control
 let supply = @VDD[dc]
+let point = 0
 set wr_singlescale
 set wr_vecnames
 
-alter VSP dc = 0.35
-alter VPRB ac = 1
-ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fbo))
-let tvim = imag(-v(out)/v(fbo))
-wrdata loop_1_v.dat tvre tvim
-alter VPRB ac = 0
-alter IPRB ac = 1
-ac dec 20 1k 100meg
-let tire = real(i(vprb)/(1 - i(vprb)))
-let tiim = imag(i(vprb)/(1 - i(vprb)))
-wrdata loop_1_i.dat tire tiim
-alter IPRB ac = 0
-alter VDIF ac = 1
-ac dec 20 1k 100meg
-let closed = abs(v(out))
-wrdata loop_1_c.dat closed
-alter VDIF ac = 0
-
-alter VSP dc = 0.9
-alter VPRB ac = 1
-ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fbo))
-let tvim = imag(-v(out)/v(fbo))
-wrdata loop_2_v.dat tvre tvim
-alter VPRB ac = 0
-alter IPRB ac = 1
-ac dec 20 1k 100meg
-let tire = real(i(vprb)/(1 - i(vprb)))
-let tiim = imag(i(vprb)/(1 - i(vprb)))
-wrdata loop_2_i.dat tire tiim
-alter IPRB ac = 0
-alter VDIF ac = 1
-ac dec 20 1k 100meg
-let closed = abs(v(out))
-wrdata loop_2_c.dat closed
-alter VDIF ac = 0
-
-alter VSP dc = 1.65
-alter VPRB ac = 1
-ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fbo))
-let tvim = imag(-v(out)/v(fbo))
-wrdata loop_3_v.dat tvre tvim
-alter VPRB ac = 0
-alter IPRB ac = 1
-ac dec 20 1k 100meg
-let tire = real(i(vprb)/(1 - i(vprb)))
-let tiim = imag(i(vprb)/(1 - i(vprb)))
-wrdata loop_3_i.dat tire tiim
-alter IPRB ac = 0
-alter VDIF ac = 1
-ac dec 20 1k 100meg
-let closed = abs(v(out))
-wrdata loop_3_c.dat closed
-alter VDIF ac = 0
-
-alter VSP dc = 2.4
-alter VPRB ac = 1
-ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fbo))
-let tvim = imag(-v(out)/v(fbo))
-wrdata loop_4_v.dat tvre tvim
-alter VPRB ac = 0
-alter IPRB ac = 1
-ac dec 20 1k 100meg
-let tire = real(i(vprb)/(1 - i(vprb)))
-let tiim = imag(i(vprb)/(1 - i(vprb)))
-wrdata loop_4_i.dat tire tiim
-alter IPRB ac = 0
-alter VDIF ac = 1
-ac dec 20 1k 100meg
-let closed = abs(v(out))
-wrdata loop_4_c.dat closed
-alter VDIF ac = 0
-
-alter VSP dc = $&supply
-alter VPRB ac = 1
-ac dec 20 1k 100meg
-let tvre = real(-v(out)/v(fbo))
-let tvim = imag(-v(out)/v(fbo))
-wrdata loop_5_v.dat tvre tvim
-alter VPRB ac = 0
-alter IPRB ac = 1
-ac dec 20 1k 100meg
-let tire = real(i(vprb)/(1 - i(vprb)))
-let tiim = imag(i(vprb)/(1 - i(vprb)))
-wrdata loop_5_i.dat tire tiim
-alter IPRB ac = 0
-alter VDIF ac = 1
-ac dec 20 1k 100meg
-let closed = abs(v(out))
-wrdata loop_5_c.dat closed
-alter VDIF ac = 0
+* GTRIM codes 32, 0 and 63, each at five shunt common modes. Files 1 to 5
+* hold code 32.
+foreach code 32 0 63
+  let high = supply * ($code gt 0)
+  let rest = supply * ($code gt 32)
+  alter VGH dc = $&high
+  alter VGL dc = $&rest
+  foreach common 0.35 0.9 1.65 2.4 $&supply
+    alter VSP dc = $common
+    let point = point + 1
+    alter VPRB ac = 1
+    ac dec 20 1k 100meg
+    let tvre = real(-v(out)/v(fbo))
+    let tvim = imag(-v(out)/v(fbo))
+    set file = loop_{$&point}_v.dat
+    wrdata $file tvre tvim
+    alter VPRB ac = 0
+    alter IPRB ac = 1
+    ac dec 20 1k 100meg
+    let tire = real(i(vprb)/(1 - i(vprb)))
+    let tiim = imag(i(vprb)/(1 - i(vprb)))
+    set file = loop_{$&point}_i.dat
+    wrdata $file tire tiim
+    alter IPRB ac = 0
+    alter VDIF ac = 1
+    ac dec 20 1k 100meg
+    let closed = abs(v(out))
+    set file = loop_{$&point}_c.dat
+    wrdata $file closed
+    alter VDIF ac = 0
+  end
+end
 .endc
 .end

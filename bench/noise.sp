@@ -32,12 +32,14 @@ RT3  t30  t3 1k
 RT2  t20  t2 1k
 RT1  t10  t1 1k
 RT0  t00  t0 1k
-RG5  t60  g5 1k
-RG4  t50  g4 1k
-RG3  t40  g3 1k
-RG2  t30  g2 1k
-RG1  t20  g1 1k
-RG0  t10  g0 1k
+VGH  gh0  0 {vdd}
+VGL  gl0  0 0
+RG5  gh0  g5 1k
+RG4  gl0  g4 1k
+RG3  gl0  g3 1k
+RG2  gl0  g2 1k
+RG1  gl0  g1 1k
+RG0  gl0  g0 1k
 
 XDUT vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 g5 g4 g3 g2 g1 g0 recalsense
 
@@ -50,11 +52,15 @@ let point = 0
 set wr_singlescale
 set wr_vecnames
 
-* Codes 64, 0 and 127, each at VSP = 0.35 V, 1.65 V and VDD. Files 1 to 3
-* hold code 64, which the datasheet plots read.
-foreach code 64 0 127
-  let msb = supply * ($code gt 0)
-  let rest = supply * ($code gt 64)
+* TRIM codes 64, 0 and 127 at GTRIM 32, then GTRIM 0 and 63 at TRIM 64,
+* each at VSP = 0.35 V, 1.65 V and VDD. Files 1 to 3 hold the mid-scale
+* part, which the datasheet plots read.
+* Each pair is written as TRIM * 1000 + GTRIM.
+foreach pair 64032 0032 127032 64000 64063
+  let offset = floor($pair / 1000)
+  let gain = $pair - 1000 * offset
+  let msb = supply * (offset gt 0)
+  let rest = supply * (offset gt 64)
   alter VT6 dc = $&msb
   alter VT5 dc = $&rest
   alter VT4 dc = $&rest
@@ -62,6 +68,10 @@ foreach code 64 0 127
   alter VT2 dc = $&rest
   alter VT1 dc = $&rest
   alter VT0 dc = $&rest
+  let high = supply * (gain gt 0)
+  let low = supply * (gain gt 32)
+  alter VGH dc = $&high
+  alter VGL dc = $&low
   foreach common 0.35 1.65 $&supply
     alter VSP dc = $common
     let point = point + 1

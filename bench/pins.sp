@@ -26,7 +26,7 @@ RREF ref0 ref 10
 VEN  en0  0 PWL(0 0 1u 0 1.01u {vih} 40u {vih} 40.01u {vdd} 80u {vdd} 80.01u {vih} 100u {vih} 100.01u {vil})
 REN  en0  en 1k
 * VTA drives TRIM6, TRIM4, TRIM2 and TRIM0, which are high at code 85, and
-* VTB the other three.
+* GTRIM5, GTRIM3 and GTRIM1 (GTRIM code 42). VTB drives the other six.
 VTA  ta0  0 PWL(0 {vih} 40u {vih} 40.01u {vdd} 60u {vdd} 60.01u 0 80u 0 80.01u {vil})
 VTB  tb0  0 PWL(0 {vil} 40u {vil} 40.01u 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u {vih})
 RT6  ta0  t6 1k

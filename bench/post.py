@@ -54,7 +54,9 @@ def transfer(place):
 # Common modes written by the ota_ac, noise and loop decks, one file each.
 # The noise deck repeats its three at each trim code, in this order.
 OTA_POINTS, NOISE_POINTS, LOOP_POINTS = 5, 3, 5
-NOISE_CODES = (64, 0, 127)
+# (TRIM, GTRIM) pairs; the first is the part at mid-scale
+NOISE_CODES = ((64, 32), (0, 32), (127, 32), (64, 0), (64, 63))
+LOOP_CODES = (32, 0, 63)
 
 
 def ota_ac(place):
@@ -73,7 +75,7 @@ def ota_ac(place):
 
 
 def noise(place):
-    """Worst over the trim codes and common modes, and code 64 alone."""
+    """Worst over the trim codes and common modes, and mid-scale alone."""
     spectra = {}
     for index, code in enumerate(NOISE_CODES):
         for point in range(1, NOISE_POINTS + 1):
@@ -83,8 +85,8 @@ def noise(place):
     at_1k = {key: measure.value_at(table["frequency"], table["inoise_spectrum"], 1e3) for key, table in spectra.items()}
     say("vn_100k_nv", max(at_100k.values()) * 1e9)
     say("vn_1k_nv", max(at_1k.values()) * 1e9)
-    say("vn_100k_64_nv", max(value for (code, _), value in at_100k.items() if code == 64) * 1e9)
-    say("vn_1k_64_nv", max(value for (code, _), value in at_1k.items() if code == 64) * 1e9)
+    say("vn_100k_64_nv", max(value for (code, _), value in at_100k.items() if code == NOISE_CODES[0]) * 1e9)
+    say("vn_1k_64_nv", max(value for (code, _), value in at_1k.items() if code == NOISE_CODES[0]) * 1e9)
 
 
 def dac(place):
@@ -126,20 +128,26 @@ def dacconv(place):
 
 
 def loop(place):
-    bands, margins, gains = [], [], []
-    for point in range(1, LOOP_POINTS + 1):
-        voltage = measure.read_table(place / f"loop_{point}_v.dat")
-        current = measure.read_table(place / f"loop_{point}_i.dat")
-        closed = measure.read_table(place / f"loop_{point}_c.dat")
-        loop_gain = measure.middlebrook(voltage["tvre"] + 1j * voltage["tvim"], current["tire"] + 1j * current["tiim"])
-        _, margin, gain_margin = measure.loop_margins(voltage["frequency"], loop_gain.real, loop_gain.imag)
-        bands.append(measure.bandwidth(closed["frequency"], closed["closed"]))
-        margins.append(margin)
-        gains.append(gain_margin)
-    say("bw_khz", min(bands) / 1e3)
-    say("bw_spread_pct", measure.variation_pct(bands))
-    say("pm_deg", min(margins))
-    say("gm_db", min(gains))
+    """Worst over the GTRIM codes; the spread over common mode within each code."""
+    bands, margins, gains = {}, {}, {}
+    for index, code in enumerate(LOOP_CODES):
+        for point in range(1, LOOP_POINTS + 1):
+            number = index * LOOP_POINTS + point
+            voltage = measure.read_table(place / f"loop_{number}_v.dat")
+            current = measure.read_table(place / f"loop_{number}_i.dat")
+            closed = measure.read_table(place / f"loop_{number}_c.dat")
+            loop_gain = measure.middlebrook(voltage["tvre"] + 1j * voltage["tvim"], current["tire"] + 1j * current["tiim"])
+            _, margin, gain_margin = measure.loop_margins(voltage["frequency"], loop_gain.real, loop_gain.imag)
+            bands.setdefault(code, []).append(measure.bandwidth(closed["frequency"], closed["closed"]))
+            margins.setdefault(code, []).append(margin)
+            gains.setdefault(code, []).append(gain_margin)
+    say("bw_khz", min(min(values) for values in bands.values()) / 1e3)
+    say("bw_spread_pct", max(measure.variation_pct(values) for values in bands.values()))
+    say("pm_deg", min(min(values) for values in margins.values()))
+    say("gm_db", min(min(values) for values in gains.values()))
+    for code in LOOP_CODES:
+        say(f"bw_{code}_khz", min(bands[code]) / 1e3)
+        say(f"pm_{code}_deg", min(margins[code]))
 
 
 def idle(place):
@@ -553,10 +561,52 @@ def short(place):
         say(f"short_{kind}_ma", max(currents) * 1e3)
 
 
+# ---------------------------------------------------------------- gain trim
+
+GAIN_LOW, GAIN_HIGH = 0, 63
+GAIN_CARRY = (31, 32)
+GAIN_SIDES = ("low", "mid", "top")
+
+
+def gainstep(place):
+    """Step and DNL of each half's R2 against the gain code, the block alone; the worse half."""
+    table = measure.read_table(place / "gainstep.dat", ["v-sweep", "rp", "rn"])
+    figures = [measure.gain_step_figures(table["v-sweep"], table[half]) for half in ("rp", "rn")]
+    say("step_max_pct", max(step for step, _, _ in figures))
+    say("dnl_max_lsb", max(dnl for _, dnl, _ in figures))
+    say("span_pct", min(span for _, _, span in figures))
+    say("halves_pct", np.abs(table["rp"] / table["rn"] - 1).max() * 100)
+
+
+def gaincode(place):
+    """Span about 20, the carry's step, the switches' share and the linearity, whole IP."""
+    codes = (GAIN_LOW, *GAIN_CARRY, GAIN_HIGH)
+    raw = measure.read_raw(log_text(place), ["zero"] + [f"{kind}{code}" for code in codes for kind in ("in", "out")])
+    gains = {code: (raw[f"out{code}"] - raw["zero"]) / raw[f"in{code}"] for code in codes}
+    say("gain_low", gains[GAIN_LOW])
+    say("gain_high", gains[GAIN_HIGH])
+    say("span_min_pct", measure.span_around(gains[GAIN_LOW], gains[GAIN_HIGH], GAIN))
+    say("carry_step_pct", (gains[GAIN_CARRY[1]] - gains[GAIN_CARRY[0]]) / GAIN * 100)
+
+    shares = []
+    for pick in (0, 7):
+        table = measure.read_table(place / f"gaincode_share{pick}", ["gn", "tn", "gp", "tp"])
+        shares += [measure.share_pct(table["gn"], table["tn"]), measure.share_pct(table["gp"], table["tp"])]
+    say("share_pct", max(shares))
+
+    worst = 0.0
+    for code in (GAIN_LOW, GAIN_HIGH):
+        for side in GAIN_SIDES:
+            table = measure.read_table(place / f"gaincode_{side}{code}", ["vin", "vo"])
+            worst = max(worst, measure.linearity_pct(table["vin"], table["vo"]))
+    say("linearity_pct", worst)
+
+
 BENCHES = {"function": function, "transfer": transfer, "ota_ac": ota_ac, "noise": noise,
            "dac": dac, "dacconv": dacconv, "loop": loop, "idle": idle,
            "startup": startup, "pins": pins, "cmstep": cmstep, "short": short, "psrr": psrr,
-           "vref": vref, "swing": swing, "above": above, "shutdown": shutdown}
+           "vref": vref, "swing": swing, "above": above, "shutdown": shutdown,
+           "gainstep": gainstep, "gaincode": gaincode}
 
 
 def main(argv):

@@ -13,8 +13,13 @@ sys.path.insert(0, str(ROOT))
 from recalsense.session import SessionError                           # noqa: E402
 from recalsense.tester import (LEVELS, TRIM_TEMP, TRIM_VDD, BenchError,  # noqa: E402
                                Tester, open_session, setup)
-from recalsense.trim import (NOMINAL_CODE, TrimError, TrimReject,     # noqa: E402
-                             input_offset, successive_approximation)
+from recalsense.trim import (GAIN_CODE_MAX, GAIN_CODE_MIN, GAIN_NOMINAL_CODE,  # noqa: E402
+                             NOMINAL_CODE, TrimError, TrimReject, input_offset,
+                             successive_approximation)
+
+# The offset is trimmed at mid-scale gain, before the gain trim, which may
+# leave the part at either end of GTRIM.
+GAIN_CODES = (GAIN_NOMINAL_CODE, GAIN_CODE_MIN, GAIN_CODE_MAX)
 
 
 def run(levels, log):
@@ -27,9 +32,13 @@ def run(levels, log):
         result = successive_approximation(tester.measure, tester.check)
         print(f"trim: found code {result.code}, saturated {result.saturated}", file=log)
 
-        # Row point
+        # Row point, at each gain code the part may ship with
         tester.condition(conditions.temp, conditions.vdd)
-        trimmed = input_offset(tester.measure(result.code))
+        trimmed = {}
+        for gain_code in GAIN_CODES:
+            tester.apply_gain(gain_code)
+            trimmed[gain_code] = input_offset(tester.measure(result.code))
+        tester.apply_gain(GAIN_NOMINAL_CODE)
         untrimmed = input_offset(tester.measure(NOMINAL_CODE))
 
     return trimmed, untrimmed, result.code
@@ -49,7 +58,9 @@ def main():
         print(f"trim: failed: {exc}", file=sys.stderr)
         return 1
 
-    print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.6g}")
+    print(f"offset_trimmed_mv = {max(abs(value) for value in trimmed.values()) * 1e3:.6g}")
+    for gain_code, value in trimmed.items():
+        print(f"offset_gain_{gain_code}_mv = {value * 1e3:.6g}")
     print(f"offset_untrimmed_mv = {untrimmed * 1e3:.6g}")
     print(f"code = {code}")
     return 0

@@ -9,7 +9,7 @@ PIECE   = "sky130_fd_pr__res_high_po_5p73"
 FINE    = 2.87          # um of body per code, 162 Ohm
 COARSE  = 8 * FINE      # um of body per eight codes
 BASE    = 16.0          # um, the shortest piece of each group
-SERIES  = 24.2          # um, each of the four pieces of the fixed series resistor
+SERIES  = 23.5          # um, each of the four pieces of the fixed series resistor
 
 NATIVE  = "sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58"
 PMOS    = "sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58"

@@ -302,15 +302,15 @@ XWFN7N FN7    SF7  VOUT   VSS  sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 ad=29 as=
 XWFN7P FN7    SF7B VOUT   VOUT sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * ---------------------------------------------------------------- VSP series resistor
-XRXP0 VSP    VSPC   VSS sky130_fd_pr__res_high_po_5p73 l=24.20
-XRXP1 VSP    VSPC   VSS sky130_fd_pr__res_high_po_5p73 l=24.20
-XRXP2 VSP    VSPC   VSS sky130_fd_pr__res_high_po_5p73 l=24.20
-XRXP3 VSP    VSPC   VSS sky130_fd_pr__res_high_po_5p73 l=24.20
+XRXP0 VSP    VSPC   VSS sky130_fd_pr__res_high_po_5p73 l=23.50
+XRXP1 VSP    VSPC   VSS sky130_fd_pr__res_high_po_5p73 l=23.50
+XRXP2 VSP    VSPC   VSS sky130_fd_pr__res_high_po_5p73 l=23.50
+XRXP3 VSP    VSPC   VSS sky130_fd_pr__res_high_po_5p73 l=23.50
 
 * ---------------------------------------------------------------- VSN series resistor
-XRXN0 VSN    VSNC   VSS sky130_fd_pr__res_high_po_5p73 l=24.20
-XRXN1 VSN    VSNC   VSS sky130_fd_pr__res_high_po_5p73 l=24.20
-XRXN2 VSN    VSNC   VSS sky130_fd_pr__res_high_po_5p73 l=24.20
-XRXN3 VSN    VSNC   VSS sky130_fd_pr__res_high_po_5p73 l=24.20
+XRXN0 VSN    VSNC   VSS sky130_fd_pr__res_high_po_5p73 l=23.50
+XRXN1 VSN    VSNC   VSS sky130_fd_pr__res_high_po_5p73 l=23.50
+XRXN2 VSN    VSNC   VSS sky130_fd_pr__res_high_po_5p73 l=23.50
+XRXN3 VSN    VSNC   VSS sky130_fd_pr__res_high_po_5p73 l=23.50
 
 .ends recalsense_gaintrim

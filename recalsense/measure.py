@@ -361,3 +361,78 @@ def step_glitch(time, value, edge, span, settled):
         raise MeasureError("no settled points at the end of the step window")
     final = time_average(time[tail], value[tail])
     return float(np.max(np.abs(value[inside] - final)))
+
+
+# ---------------------------------------------------------------- gain trim
+
+GAIN_CODES = 64
+
+
+def _finite_array(values, what):
+    array = np.asarray(values, float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} is empty or holds nan or inf")
+    return array
+
+
+def gain_step_figures(codes, resistance):
+    """Largest step in percent of the gain, and DNL in steps, of one half's R2 against the code.
+
+    resistance is R2 with its trim path at codes 0 to 63 in order. The gain
+    follows R2, so a step in percent of the gain is the step over R2 at
+    mid-scale. DNL is each step against the average step over the span, so a
+    step that goes backwards reads at least 1.
+    """
+    codes = _finite_array(codes, "gain codes")
+    resistance = _finite_array(resistance, "R2 against the code")
+    if codes.size != GAIN_CODES or resistance.size != GAIN_CODES:
+        raise MeasureError(f"gain step needs {GAIN_CODES} codes, got {codes.size} and {resistance.size}")
+    if not np.array_equal(np.rint(codes), np.arange(GAIN_CODES)):
+        raise MeasureError("gain codes are not 0 to 63 in order")
+    steps = np.diff(resistance)
+    average = (resistance[-1] - resistance[0]) / (GAIN_CODES - 1)
+    if average <= 0:
+        raise MeasureError("R2 does not rise over the gain code")
+    middle = resistance[GAIN_CODES // 2]
+    step_pct = steps.max() / middle * 100
+    dnl = np.abs(steps / average - 1).max()
+    span_pct = (resistance[-1] - resistance[0]) / middle * 100
+    return step_pct, dnl, span_pct
+
+
+def span_around(low_gain, high_gain, nominal=20.0):
+    """Smaller reach of the trim below and above the nominal gain, in percent."""
+    for value in (low_gain, high_gain):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"gain {value} is not a positive number")
+    return min(1 - low_gain / nominal, high_gain / nominal - 1) * 100
+
+
+def linearity_pct(vin, vout, low=0.01, high=0.09, full_scale=2.0):
+    """Largest departure of VOUT from the line through its values at low and high, in percent of full scale.
+
+    The line is the tester's: its two points are interpolated at low and
+    high volts across the shunt, and every point of the sweep is judged.
+    """
+    vin = _finite_array(vin, "linearity inputs")
+    vout = _finite_array(vout, "linearity outputs")
+    if vin.size != vout.size or vin.size < 3:
+        raise MeasureError("linearity sweep needs at least three matching points")
+    order = np.argsort(vin)
+    vin, vout = vin[order], vout[order]
+    if vin[0] > low or vin[-1] < high:
+        raise MeasureError(f"linearity sweep from {vin[0]:.4g} V to {vin[-1]:.4g} V misses {low} V or {high} V")
+    at_low, at_high = np.interp([low, high], vin, vout)
+    line = at_low + (vin - low) * (at_high - at_low) / (high - low)
+    return np.abs(vout - line).max() / full_scale * 100
+
+
+def share_pct(part, whole):
+    """Largest share of part in whole over a sweep, in percent, for the switch drops against R2's."""
+    part = _finite_array(part, "switch drop")
+    whole = _finite_array(whole, "R2 drop")
+    if part.size != whole.size:
+        raise MeasureError("switch and R2 drops differ in length")
+    if np.any(np.abs(whole) < 1e-3):
+        raise MeasureError("R2 drop under 1 mV, too small to divide by")
+    return np.abs(part / whole).max() * 100

@@ -31,13 +31,19 @@ spec.loader.exec_module(cmrr)
 class Part:
     """A linear trim and an input-referred common-mode gain that follows the code."""
 
-    def __init__(self, offset_mv, step_mv, cm_gain, step_up_mv=None):
+    def __init__(self, offset_mv, step_mv, cm_gain, step_up_mv=None, gain_ends=None):
         self.offset = offset_mv * 1e-3
         self.step_down = step_mv * 1e-3
         self.step_up = (step_up_mv or step_mv) * 1e-3
         self.cm_gain = cm_gain
+        self.gain_ends = gain_ends or {}
+        self.gain_code = 32
+        self.steps = {}
         self.conditions = []
         self.supply = None
+
+    def apply_gain(self, code):
+        self.gain_code = code
 
     def condition(self, celsius, volts):
         self.conditions.append((celsius, volts))
@@ -51,8 +57,10 @@ class Part:
         return self.measure(code)
 
     def sweep(self, code, start, step, shunt):
+        self.steps[self.gain_code] = step
         common = np.arange(start, self.supply + step / 2, step)
-        return common, 0.5 + 20 * shunt + 20 * self.cm_gain(code) * (common - start)
+        cm_gain = self.cm_gain(code) + self.gain_ends.get(self.gain_code, 0.0)
+        return common, 0.5 + 20 * shunt + 20 * cm_gain * (common - start)
 
 
 def decibels(gain):
@@ -100,6 +108,27 @@ def test_reject_fails_the_run(monkeypatch, capsys):
     assert "rejected" in output.err and "beyond the trim span" in output.err
 
 
+@pytest.mark.parametrize("ends, worst", [({0: 300e-6, 63: 50e-6}, 0), ({0: 50e-6, 63: 300e-6}, 63)])
+def test_trimmed_takes_the_worse_gain_end(ends, worst):
+    part = Part(-1.0, 0.2, lambda code: 100e-6 + 2e-6 * (code - 64), gain_ends=ends)
+    figures = cmrr.trimmed(part, 85.0, 3.6)
+    assert figures["cm_gain_uvv"] == pytest.approx(110.0, rel=1e-6)
+    assert figures["cmrr_gain_low_db"] == pytest.approx(decibels(110e-6 + ends[0]), abs=1e-6)
+    assert figures["cmrr_gain_high_db"] == pytest.approx(decibels(110e-6 + ends[63]), abs=1e-6)
+    assert figures["cmrr_db"] == pytest.approx(decibels(110e-6 + ends[worst]), abs=1e-6)
+    assert part.gain_code == 32
+    assert part.steps == {32: cmrr.SWEEP_STEP, 0: cmrr.END_STEP, 63: cmrr.END_STEP}
+
+
+def test_span_takes_a_worse_gain_end():
+    part = Part(0.3, 0.2, lambda code: 20e-6, step_up_mv=0.25, gain_ends={63: -400e-6})
+    figures = cmrr.span(part, 27.0, 3.3)
+    assert figures["cmrr_db"] == pytest.approx(decibels(380e-6), abs=1e-6)
+    assert figures["cmrr_gain_ends_db"] == figures["cmrr_db"]
+    assert figures["cmrr_minus_db"] == pytest.approx(decibels(20e-6), abs=1e-6)
+    assert part.gain_code == 32
+
+
 # ---------------------------------------------------------------- trim span
 
 @pytest.mark.parametrize("slope, worse", [(3e-6, "plus"), (-3e-6, "minus")])
@@ -112,7 +141,7 @@ def test_span_takes_the_worse_side(slope, worse):
     assert figures["cmrr_plus_db"] == pytest.approx(plus, abs=1e-6)
     assert figures["cmrr_minus_db"] == pytest.approx(minus, abs=1e-6)
     assert figures["cmrr_db"] == pytest.approx(min(plus, minus), abs=1e-6)
-    assert figures["cmrr_db"] == figures[f"cmrr_{worse}_db"]
+    assert figures["cmrr_db"] == pytest.approx(figures[f"cmrr_{worse}_db"], abs=1e-6)
     assert figures["step_mv"] == pytest.approx((64 * 0.2 + 63 * 0.25) / 127, rel=1e-9)
     assert part.conditions == [(27.0, 3.3)]
 

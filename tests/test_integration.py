@@ -29,9 +29,10 @@ def noise_files(folder, levels, skip=()):
         write_table(folder / f"noise_{index}.dat", {"frequency": freq, "inoise_spectrum": density})
 
 
-@pytest.mark.parametrize("worst", [5, 8])
+# Offset codes 64, 0 and 127 at mid-scale gain, then gain codes 0 and 63
+@pytest.mark.parametrize("worst", [5, 8, 10, 14])
 def test_noise_worst_over_codes_and_code_64_alone(monkeypatch, tmp_path, capsys, worst):
-    levels = [30e-9, 29e-9, 28e-9, 31e-9, 32e-9, 31.5e-9, 31e-9, 32e-9, 31.8e-9]
+    levels = [30e-9, 29e-9, 28e-9, 31e-9, 32e-9, 31.5e-9, 31e-9, 32e-9, 31.8e-9] + [31.9e-9] * 6
     levels[worst] = 33e-9
     noise_files(tmp_path, levels)
     assert run(monkeypatch, tmp_path, "noise") == 0
@@ -43,7 +44,7 @@ def test_noise_worst_over_codes_and_code_64_alone(monkeypatch, tmp_path, capsys,
 
 
 def test_noise_code_64_worst_of_its_own_three(monkeypatch, tmp_path, capsys):
-    noise_files(tmp_path, [28e-9, 29e-9, 30.5e-9] + [27e-9] * 6)
+    noise_files(tmp_path, [28e-9, 29e-9, 30.5e-9] + [27e-9] * 12)
     assert run(monkeypatch, tmp_path, "noise") == 0
     found = figures(capsys)
     assert found["vn_100k_nv"] == pytest.approx(30.5)
@@ -51,7 +52,7 @@ def test_noise_code_64_worst_of_its_own_three(monkeypatch, tmp_path, capsys):
 
 
 def test_noise_with_an_end_code_missing_fails(monkeypatch, tmp_path):
-    noise_files(tmp_path, [30e-9] * 9, skip=(9,))
+    noise_files(tmp_path, [30e-9] * 15, skip=(15,))
     assert run(monkeypatch, tmp_path, "noise") == 1
 
 

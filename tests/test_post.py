@@ -336,18 +336,34 @@ def loop_files(folder, bands, skip=()):
                                                     "\n".join(f"{f:.9e} {c:.9e}" for f, c in zip(freq, closed)) + "\n")
 
 
-@pytest.mark.parametrize("bands", [(520e3, 500e3, 550e3, 600e3, 540e3), (600e3, 540e3, 550e3, 520e3, 500e3)])
-def test_loop_prints_worst_bandwidth_and_spread(monkeypatch, tmp_path, capsys, bands):
+SPREAD = (520e3, 500e3, 550e3, 600e3, 540e3)
+FLAT = (540e3,) * 5
+
+
+# Three GTRIM codes (32, 0, 63) of five common modes each
+@pytest.mark.parametrize("bands, at_32, at_63", [(SPREAD + (530e3,) * 5 + FLAT, 500, 540),
+                                                 (FLAT + (530e3,) * 5 + SPREAD[::-1], 540, 500)])
+def test_loop_prints_worst_bandwidth_and_spread(monkeypatch, tmp_path, capsys, bands, at_32, at_63):
     loop_files(tmp_path, bands)
     assert run(monkeypatch, tmp_path, "loop") == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(figures["bw_khz"]) == pytest.approx(500, rel=0.01)
     assert float(figures["bw_spread_pct"]) == pytest.approx(20, abs=0.3)
     assert float(figures["pm_deg"]) == pytest.approx(90, abs=0.5)
+    assert float(figures["bw_32_khz"]) == pytest.approx(at_32, rel=0.01)
+    assert float(figures["bw_63_khz"]) == pytest.approx(at_63, rel=0.01)
+    assert float(figures["bw_0_khz"]) == pytest.approx(530, rel=0.01)
+
+
+def test_loop_spread_is_taken_within_each_code(monkeypatch, tmp_path, capsys):
+    loop_files(tmp_path, (500e3,) * 5 + (550e3,) * 5 + (600e3,) * 5)
+    assert run(monkeypatch, tmp_path, "loop") == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["bw_spread_pct"]) == pytest.approx(0, abs=0.3)
 
 
 def test_loop_with_a_common_mode_missing_fails(monkeypatch, tmp_path):
-    loop_files(tmp_path, (520e3, 500e3, 550e3, 600e3, 540e3), skip=(4,))
+    loop_files(tmp_path, SPREAD * 3, skip=(14,))
     assert run(monkeypatch, tmp_path, "loop") == 1
 
 
