@@ -65,7 +65,7 @@ pair-char:
 # ---------------------------------------------------------------- long runs
 
 CROSSINGS       := ss_cold_lv_rclow,ff_hot_lv_rchigh,ff_cold_hv,ss_hot_hv
-CROSSING_BENCHES := startup ota_ac loop noise short cmstep transfer cmrr_span dac dacconv margins
+CROSSING_BENCHES := startup ota_ac loop noise short cmstep transfer cmrr_span dac dacconv margins gainstep gaincode
 JOBS            ?= 7
 
 # The shortest bench of each block at the crossings of the ranges

@@ -27,9 +27,10 @@ SWEEP_STEP  = 0.05
 SHUNT       = 0.05
 CORRECTION  = 10e-3
 
-# The gain word's end codes are swept at a coarser step, because a whole-IP
-# operating point costs over a second here and the network's rejection is
-# smooth in common mode.
+# The gain word's end codes and the untrimmed part, whose figures are only
+# reported, are swept at a coarser step, because a whole-IP operating point
+# costs over a second here and the network's rejection is smooth in common
+# mode.
 END_STEP    = 0.2
 GAIN_ENDS   = (GAIN_CODE_MIN, GAIN_CODE_MAX)
 
@@ -56,7 +57,7 @@ def trimmed(tester, temp, vdd):
 
     tester.condition(temp, vdd)
     at_code = rejection(tester, result.code)
-    at_nominal = rejection(tester, NOMINAL_CODE)
+    at_nominal = rejection(tester, NOMINAL_CODE, step=END_STEP)
     at_ends = [rejection(tester, result.code, gain_code, END_STEP) for gain_code in GAIN_ENDS]
     return {
         "cmrr_db":           min(decibels(value) for value in (at_code, *at_ends)),

@@ -32,6 +32,8 @@ SAMPLES  = 300
 LOOP_POINTS  = ((1, "VSP = 0.35 V"), (3, "VSP = 1.65 V"), (5, "VSP = VDD = 3.3 V"))
 NOISE_POINTS = ((1, "VSP = 0.35 V"), (2, "VSP = 1.65 V"), (3, "VSP = VDD = 3.3 V"))
 SWING_POINTS = ((1, "VDD = 3.0 V"), (3, "VDD = 3.6 V"))
+GAIN_CORNERS = ("tt", "ss", "ff", "ff_lv", "ss_cold_lv_rclow")
+GAIN_CODES   = 64
 LOOP_SPAN    = (1e3, 100e6)
 NOISE_SPAN   = (100.0, 1e6)
 
@@ -96,6 +98,21 @@ def read_swing(folder):
 
 
 # ---------------------------------------------------------------- trim
+
+def read_gain_codes(folder, corners=GAIN_CORNERS):
+    """Gain change against GTRIM code in percent of mid-scale, each corner, mean of the two halves."""
+    curves = {}
+    for corner in corners:
+        table = measure.read_table(Path(folder) / corner / "gainstep.dat", ["v-sweep", "rp", "rn"])
+        codes = np.rint(table["v-sweep"])
+        if not np.array_equal(codes, np.arange(GAIN_CODES)):
+            raise MeasureError(f"gain codes at {corner} are not 0 to {GAIN_CODES - 1} in order")
+        resistance = (table["rp"] + table["rn"]) / 2
+        if not np.all(np.isfinite(resistance)) or np.any(resistance <= 0):
+            raise MeasureError(f"R2 against the code at {corner} is not positive and finite")
+        curves[corner] = (codes, (resistance / resistance[GAIN_CODES // 2] - 1) * 100)
+    return curves
+
 
 def trim_log_path(folder, temp, vdd, sample):
     return Path(folder) / f"tt_temp_{temp}_vdd_{vdd:.1f}_sample_{sample}" / "command.log"
@@ -227,6 +244,21 @@ def plot_swing(curves, path, source):
     save(figure, path, source)
 
 
+def plot_gain_codes(curves, path, source):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, (corner, (codes, change)) in enumerate(curves.items()):
+        axes.plot(codes, change, color=f"C{index}", linestyle=STYLES[index % len(STYLES)], label=corner)
+    axes.axhspan(-1, 1, color="0.9", zorder=0, label="gain_trim_span, ±1 %")
+    axes.set_xlim(0, GAIN_CODES - 1)
+    axes.set_xlabel("GTRIM code")
+    axes.set_ylabel("Gain change from code 32 (%)")
+    axes.set_title("Gain against the gain-trim code, R2 with its trim path, each path at 7 µA", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    save(figure, path, source)
+
+
 def plot_trim(record, path, source):
     loose, tight = limit("offset_trimmed"), limit("offset_trimmed_tight")
     temperatures = [TEMPERATURES[0], TRIM_TEMP, TEMPERATURES[1]]
@@ -295,6 +327,7 @@ def main(argv=None):
     parser.add_argument("--loop", default=SIGNOFF / "loop" / "tt", help="loop bench folder at tt")
     parser.add_argument("--noise", default=SIGNOFF / "noise" / "tt", help="noise bench folder at tt")
     parser.add_argument("--swing", default=SIGNOFF / "swing" / "tt", help="swing bench folder at tt")
+    parser.add_argument("--gainstep", default=SIGNOFF / "gainstep", help="gainstep bench folder, one folder a corner")
     parser.add_argument("--only", choices=("signoff", "mismatch"),
                         help="only the figures of the sign-off run, or of the mismatch record")
     parser.add_argument("--trim", default=MISMATCH / "trim", help="trim folder of the mismatch run")
@@ -320,6 +353,7 @@ def main(argv=None):
             loop = read_loop(args.loop)
             noise = read_noise(args.noise)
             swing = read_swing(args.swing)
+            gain_codes = read_gain_codes(args.gainstep)
         if mismatch_part:
             trim = read_trim(args.trim, args.samples)
             dac = read_dac(args.dac, args.samples)
@@ -332,6 +366,9 @@ def main(argv=None):
             plot_loop(loop, out / "closed_loop_gain.png", f"{shown(args.loop)} ({signoff})")
             plot_noise(noise, out / "input_noise.png", f"{shown(args.noise)} ({signoff})")
             plot_swing(swing, out / "output_swing.png", f"{shown(args.swing)} ({signoff})")
+            plot_gain_codes(gain_codes, out / "gain_code.png",
+                            f"{shown(args.gainstep)} (signoff run signoff/recalsense.toml at "
+                            f"{read_stamp(args.signoff_commit)}, gain-trim block from schematic)")
         if mismatch_part:
             plot_trim(trim, out / "offset_temperature.png", f"{shown(args.trim)} ({mismatch})")
             plot_dac(dac, transfer, out / "dac_offset.png",

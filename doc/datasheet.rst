@@ -17,7 +17,10 @@ with the common mode and the pair stays saturated up to VDD − 0.1 V at the
 core's inputs, while a constant-gm loop sets its tail so that gm1, the gain
 and the bandwidth stay put over the whole range. A 7-bit current DAC into the
 folding nodes trims the input offset in steps of about 0.2 mV, with one trim
-at 27 °C and 3.3 V holding it within 0.5 mV over temperature and supply.
+at 27 °C and 3.3 V holding it within 0.5 mV over temperature and supply. A
+6-bit word lengthens both R2 resistors together in steps of 0.04 % of the
+gain, so that a module tester can set the gain, or the gain times the
+user's shunt, to within 0.05 % after the offset trim.
 
 - Gain of 20, error below 0.1 % over the common-mode range
 - −3 dB bandwidth of 507 kHz or more, phase margin of 73° or more
@@ -55,7 +58,9 @@ drawn core.
         └───────────────────────────────────────────────┘
 
 R1a and R1b are 20 kΩ and R2a and R2b 400 kΩ, all made of one res_high_po
-unit, so the gain rests on matching alone.
+unit, so the gain rests on matching alone. The gain trim (recalsense_gaintrim,
+not drawn above) sits between the far end of each R2 and its pin, VREF or
+VOUT, and puts a fixed 0.35 kΩ between each sense pin and its R1.
 
 2. Pins
 -------
@@ -74,10 +79,11 @@ VREF          input      0.5 V             analog                        output 
 VOUT          output     0.5 V to 2.5 V    analog                        20·(VSP − VSN) + VREF into 20 pF ‖ 10 kΩ
 EN            input      0 V to VDD        VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD  high enables the IP, low powers it down
 TRIM6..TRIM0  input      0 V to VDD        VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD  offset trim word, TRIM6 the MSB, nominal code 64
+GTRIM5..0     input      0 V to VDD        VIH ≥ 0.7 VDD, VIL ≤ 0.3 VDD  gain trim word, GTRIM5 the MSB, nominal code 32
 ============  =========  ================  ============================  ================================================
 
-With EN low the supply current is below 1 µA with EN and TRIM6..TRIM0 at
-their rails or at VIL and VIH, because every input stage after the EN
+With EN low the supply current is below 1 µA with EN, TRIM6..TRIM0 and
+GTRIM5..GTRIM0 at their rails or at VIL and VIH, because every input stage after the EN
 inverter is gated by EN. Both output devices are held off. The difference
 network stays connected, so the sense pins still feed VREF and VOUT through
 it and VOUT rests at a few tens of millivolts set by the network and the
@@ -193,6 +199,8 @@ at ff, −40 °C and 3.6 V, which reads 28.8 mV against 25 mV.
 5. Trim procedure
 -----------------
 
+5.1 Offset trim
+
 The offset is trimmed once in production, at 27 °C and 3.3 V, by
 recalsense/trim.py acting as a tester.
 
@@ -231,6 +239,48 @@ parts. On the 400 linear parts of tests/test_trim.py (``python3 -m pytest
 -q tests``, computed parts, not a simulation), a tester with 0.05 mV or
 0.2 mV rms of noise at VOUT accepts every part, and one with 1 mV rms
 accepts 360 (90 %). No accepted part leaves more than 0.15 mV.
+
+5.2 Gain trim
+
+The gain is trimmed after the offset, at 27 °C and 3.3 V, with the offset
+code applied, by recalsense/trim.py (gain_search, or shunt_search on a
+module tester).
+
+1. Keep the offset code on TRIM6..TRIM0 and the conditions of the offset
+   trim. Force 10 mV and then 90 mV across the sense pins at 1.65 V common
+   mode and read VOUT at each. The gain is the difference of the two
+   readings over 80 mV.
+2. Starting from code 0, set each bit of GTRIM5..GTRIM0 in turn from the
+   MSB and keep the bit while the gain is below the target.
+3. Compare the code found with the code above it and keep the one closer
+   to the target, the lower on a tie.
+4. Read the gain four more times at the kept code and take the mean.
+5. Reject the part on any condition of the table below. Otherwise store the
+   code and apply it on GTRIM5..GTRIM0 whenever the part runs.
+
+The target is 20, or, on a module tester that forces two known currents
+through the user's shunt, the gain at which VOUT changes by 20 times the
+nominal shunt resistance per ampere (shunt_search). The module tester then
+reads codes 0 and 63 first and rejects a shunt outside the span before the
+search. Each code step moves the gain by about 0.04 %.
+
+===================================================  ============================
+Reject condition                                     Limit
+===================================================  ============================
+Mean of step 4 against the search's reading          more than 0.02 % apart
+Code 0 above the target, or 63 below it              mean beyond 0.02 %
+Mean of step 4                                       beyond 0.05 % of the target
+Gain not rising from code 0 to 63 (module tester)    any
+===================================================  ============================
+
+The gain moves by 0.005 % for every ohm in series with one sense pin, and
+the 80 mV difference must be known to 4 µV. The tester must therefore
+force and read the difference at the pins (Kelvin), or keep each leg within
+1 Ω and the two legs matched, and average each reading to 0.005 % of the
+gain, about 0.1 mV at VOUT. A code change settles within 10 µs. Below
+0.35 V at VOUT the unselected switches of the VOUT side leak at 85 °C, so
+the gain is read only at the two inputs above, where VOUT is 0.7 V and
+2.3 V.
 
 6. Typical curves
 -----------------

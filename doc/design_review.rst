@@ -371,3 +371,82 @@ The reviewer also found sound the healthy state at tt, ss, sf and fs from
 −40 °C to 85 °C and 3.0 V to 3.6 V (sd 25 mV to 37 mV above ts, lok at VDD),
 XMSN off once released, the power-down paths, EN toggling, and a 0.6 V
 supply step, which does not trigger the detector.
+
+8. Review of the gain-ratio trim
+--------------------------------
+
+The gain trim of doc/gain_trim.rst was reviewed by reading before it was
+built, by a reader who had only the specification and the proposal, with
+the kit's device models. The proposal then had 1.0 µm as the shortest piece,
+its PMOS wells on VDD and no figure for the tester's readings. The cases and
+what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 32 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A search that ends on either neighbour of the target leaves up to one step (0.044 % at the high-resistance corner) at 27 °C, and the switches' drift over temperature, the ratio's head content, the supply and the amplifier's finite loop gain add about 0.013 %, so 0.057 % is possible.
+     - serious
+     - The search compares the code found with its upper neighbour and keeps the closer, which leaves half a step (0.02 %), and four check reads are averaged. The amplifier's loop gain and its drift are inside the transistor bench, which trims each sample and reads it at the four extremes.
+     - gaintrim (gain_trimmed, 10 samples), tests/test_gain_trim.py
+   * - G2
+     - The switches and pieces put 1 pF to 2.4 pF on FB behind up to 12 kΩ at code 63, 15 ns to 37 ns of delay in the feedback path, 2.7° to 6.7° of phase at 0.5 MHz, and the eight fine switches add 1 pF to 2.2 pF to VOUT.
+     - serious
+     - The PMOS wells are tied to VOUT and VREF, which moves their junctions off the path. The loop bench runs at GTRIM 0, 32 and 63 at its five common modes, and bandwidth, phase margin and their spread are judged at all three.
+     - loop (bandwidth, phase_margin, bw_cm_variation) at every corner, core.toml
+   * - G3
+     - The tester's source resistance shifts the measured gain by 0.005 % per ohm in each leg, the 80 mV difference must be known to 4 µV, and one wide-band reading has 0.67 mV rms of noise at VOUT, 0.06 % on a two-point gain.
+     - serious
+     - The procedure in the datasheet requires the difference to be forced and read at the sense pins (Kelvin, or at most 1 Ω matched in each leg) and each reading averaged to 0.005 %. The transistor bench has 1 Ω legs. The model's yield run puts seeded tester noise on every reading.
+     - datasheet section on the gain trim, model (gain_trim_yield_pct)
+   * - G4
+     - The native switch is off above about 2.4 V at VDD = 3.0 V, so the PMOS alone carries the path there, and with its well on VDD the on-resistance peaks near 1.6 V at 2.3 times its value at 0.5 V.
+     - minor
+     - PMOS wells on their own pin, which removes the body effect. The switches' share and the linearity are measured on the whole front end.
+     - gaincode (gain_switch_share, gain_linearity) at every corner
+   * - G5
+     - The kit's corner term of a 5.73 µm piece is not linear in length, so with 1.0 µm base pieces the carries move by +0.12 LSB at the high-resistance corner and −0.15 LSB at the low one, and with 3σ mismatch the DNL reached −0.49 LSB and a step 0.054 %.
+     - minor
+     - Every piece is 15 µm longer than the code needs, so the pieces of a carry move together, and the fixed series resistor grows to match.
+     - gainstep (gain_trim_step at every corner, gain_trim_dnl with 10 samples)
+   * - G6
+     - The span is ±1.25 %, and a 3σ ratio error of the network (0.32 %) leaves about 0.93 % on one side.
+     - minor
+     - Not changed. The span row holds at every corner, and the datasheet gives the reach left for a 3σ part. A seventh bit would halve the step and put the DNL at the mismatch of the pieces.
+     - gaincode (gain_trim_span), datasheet
+   * - G7
+     - Below about 0.35 V at VOUT, at 85 °C, the unselected native switches leak, and near 0 V they conduct, which shortens the VOUT-side path by up to 2.5 % of the gain.
+     - note
+     - The gain is read only with VOUT at 0.7 V or more (10 mV and 90 mV across the shunt). Outside the output range the paths recover without a latch.
+     - gaintrim, startup
+   * - G8
+     - With VDD unpowered and VREF at 0.5 V, the VREF-side PMOS junctions would forward-bias into VDD.
+     - note
+     - The wells are on VREF.
+     - by construction
+   * - G9
+     - A GTRIM change or EN rising can leave no switch selected for 1 ns to 3 ns.
+     - note
+     - The datasheet asks 10 µs of settling after a code change. EN rising is covered by the wake-up rows.
+     - startup (en_wakeup, en_pulse)
+   * - G10
+     - 0.5 Ω of metal between the VOUT pad and the feedback tap carries the load current, 0.006 % of gain at 250 µA.
+     - note
+     - The feedback is to be taken by a Kelvin connection at the pad when the macro is drawn.
+     - not yet covered, the macro is not drawn
+   * - G11
+     - A pin at VIH draws about 0.2 µA through its input inverter while enabled, 1.3 µA for six.
+     - note
+     - Within the 500 µA of pin_levels_idd, and cut by the header and footer in power-down.
+     - pins (pin_levels_idd), startup (power_down)
+
+The reviewer found sound the placement of every switch away from
+common-mode nodes, the common-mode rejection at both end codes, the series
+resistor's noise (37.7 to 37.9 nV/√Hz), the supply dependence of the
+switches, the noise at the end codes, power-down and the pin currents.

@@ -20,64 +20,110 @@ the code.
 
 Each end gets a trim path of two graded res_high_po pieces in series, a
 coarse piece chosen from eight and a fine piece chosen from eight, each
-through its own switch:
+through its own transmission gate:
 
-    R2b end (core pin VREF)  ->  coarse piece i  ->  switch  ->  fine piece j  ->  switch  ->  VREF pin
-    R2a end (core pin FB)    ->  coarse piece i  ->  switch  ->  fine piece j  ->  switch  ->  VOUT pin
+    R2b end (core pin VREF)  ->  coarse piece i  ->  gate  ->  fine piece j  ->  gate  ->  VREF pin
+    R2a end (core pin FB)    ->  coarse piece i  ->  gate  ->  fine piece j  ->  gate  ->  VOUT pin
 
 with code = 8·i + j. The pieces are 5.73 µm wide res_high_po. A fine piece is
-1.0 + 2.87·j µm long and a coarse piece 1.0 + 22.96·i µm, so one code adds
-2.87 µm of body, 162 Ω, which is 0.040 % of R2 (399 kΩ). The span is 63 codes,
-2.52 %, or ±1.26 % about mid-scale.
+16.0 + 2.87·j µm long and a coarse piece 16.0 + 22.96·i µm, so one code adds
+2.87 µm of body, 162 Ω, which is 0.040 % of R2 with its path. The span is
+63 codes, 2.5 %, or ±1.25 % about mid-scale.
 
-Every code puts exactly two pieces, two contacted heads and two switches in
+Every code puts exactly two pieces, two contacted heads and two gates in
 each path. The kit gives the body of every res_high_po width the same
 temperature coefficients and leaves the heads without one, so the part of R2
-that changes with the code is pure body, and the head content of the ratio
+that changes with the code is body alone, and the head content of the ratio
 does not change with the code. A coarse step is eight fine steps of the same
-width and sheet, so the carries at codes 7/8, 15/16 and so on hold at every
-process corner and depend on mismatch alone. With 5.73 µm width the longest
-piece (162 µm) has a body mismatch of about 11 Ω, 0.07 LSB.
+width and sheet. The kit's corner term of a piece is not linear in length
+below about 15 µm, so every piece carries 15 µm more than its code needs,
+and the pieces on either side of a carry then move alike at the resistor
+corners.
 
-The paths add about 5.4 kΩ to R2 at mid-scale. The core's ratio is exactly
-20 units to 1, so a fixed series resistor of a twentieth of that, 273 Ω (four
-5.73 µm pieces of 18.1 µm in parallel), sits between each sense pin and the
-core's R1 strings. It carries only the sense current, holds no switch, and
-puts code 32 at a gain of 20.
+The paths add about 7 kΩ to R2 at mid-scale. The core's ratio is exactly
+20 units to 1, so a fixed series resistor of a twentieth of that, 0.35 kΩ
+(four 5.73 µm pieces of 23.5 µm in parallel), sits between each sense pin and
+the core's R1 strings. It carries only the sense current, holds no switch,
+and centres the span on a gain of 20.
 
-2. Switches
------------
-
-Every switch carries the feedback current of its half, up to about 7 µA
-with VSP at VDD and VOUT at VREF. Its on-resistance adds to R2 and is
-trimmed out at 27 °C and 3.3 V. What is left is its change over temperature,
-supply and the output voltage. The switch is a transmission gate of a
-native NMOS (nfet_05v0_nvt, l = 0.9 µm) and a 5 V PMOS, which keeps the
-on-resistance flatter over VOUT from 0.5 V to 2.9 V than a 5 V NMOS would,
-because the native device stays on up to VOUT near VDD. The switches on the
-VREF side are the same gates, so that both halves carry the same
-resistance at VOUT = VREF. The gates are sized so that the two switches of
-a path hold their share of the gain below 0.03 % at the worst corner and
-their change over VOUT below 0.01 % of the gain. An unselected native
-switch has its gate at VSS and its source at 0.5 V or more, and leaks
-picoamperes.
-
-3. Decoder
+2. Circuit
 ----------
+
+The block is ip/recalsense_gaintrim.spice, typed out by
+ip/recalsense_gaintrim.py. Its pins are listed below.
+
+=================  =========  ==================================================
+Pin                Direction  Function
+=================  =========  ==================================================
+GTRIM5..GTRIM0     input      the gain word from the IP's pins
+ENT, ENB           input      enable from the bias cell
+VSP, VSN           analog     the sense pins
+VSPC, VSNC         analog     to the core's R1 strings, through the series resistor
+VREF, REFC         analog     the VREF pin, and R2b's far end in the core
+VOUT, FBC          analog     the VOUT pin, and R2a's far end (the core's FB)
+=================  =========  ==================================================
+
+The devices and the reason for each size are given below.
+
+====================  =============================  =================================================
+Device                Size                           Reason
+====================  =============================  =================================================
+fine piece j          res_high_po 5.73, 16 + 2.87·j  162 Ω of body a code, 0.040 % of the gain
+coarse piece i        res_high_po 5.73, 16 + 22.96·i eight fine steps of the same sheet
+series resistor       4 × res_high_po 5.73, 23.5     a twentieth of the paths at mid-scale
+gate, native NMOS     100/0.9                        on from 0 V to about 2.4 V at VOUT
+gate, PMOS            240/0.5, well on its pin       on above about 1.2 V, no body effect
+pin inverter          1/20 and 2/20 on a gated rail  draws under 0.3 µA at VIL or VIH, none disabled
+decoder               NAND3 2/0.5, inverter 2 and 4  static, two 3-to-8 decoders
+====================  =============================  =================================================
+
+The switches carry the feedback current of their half, up to about 7 µA
+with VSP at VDD and VOUT at VREF. Their on-resistance adds to R2 and is
+trimmed out at 27 °C and 3.3 V. What remains is its change over
+temperature, supply and VOUT. The native NMOS (threshold near 0 V) carries
+the path from 0 V to about 2.4 V at VOUT, and the PMOS above about 1.2 V.
+Each PMOS sits in a well tied to its own pin (VREF or VOUT), which removes
+its body effect, puts its junction capacitance on the pin rather than on the
+path, and keeps an unpowered VDD from being fed from VREF. The VREF side has
+the same gates as the VOUT side, so that both halves carry the same
+resistance at VOUT = VREF.
 
 Each GTRIM pin drives only a long-channel input inverter, which hangs from
 a header and a footer opened by EN, as on the TRIM pins, so that a pin at
 VIL or VIH draws nothing in power-down. Disabled, the inverter's output is
 pulled low and the word reads as code 63. Two 3-to-8 decoders of NAND3
-gates and inverters give the select lines of the coarse and the fine
-switches and their complements. The logic is static CMOS on VDD.
+gates and inverters give the select lines of the coarse and the fine gates
+and their complements.
 
-4. Trim procedure
------------------
+3. Figures
+----------
 
-The tester trims the offset first. It then applies 10 mV and 90 mV across
-the shunt at 1.65 V common mode through a real source, computes the gain
-from the two readings, and searches the gain word by successive
-approximation for the target: 20 by default, or the value that makes the
-module's transconductance right when a known current is forced through the
-shunt.
+The figures below come from ``signoff sim signoff/recalsense.toml gaincode
+gainstep --corner tt`` at the commit that added this note (schematic of the
+gain trim, extracted core). The datasheet gives every corner.
+
+=====================================  ============
+Figure                                 tt
+=====================================  ============
+gain at code 0 / 63 (V/V)              19.75 / 20.25
+step, largest (% of the gain)          0.0400
+DNL, nominal (LSB)                     0.0007
+DNL, 10 mismatch samples (LSB)         0.08 to 0.13
+switch share of R2 (%)                 0.016
+linearity, 0 to 100 mV (% of 2 V)      0.0019
+=====================================  ============
+
+4. Limits of the design
+-----------------------
+
+The span of ±1.25 % leaves about ±0.93 % on one side for a part whose
+network ratio is off by 3σ (0.32 %). Below 0.35 V at VOUT, at 85 °C, the
+unselected native gates of the VOUT side leak, and near 0 V they conduct and
+shorten that side's path by up to 2.5 % of the gain. This is outside the
+output range and recovers without a latch, and the tester reads the gain
+only with VOUT at 0.7 V and above. When the macro is drawn, the VOUT path
+must be joined to the pad by its own (Kelvin) connection, because 0.5 Ω of
+shared metal carrying the load current is 0.006 % of gain.
+
+The design was reviewed by reading before it was built. Its cases and the
+runs that cover them are in doc/design_review.rst, section 8.

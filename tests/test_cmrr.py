@@ -38,7 +38,7 @@ class Part:
         self.cm_gain = cm_gain
         self.gain_ends = gain_ends or {}
         self.gain_code = 32
-        self.steps = {}
+        self.steps = []
         self.conditions = []
         self.supply = None
 
@@ -57,7 +57,7 @@ class Part:
         return self.measure(code)
 
     def sweep(self, code, start, step, shunt):
-        self.steps[self.gain_code] = step
+        self.steps.append((code, self.gain_code, step))
         common = np.arange(start, self.supply + step / 2, step)
         cm_gain = self.cm_gain(code) + self.gain_ends.get(self.gain_code, 0.0)
         return common, 0.5 + 20 * shunt + 20 * cm_gain * (common - start)
@@ -117,7 +117,8 @@ def test_trimmed_takes_the_worse_gain_end(ends, worst):
     assert figures["cmrr_gain_high_db"] == pytest.approx(decibels(110e-6 + ends[63]), abs=1e-6)
     assert figures["cmrr_db"] == pytest.approx(decibels(110e-6 + ends[worst]), abs=1e-6)
     assert part.gain_code == 32
-    assert part.steps == {32: cmrr.SWEEP_STEP, 0: cmrr.END_STEP, 63: cmrr.END_STEP}
+    assert part.steps == [(69, 32, cmrr.SWEEP_STEP), (64, 32, cmrr.END_STEP),
+                          (69, 0, cmrr.END_STEP), (69, 63, cmrr.END_STEP)]
 
 
 def test_span_takes_a_worse_gain_end():

@@ -7,7 +7,7 @@ ground-referred output,
 
     VOUT = 20·(VSP − VSN) + VREF
 
-with a 7-bit offset trim. A single pair of native NMOS devices, whose body
+with a 7-bit offset trim and a 6-bit trim of the gain ratio. A single pair of native NMOS devices, whose body
 effect raises their threshold as the common mode rises, keeps the input stage
 saturated from 0.3 V to VDD, so gain and bandwidth stay put without a
 complementary pair. The supply is 3.0 V to 3.6 V over −40 °C to 85 °C.
@@ -22,21 +22,23 @@ it and says whether it comes from the extracted layout, the schematic or the
 model.
 
 The front end contains a difference network of matched res_high_po units
-around one amplifier, a bias cell and a trim DAC, one hand-written SPICE
+around one amplifier, a bias cell, a trim DAC and a gain trim, one SPICE
 subcircuit each.
 
-| Block   | Subcircuit         | File                          |
-|---------|--------------------|-------------------------------|
-| bias    | recalsense_bias    | ip/recalsense_bias.spice      |
-| ota     | recalsense_ota     | ip/recalsense_ota.spice       |
-| diffnet | recalsense_diffnet | ip/recalsense_diffnet.spice   |
-| trimdac | recalsense_trimdac | ip/recalsense_trimdac.spice   |
-| core    | recalsense_core    | ip/recalsense_core.spice      |
-| top     | recalsense         | ip/recalsense.spice           |
+| Block    | Subcircuit          | File                         |
+|----------|---------------------|------------------------------|
+| bias     | recalsense_bias     | ip/recalsense_bias.spice     |
+| ota      | recalsense_ota      | ip/recalsense_ota.spice      |
+| diffnet  | recalsense_diffnet  | ip/recalsense_diffnet.spice  |
+| trimdac  | recalsense_trimdac  | ip/recalsense_trimdac.spice  |
+| gaintrim | recalsense_gaintrim | ip/recalsense_gaintrim.spice |
+| core     | recalsense_core     | ip/recalsense_core.spice     |
+| top      | recalsense          | ip/recalsense.spice          |
 
-The network's netlist is typed out by ip/recalsense_diffnet.py. The IP has
-no clocked logic. TRIM[6:0] and EN are static CMOS inputs referred to VDD
-and decoded by transistor-level inverters, so the logic checks of the
+The netlists of the network and of the gain trim are typed out by
+ip/recalsense_diffnet.py and ip/recalsense_gaintrim.py. The IP has no
+clocked logic. TRIM[6:0], GTRIM[5:0] and EN are static CMOS inputs referred
+to VDD and decoded by transistor-level inverters and NAND gates, so the logic checks of the
 sign-off (self-checking bench, reset test, OpenROAD flow, logic fault) have
 nothing to judge. model/recalsense.va is the Verilog-A model of the whole
 front end (doc/model.rst).
@@ -171,3 +173,4 @@ and its table of characteristics from the sign-off report:
 | doc/mismatch.rst              | the 300-sample mismatch record                 |
 | doc/pair_characterisation.rst | native input device against source voltage     |
 | doc/trimdac.rst               | the trim DAC block                             |
+| doc/gain_trim.rst             | the gain-ratio trim                            |
