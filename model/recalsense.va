@@ -9,16 +9,19 @@
 `define SOFTPLUS(x, width) ((x) > 40 * (width) ? (x) : (width) * ln(1 + exp((x) / (width))))
 
 module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
-                  trim6, trim5, trim4, trim3, trim2, trim1, trim0);
+                  trim6, trim5, trim4, trim3, trim2, trim1, trim0,
+                  gtrim5, gtrim4, gtrim3, gtrim2, gtrim1, gtrim0);
     inout vdd, vss, vsp, vsn, vref, vout, en;
     inout trim6, trim5, trim4, trim3, trim2, trim1, trim0;
+    inout gtrim5, gtrim4, gtrim3, gtrim2, gtrim1, gtrim0;
     electrical vdd, vss, vsp, vsn, vref, vout, en;
     electrical trim6, trim5, trim4, trim3, trim2, trim1, trim0;
+    electrical gtrim5, gtrim4, gtrim3, gtrim2, gtrim1, gtrim0;
     electrical inp, inn, tap, reftap, stage, noisy;
 
     // ------------------------------------------------------------ network
     (*type="instance"*) parameter real r1          = 20e3     from (0:inf);  // R1a and R1b (Ohm)
-    (*type="instance"*) parameter real ratio       = 20.0     from (0:inf);  // R2 / R1
+    (*type="instance"*) parameter real ratio0      = 19.747   from (0:inf);  // R2 / R1 at gain code 0, 27 C, 3.3 V
     (*type="instance"*) parameter real cr2         = 0.4e-12  from [0:inf);  // each R2's distributed capacitance, lumped at its middle (F)
     (*type="instance"*) parameter real cin         = 0.5e-12  from [0:inf);  // capacitance of INP and INN to VSS (F)
     (*type="instance"*) parameter real cdiff       = 0.3e-12  from [0:inf);  // capacitance from INP to INN, the pair's through its tail (F)
@@ -62,6 +65,20 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
     (*type="instance"*) parameter real step_t2     = 0.0;                    // relative step change per kelvin squared (1/K^2)
     (*type="instance"*) parameter real step_v      = 0.0;                    // relative step change per volt of supply (1/V)
 
+    // ------------------------------------------------------------ gain trim
+    // Each GTRIM bit lengthens R2 by its own share of R2 at code 0, so that
+    // R2 / R1 = ratio0 (1 + sum) at 27 C and 3.3 V. One law in temperature
+    // and supply scales the ratio at every code.
+    (*type="instance"*) parameter real gw0         = 0.0004;                 // GTRIM0 (relative)
+    (*type="instance"*) parameter real gw1         = 0.0008;                 // GTRIM1 (relative)
+    (*type="instance"*) parameter real gw2         = 0.0016;                 // GTRIM2 (relative)
+    (*type="instance"*) parameter real gw3         = 0.0032;                 // GTRIM3 (relative)
+    (*type="instance"*) parameter real gw4         = 0.0064;                 // GTRIM4 (relative)
+    (*type="instance"*) parameter real gw5         = 0.0128;                 // GTRIM5 (relative)
+    (*type="instance"*) parameter real gain_t1     = 0.0;                    // relative gain change per kelvin (1/K)
+    (*type="instance"*) parameter real gain_t2     = 0.0;                    // relative gain change per kelvin squared (1/K^2)
+    (*type="instance"*) parameter real gain_v      = 0.0;                    // relative gain change per volt of supply (1/V)
+
     // ------------------------------------------------------------ noise
     // Input-referred at VSP - VSN, network resistors included:
     // vn^2 (f) = vn_white^2 (1 + (vn_corner / f)^vn_slope)
@@ -70,6 +87,7 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
     (*type="instance"*) parameter real vn_slope    = 1.0      from (0:2];    // flicker exponent
 
     real supply, dt, drift, step_law, code_sum, cm_shift, gain1, enabled, refer;
+    real word, ratio;
     real correction, offset, vin, drive, source, sink, over, under;
 
     analog begin
@@ -91,6 +109,15 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
         offset   = sys + sys_t1 * dt + sys_t2 * dt * dt + sys_v * (supply - 3.3)
                  + vos * (1.0 + vos_tc * drift) + vos_drift * drift
                  + step_law * (correction + trim_cubic * correction * correction * correction);
+
+        // Ratio against gain code
+        word  = (V(gtrim0, vss) > 0.5 * supply ? gw0 : 0.0)
+              + (V(gtrim1, vss) > 0.5 * supply ? gw1 : 0.0)
+              + (V(gtrim2, vss) > 0.5 * supply ? gw2 : 0.0)
+              + (V(gtrim3, vss) > 0.5 * supply ? gw3 : 0.0)
+              + (V(gtrim4, vss) > 0.5 * supply ? gw4 : 0.0)
+              + (V(gtrim5, vss) > 0.5 * supply ? gw5 : 0.0);
+        ratio = ratio0 * (1.0 + word) * (1.0 + gain_t1 * dt + gain_t2 * dt * dt + gain_v * (supply - 3.3));
 
         // Difference network
         I(vsp, inp)      <+ V(vsp, inp) / r1;
