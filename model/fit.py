@@ -9,6 +9,8 @@ from scipy.optimize import least_squares
 
 BITS        = 7
 NOMINAL     = 64
+GAIN_BITS   = 6
+GAIN_CODE   = 32
 TRIM_TEMP   = 27.0
 TRIM_VDD    = 3.3
 CENTRE      = 1.65
@@ -245,6 +247,149 @@ def dnl_lsb(weights):
     codes = np.arange(1 << BITS)
     levels = np.array([sum(weights[bit] for bit in range(BITS) if code >> bit & 1) for code in codes])
     return float(np.max(np.abs(np.diff(levels) / step - 1.0)))
+
+
+# ---------------------------------------------------------------- gain word
+
+def word_sum(weights, code):
+    return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+
+
+def gain_word(codes, resistances):
+    """Each GTRIM bit's relative weight from R2 with its trim path at every code.
+
+    resistances[i] is R2 and its path at codes[i], and every code from 0 to
+    63 must be there once. The weights are the single-bit codes against code
+    0, step_ohms is the mean step, and word_error_lsb is the worst code's
+    departure from the sum of its bits, in mean steps.
+    """
+    codes = _finite("gain codes", codes).astype(float)
+    resistances = _finite("path resistances", resistances).astype(float)
+    count = 1 << GAIN_BITS
+    if codes.shape != resistances.shape or sorted(codes.tolist()) != list(range(count)):
+        raise FitError(f"the gain word needs every code from 0 to {count - 1} once, with a resistance each")
+    if np.any(resistances <= 0):
+        raise FitError("a path resistance is not positive")
+    by_code = resistances[np.argsort(codes)]
+    base = by_code[0]
+    weights = [by_code[1 << bit] / base - 1 for bit in range(GAIN_BITS)]
+    if not all(weight > 0 for weight in weights):
+        raise FitError("a gain bit's weight is not positive, so R2 does not grow with the code")
+    step = (by_code[-1] - base) / (count - 1)
+    predicted = np.array([base * (1 + word_sum(weights, code)) for code in range(count)])
+    word = {f"gw{bit}": weight for bit, weight in enumerate(weights)}
+    word["step_ohms"] = float(step)
+    word["word_error_lsb"] = float(np.max(np.abs(by_code - predicted)) / step)
+    return word
+
+
+def span_drift(at_trim, *others):
+    """Largest change of the gain at the top code against code 0, from the trim point to the others.
+
+    Each argument is (codes, resistances) of R2 with its path, codes 0 and
+    63 among them. The result is relative to the gain.
+    """
+    top = (1 << GAIN_BITS) - 1
+
+    def span(codes, resistances):
+        codes = _finite("gain codes", codes).astype(float)
+        resistances = _finite("path resistances", resistances).astype(float)
+        if codes.shape != resistances.shape or np.any(resistances <= 0):
+            raise FitError("path resistances must be positive, one for each code")
+        ends = []
+        for code in (0, top):
+            found = np.flatnonzero(codes == code)
+            if found.size != 1:
+                raise FitError(f"code {code} is not read once")
+            ends.append(resistances[found[0]])
+        return ends[1] / ends[0]
+
+    if not others:
+        raise FitError("no read point to compare with the trim point")
+    reference = span(*at_trim)
+    return max(abs(span(*other) / reference - 1) for other in others)
+
+
+def gain_law(gains, weights, code=GAIN_CODE):
+    """ratio0 and the gain's laws in temperature and supply from gains at one code.
+
+    gains maps (temperature, supply) to the gain in V/V at code, at 27 C and
+    3.3 V, at -40 C and 85 C (3.3 V), and at 3.0 V and 3.6 V (27 C). The
+    law is quadratic in temperature and linear in supply, relative to the
+    gain at 27 C and 3.3 V.
+    """
+    def gain(point):
+        try:
+            value = gains[point]
+        except KeyError:
+            raise FitError(f"no gain at {point[0]:g} C, {point[1]:g} V") from None
+        if isinstance(value, bool) or value is None or not math.isfinite(value) or value <= 0:
+            raise FitError(f"gain {value!r} at {point[0]:g} C, {point[1]:g} V is not a positive number")
+        return float(value)
+
+    if len(weights) != GAIN_BITS or not all(math.isfinite(weight) and weight > 0 for weight in weights):
+        raise FitError(f"the gain word needs {GAIN_BITS} positive weights")
+    if not 0 <= code < 1 << GAIN_BITS:
+        raise FitError(f"gain code {code} is out of range")
+    centre = gain((TRIM_TEMP, TRIM_VDD))
+    temps = np.array(TEMPERATURES) - TRIM_TEMP
+    relative = [gain((TEMPERATURES[0], TRIM_VDD)) / centre, 1.0, gain((TEMPERATURES[2], TRIM_VDD)) / centre]
+    gain_t2, gain_t1, _ = np.polyfit(temps, relative, 2)
+    gain_v = (gain((TRIM_TEMP, SUPPLIES[2])) - gain((TRIM_TEMP, SUPPLIES[0]))) / centre \
+        / (SUPPLIES[2] - SUPPLIES[0])
+    return {"ratio0": centre / (1 + word_sum(weights, code)),
+            "gain_t1": float(gain_t1), "gain_t2": float(gain_t2), "gain_v": float(gain_v)}
+
+
+# ---------------------------------------------------------------- resistor mismatch
+
+# res_high_po as the kit's combined models draw it (continuous/models_resistors.spice
+# and models_global.spice): a body of leff / weff squares whose sheet has the
+# relative spread BODY_MATCH / sqrt(w l), in series with one head of 1 / (weff
+# + HEAD_WIDEN) squares whose sheet has the spread HEAD_MATCH / sqrt(w), w and l
+# in um as drawn.
+BODY_SHEET  = 325.0         # Ohm per square, nominal
+HEAD_SHEET  = 345.8312      # Ohm per square, nominal
+BODY_MATCH  = 2.06e-2       # um
+HEAD_MATCH  = 6.3e-2        # um^0.5
+WIDTH_TRIM  = -0.001        # um, weff - w
+LENGTH_ADD  = 0.247         # um, leff - l
+HEAD_WIDEN  = 0.1558        # um
+
+
+def resistor(width, length):
+    """Nominal resistance and mismatch variance of one res_high_po device, in Ohm and Ohm^2."""
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+               for value in (width, length)):
+        raise FitError(f"a resistor of {width!r} by {length!r} um is not drawable")
+    effective = width + WIDTH_TRIM
+    body = BODY_SHEET * (length + LENGTH_ADD) / effective
+    head = HEAD_SHEET / (effective + HEAD_WIDEN)
+    variance = (body * BODY_MATCH) ** 2 / (width * length) + (head * HEAD_MATCH) ** 2 / width
+    return body + head, variance
+
+
+def series(*parts):
+    """Independent (resistance, variance) parts in series."""
+    if not parts:
+        raise FitError("a series chain needs a part")
+    return sum(part[0] for part in parts), sum(part[1] for part in parts)
+
+
+def parallel(*parts):
+    """Independent (resistance, variance) parts in parallel, to first order."""
+    if not parts:
+        raise FitError("a parallel group needs a part")
+    total = 1.0 / sum(1.0 / part[0] for part in parts)
+    return total, sum((total / part[0]) ** 4 * part[1] for part in parts)
+
+
+def ratio_sigma(top, bottom):
+    """Relative spread of top / bottom, each a (resistance, variance) of independent devices."""
+    for name, (value, variance) in (("top", top), ("bottom", bottom)):
+        if not (math.isfinite(value) and value > 0 and math.isfinite(variance) and variance >= 0):
+            raise FitError(f"the {name} of the ratio, {value!r} Ohm with variance {variance!r}, is not a resistance")
+    return math.sqrt(top[1] / top[0] ** 2 + bottom[1] / bottom[0] ** 2)
 
 
 # ---------------------------------------------------------------- noise
