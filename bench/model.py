@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import importlib.util
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,8 +23,9 @@ from recalsense.measure import MeasureError                           # noqa: E4
 from recalsense.session import Session, SessionError                  # noqa: E402
 from recalsense.tester import (LEVELS, TRIM_TEMP, TRIM_VDD, BenchError,  # noqa: E402
                                Tester, deck_text, open_session, run_batch, setup)
-from recalsense.trim import (BITS, GAIN, GAIN_BITS, GAIN_NOMINAL_CODE, NOMINAL_CODE,  # noqa: E402
-                             TrimError, TrimReject, input_offset, successive_approximation)
+from recalsense.trim import (BITS, GAIN, GAIN_BITS, GAIN_LIMIT, GAIN_NOMINAL_CODE,  # noqa: E402
+                             HIGH_INPUT, LOW_INPUT, NOMINAL_CODE, TrimError, TrimReject,
+                             input_offset, shunt_search, successive_approximation, transimpedance)
 
 OSDI  = ROOT / "build" / "model" / "recalsense.osdi"
 DRAWS = ROOT / "model" / "draws.toml"
@@ -48,9 +51,36 @@ NOISE_SEED  = 4104
 NOISE_LOW   = 10.0
 NOISE_HIGH  = 500.0
 
+# Gain trim of the module: a shunt of 1 Ohm nominal within 1 %, 10 mA and
+# 90 mA forced through it, and the gain word set so that the transimpedance
+# is 20 times the nominal shunt.
+GAIN_DRAW_SEED  = 2718
+GAIN_NOISE_SEED = 4105
+SHUNT_OHMS      = 1.0
+SHUNT_TOLERANCE = 0.01
+FORCED          = (LOW_INPUT / SHUNT_OHMS, HIGH_INPUT / SHUNT_OHMS)
+PATH_CURRENT    = 7e-6
+
+# Offset and gain points of the tester runs on the transistors
+TESTER_POINTS = ((TRIM_TEMP, TRIM_VDD), (-40.0, TRIM_VDD), (85.0, TRIM_VDD), (TRIM_TEMP, 3.0), (TRIM_TEMP, 3.6))
+
 LOAD_R = 10e3
 LOAD_C = 20e-12
 SHUNT  = 0.05
+
+
+def generator(name):
+    """One of the netlist generators in ip/, for its dimensions."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "ip" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# Network and gain-trim dimensions, as ip/ types them out
+DIFFNET   = generator("recalsense_diffnet")
+GAINTRIM  = generator("recalsense_gaintrim")
+RX_PIECES = 4
 
 
 # ---------------------------------------------------------------- decks
@@ -164,6 +194,59 @@ def front_deck(title, includes, vdd):
     return "\n".join(lines) + "\n"
 
 
+def word_deck(run):
+    """R2 and its gain-trim path against every gain code, the block alone.
+
+    Each path carries PATH_CURRENT, the most feedback current of its half,
+    through an R2 of the network's own units, the VREF side ending on 0.5 V
+    and the VOUT side on 1.5 V. Every code is swept at the trim point, and
+    the end codes at the read points.
+    """
+    model, length = DIFFNET.UNIT.split(" l=")
+    lines = ["* recalsense model fit, gain word",
+             *[f'.include "{path}"' for path in (run.header, run.netlist, *run.levels)], "",
+             f"VDD  vdd  0 dc {TRIM_VDD}",
+             f"VENT ent  0 dc {TRIM_VDD}",
+             "VENB enb  0 dc 0",
+             "VREF ref  0 dc 0.5",
+             "VOUT out  0 dc 1.5",
+             f"IP   0    r2p {PATH_CURRENT:g}",
+             f"IN   0    r2n {PATH_CURRENT:g}",
+             "VSP  sp   0 dc 1.65",
+             "VSN  sn   0 dc 1.65",
+             "RSPC spc  0 1meg",
+             "RSNC snc  0 1meg",
+             "VCODE code 0 dc 0"]
+
+    # Pattern source: each pin at the supply or 0 V by its bit, through 1 kOhm
+    for bit in reversed(range(GAIN_BITS)):
+        weight, carry = 1 << bit, 2 << bit
+        lines += [f"BG{bit} g{bit}0 0 V = v(vdd) * (floor((v(code) + 0.5) / {weight}) "
+                  f"- 2 * floor((v(code) + 0.5) / {carry}))",
+                  f"RG{bit} g{bit}0 g{bit} 1k"]
+    lines += ["",
+              "XR2P r2p refc 0 recalsense_r2",
+              "XR2N r2n fbc  0 recalsense_r2",
+              "XGAIN vdd 0 ent enb g5 g4 g3 g2 g1 g0 sp sn spc snc ref refc out fbc recalsense_gaintrim",
+              "XWGT  0 spc snc refc fbc recalsense_wireload_gaintrim", "",
+              ".subckt recalsense_r2 top bottom vss"]
+    nodes = ["top", *[f"n{index:02d}" for index in range(1, DIFFNET.SERIES)], "bottom"]
+    for index in range(DIFFNET.SERIES):
+        lines.append(f"XU{index + 1:02d} {nodes[index]} {nodes[index + 1]} vss {model} l={length}")
+    lines += [".ends recalsense_r2", "", ".control", "set wr_singlescale", "set wr_vecnames"]
+    top = (1 << GAIN_BITS) - 1
+    for index, (celsius, volts) in enumerate(TESTER_POINTS[:1] + READ_POINTS, 1):
+        lines += [f"option temp = {celsius:g}",
+                  f"alter VDD dc = {volts:g}",
+                  f"alter VENT dc = {volts:g}",
+                  f"dc VCODE 0 {top} {1 if index == 1 else top}",
+                  f"let rp = (v(r2p) - v(ref)) / {PATH_CURRENT:g}",
+                  f"let rn = (v(r2n) - v(out)) / {PATH_CURRENT:g}",
+                  f"wrdata word_{index}.dat rp rn"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def model_files(folder, parameters):
     """The model card and a recalsense cell that holds one instance of it."""
     card = folder / "model_card.spice"
@@ -173,7 +256,8 @@ def model_files(folder, parameters):
     cell.write_text("* recalsense front end as its Verilog-A model\n"
                     ".subckt recalsense VDD VSS VSP VSN VREF VOUT EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0\n"
                     "+ GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0\n"
-                    "ndut VDD VSS VSP VSN VREF VOUT EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 recalsense_va\n"
+                    "ndut VDD VSS VSP VSN VREF VOUT EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0\n"
+                    "+ GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 recalsense_va\n"
                     f"{values}\n.ends recalsense\n")
     return card, cell
 
@@ -224,19 +308,83 @@ def amplifier_runs(run, log):
     return parameters, worst
 
 
-def dac_runs(run, log):
-    """Input-referred offsets against code at the trim point and the read points' extremes."""
+def word_runs(run, log):
+    """The gain word's bit weights at the trim point, and its drift at the read points."""
+    folder = run.folder / "word"
+    folder.mkdir(exist_ok=True)
+    deck = folder / "word.sp"
+    deck.write_text(word_deck(run))
+    run_batch(folder, deck, "word.log")
+    tables = [measure.read_table(folder / f"word_{index}.dat", ("v-sweep", "rp", "rn"))
+              for index in range(1, len(READ_POINTS) + 2)]
+    paths = [(table["v-sweep"], (table["rp"] + table["rn"]) / 2) for table in tables]
+    word = fit.gain_word(*paths[0])
+    weights = [word[f"gw{bit}"] for bit in range(GAIN_BITS)]
+    drift = fit.span_drift(*paths)
+    print("model: gain word " + "  ".join(f"{value * 100:.5f}" for value in weights)
+          + f" %  departure {word['word_error_lsb']:.4f} LSB  drift at the read points {drift * 100:.5f} %",
+          file=log)
+    return word, drift
+
+
+def tester_runs(run, log):
+    """Offsets against code, and gains at mid-scale, at the trim point and on the axes to the read points.
+
+    At the trim point the gain is also read at code 0, which checks the gain
+    word of the block run against the whole part.
+    """
     middle = [NOMINAL_CODE + (1 << bit) for bit in range(BITS - 1)]
-    codes = {(TRIM_TEMP, TRIM_VDD): [0, NOMINAL_CODE - 1, NOMINAL_CODE, *middle, 127]}
-    for point in ((-40.0, TRIM_VDD), (85.0, TRIM_VDD), (TRIM_TEMP, 3.0), (TRIM_TEMP, 3.6)):
+    codes = {TESTER_POINTS[0]: [0, NOMINAL_CODE - 1, NOMINAL_CODE, *middle, 127]}
+    for point in TESTER_POINTS[1:]:
         codes[point] = [0, NOMINAL_CODE, 127]
-    readings = {}
-    with open_session(run, "dac", "recalsense model fit, offset against code", log) as session:
+    readings, gains = {}, {}
+    with open_session(run, "dac", "recalsense model fit, offset against code and gain", log, shunt=True) as session:
         tester = Tester(session, log, "dac")
         for point, point_codes in codes.items():
             tester.condition(*point)
             readings[point] = {code: input_offset(tester.measure(code)) for code in point_codes}
-    return fit.trim_law(readings)
+            tester.apply(NOMINAL_CODE)
+            if point == TESTER_POINTS[0]:
+                bottom = tester.gain(0)
+            gains[point] = tester.gain(GAIN_NOMINAL_CODE)
+    return fit.trim_law(readings), gains, bottom
+
+
+def ratio_spread():
+    """Relative spread of R2a / R1b from the kit's res_high_po mismatch.
+
+    R2a carries its trim path at mid-scale and R1b the series resistor, as
+    the netlist generators in ip/ draw them. The tester's shunt readings hold
+    VSP, so the gain it reads is R2a / R1b alone.
+    """
+    model, length = DIFFNET.UNIT.split(" l=")
+    unit = fit.resistor(kit_width(model), float(length))
+    width = kit_width(GAINTRIM.PIECE)
+    coarse, fine = GAIN_NOMINAL_CODE >> 3, GAIN_NOMINAL_CODE & 7
+    top = fit.series(*[unit] * DIFFNET.SERIES,
+                     fit.resistor(width, GAINTRIM.BASE + GAINTRIM.COARSE * coarse),
+                     fit.resistor(width, GAINTRIM.BASE + GAINTRIM.FINE * fine))
+    string = fit.series(*[unit] * DIFFNET.LENGTH)
+    bottom = fit.series(fit.parallel(*[string] * DIFFNET.STRINGS),
+                        fit.parallel(*[fit.resistor(width, GAINTRIM.SERIES)] * RX_PIECES))
+    return fit.ratio_sigma(top, bottom)
+
+
+def piece_spread(step_ohms):
+    """Mismatch of the longest gain-trim piece, one sigma, in steps of the word."""
+    longest = GAINTRIM.BASE + GAINTRIM.COARSE * ((1 << GAIN_BITS // 2) - 1)
+    ohms, variance = fit.resistor(kit_width(GAINTRIM.PIECE), longest)
+    if not (isinstance(step_ohms, float) and math.isfinite(step_ohms) and step_ohms > 0):
+        raise BenchError(f"gain step {step_ohms!r} Ohm is not a resistance")
+    return math.sqrt(variance) / step_ohms
+
+
+def kit_width(model):
+    """Drawn width in um from a res_high_po model name, e.g. 1.41 from ..._1p41."""
+    match = re.fullmatch(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)", model.strip())
+    if not match:
+        raise BenchError(f"{model!r} is not a res_high_po model of fixed width")
+    return float(f"{match[1]}.{match[2]}")
 
 
 def front_figures(folder, log, label):
@@ -310,6 +458,36 @@ def offset_draws(parameters, spreads, count=DRAW_COUNT, seed=DRAW_SEED):
     return draws
 
 
+def gain_draws(sigma, count=DRAW_COUNT, seed=GAIN_DRAW_SEED, tolerance=SHUNT_TOLERANCE):
+    """Per-draw relative errors of the ratio (normal, sigma) and of the shunt (uniform within tolerance)."""
+    for name, value in (("ratio spread", sigma), ("shunt tolerance", tolerance)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value < 0:
+            raise BenchError(f"{name} {value!r} is not a finite spread")
+    generator = np.random.default_rng(seed)
+    return [{"ratio": sigma * generator.standard_normal(),
+             "shunt": tolerance * generator.uniform(-1.0, 1.0)} for _ in range(count)]
+
+
+def combined_yield_pct(worst_offsets, worst_gains, rejects, offset_limit, gain_limit):
+    """Share of draws within both limits, in percent, each reject counting as a failed draw.
+
+    worst_offsets and worst_gains hold the accepted draws' worst |offset| and
+    worst |relative transimpedance error|, in the same order.
+    """
+    offsets = np.asarray(worst_offsets, float)
+    gains = np.asarray(worst_gains, float)
+    if offsets.shape != gains.shape or offsets.ndim != 1:
+        raise BenchError(f"{offsets.size} offsets against {gains.size} gain errors")
+    if isinstance(rejects, bool) or not isinstance(rejects, int) or rejects < 0:
+        raise BenchError(f"the reject count {rejects!r} is not a count")
+    values = np.concatenate([offsets, gains])
+    if offsets.size + rejects == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise BenchError("the trimmed offsets or gain errors are missing, not finite or signed")
+    passed = np.count_nonzero((offsets <= offset_limit) & (gains <= gain_limit))
+    return 100.0 * float(passed) / (offsets.size + rejects)
+
+
 def yield_pct(worst_offsets, rejects, limit):
     """Share of draws whose worst trimmed offset magnitude is within limit, in percent.
 
@@ -343,13 +521,57 @@ def tester_noise(parameters, low=NOISE_LOW, high=NOISE_HIGH):
     return GAIN * math.sqrt(np.trapezoid(power, frequency))
 
 
-def trim_draws(card, cell, parameters, spreads, log):
+def forced(tester, code, shunt_error, label, noise=None):
+    """The forced currents and VOUT at each, across a shunt off its nominal by shunt_error.
+
+    noise, if given, returns one reading's tester noise. The shunt source is
+    set back to zero afterwards, so that measure() sees shorted inputs again.
+    """
+    tester.apply_gain(code)
+    readings = []
+    try:
+        for current in FORCED:
+            tester.session.alter("vshunt", current * SHUNT_OHMS * (1 + shunt_error))
+            tester.session.op()
+            readings.append(tester.session.value("v(vout)") + (noise() if noise else 0.0))
+    finally:
+        tester.session.alter("vshunt", 0.0)
+    print(f"{label}: gain code {code:2d}  vout {readings[0]:.6f} V, {readings[1]:.6f} V", file=tester.log)
+    return FORCED, tuple(readings)
+
+
+def calibrate_ratio(folder, parameters, gain, log, tolerance=1e-7):
+    """ratio0 that gives the model the transistors' gain at mid-scale, through its own loop gain."""
+    card, cell = model_files(folder, parameters)
+    deck = folder / "calibrate.sp"
+    deck.write_text(deck_text("recalsense model, gain at mid-scale", card, cell, (), shunt=True))
+    ratio = parameters["ratio0"]
+    with open(folder / "calibrate.log", "w") as trace, Session(deck, (f"osdi {OSDI}",)) as session:
+        tester = Tester(session, trace, "calibrate")
+        tester.condition(TRIM_TEMP, TRIM_VDD)
+        tester.apply(NOMINAL_CODE)
+        for _ in range(4):
+            session.command(f"alter n.xdut.ndut ratio0 = {ratio:.12g}")
+            found = tester.gain(GAIN_NOMINAL_CODE)
+            if abs(found / gain - 1) < tolerance:
+                break
+            ratio *= gain / found
+        else:
+            raise BenchError(f"the model's gain {found:.6f} does not settle on {gain:.6f}")
+    print(f"model: ratio0 {parameters['ratio0']:.6f} from the gain, {ratio:.6f} through the model's loop",
+          file=log)
+    return ratio
+
+
+def trim_draws(card, cell, parameters, spreads, ratio_sigma, log):
     folder = card.parent
     deck = folder / "trim.sp"
-    deck.write_text(deck_text("recalsense trim yield on the Verilog-A model", card, cell, ()))
+    deck.write_text(deck_text("recalsense trim yield on the Verilog-A model", card, cell, (), shunt=True))
     noise = tester_noise(parameters)
     generator = np.random.default_rng(NOISE_SEED)
+    gain_generator = np.random.default_rng(GAIN_NOISE_SEED)
     worst, rejects = [], 0
+    both = {"offsets": [], "gains": [], "offset_rejects": 0, "gain_rejects": 0}
     with open(folder / "trim.log", "w") as trace, Session(deck, (f"osdi {OSDI}",)) as session:
         tester = Tester(session, trace, "draw")
 
@@ -359,6 +581,9 @@ def trim_draws(card, cell, parameters, spreads, log):
         def noisy_check(code):
             return tester.check(code) + noise * generator.standard_normal()
 
+        def reading_noise():
+            return noise * gain_generator.standard_normal()
+
         # Offset against code of the nominal part, for the datasheet
         tester.condition(TRIM_TEMP, TRIM_VDD)
         transfer = [input_offset(tester.measure(code)) for code in range(1 << BITS)]
@@ -366,14 +591,18 @@ def trim_draws(card, cell, parameters, spreads, log):
                    fmt=["%d", "%.9e"], header="code offset", comments=" ")
         session.command("destroy all")
 
-        for number, draw in enumerate(offset_draws(parameters, spreads)):
+        draws = zip(offset_draws(parameters, spreads), gain_draws(ratio_sigma))
+        for number, (draw, part) in enumerate(draws):
             for name, value in draw.items():
                 session.command(f"alter n.xdut.ndut {name} = {value:.12g}")
+            session.command(f"alter n.xdut.ndut ratio0 = {parameters['ratio0'] * (1 + part['ratio']):.12g}")
+            tester.apply_gain(GAIN_NOMINAL_CODE)
             tester.condition(TRIM_TEMP, TRIM_VDD)
             try:
                 result = successive_approximation(noisy, noisy_check)
             except TrimReject as reject:
                 rejects += 1
+                both["offset_rejects"] += 1
                 session.command("destroy all")
                 print(f"draw {number}: vos {draw['vos'] * 1e3:+.4f} mV  rejected, {reject}", file=trace)
                 continue
@@ -384,14 +613,44 @@ def trim_draws(card, cell, parameters, spreads, log):
                 tester.condition(*point)
                 offsets.append(input_offset(tester.measure(result.code)))
             worst.append(max(abs(value) for value in offsets))
+            session.command("destroy all")
+
+            # Gain word on the module, after the offset
+            tester.condition(TRIM_TEMP, TRIM_VDD)
+            tester.apply(result.code)
+            shunt = part["shunt"]
+            try:
+                trimmed = shunt_search(lambda code: forced(tester, code, shunt, "draw", reading_noise),
+                                       SHUNT_OHMS, GAIN,
+                                       lambda code: forced(tester, code, shunt, "check", reading_noise))
+            except TrimReject as reject:
+                both["gain_rejects"] += 1
+                session.command("destroy all")
+                print(f"draw {number}: ratio {part['ratio'] * 100:+.4f} %  shunt {shunt * 100:+.4f} %  "
+                      f"gain rejected, {reject}", file=trace)
+                continue
+
+            offsets, errors = [], []
+            for point in READ_POINTS:
+                tester.condition(*point)
+                offsets.append(input_offset(tester.measure(result.code)))
+                ohms = transimpedance(*forced(tester, trimmed.code, shunt, "read"))
+                errors.append(ohms / (GAIN * SHUNT_OHMS) - 1)
+            both["offsets"].append(max(abs(value) for value in offsets))
+            both["gains"].append(max(abs(value) for value in errors))
 
             # Each op leaves a plot behind, and ngspice slows as they pile up
             session.command("destroy all")
             print(f"draw {number}: vos {draw['vos'] * 1e3:+.4f} mV  code {result.code}  "
-                  f"worst {worst[-1] * 1e3:.4f} mV", file=trace)
+                  f"worst {worst[-1] * 1e3:.4f} mV  ratio {part['ratio'] * 100:+.4f} %  "
+                  f"shunt {shunt * 100:+.4f} %  gain code {trimmed.code}  "
+                  f"worst {both['offsets'][-1] * 1e3:.4f} mV, {both['gains'][-1] * 100:.4f} %", file=trace)
     print(f"model: {len(worst) + rejects} draws, {rejects} rejected, tester noise {noise * 1e6:.2f} uV rms "
           f"at VOUT, worst accepted offset {max(worst, default=math.nan) * 1e3:.4f} mV", file=log)
-    return worst, rejects, noise
+    print(f"model: with the gain word, {both['offset_rejects']} rejected by the offset trim and "
+          f"{both['gain_rejects']} by the gain trim, worst accepted gain error "
+          f"{max(both['gains'], default=math.nan) * 100:.4f} %", file=log)
+    return worst, rejects, noise, both
 
 
 # ---------------------------------------------------------------- main
@@ -403,7 +662,17 @@ def run_all(log):
     spreads = read_draws()
 
     parameters, residual = amplifier_runs(run, log)
-    parameters.update(dac_runs(run, log))
+    core_ratio = parameters.pop("ratio")
+    word, word_drift_value = word_runs(run, log)
+    weights = [word[f"gw{bit}"] for bit in range(GAIN_BITS)]
+    parameters.update({f"gw{bit}": weight for bit, weight in enumerate(weights)})
+    law, gains, bottom = tester_runs(run, log)
+    parameters.update(law)
+    parameters.update(fit.gain_law(gains, weights))
+    mid_scale = gains[TESTER_POINTS[0]]
+    predicted_bottom = mid_scale / (1 + fit.word_sum(weights, GAIN_NOMINAL_CODE))
+    sigma = ratio_spread()
+    piece = piece_spread(word["step_ohms"])
     transistor = transistor_front(run, log)
     bandwidths, t_1k, t_100k, spectra, supply = transistor
     worst_noise = int(np.argmax(t_100k))
@@ -414,9 +683,16 @@ def run_all(log):
     # The drift law, which the nominal part of the front-end runs does not feel
     parameters.update(drift_curve=spreads["drift_curve"], vos_tc=spreads["vos_tc"])
 
+    # The ratio through the model's own loop gain, as the transistors read it at mid-scale
+    folder = run.folder / "model"
+    folder.mkdir(exist_ok=True)
+    from_gain = parameters["ratio0"]
+    parameters["ratio0"] = calibrate_ratio(folder, parameters, mid_scale, log)
+
     m_bandwidths, m_1k, m_100k, _, card, cell = model_front(run, parameters, log)
     errors = [abs(model / transistor - 1) * 100 for model, transistor in zip(m_bandwidths, bandwidths)]
-    worst, rejects, noise = trim_draws(card, cell, parameters, spreads, log)
+    worst, rejects, noise, both = trim_draws(card, cell, parameters, spreads, sigma, log)
+    gain_rejects = both["offset_rejects"] + both["gain_rejects"]
 
     figures = {
         "bw_error_pct": max(errors),
@@ -428,6 +704,11 @@ def run_all(log):
         "trim_p999_mv": percentile_999(worst) * 1e3,
         "trim_worst_mv": max(worst) * 1e3,
         "trim_noise_uv": noise * 1e6,
+        "gain_trim_yield_pct": combined_yield_pct(both["offsets"], both["gains"], gain_rejects, LIMIT, GAIN_LIMIT),
+        "gain_trim_rejects": gain_rejects,
+        "gain_error_p999_pct": percentile_999(both["gains"]) * 100,
+        "gain_error_worst_pct": max(both["gains"]) * 100,
+        "gain_offset_worst_mv": max(both["offsets"]) * 1e3,
         "vn_1k_model_nv": m_1k[worst_noise] * 1e9,
         "vn_1k_transistor_nv": t_1k[worst_noise] * 1e9,
         "vn_100k_model_nv": m_100k[worst_noise] * 1e9,
@@ -437,7 +718,20 @@ def run_all(log):
         "gm1_slope_pct_per_v": parameters["gm1_slope"] * 100,
         "gm2_ms": parameters["gm2"] * 1e3,
         "ro1_mohm": parameters["ro1"] / 1e6,
-        "ratio": parameters["ratio"],
+        "ratio": core_ratio,
+        "ratio0": parameters["ratio0"],
+        "ratio0_loop_pct": (parameters["ratio0"] / from_gain - 1) * 100,
+        "ratio_sigma_pct": sigma * 100,
+        "gain_mid_scale": mid_scale,
+        "gain_step_pct": parameters["gw0"] * 100,
+        "gain_span_pct": fit.word_sum(weights, (1 << GAIN_BITS) - 1) * 100,
+        "gain_word_error_lsb": word["word_error_lsb"],
+        "gain_word_drift_pct": word_drift_value * 100,
+        "gain_piece_sigma_lsb": piece,
+        "gain_word_check_pct": (predicted_bottom / bottom - 1) * 100,
+        "gain_t1_ppm_per_k": parameters["gain_t1"] * 1e6,
+        "gain_t2_ppm_per_k2": parameters["gain_t2"] * 1e6,
+        "gain_v_ppm_per_v": parameters["gain_v"] * 1e6,
         "r1_kohm": parameters["r1"] / 1e3,
         "cr2_pf": parameters["cr2"] * 1e12,
         "cin_pf": parameters["cin"] * 1e12,
