@@ -10,14 +10,16 @@ for ngspice's OSDI interface (``make model``, build/model/recalsense.osdi),
 and it is loaded with ``osdi build/model/recalsense.osdi`` in .spiceinit
 and a card ``.model NAME recalsense``. Every parameter is an instance
 parameter, so a bench can change one part's offset with ``alter``. It is
-continuous-time only. The trim and enable pins are read against VDD/2.
+continuous-time only. The trim, gain-trim and enable pins are read against
+VDD/2.
 
 The model holds the following parts.
 
 - Difference network. R1a and R1b are r1, R2a and R2b are ratio·r1, each R2
   split into two halves around a capacitance cr2 to VSS for its distributed
   capacitance. INP and INN have cin to VSS and cdiff between them, the
-  pair's gate capacitance through its tail.
+  pair's gate capacitance through its tail. The ratio follows the gain word
+  (section 4).
 - Amplifier. Two inverting stages with Miller compensation cc. The first
   has the transconductance gm1·(1 + gm1_slope·x + gm1_curve·x²), with x
   the core common mode less 1.65 V, and the output resistance ro1. The
@@ -83,6 +85,13 @@ and the bias and DAC from their schematics. The fit code is model/fit.py.
    * - idd
      - supply current less load current at code 64, 1.65 V
      - direct
+   * - gw0 to gw5
+     - R2 with its gain-trim path at every gain code, the block alone
+     - single-bit codes against code 0
+   * - ratio0, gain_t1, gain_t2, gain_v
+     - gain of the front end at gain code 32 at the offset fit's five points
+     - quadratic in temperature, linear in supply, ratio0 through the
+       model's own loop gain
 
 The bench then runs the model and the transistors under the same sources
 (1 Ω at each sense pin, 10 Ω at VREF, 1 kΩ at EN and TRIM6..TRIM0) and
@@ -158,3 +167,80 @@ vos_tc             −8.2e-5 /K         slope of the drift on vos
 step, sigma        2.33 %             full scale / 127
 bits, sigma        1.19 % to 0.17 %   bit 0 to bit 6, against its share
 =================  =================  ==================================
+
+
+4. Gain word
+------------
+
+The six GTRIM pins set the ratio of the difference network:
+
+    ratio = ratio0·(1 + g)·(1 + gain_t1·ΔT + gain_t2·ΔT² + gain_v·(VDD − 3.3))
+
+with g the sum of the relative weights gw0 to gw5 of the bits that are
+set. ratio0 is the ratio at code 0, 27 °C and 3.3 V.
+
+The weights come from a run of the gain-trim block alone at 27 °C and
+3.3 V, like bench/gainstep.sp. Each trim path carries 7 µA through an R2 of
+twenty network units, and R2 with its path is read at every code. A weight
+is the relative rise of that resistance from code 0 to the single-bit code,
+averaged over the two paths. The same run reads codes 0 and 63 at the four
+read points, to show how far the word itself moves with temperature and
+supply. The ratio and
+its law come from the gain of the whole front end at code 32, read as the
+tester reads it (10 mV and 90 mV across the shunt at 1.65 V), at the five
+points of the offset fit. ratio0 is then set so that the model, through its
+own fitted loop gain, reads the same gain at code 32. The gain of the whole
+front end at code 0 checks the block's weights.
+
+Both trims run on each of the 1000 draws of section 3. The ratio of a draw
+is off by a normal error whose spread is computed from the kit's
+res_high_po mismatch. The body and head of each device vary as the kit's
+combined models set them, and R2a with its path at mid-scale is taken
+against R1b with its series resistor, because the tester's readings hold
+VSP and so read R2a/R1b. The module's shunt is 1 Ω nominal and uniform
+within ±1 % (seed 2718). After the offset trim the tester forces 10 mA and
+90 mA through the shunt, each VOUT reading with the tester noise of
+section 3 (seed 4105), and recalsense/trim.py's shunt_search sets the word
+so that the transimpedance is 20 times the nominal shunt. The part is then
+read without noise at the four read points. A draw passes when both trims
+accept it and, at all four points, the offset is within 0.5 mV and the
+transimpedance within 0.05 % of 20 Ω.
+
+The figures at tt below are from
+``signoff sim signoff/recalsense.toml model --corner tt`` (model fitted on
+the extracted core, the gain-trim block from its schematic).
+
+=====================  ==========  ==========================================
+Figure                 tt          Meaning
+=====================  ==========  ==========================================
+gain_step_pct          0.0404      gw0, % of the gain
+gain_span_pct          2.548       code 63 against code 0, %
+gain_word_error_lsb    0.00001     worst code off the sum of its bits, LSB
+gain_word_drift_pct    0.0008      span change at the read points, %
+gain_piece_sigma_lsb   0.041       mismatch of the longest trim piece, LSB
+gain_word_check_pct    −0.0004     model against the front end at code 0, %
+gain_mid_scale         19.993      gain of the front end at code 32
+ratio0_loop_pct        0.035       ratio0 raised for the model's loop gain, %
+gain_t1_ppm_per_k      −0.94       gain_t1
+gain_t2_ppm_per_k2     −0.0091     gain_t2
+gain_v_ppm_per_v       5.5         gain_v
+ratio_sigma_pct        0.064       spread of R2a/R1b, one sigma, %
+gain_trim_yield_pct    100         draws within both limits at all points
+gain_trim_rejects      0           draws rejected by either trim
+gain_error_p999_pct    0.0353      99.9th percentile of the worst gain error
+gain_error_worst_pct   0.0354      largest worst gain error
+=====================  ==========  ==========================================
+
+The word's own drift is about a fiftieth of a step, so the model keeps the
+weights fixed and lets the one law carry the temperature and supply. The law
+is fitted on the axes and applied at the crossings without a cross term.
+The draws leave out the mismatch of the trim pieces, which is well under a
+tenth of a step, and the model has one ratio for both halves of the
+network, so the only random part of a draw's gain is its R2a/R1b error.
+
+The same command at ss, ff, ff_lv and ss_cold_lv_rclow gives
+gain_trim_yield_pct of 100 %, 99.9 %, 99.9 % and 100 %, with the worst gain
+error 0.034 %, 0.041 %, 0.041 % and 0.031 %. The one draw lost at ff and at
+ff_lv is rejected by the gain trim, because in the tester noise its check
+reads and its search reading differ by more than half a step.
+
