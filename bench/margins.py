@@ -53,6 +53,9 @@ EXCLUDED = {
     # Below the limit the output-current comparators hold their node at a
     # rail, so the reference is in triode and the clamp and its diode are off.
     "current-limit comparators": ("xcore.xota.xl[pn][rkc]",),
+    # The gain trim holds logic, its EN header and footer, and closed or open
+    # transmission gates in the network's paths.
+    "gain trim": ("xgain.xg*", "xgain.xd*", "xgain.xw*"),
 }
 
 
@@ -138,7 +141,7 @@ def deck_text(header, netlist, levels, vdd):
         f'.include "{netlist}"',
         *[f'.include "{level}"' for level in levels],
         "",
-        "* supply, sense pins, reference, enable and trim code 64",
+        "* supply, sense pins, reference, enable, trim code 64 and gain code 32",
         f"VDD  vdd  0 {vdd}",
         "VSP  sp0  0 1.65",
         "VSN  sn0  0 1.6",
@@ -151,16 +154,22 @@ def deck_text(header, netlist, levels, vdd):
         f"VT6  t60  0 {vdd}",
         *[f"VT{bit}  t{bit}0  0 0" for bit in range(5, -1, -1)],
         *[f"RT{bit}  t{bit}0  t{bit} 1k" for bit in range(6, -1, -1)],
+        f"VGH  gh0  0 {vdd}",
+        "VGL  gl0  0 0",
+        "RG5  gh0  g5 1k",
+        *[f"RG{bit}  gl0  g{bit} 1k" for bit in range(4, -1, -1)],
         "",
         "* blocks",
         "XBIAS vdd 0 en nb pb pc nc ent enb recalsense_bias",
         "XDAC  vdd 0 ent enb ref nb t6 t5 t4 t3 t2 t1 t0 fp fn recalsense_trimdac",
-        "XCORE vdd 0 ent enb sp sn ref out fb nb pb pc nc fp fn recalsense_core",
+        "XGAIN vdd 0 ent enb g5 g4 g3 g2 g1 g0 sp sn spc snc ref refc fbo fb recalsense_gaintrim",
+        "XCORE vdd 0 ent enb spc snc refc out fb nb pb pc nc fp fn recalsense_core",
         "XWIRE 0 nb pb pc nc ent enb recalsense_wireload_bias",
+        "XWGT  0 spc snc refc fb recalsense_wireload_gaintrim",
         "",
         "* The network closes the loop at DC through LFB, as in ota_ac.",
-        "LFB  out  fb 1e9",
-        "CFB  fb   0  1",
+        "LFB  out  fbo 1e9",
+        "CFB  fbo  0  1",
         "",
         "* load",
         "RL out 0 10k",
