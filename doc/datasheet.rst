@@ -282,6 +282,42 @@ gain, about 0.1 mV at VOUT. A code change settles within 10 µs. Below
 the gain is read only at the two inputs above, where VOUT is 0.7 V and
 2.3 V.
 
+5.3 Gain trim figures
+
+The table below gives the gain trim at each CI corner and at the three
+crossings of doc/crossings.rst. The gains at codes 0 and 63 are read on the
+whole front end at 90 mV across the shunt at 1.65 V (bench gaincode), the
+step and DNL on the gain trim with twenty network units in each half, 7 µA
+in each path (bench gainstep, DNL the worst of 10 fixed-seed mismatch
+samples), and the linearity over 0 to 100 mV at codes 0 and 63 and shunt common modes
+0.3 V, 1.65 V and VDD, in percent of the 2 V output span (``signoff sim
+signoff/recalsense.toml gaincode gainstep --corner <corner>`` at 3034f4e for
+tt and 5f51263 for the other CI corners, ``signoff sim
+signoff/crossings/recalsense_crossings.toml gaincode gainstep`` at 4427eb5
+for the crossings, extracted core, gain trim from schematic).
+
+================  ============  =============  =========  ========  =========  ============  =============
+Corner            Code 0 (V/V)  Code 63 (V/V)  Reach (%)  Step (%)  DNL (LSB)  Switches (%)  Linearity (%)
+================  ============  =============  =========  ========  =========  ============  =============
+tt                19.748        20.252         1.26       0.0400    0.135      0.016         0.0019
+ss                19.747        20.254         1.27       0.0402    0.135      0.015         0.0021
+ff                19.746        20.247         1.24       0.0397    0.135      0.021         0.0014
+ff_lv             19.745        20.247         1.23       0.0397    0.135      0.024         0.0022
+ss_cold_lv_rclow  19.748        20.255         1.26       0.0402    0.136      0.020         0.0024
+ff_hot_lv_rchigh  19.744        20.246         1.23       0.0397    0.134      0.018         0.0015
+ff_cold_hv        19.749        20.251         1.25       0.0397    0.135      0.011         0.0014
+ss_hot_hv         19.746        20.254         1.27       0.0402    0.135      0.019         0.0020
+================  ============  =============  =========  ========  =========  ============  =============
+
+Reach is the smaller distance of the two end codes from 20, the row
+gain_trim_span. Step is the largest step on the nominal part; over the
+mismatch samples it reaches 0.0455 %, within the 0.05 % of gain_trim_step.
+Switches is the largest share of the two selected gates in the drop across
+R2 with its path, either half, at VOUT from 0.5 V to 2.5 V. The network's
+ratio has a spread of 0.064 % one sigma from the kit's mismatch of its
+units (model/fit.py, ratio_sigma), so a part 3σ off keeps a reach of about
+1.04 % on one side.
+
 6. Typical curves
 -----------------
 

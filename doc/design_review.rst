@@ -418,7 +418,7 @@ what was done with each are listed below.
    * - G6
      - The span is ±1.25 %, and a 3σ ratio error of the network (0.32 %) leaves about 0.93 % on one side.
      - minor
-     - Not changed. The span row holds at every corner, and the datasheet gives the reach left for a 3σ part. A seventh bit would halve the step and put the DNL at the mismatch of the pieces.
+     - Not changed. The span row holds at every corner (1.23 % at worst). The ratio's spread computed from the kit's unit mismatch is 0.064 % one sigma, not 0.11 %, so a 3σ part keeps about 1.04 %, which the datasheet gives. A seventh bit would halve the step and put the DNL at the mismatch of the pieces.
      - gaincode (gain_trim_span), datasheet
    * - G7
      - Below about 0.35 V at VOUT, at 85 °C, the unselected native switches leak, and near 0 V they conduct, which shortens the VOUT-side path by up to 2.5 % of the gain.

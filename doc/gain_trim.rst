@@ -65,17 +65,17 @@ VOUT, FBC          analog     the VOUT pin, and R2a's far end (the core's FB)
 
 The devices and the reason for each size are given below.
 
-====================  =============================  =================================================
-Device                Size                           Reason
-====================  =============================  =================================================
-fine piece j          res_high_po 5.73, 16 + 2.87·j  162 Ω of body a code, 0.040 % of the gain
-coarse piece i        res_high_po 5.73, 16 + 22.96·i eight fine steps of the same sheet
-series resistor       4 × res_high_po 5.73, 23.5     a twentieth of the paths at mid-scale
-gate, native NMOS     100/0.9                        on from 0 V to about 2.4 V at VOUT
-gate, PMOS            240/0.5, well on its pin       on above about 1.2 V, no body effect
-pin inverter          1/20 and 2/20 on a gated rail  draws under 0.3 µA at VIL or VIH, none disabled
-decoder               NAND3 2/0.5, inverter 2 and 4  static, two 3-to-8 decoders
-====================  =============================  =================================================
+=================  ==============================  ===============================================
+Device             Size                            Reason
+=================  ==============================  ===============================================
+fine piece j       res_high_po 5.73, 16 + 2.87·j   162 Ω of body a code, 0.040 % of the gain
+coarse piece i     res_high_po 5.73, 16 + 22.96·i  eight fine steps of the same sheet
+series resistor    4 × res_high_po 5.73, 23.5      a twentieth of the paths at mid-scale
+gate, native NMOS  100/0.9                         on from 0 V to about 2.4 V at VOUT
+gate, PMOS         240/0.5, well on its pin        on above about 1.2 V, no body effect
+pin inverter       1/20 and 2/20 on a gated rail   draws under 0.3 µA at VIL or VIH, none disabled
+decoder            NAND3 2/0.5, inverter 2 and 4   static, two 3-to-8 decoders
+=================  ==============================  ===============================================
 
 The switches carry the feedback current of their half, up to about 7 µA
 with VSP at VDD and VOUT at VREF. Their on-resistance adds to R2 and is
@@ -99,8 +99,8 @@ and their complements.
 ----------
 
 The figures below come from ``signoff sim signoff/recalsense.toml gaincode
-gainstep --corner tt`` at the commit that added this note (schematic of the
-gain trim, extracted core). The datasheet gives every corner.
+gainstep --corner tt`` at 3034f4e (gain trim from schematic, extracted
+core). The datasheet gives every corner and crossing.
 
 =====================================  ============
 Figure                                 tt
@@ -108,7 +108,7 @@ Figure                                 tt
 gain at code 0 / 63 (V/V)              19.75 / 20.25
 step, largest (% of the gain)          0.0400
 DNL, nominal (LSB)                     0.0007
-DNL, 10 mismatch samples (LSB)         0.08 to 0.13
+DNL, 10 mismatch samples (LSB)         0.08 to 0.14
 switch share of R2 (%)                 0.016
 linearity, 0 to 100 mV (% of 2 V)      0.0019
 =====================================  ============
@@ -116,8 +116,8 @@ linearity, 0 to 100 mV (% of 2 V)      0.0019
 4. Limits of the design
 -----------------------
 
-The span of ±1.25 % leaves about ±0.93 % on one side for a part whose
-network ratio is off by 3σ (0.32 %). Below 0.35 V at VOUT, at 85 °C, the
+The span of ±1.25 % leaves about 1.04 % on one side for a part whose
+network ratio is off by 3σ (0.19 %, from the kit's mismatch of the units). Below 0.35 V at VOUT, at 85 °C, the
 unselected native gates of the VOUT side leak, and near 0 V they conduct and
 shorten that side's path by up to 2.5 % of the gain. This is outside the
 output range and recovers without a latch, and the tester reads the gain
