@@ -77,21 +77,33 @@ def span(tester, temp, vdd):
 
     below = decibels(rejection(tester, minus))
     above = decibels(rejection(tester, plus))
-    ends = [decibels(rejection(tester, code, gain_code, END_STEP)) for code in (minus, plus) for gain_code in GAIN_ENDS]
     return {
-        "cmrr_db":       min(below, above, *ends),
+        "cmrr_db":       min(below, above),
         "cmrr_minus_db": below,
         "cmrr_plus_db":  above,
-        "cmrr_gain_ends_db": min(ends),
         "code_minus":    minus,
         "code_plus":     plus,
         "step_mv":       (offsets[CODE_MAX] - offsets[0]) / CODE_MAX * 1e3,
     }
 
 
+def span_gain(tester, temp, vdd):
+    """The two span codes of span(), each at both ends of the gain word."""
+    tester.condition(temp, vdd)
+    offsets = {code: input_offset(tester.measure(code)) for code in (0, NOMINAL_CODE, CODE_MAX)}
+    minus, plus = measure.span_codes(offsets, CORRECTION, NOMINAL_CODE, CODE_MAX)
+
+    figures = {}
+    for code, side in ((minus, "minus"), (plus, "plus")):
+        for gain_code, end in zip(GAIN_ENDS, ("low", "high")):
+            figures[f"cmrr_{side}_{end}_db"] = decibels(rejection(tester, code, gain_code, END_STEP))
+    return {"cmrr_db": min(figures.values()), **figures, "code_minus": minus, "code_plus": plus}
+
+
 BENCHES = {
-    "trimmed": ("cmrr", "recalsense trimmed common-mode rejection", trimmed),
-    "span":    ("cmrr_span", "recalsense common-mode rejection over the trim span", span),
+    "trimmed":   ("cmrr", "recalsense trimmed common-mode rejection", trimmed),
+    "span":      ("cmrr_span", "recalsense common-mode rejection over the trim span", span),
+    "span_gain": ("cmrr_span_gain", "recalsense common-mode rejection over the trim span at the gain ends", span_gain),
 }
 
 

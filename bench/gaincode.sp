@@ -85,7 +85,9 @@ foreach pick 0 7
   wrdata gaincode_share$pick gn tn gp tp
 end
 
-* linearity at codes 0 and 63, 0 to 100 mV at three common modes
+* linearity at codes 0 and 63, 0 to 100 mV with VSN at 0.3 V and VSP at
+* VDD. The switches' feedback current is largest at these two ends of the
+* common mode and changes sign near 1.65 V, where their term is least.
 foreach code 0 63
   alter VCODE dc = $code
   alter VSN dc = 0.3
@@ -93,11 +95,6 @@ foreach code 0 63
   let vin = v(sp) - v(sn)
   let vo = v(out)
   wrdata gaincode_low$code vin vo
-  alter VSP dc = $&mid
-  dc VSN 1.65 1.55 -0.02
-  let vin = v(sp) - v(sn)
-  let vo = v(out)
-  wrdata gaincode_mid$code vin vo
   alter VSP dc = $&supply
   let bottom = supply - 0.1
   dc VSN $&supply $&bottom -0.02

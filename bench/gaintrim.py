@@ -49,7 +49,7 @@ def run(levels, log):
 
         # Trimmed reads over temperature and supply
         gains = []
-        for celsius, volts in ((conditions.temp, conditions.vdd), *EXTREMES):
+        for celsius, volts in EXTREMES:
             tester.condition(celsius, volts)
             tester.apply(offset.code)
             gains.append(tester.gain(result.code, f"read {celsius:g} C {volts:g} V"))

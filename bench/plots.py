@@ -43,7 +43,7 @@ SUPPLIES     = (3.0, 3.6)
 SIZE   = (6.4, 4.2)
 DPI    = 100
 STYLES = ("-", "--", ":")
-CORE   = "core extracted with capacitance only, bias and trim DAC from schematic"
+CORE   = "core extracted with capacitance only, bias, trim DAC and gain trim from schematic"
 
 
 # ---------------------------------------------------------------- limits

@@ -565,7 +565,7 @@ def short(place):
 
 GAIN_LOW, GAIN_HIGH = 0, 63
 GAIN_CARRY = (31, 32)
-GAIN_SIDES = ("low", "mid", "top")
+GAIN_SIDES = ("low", "top")
 
 
 def gainstep(place):

@@ -367,8 +367,8 @@ measures 444 µm by 641 µm (0.285 mm²). It holds 304 transistors, 6 of
 them dummies, 80 res_high_po units, 2 of them dummies, and 13 MIM units.
 It passes Magic's and KLayout's DRC and the netgen LVS match
 (``signoff run signoff/core.toml``, SIGNOFF PASS). doc/layout.rst describes
-the floorplan and the matching patterns. The bias cell and the trim DAC
-are not drawn.
+the floorplan and the matching patterns. The bias cell, the trim DAC and
+the gain trim are not drawn.
 
 .. figure:: figures/recalsense_core.png
    :width: 60 %

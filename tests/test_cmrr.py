@@ -121,13 +121,17 @@ def test_trimmed_takes_the_worse_gain_end(ends, worst):
                           (69, 0, cmrr.END_STEP), (69, 63, cmrr.END_STEP)]
 
 
-def test_span_takes_a_worse_gain_end():
-    part = Part(0.3, 0.2, lambda code: 20e-6, step_up_mv=0.25, gain_ends={63: -400e-6})
-    figures = cmrr.span(part, 27.0, 3.3)
-    assert figures["cmrr_db"] == pytest.approx(decibels(380e-6), abs=1e-6)
-    assert figures["cmrr_gain_ends_db"] == figures["cmrr_db"]
-    assert figures["cmrr_minus_db"] == pytest.approx(decibels(20e-6), abs=1e-6)
+@pytest.mark.parametrize("ends, worst", [({0: 300e-6}, "cmrr_plus_low_db"), ({63: -400e-6}, "cmrr_minus_high_db")])
+def test_span_gain_takes_the_worst_of_four(ends, worst):
+    # codes 14 and 104 as in the span test, each at gain codes 0 and 63
+    part = Part(0.3, 0.2, lambda code: 20e-6 + 1e-6 * (code - 64), step_up_mv=0.25, gain_ends=ends)
+    figures = cmrr.span_gain(part, 27.0, 3.3)
+    assert (figures["code_minus"], figures["code_plus"]) == (14, 104)
+    assert figures["cmrr_db"] == pytest.approx(figures[worst], abs=1e-9)
+    expected = {"cmrr_plus_low_db": decibels(60e-6 + 300e-6), "cmrr_minus_high_db": decibels(-30e-6 - 400e-6)}
+    assert figures[worst] == pytest.approx(expected[worst], abs=1e-6)
     assert part.gain_code == 32
+    assert [step for _, _, step in part.steps] == [cmrr.END_STEP] * 4
 
 
 # ---------------------------------------------------------------- trim span

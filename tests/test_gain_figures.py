@@ -142,7 +142,7 @@ def gaincode_run(folder, gains, share=(1e-4, 1.0), bow=0.0, skip=None):
                                                        "tp": [share[1]] * 2})
     vin = np.linspace(0, 0.1, 6)
     for code in (0, 63):
-        for side in ("low", "mid", "top"):
+        for side in ("low", "top"):
             vout = 0.5 + 20 * vin + (bow if (code, side) == (63, "top") else 0) * np.sin(math.pi * vin / 0.1)
             write_table(folder / f"gaincode_{side}{code}", {"v-sweep": vin, "vin": vin, "vo": vout})
 

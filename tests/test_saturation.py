@@ -145,11 +145,12 @@ def test_exclusions_match_the_circuit():
     deck = margins.deck_text("header.spice", "cells.spice", [], 3.3)
     texts = [(ROOT / "ip" / f"{cell}.spice").read_text()
              for cell in ("recalsense_bias", "recalsense_ota", "recalsense_diffnet",
-                          "recalsense_trimdac", "recalsense_core")]
+                          "recalsense_trimdac", "recalsense_gaintrim", "recalsense_core")]
     devices = kit_mosfets(texts + [(ROOT / "ip" / "wireload.spice").read_text(), deck])
     margins.check_exclusions([device.path for device in devices])
     assert margins.exclusion("xcore.xota.xmw") == "replica-loop switch"
     assert margins.exclusion("xcore.xota.xm1a") is None
+    assert margins.exclusion("xgain.xwfn3p") == "gain trim"
 
 
 def test_stale_exclusion_fails():

@@ -49,12 +49,12 @@ front end (doc/model.rst).
 and the project's own rows at the corners tt, ss, ff, ff_lv and
 ss_cold_lv_rclow, with 10 fixed-seed mismatch samples at tt where a row has
 them. Every bench that holds the amplifier core simulates its extraction
-(capacitance only), with the bias cell and the trim DAC from their
-schematics. The last run gave SIGNOFF PASS, with all 30 rows met, and
+(capacitance only), with the bias cell, the trim DAC and the gain trim
+from their schematics. The last run gave SIGNOFF PASS, with all 30 rows met, and
 printed the stretch rows and 15 reported figures without a limit (PSRR,
 VREF, swing, sense pins above VDD, shutdown); its figures are in section 4
 of the datasheet. signoff's own messages say "on
-the schematic" for these rows, because two of the three blocks are
+the schematic" for these rows, because three of the four blocks are
 schematics. `signoff run signoff/core.toml` judges the drawn core alone:
 Magic's and KLayout's DRC, the netgen LVS match, the extraction and the
 core's loop phase margin at tt, ss and ff (SIGNOFF PASS).
