@@ -18,13 +18,36 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
     electrical trim6, trim5, trim4, trim3, trim2, trim1, trim0;
     electrical gtrim5, gtrim4, gtrim3, gtrim2, gtrim1, gtrim0;
     electrical inp, inn, tap, reftap, stage, noisy;
+    electrical spc, snc, refc, fbc, midp, midn;
 
     // ------------------------------------------------------------ network
     (*type="instance"*) parameter real r1          = 20e3     from (0:inf);  // R1a and R1b (Ohm)
-    (*type="instance"*) parameter real ratio0      = 19.747   from (0:inf);  // R2 / R1 at gain code 0, 27 C, 3.3 V
+    (*type="instance"*) parameter real ratio0      = 19.747   from (0:inf);  // R2 and its trim path over R1 and RX, gain code 0, 27 C, 3.3 V
     (*type="instance"*) parameter real cr2         = 0.4e-12  from [0:inf);  // each R2's distributed capacitance, lumped at its middle (F)
     (*type="instance"*) parameter real cin         = 0.5e-12  from [0:inf);  // capacitance of INP and INN to VSS (F)
     (*type="instance"*) parameter real cdiff       = 0.3e-12  from [0:inf);  // capacitance from INP to INN, the pair's through its tail (F)
+
+    // ------------------------------------------------------------ series resistors and trim paths
+    // Each path runs from R2's far end (FBC to VOUT, REFC to VREF) through
+    // its coarse piece to its middle node and through its fine piece to the
+    // pin. Both resistances are taken at gain code 0, and the word's coarse
+    // and fine bits lengthen them. R2 is what is left of ratio0 (r1 + rx).
+    (*type="instance"*) parameter real rx              = 350      from (0:inf);  // series resistor at VSP and at VSN (Ohm)
+    (*type="instance"*) parameter real cx              = 0.05e-12 from [0:inf);  // its capacitance at the core side (F)
+    (*type="instance"*) parameter real rcoarse_out     = 900      from (0:inf);  // FBC to the middle node (Ohm)
+    (*type="instance"*) parameter real rfine_out       = 900      from (0:inf);  // middle node to VOUT (Ohm)
+    (*type="instance"*) parameter real cend_out        = 1e-12    from [0:inf);  // FBC to VSS (F)
+    (*type="instance"*) parameter real cmiddle_out     = 2.5e-12  from [0:inf);  // middle node to VSS (F)
+    (*type="instance"*) parameter real cend_pin_out    = 0.8e-12  from [0:inf);  // FBC to VOUT (F)
+    (*type="instance"*) parameter real cmiddle_pin_out = 2e-12    from [0:inf);  // middle node to VOUT (F)
+    (*type="instance"*) parameter real cpin_out        = 5e-12    from [0:inf);  // VOUT to VSS, the switches' gates and wells (F)
+    (*type="instance"*) parameter real rcoarse_ref     = 900      from (0:inf);  // REFC to the middle node (Ohm)
+    (*type="instance"*) parameter real rfine_ref       = 900      from (0:inf);  // middle node to VREF (Ohm)
+    (*type="instance"*) parameter real cend_ref        = 1e-12    from [0:inf);  // REFC to VSS (F)
+    (*type="instance"*) parameter real cmiddle_ref     = 2.5e-12  from [0:inf);  // middle node to VSS (F)
+    (*type="instance"*) parameter real cend_pin_ref    = 0.8e-12  from [0:inf);  // REFC to VREF (F)
+    (*type="instance"*) parameter real cmiddle_pin_ref = 2e-12    from [0:inf);  // middle node to VREF (F)
+    (*type="instance"*) parameter real cpin_ref        = 5e-12    from [0:inf);  // VREF to VSS (F)
 
     // ------------------------------------------------------------ amplifier
     (*type="instance"*) parameter real gm1         = 0.55e-3  from (0:inf);  // input pair transconductance at 1.65 V core common mode (S)
@@ -66,9 +89,11 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
     (*type="instance"*) parameter real step_v      = 0.0;                    // relative step change per volt of supply (1/V)
 
     // ------------------------------------------------------------ gain trim
-    // Each GTRIM bit lengthens R2 by its own share of R2 at code 0, so that
-    // R2 / R1 = ratio0 (1 + sum) at 27 C and 3.3 V. One law in temperature
-    // and supply scales the ratio at every code.
+    // Each GTRIM bit lengthens its piece of the trim path by its own share
+    // of R2 and the path at code 0, so that the ratio is ratio0 (1 + sum)
+    // at 27 C and 3.3 V. Bits 0 to 2 lengthen the fine piece and bits 3 to 5
+    // the coarse one. One law in temperature and supply scales the ratio at
+    // every code.
     (*type="instance"*) parameter real gw0         = 0.0004;                 // GTRIM0 (relative)
     (*type="instance"*) parameter real gw1         = 0.0008;                 // GTRIM1 (relative)
     (*type="instance"*) parameter real gw2         = 0.0016;                 // GTRIM2 (relative)
@@ -87,7 +112,7 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
     (*type="instance"*) parameter real vn_slope    = 1.0      from (0:2];    // flicker exponent
 
     real supply, dt, drift, step_law, code_sum, cm_shift, gain1, enabled, refer;
-    real word, ratio;
+    real fine, coarse, law, ratio, span, r2_out, r2_ref;
     real correction, offset, vin, drive, source, sink, over, under;
 
     analog begin
@@ -111,26 +136,50 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
                  + step_law * (correction + trim_cubic * correction * correction * correction);
 
         // Ratio against gain code
-        word  = (V(gtrim0, vss) > 0.5 * supply ? gw0 : 0.0)
-              + (V(gtrim1, vss) > 0.5 * supply ? gw1 : 0.0)
-              + (V(gtrim2, vss) > 0.5 * supply ? gw2 : 0.0)
-              + (V(gtrim3, vss) > 0.5 * supply ? gw3 : 0.0)
-              + (V(gtrim4, vss) > 0.5 * supply ? gw4 : 0.0)
-              + (V(gtrim5, vss) > 0.5 * supply ? gw5 : 0.0);
-        ratio = ratio0 * (1.0 + word) * (1.0 + gain_t1 * dt + gain_t2 * dt * dt + gain_v * (supply - 3.3));
+        fine   = (V(gtrim0, vss) > 0.5 * supply ? gw0 : 0.0)
+               + (V(gtrim1, vss) > 0.5 * supply ? gw1 : 0.0)
+               + (V(gtrim2, vss) > 0.5 * supply ? gw2 : 0.0);
+        coarse = (V(gtrim3, vss) > 0.5 * supply ? gw3 : 0.0)
+               + (V(gtrim4, vss) > 0.5 * supply ? gw4 : 0.0)
+               + (V(gtrim5, vss) > 0.5 * supply ? gw5 : 0.0);
+        law    = 1.0 + gain_t1 * dt + gain_t2 * dt * dt + gain_v * (supply - 3.3);
+        ratio  = ratio0 * (1.0 + fine + coarse) * law;
+        span   = ratio0 * law * (r1 + rx);
+        r2_out = span - rcoarse_out - rfine_out;
+        r2_ref = span - rcoarse_ref - rfine_ref;
 
         // Difference network
-        I(vsp, inp)      <+ V(vsp, inp) / r1;
-        I(inp, reftap)   <+ V(inp, reftap) / (0.5 * ratio * r1);
-        I(reftap, vref)  <+ V(reftap, vref) / (0.5 * ratio * r1);
+        I(vsp, spc)      <+ V(vsp, spc) / rx;
+        I(spc, vss)      <+ cx * ddt(V(spc, vss));
+        I(spc, inp)      <+ V(spc, inp) / r1;
+        I(inp, reftap)   <+ V(inp, reftap) / (0.5 * r2_ref);
+        I(reftap, refc)  <+ V(reftap, refc) / (0.5 * r2_ref);
         I(reftap, vss)   <+ cr2 * ddt(V(reftap, vss));
-        I(vsn, inn)      <+ V(vsn, inn) / r1;
-        I(inn, tap)      <+ V(inn, tap) / (0.5 * ratio * r1);
-        I(tap, vout)     <+ V(tap, vout) / (0.5 * ratio * r1);
+        I(vsn, snc)      <+ V(vsn, snc) / rx;
+        I(snc, vss)      <+ cx * ddt(V(snc, vss));
+        I(snc, inn)      <+ V(snc, inn) / r1;
+        I(inn, tap)      <+ V(inn, tap) / (0.5 * r2_out);
+        I(tap, fbc)      <+ V(tap, fbc) / (0.5 * r2_out);
         I(tap, vss)      <+ cr2 * ddt(V(tap, vss));
         I(inp, vss)      <+ cin * ddt(V(inp, vss));
         I(inn, vss)      <+ cin * ddt(V(inn, vss));
         I(inp, inn)      <+ cdiff * ddt(V(inp, inn));
+
+        // Trim paths
+        I(refc, midp)    <+ V(refc, midp) / (rcoarse_ref + span * coarse);
+        I(midp, vref)    <+ V(midp, vref) / (rfine_ref + span * fine);
+        I(refc, vss)     <+ cend_ref * ddt(V(refc, vss));
+        I(refc, vref)    <+ cend_pin_ref * ddt(V(refc, vref));
+        I(midp, vss)     <+ cmiddle_ref * ddt(V(midp, vss));
+        I(midp, vref)    <+ cmiddle_pin_ref * ddt(V(midp, vref));
+        I(vref, vss)     <+ cpin_ref * ddt(V(vref, vss));
+        I(fbc, midn)     <+ V(fbc, midn) / (rcoarse_out + span * coarse);
+        I(midn, vout)    <+ V(midn, vout) / (rfine_out + span * fine);
+        I(fbc, vss)      <+ cend_out * ddt(V(fbc, vss));
+        I(fbc, vout)     <+ cend_pin_out * ddt(V(fbc, vout));
+        I(midn, vss)     <+ cmiddle_out * ddt(V(midn, vss));
+        I(midn, vout)    <+ cmiddle_pin_out * ddt(V(midn, vout));
+        I(vout, vss)     <+ cpin_out * ddt(V(vout, vss));
 
         // Input noise on a 1 Ohm node. Offset and noise are referred to the
         // amplifier's inputs by ratio / (1 + ratio), because the network
