@@ -177,6 +177,132 @@ def fit_network(frequency, responses, r1):
             "network_residual": float(np.max(np.abs(residual(result.x))))}
 
 
+# ---------------------------------------------------------------- gain-trim paths
+
+PATH_TOP    = 10e6
+PATH_CAPS   = ("end", "middle", "end_pin", "middle_pin", "pin")
+PATH_KEYS   = (("pin", "end"), ("pin", "middle"), ("pin", "current"), ("end", "end"), ("end", "middle"))
+
+
+def path_response(frequency, coarse, fine, capacitances, drive):
+    """The end and middle of a trim path and the pin's current, for a unit drive.
+
+    The path runs from its end through coarse to its middle and through fine
+    to its pin. capacitances maps "end" and "middle" (to VSS), "end_pin" and
+    "middle_pin" (to the pin) and "pin" (to VSS) to farads. Drive "pin" is
+    1 V at the pin with the end open, and drive "end" is 1 A into the end
+    with the pin held, whose pin current is returned as zero.
+    """
+    if drive not in ("pin", "end"):
+        raise FitError(f"unknown drive {drive!r}")
+    s = 2j * math.pi * np.asarray(frequency, float)
+    c = capacitances
+    matrix = np.zeros((s.size, 2, 2), complex)
+    matrix[:, 0, 0] = 1.0 / coarse + s * (c["end"] + c["end_pin"])
+    matrix[:, 0, 1] = -1.0 / coarse
+    matrix[:, 1, 0] = -1.0 / coarse
+    matrix[:, 1, 1] = 1.0 / coarse + 1.0 / fine + s * (c["middle"] + c["middle_pin"])
+    currents = np.zeros((s.size, 2), complex)
+    if drive == "pin":
+        currents[:, 0] = s * c["end_pin"]
+        currents[:, 1] = 1.0 / fine + s * c["middle_pin"]
+    else:
+        currents[:, 0] = 1.0
+    end, middle = np.moveaxis(np.linalg.solve(matrix, currents[..., None])[..., 0], -1, 0)
+    if drive == "end":
+        return end, middle, np.zeros_like(end)
+    pin = s * (c["pin"] + c["end_pin"] * (1 - end) + c["middle_pin"] * (1 - middle)) + (1 - middle) / fine
+    return end, middle, pin
+
+
+def fit_path(frequency, codes, top=PATH_TOP):
+    """One set of path capacitances that matches the path's sweeps at several gain codes.
+
+    codes holds, for each code, (coarse, fine, responses): the DC
+    resistances from the end to the middle and from the middle to the pin,
+    and a map from each of PATH_KEYS to a complex sweep at frequency. Points
+    up to top are used. The residual of each code is its worst point,
+    relative to the pin's drive for a voltage and to the end's impedance
+    for a transimpedance.
+    """
+    frequency = _finite("frequency", frequency).astype(float)
+    if frequency.size < 10 or np.any(frequency <= 0) or not codes:
+        raise FitError("the path fit needs ten or more positive frequencies and one code or more")
+    used = frequency <= top
+    if used.sum() < 10:
+        raise FitError(f"fewer than ten path points up to {top:g} Hz")
+    sweeps = []
+    for coarse, fine, responses in codes:
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+                   for value in (coarse, fine)):
+            raise FitError(f"path resistances {coarse!r} and {fine!r} Ohm are not resistances")
+        try:
+            measured = {key: _finite(f"{key[0]} drive, {key[1]}", responses[key]).astype(complex)
+                        for key in PATH_KEYS}
+        except KeyError as missing:
+            raise FitError(f"no path sweep for {missing}") from None
+        if any(sweep.shape != frequency.shape for sweep in measured.values()):
+            raise FitError("the path sweeps need matching frequency points")
+        if abs(measured[("pin", "end")][0] - 1) > 0.01 or abs(measured[("end", "end")][0]) < 0.5 * (coarse + fine):
+            raise FitError("the path does not follow its pin at the lowest frequency, or its end is shorted")
+        sweeps.append((coarse, fine, {key: sweep[used] for key, sweep in measured.items()}))
+    frequency = frequency[used]
+
+    def parts(logs):
+        capacitances = dict(zip(PATH_CAPS, np.exp(logs)))
+        for coarse, fine, measured in sweeps:
+            end, middle, current = path_response(frequency, coarse, fine, capacitances, "pin")
+            far, inner, _ = path_response(frequency, coarse, fine, capacitances, "end")
+            impedance = np.abs(measured[("end", "end")])
+            yield np.concatenate([end - measured[("pin", "end")],
+                                  middle - measured[("pin", "middle")],
+                                  (current - measured[("pin", "current")]) / np.abs(measured[("pin", "current")]),
+                                  (far - measured[("end", "end")]) / impedance,
+                                  (inner - measured[("end", "middle")]) / impedance])
+
+    def residual(logs):
+        error = np.concatenate(list(parts(logs)))
+        return np.concatenate([error.real, error.imag])
+
+    # Starting point: the pin's own capacitance from the lowest frequency
+    low = sweeps[0][2][("pin", "current")][0] / (2j * math.pi * frequency[0])
+    start = np.log([1e-12, 1e-12, 1e-13, 1e-13, max(low.real, 1e-13)])
+    result = least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not result.success:
+        raise FitError(f"the path fit did not converge: {result.message}")
+    found = dict(zip(PATH_CAPS, np.exp(result.x)))
+    found["residuals"] = [float(np.max(np.abs(error))) for error in parts(result.x)]
+    return found
+
+
+def fit_series(frequency, follow, resistance, top=PATH_TOP):
+    """Capacitance at the core side of a series resistor, from that node against its pin.
+
+    follow is the core side's voltage for 1 V at the pin with the core side
+    open, a single pole 1 / (1 + s resistance c). Returns c and the worst
+    relative residual up to top.
+    """
+    frequency = _finite("frequency", frequency).astype(float)
+    follow = _finite("series response", follow).astype(complex)
+    if frequency.shape != follow.shape or frequency.size < 10 or np.any(frequency <= 0):
+        raise FitError("the series sweep needs ten or more matching positive points")
+    if not (isinstance(resistance, (int, float)) and math.isfinite(resistance) and resistance > 0):
+        raise FitError(f"series resistance {resistance!r} Ohm is not a resistance")
+    if abs(follow[0] - 1) > 0.01:
+        raise FitError(f"the series node reads {abs(follow[0]):.4g} of its pin at the lowest frequency")
+    used = frequency <= top
+    if used.sum() < 10:
+        raise FitError(f"fewer than ten series points up to {top:g} Hz")
+    frequency, follow = frequency[used], follow[used]
+    s = 2j * math.pi * frequency * resistance
+    lag = 1.0 / follow - 1.0
+    capacitance = float(np.real(np.vdot(s, lag)) / np.real(np.vdot(s, s)))
+    if not capacitance >= 0:
+        raise FitError(f"the series node leads its pin ({capacitance:.3g} F)")
+    model = 1.0 / (1.0 + s * capacitance)
+    return capacitance, float(np.max(np.abs(model / follow - 1)))
+
+
 # ---------------------------------------------------------------- trim
 
 TEMPERATURES = (-40.0, TRIM_TEMP, 85.0)
@@ -253,6 +379,34 @@ def dnl_lsb(weights):
 
 def word_sum(weights, code):
     return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+
+
+def word_split(weights, code):
+    """The fine (bits 0 to 2) and coarse (bits 3 to 5) parts of the word at code."""
+    if len(weights) != GAIN_BITS or not 0 <= code < 1 << GAIN_BITS:
+        raise FitError(f"the word needs {GAIN_BITS} weights and a code from 0 to {(1 << GAIN_BITS) - 1}")
+    fine = word_sum(weights[:GAIN_BITS // 2], code & 7)
+    return fine, word_sum(weights, code) - fine
+
+
+def path_departure(coarse, fine, span, weights, readings):
+    """Worst relative departure of a model path's pieces from the block's readings.
+
+    The model's pieces at a code are coarse and fine (code 0) lengthened by
+    span times the coarse and fine parts of the word. readings maps each
+    code to the block's (coarse, fine) resistances.
+    """
+    if not readings:
+        raise FitError("no path reading to compare")
+    worst = 0.0
+    for code, pieces in readings.items():
+        part_fine, part_coarse = word_split(weights, code)
+        model = (coarse + span * part_coarse, fine + span * part_fine)
+        for found, read in zip(model, pieces):
+            if isinstance(read, bool) or not isinstance(read, (int, float)) or not math.isfinite(read) or read <= 0:
+                raise FitError(f"path reading {read!r} Ohm at code {code} is not a resistance")
+            worst = max(worst, abs(found / read - 1))
+    return worst
 
 
 def gain_word(codes, resistances):
