@@ -61,6 +61,14 @@ SHUNT_TOLERANCE = 0.01
 FORCED          = (LOW_INPUT / SHUNT_OHMS, HIGH_INPUT / SHUNT_OHMS)
 PATH_CURRENT    = 7e-6
 
+# Gain-trim paths and series resistors, the block alone at the run's corner.
+# Each side is driven at its pin with its end open, then at its end with its
+# pin held. The pins sit at their levels in the front-end runs.
+END_CODES  = (0, (1 << GAIN_BITS) - 1)
+PATH_CODES = (END_CODES[0], GAIN_NOMINAL_CODE, END_CODES[1])
+PATH_SIDES = {"out": ("fbc", "midn", "out", 1.5, "sn", "snc"),
+              "ref": ("refc", "midp", "ref", 0.5, "sp", "spc")}
+
 # Offset and gain points of the tester runs on the transistors
 TESTER_POINTS = ((TRIM_TEMP, TRIM_VDD), (-40.0, TRIM_VDD), (85.0, TRIM_VDD), (TRIM_TEMP, 3.0), (TRIM_TEMP, 3.6))
 
@@ -166,7 +174,11 @@ def blocks_deck(run):
 
 
 def front_deck(title, includes, vdd):
-    """Closed-loop gain, noise and supply current of the front end at code 64."""
+    """Closed-loop gain, noise and supply current of the front end at code 64.
+
+    The gain code is 32, and the closed-loop gain is also read at the end
+    codes at the centre common mode.
+    """
     lines = [f"* {title}", *[f'.include "{path}"' for path in includes], "",
              *source_lines(vdd), "",
              "xdut vdd 0 sp sn ref out en t6 t5 t4 t3 t2 t1 t0 g5 g4 g3 g2 g1 g0 recalsense",
@@ -186,6 +198,15 @@ def front_deck(title, includes, vdd):
                   "ac dec 20 1k 100meg",
                   "let closed = abs(v(out))",
                   f"wrdata closed_{index}.dat closed"]
+
+    # The gain-trim paths at the end codes, centre common mode
+    lines.append(f"alter VSP dc = {LOOP_POINTS[CENTRE_POINT]:.6f}")
+    for code in END_CODES:
+        lines += [f"alter VG{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in reversed(range(GAIN_BITS))]
+        lines += ["ac dec 20 1k 100meg",
+                  "let closed = abs(v(out))",
+                  f"wrdata closed_code_{code}.dat closed"]
+    lines += [f"alter VG{bit} dc = {vdd if GAIN_NOMINAL_CODE >> bit & 1 else 0}" for bit in reversed(range(GAIN_BITS))]
     lines += ["alter VSP dc = 1.65",
               "op",
               f"let idd = 0 - vdd#branch - v(out) / {LOAD_R:g}",
@@ -243,6 +264,58 @@ def word_deck(run):
                   f"let rp = (v(r2p) - v(ref)) / {PATH_CURRENT:g}",
                   f"let rn = (v(r2n) - v(out)) / {PATH_CURRENT:g}",
                   f"wrdata word_{index}.dat rp rn"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def path_deck(run):
+    """Each gain-trim path and series resistor against frequency, the block alone.
+
+    For each code of PATH_CODES an operating point reads each path's
+    resistance from its end to its middle (coarse) and from its middle to its
+    pin (fine), and each series resistor's, with PATH_CURRENT through them.
+    The current sources stay in place and load nothing in the AC runs.
+    """
+    lines = ["* recalsense model fit, gain-trim paths",
+             *[f'.include "{path}"' for path in (run.header, run.netlist, *run.levels)], "",
+             f"VDD   vdd  0    dc {run.vdd}",
+             f"VENT  ent  0    dc {run.vdd}",
+             "VENB  enb  0    dc 0",
+             "VSP   sp   0    dc 1.65",
+             "VSN   sn   0    dc 1.65"]
+    for end, _, pin, level, _, inner in PATH_SIDES.values():
+        lines += [f"V{pin.upper():<4} {pin:<4} 0    dc {level}",
+                  f"I{end.upper():<4} 0    {end:<4} dc {PATH_CURRENT:g}",
+                  f"I{inner.upper():<4} {inner:<4} 0    dc {PATH_CURRENT:g}"]
+    lines += [f"VG{bit}   g{bit}   0    dc 0" for bit in reversed(range(GAIN_BITS))]
+    lines += ["",
+              "XGAIN vdd 0 ent enb g5 g4 g3 g2 g1 g0 sp sn spc snc ref refc out fbc recalsense_gaintrim",
+              "XWGT  0 spc snc refc fbc recalsense_wireload_gaintrim", "",
+              ".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in PATH_CODES:
+        lines += [f"alter VG{bit} dc = {run.vdd if code >> bit & 1 else 0}" for bit in reversed(range(GAIN_BITS))]
+        lines.append("op")
+        for side, (end, middle, pin, _, outer, inner) in PATH_SIDES.items():
+            lines += [f'let coarse = (v({end}) - v(xgain.{middle})) / {PATH_CURRENT:g}',
+                      f'echo "raw coarse_{side}_{code} $&coarse"',
+                      f'let fine = (v(xgain.{middle}) - v({pin})) / {PATH_CURRENT:g}',
+                      f'echo "raw fine_{side}_{code} $&fine"',
+                      f'let series = (v({outer}) - v({inner})) / {PATH_CURRENT:g}',
+                      f'echo "raw series_{side}_{code} $&series"']
+        for side, (end, middle, pin, _, outer, inner) in PATH_SIDES.items():
+            probes = {"e": f"v({end})", "m": f"v(xgain.{middle})", "p": f"-i(v{pin})", "x": f"v({inner})"}
+            columns = [(f"{name}{part}", f"{part}({probe})") for name, probe in probes.items()
+                       for part in ("real", "imag")]
+            lines += [f"alter V{pin.upper()} ac = 1", f"alter V{outer.upper()} ac = 1",
+                      f"ac dec 20 10k {fit.PATH_TOP:g}",
+                      *[f"let {name} = {value}" for name, value in columns],
+                      f"wrdata path_{side}_{code}_pin.dat {' '.join(name for name, _ in columns)}",
+                      f"alter V{pin.upper()} ac = 0", f"alter V{outer.upper()} ac = 0",
+                      f"alter I{end.upper()} ac = 1",
+                      f"ac dec 20 10k {fit.PATH_TOP:g}",
+                      *[f"let {name} = {value}" for name, value in columns[:4]],
+                      f"wrdata path_{side}_{code}_end.dat {' '.join(name for name, _ in columns[:4])}",
+                      f"alter I{end.upper()} ac = 0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -327,6 +400,87 @@ def word_runs(run, log):
     return word, drift
 
 
+def path_runs(run, log):
+    """Series resistors and gain-trim paths: resistances at code 0, capacitances over the path codes.
+
+    Returns the model's parameters, the worst fit residual and the DC
+    resistances of every code, for the check of the word's split.
+    """
+    folder = run.folder / "path"
+    folder.mkdir(exist_ok=True)
+    deck = folder / "path.sp"
+    deck.write_text(path_deck(run))
+    output = run_batch(folder, deck, "path.log")
+    keys = [f"{piece}_{side}_{code}" for piece in ("coarse", "fine", "series")
+            for side in PATH_SIDES for code in PATH_CODES]
+    raw = measure.read_raw(output, keys)
+    parameters, residual = path_fit(folder, raw, log)
+    return parameters, residual, raw
+
+
+def path_fit(folder, raw, log):
+    """The path and series parameters from the path deck's sweeps in folder and its DC readings."""
+    columns = [f"{name}{part}" for name in "empx" for part in ("real", "imag")]
+    parameters, residuals, series, frequency = {}, [], [], None
+    for side in PATH_SIDES:
+        codes = []
+        for code in PATH_CODES:
+            pin = measure.read_table(folder / f"path_{side}_{code}_pin.dat", columns)
+            end = measure.read_table(folder / f"path_{side}_{code}_end.dat", columns[:4])
+            frequency = pin["frequency"] if frequency is None else frequency
+            if not (np.array_equal(frequency, pin["frequency"]) and np.array_equal(frequency, end["frequency"])):
+                raise BenchError(f"the path sweeps of {side} at code {code} have different frequencies")
+            responses = {("pin", "end"): complex_column(pin, "e"), ("pin", "middle"): complex_column(pin, "m"),
+                         ("pin", "current"): complex_column(pin, "p"), ("end", "end"): complex_column(end, "e"),
+                         ("end", "middle"): complex_column(end, "m")}
+            codes.append((raw[f"coarse_{side}_{code}"], raw[f"fine_{side}_{code}"], responses))
+            if code == PATH_CODES[0]:
+                resistance = raw[f"series_{side}_{code}"]
+                series.append((resistance, *fit.fit_series(frequency, complex_column(pin, "x"), resistance)))
+        found = fit.fit_path(frequency, codes)
+        residuals += found.pop("residuals")
+        parameters.update({f"c{name}_{side}": value for name, value in found.items()})
+        parameters[f"rcoarse_{side}"], parameters[f"rfine_{side}"] = codes[0][0], codes[0][1]
+        print(f"model: {side} path at code 0 {codes[0][0]:.1f} + {codes[0][1]:.1f} Ohm  "
+              + "  ".join(f"{name} {found[name] * 1e12:.3f}" for name in fit.PATH_CAPS)
+              + " pF  residual " + "  ".join(f"{value:.3f}" for value in residuals[-len(PATH_CODES):]), file=log)
+
+    # One series resistor for both pins, as drawn
+    parameters["rx"] = float(np.mean([item[0] for item in series]))
+    parameters["cx"] = float(np.mean([item[1] for item in series]))
+    print(f"model: series resistor {parameters['rx']:.1f} Ohm  {parameters['cx'] * 1e15:.1f} fF  "
+          f"residual {max(item[2] for item in series):.2e}", file=log)
+    return parameters, max(residuals)
+
+
+def complex_column(table, name):
+    return table[f"{name}real"] + 1j * table[f"{name}imag"]
+
+
+def path_span(parameters, run):
+    """R2 and its trim path at gain code 0, as the model sets them at the run's temperature and supply."""
+    dt = run.temp - TRIM_TEMP
+    law = (1 + parameters["gain_t1"] * dt + parameters["gain_t2"] * dt * dt
+           + parameters["gain_v"] * (run.vdd - TRIM_VDD))
+    return parameters["ratio0"] * law * (parameters["r1"] + parameters["rx"])
+
+
+def path_check(parameters, raw, run):
+    """Worst departure of the model's path pieces from the block's at the path codes, relative."""
+    span = path_span(parameters, run)
+    weights = [parameters[f"gw{bit}"] for bit in range(GAIN_BITS)]
+    return max(fit.path_departure(parameters[f"rcoarse_{side}"], parameters[f"rfine_{side}"], span, weights,
+                                  {code: (raw[f"coarse_{side}_{code}"], raw[f"fine_{side}_{code}"])
+                                   for code in PATH_CODES})
+               for side in PATH_SIDES)
+
+
+def r2_check(parameters, core_ratio, run):
+    """The model's R2, what ratio0 leaves beside the path, against the core's own R2, relative."""
+    r2 = path_span(parameters, run) - parameters["rcoarse_out"] - parameters["rfine_out"]
+    return r2 / (core_ratio * parameters["r1"]) - 1
+
+
 def tester_runs(run, log):
     """Offsets against code, and gains at mid-scale, at the trim point and on the axes to the read points.
 
@@ -389,15 +543,20 @@ def kit_width(model):
 
 def front_figures(folder, log, label):
     bandwidths, at_1k, at_100k, spectra = [], [], [], []
-    for index in range(1, len(LOOP_POINTS) + 1):
-        table = measure.read_table(folder / f"closed_{index}.dat", ("closed",))
+    names = [f"closed_{index}" for index in range(1, len(LOOP_POINTS) + 1)]
+    names += [f"closed_code_{code}" for code in END_CODES]
+    for name in names:
+        table = measure.read_table(folder / f"{name}.dat", ("closed",))
         bandwidths.append(measure.bandwidth(table["frequency"], table["closed"]))
     for index in range(1, len(NOISE_POINTS) + 1):
         table = measure.read_table(folder / f"noise_{index}.dat", ("inoise_spectrum",))
         spectra.append(table)
         at_1k.append(measure.value_at(table["frequency"], table["inoise_spectrum"], 1e3))
         at_100k.append(measure.value_at(table["frequency"], table["inoise_spectrum"], 100e3))
-    print(f"model: {label} bandwidth " + "  ".join(f"{value / 1e3:.1f}" for value in bandwidths) + " kHz", file=log)
+    middle = len(LOOP_POINTS)
+    print(f"model: {label} bandwidth " + "  ".join(f"{value / 1e3:.1f}" for value in bandwidths[:middle])
+          + " kHz, at gain codes " + " and ".join(str(code) for code in END_CODES) + " "
+          + "  ".join(f"{value / 1e3:.1f}" for value in bandwidths[middle:]) + " kHz", file=log)
     return bandwidths, at_1k, at_100k, spectra
 
 
@@ -663,6 +822,8 @@ def run_all(log):
 
     parameters, residual = amplifier_runs(run, log)
     core_ratio = parameters.pop("ratio")
+    path, path_residual, path_readings = path_runs(run, log)
+    parameters.update(path)
     word, word_drift_value = word_runs(run, log)
     weights = [word[f"gw{bit}"] for bit in range(GAIN_BITS)]
     parameters.update({f"gw{bit}": weight for bit, weight in enumerate(weights)})
@@ -689,15 +850,20 @@ def run_all(log):
     from_gain = parameters["ratio0"]
     parameters["ratio0"] = calibrate_ratio(folder, parameters, mid_scale, log)
 
+    path_error = path_check(parameters, path_readings, run)
+    r2_error = r2_check(parameters, core_ratio, run)
+
     m_bandwidths, m_1k, m_100k, _, card, cell = model_front(run, parameters, log)
     errors = [abs(model / transistor - 1) * 100 for model, transistor in zip(m_bandwidths, bandwidths)]
+    middle = len(LOOP_POINTS)
     worst, rejects, noise, both = trim_draws(card, cell, parameters, spreads, sigma, log)
     gain_rejects = both["offset_rejects"] + both["gain_rejects"]
 
     figures = {
         "bw_error_pct": max(errors),
-        "bw_model_khz": min(m_bandwidths) / 1e3,
-        "bw_transistor_khz": min(bandwidths) / 1e3,
+        "bw_error_end_codes_pct": max(errors[middle:]),
+        "bw_model_khz": min(m_bandwidths[:middle]) / 1e3,
+        "bw_transistor_khz": min(bandwidths[:middle]) / 1e3,
         "trim_yield_pct": yield_pct(worst, rejects, LIMIT),
         "trim_yield_tight_pct": yield_pct(worst, rejects, TIGHT_LIMIT),
         "trim_rejects": rejects,
@@ -736,6 +902,18 @@ def run_all(log):
         "cr2_pf": parameters["cr2"] * 1e12,
         "cin_pf": parameters["cin"] * 1e12,
         "cdiff_pf": parameters["cdiff"] * 1e12,
+        "rx_ohm": parameters["rx"],
+        "cx_ff": parameters["cx"] * 1e15,
+        "rcoarse_out_ohm": parameters["rcoarse_out"],
+        "rfine_out_ohm": parameters["rfine_out"],
+        "cend_out_pf": parameters["cend_out"] * 1e12,
+        "cmiddle_out_pf": parameters["cmiddle_out"] * 1e12,
+        "cend_pin_out_pf": parameters["cend_pin_out"] * 1e12,
+        "cmiddle_pin_out_pf": parameters["cmiddle_pin_out"] * 1e12,
+        "cpin_out_pf": parameters["cpin_out"] * 1e12,
+        "path_residual": path_residual,
+        "path_code_error_pct": path_error * 100,
+        "r2_error_pct": r2_error * 100,
         "step_mv": parameters["w0"] * 1e3,
         "msb_mv": parameters["w6"] * 1e3,
         "trim_cubic_per_v2": parameters["trim_cubic"],

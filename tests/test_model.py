@@ -7,6 +7,7 @@ import io
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -26,6 +27,7 @@ _spec.loader.exec_module(model_bench)
 
 CASES = Path(__file__).parent / "cases" / "model"
 FREQUENCY = np.logspace(1, math.log10(200e6), 141)
+WEIGHTS = [0.0004 * (1 << bit) * (1 + 0.01 * bit) for bit in range(6)]
 
 
 # ---------------------------------------------------------------- amplifier
@@ -105,6 +107,143 @@ def test_network_fit_refuses_a_gain_above_one_and_a_missing_sweep():
     del responses[("vsn", "inp")]
     with pytest.raises(FitError):
         fit.fit_network(FREQUENCY, responses, 20e3)
+
+
+# ---------------------------------------------------------------- gain-trim paths
+
+PATH_FREQUENCY = np.logspace(4, 7, 61)
+PATH_CAPS = {"end": 1.0e-12, "middle": 2.6e-12, "end_pin": 0.8e-12, "middle_pin": 1.9e-12, "pin": 5.0e-12}
+PATH_CODES = ((895.0, 895.0), (5487.0, 895.0), (8930.0, 1900.0))
+
+
+def path_sweeps(coarse, fine, capacitances, frequency=PATH_FREQUENCY):
+    end, middle, current = fit.path_response(frequency, coarse, fine, capacitances, "pin")
+    far, inner, _ = fit.path_response(frequency, coarse, fine, capacitances, "end")
+    return {("pin", "end"): end, ("pin", "middle"): middle, ("pin", "current"): current,
+            ("end", "end"): far, ("end", "middle"): inner}
+
+
+def test_path_response_of_single_capacitances():
+    s = 2j * math.pi * PATH_FREQUENCY
+    alone = dict.fromkeys(fit.PATH_CAPS, 0.0)
+    end, middle, current = fit.path_response(PATH_FREQUENCY, 900.0, 600.0, {**alone, "end": 1e-12}, "pin")
+    assert np.allclose(end, 1 / (1 + s * 1500.0 * 1e-12), rtol=1e-12)
+    assert np.allclose(middle, (1 + s * 900.0 * 1e-12) / (1 + s * 1500.0 * 1e-12), rtol=1e-12)
+    _, _, current = fit.path_response(PATH_FREQUENCY, 900.0, 600.0, {**alone, "pin": 2e-12}, "pin")
+    assert np.allclose(current, s * 2e-12, rtol=1e-12)
+    far, inner, _ = fit.path_response(PATH_FREQUENCY[:1] * 1e-6, 900.0, 600.0, PATH_CAPS, "end")
+    assert far[0].real == pytest.approx(1500.0, rel=1e-6)
+    assert inner[0].real == pytest.approx(600.0, rel=1e-6)
+    with pytest.raises(FitError):
+        fit.path_response(PATH_FREQUENCY, 900.0, 600.0, PATH_CAPS, "middle")
+
+
+def test_path_fit_recovers_capacitances_over_three_codes():
+    codes = [(coarse, fine, path_sweeps(coarse, fine, PATH_CAPS)) for coarse, fine in PATH_CODES]
+    found = fit.fit_path(PATH_FREQUENCY, codes)
+    for name, value in PATH_CAPS.items():
+        assert found[name] == pytest.approx(value, rel=1e-4), name
+    assert len(found["residuals"]) == 3 and max(found["residuals"]) < 1e-6
+
+
+def test_path_fit_tells_the_pin_from_vss():
+    doubled = {**PATH_CAPS, "end": 2 * PATH_CAPS["end"]}
+    swapped = {**PATH_CAPS, "middle": PATH_CAPS["middle_pin"], "middle_pin": PATH_CAPS["middle"]}
+    for capacitances in (doubled, swapped):
+        codes = [(coarse, fine, path_sweeps(coarse, fine, capacitances)) for coarse, fine in PATH_CODES]
+        found = fit.fit_path(PATH_FREQUENCY, codes)
+        for name, value in capacitances.items():
+            assert found[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_path_fit_shows_a_code_whose_capacitance_moved():
+    moved = {**PATH_CAPS, "middle": 2 * PATH_CAPS["middle"]}
+    codes = [(coarse, fine, path_sweeps(coarse, fine, PATH_CAPS if index else moved))
+             for index, (coarse, fine) in enumerate(PATH_CODES)]
+    residuals = fit.fit_path(PATH_FREQUENCY, codes)["residuals"]
+    assert residuals[0] > 0.01 and residuals[0] == max(residuals)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "shorted", "floating", "resistance", "length", "none"])
+def test_path_fit_refuses_a_bad_sweep(change):
+    coarse, fine = PATH_CODES[1]
+    responses = path_sweeps(coarse, fine, PATH_CAPS)
+    frequency = PATH_FREQUENCY
+    if change == "missing":
+        del responses[("pin", "current")]
+    elif change == "nan":
+        responses[("end", "middle")][4] = math.nan
+    elif change == "shorted":
+        responses[("end", "end")] = responses[("end", "end")] * 0.01
+    elif change == "floating":
+        responses[("pin", "end")] = responses[("pin", "end")] * 0.5
+    elif change == "resistance":
+        coarse = -coarse
+    elif change == "length":
+        frequency = PATH_FREQUENCY[:-1]
+    codes = [] if change == "none" else [(coarse, fine, responses)]
+    with pytest.raises(FitError):
+        fit.fit_path(frequency, codes)
+
+
+def test_series_fit_recovers_the_capacitance():
+    s = 2j * math.pi * PATH_FREQUENCY
+    for capacitance in (45e-15, 90e-15):
+        found, residual = fit.fit_series(PATH_FREQUENCY, 1 / (1 + s * 310.0 * capacitance), 310.0)
+        assert found == pytest.approx(capacitance, rel=1e-9)
+        assert residual < 1e-9
+
+
+@pytest.mark.parametrize("change", ["lead", "nan", "half", "resistance", "short"])
+def test_series_fit_refuses_a_bad_sweep(change):
+    s = 2j * math.pi * PATH_FREQUENCY
+    follow, resistance, frequency = 1 / (1 + s * 310.0 * 45e-15), 310.0, PATH_FREQUENCY
+    if change == "lead":
+        follow = 1 / (1 - s * 310.0 * 45e-15)
+    elif change == "nan":
+        follow[3] = math.nan
+    elif change == "half":
+        follow = 0.5 * follow
+    elif change == "resistance":
+        resistance = 0.0
+    else:
+        follow, frequency = follow[:5], frequency[:5]
+    with pytest.raises(FitError):
+        fit.fit_series(frequency, follow, resistance)
+
+
+def test_word_split_into_fine_and_coarse():
+    fine, coarse = fit.word_split(WEIGHTS, 0b101011)
+    assert fine == pytest.approx(WEIGHTS[0] + WEIGHTS[1], rel=1e-12)
+    assert coarse == pytest.approx(WEIGHTS[3] + WEIGHTS[5], rel=1e-12)
+    assert fit.word_split(WEIGHTS, 0) == (0.0, 0.0)
+    with pytest.raises(FitError):
+        fit.word_split(WEIGHTS, 64)
+    with pytest.raises(FitError):
+        fit.word_split(WEIGHTS[:5], 1)
+
+
+def model_pieces(coarse, fine, span, code):
+    part_fine, part_coarse = fit.word_split(WEIGHTS, code)
+    return coarse + span * part_coarse, fine + span * part_fine
+
+
+def test_path_departure_of_the_model_pieces():
+    readings = {code: model_pieces(895.0, 900.0, 402e3, code) for code in (0, 32, 63)}
+    assert fit.path_departure(895.0, 900.0, 402e3, WEIGHTS, readings) < 1e-12
+
+    # A fine piece twice as long as the word says, at code 63, in either order
+    long = dict(readings)
+    long[63] = (readings[63][0], 2 * readings[63][1])
+    assert fit.path_departure(895.0, 900.0, 402e3, WEIGHTS, long) == pytest.approx(0.5, rel=1e-9)
+    reverse = {code: long[code] for code in (63, 32, 0)}
+    assert fit.path_departure(895.0, 900.0, 402e3, WEIGHTS, reverse) == pytest.approx(0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("readings", [{}, {0: (895.0, math.nan)}, {32: (-5487.0, 900.0)}, {64: (895.0, 900.0)}])
+def test_path_departure_refuses_bad_readings(readings):
+    with pytest.raises(FitError):
+        fit.path_departure(895.0, 900.0, 402e3, WEIGHTS, readings)
 
 
 # ---------------------------------------------------------------- trim
@@ -260,6 +399,129 @@ def test_missing_block_result_fails(tmp_path):
         model_bench.front_figures(tmp_path, sys.stderr, "transistor")
 
 
+def write_front(folder, poles):
+    """closed_*.dat files of single-pole responses, gain 20, and flat noise files."""
+    frequency = np.logspace(3, 8, 1001)
+    names = [f"closed_{index}" for index in range(1, 6)] + ["closed_code_0", "closed_code_63"]
+    for name, pole in zip(names, poles):
+        closed = 20 / np.abs(1 + 1j * frequency / pole)
+        rows = "\n".join(f" {f:.9e} {c:.9e}" for f, c in zip(frequency, closed))
+        (folder / f"{name}.dat").write_text(f" frequency closed\n{rows}\n")
+    rows = "\n".join(f" {f:.9e} 3e-08" for f in frequency)
+    for index in range(1, 4):
+        (folder / f"noise_{index}.dat").write_text(f" frequency inoise_spectrum\n{rows}\n")
+    return names
+
+
+def test_front_figures_read_the_end_codes(tmp_path):
+    poles = [700e3, 710e3, 720e3, 730e3, 740e3, 650e3, 800e3]
+    names = write_front(tmp_path, poles)
+    bandwidths = model_bench.front_figures(tmp_path, io.StringIO(), "transistor")[0]
+    # -3 dB rather than half power, a quarter per cent below each pole
+    assert bandwidths == pytest.approx([pole * math.sqrt(10 ** 0.3 - 1) for pole in poles], rel=2e-4)
+    (tmp_path / f"{names[-1]}.dat").unlink()
+    with pytest.raises(MeasureError):
+        model_bench.front_figures(tmp_path, io.StringIO(), "transistor")
+
+
+PATH_PARAMETERS = {"ratio0": 20.0, "r1": 20e3, "rx": 350.0, "gain_t1": 0.0, "gain_t2": 0.0, "gain_v": 0.0,
+                   "rcoarse_out": 900.0, "rfine_out": 950.0, "rcoarse_ref": 905.0, "rfine_ref": 955.0,
+                   **{f"gw{bit}": weight for bit, weight in enumerate(WEIGHTS)}}
+TRIM_POINT = SimpleNamespace(temp=27.0, vdd=3.3)
+
+
+def test_path_span_follows_the_gain_law():
+    assert model_bench.path_span(PATH_PARAMETERS, TRIM_POINT) == pytest.approx(407e3, rel=1e-12)
+    hot = SimpleNamespace(temp=85.0, vdd=3.6)
+    parameters = {**PATH_PARAMETERS, "gain_t1": -2e-6, "gain_v": 5e-6}
+    law = 1 - 2e-6 * 58 + 5e-6 * 0.3
+    assert model_bench.path_span(parameters, hot) == pytest.approx(407e3 * law, rel=1e-12)
+
+
+def test_r2_check_against_the_core():
+    # 407 kOhm less 1850 Ohm of path leaves 405.15 kOhm against the core's 400 kOhm
+    assert model_bench.r2_check(PATH_PARAMETERS, 20.0, TRIM_POINT) == pytest.approx(405150 / 400e3 - 1, rel=1e-9)
+    assert model_bench.r2_check(PATH_PARAMETERS, 405150 / 20e3, TRIM_POINT) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_path_check_takes_the_worse_side_in_either_order():
+    span = 407e3
+    raw = {}
+    for side in ("out", "ref"):
+        for code in model_bench.PATH_CODES:
+            coarse, fine = model_pieces(PATH_PARAMETERS[f"rcoarse_{side}"], PATH_PARAMETERS[f"rfine_{side}"],
+                                        span, code)
+            raw[f"coarse_{side}_{code}"], raw[f"fine_{side}_{code}"] = coarse, fine
+    assert model_bench.path_check(PATH_PARAMETERS, raw, TRIM_POINT) < 1e-12
+    for worse, better in (("out", "ref"), ("ref", "out")):
+        off = dict(raw)
+        off[f"coarse_{worse}_32"] *= 2
+        off[f"coarse_{better}_63"] *= 1.1
+        assert model_bench.path_check(PATH_PARAMETERS, off, TRIM_POINT) == pytest.approx(0.5, rel=1e-9)
+    del raw["fine_ref_63"]
+    with pytest.raises(KeyError):
+        model_bench.path_check(PATH_PARAMETERS, raw, TRIM_POINT)
+
+
+def test_path_deck_reads_every_code_and_side(tmp_path):
+    setup = SimpleNamespace(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", levels=(), vdd=3.3)
+    deck = model_bench.path_deck(setup)
+    for side in ("out", "ref"):
+        for code in (0, 32, 63):
+            for piece in ("coarse", "fine", "series"):
+                assert f"raw {piece}_{side}_{code} " in deck
+            assert f"wrdata path_{side}_{code}_pin.dat" in deck
+            assert f"wrdata path_{side}_{code}_end.dat" in deck
+    # code 63 sets every pin, code 0 none
+    assert deck.count("alter VG5 dc = 3.3") == 2 and deck.count("alter VG0 dc = 0") == 2
+
+
+def write_path(folder, capacitances, series_c=45e-15):
+    """The path deck's sweeps and DC readings for known capacitances on both sides."""
+    frequency = PATH_FREQUENCY
+    s = 2j * math.pi * frequency
+    raw = {}
+    for side in ("out", "ref"):
+        for code, (coarse, fine) in zip(model_bench.PATH_CODES, PATH_CODES):
+            raw.update({f"coarse_{side}_{code}": coarse, f"fine_{side}_{code}": fine, f"series_{side}_{code}": 310.0})
+            sweeps = path_sweeps(coarse, fine, capacitances)
+            pin = [sweeps[("pin", "end")], sweeps[("pin", "middle")], sweeps[("pin", "current")],
+                   1 / (1 + s * 310.0 * series_c)]
+            end = [sweeps[("end", "end")], sweeps[("end", "middle")]]
+            for name, values in (("pin", pin), ("end", end)):
+                header = "frequency " + " ".join(f"{probe}{part}" for probe in "empx"[:len(values)]
+                                                 for part in ("real", "imag"))
+                table = np.column_stack([frequency, *[part for value in values for part in (value.real, value.imag)]])
+                np.savetxt(folder / f"path_{side}_{code}_{name}.dat", table, fmt="%.12e", header=header, comments=" ")
+    return raw
+
+
+def test_path_fit_of_the_bench_files(tmp_path):
+    raw = write_path(tmp_path, PATH_CAPS, series_c=90e-15)
+    parameters, residual = model_bench.path_fit(tmp_path, raw, io.StringIO())
+    for side in ("out", "ref"):
+        for name, value in PATH_CAPS.items():
+            assert parameters[f"c{name}_{side}"] == pytest.approx(value, rel=1e-4)
+        assert parameters[f"rcoarse_{side}"] == PATH_CODES[0][0]
+    assert parameters["rx"] == 310.0
+    assert parameters["cx"] == pytest.approx(90e-15, rel=1e-6)
+    assert residual < 1e-6
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "column"])
+def test_path_fit_refuses_a_missing_or_garbled_file(tmp_path, damage):
+    raw = write_path(tmp_path, PATH_CAPS)
+    target = tmp_path / "path_ref_63_end.dat"
+    if damage == "missing":
+        target.unlink()
+    elif damage == "garbled":
+        target.write_text(target.read_text().replace("e+", "x+", 3))
+    else:
+        target.write_text(target.read_text().replace("mimag", "other"))
+    with pytest.raises(MeasureError):
+        model_bench.path_fit(tmp_path, raw, io.StringIO())
+
+
 # ---------------------------------------------------------------- the mismatch record
 
 def test_drift_law_recovers_a_known_population():
@@ -288,9 +550,6 @@ def path_sweep(base, weights, carry=0.0):
     codes = np.arange(64)
     values = [base * (1 + fit.word_sum(weights, code)) + (carry if code >= 8 else 0.0) for code in codes]
     return codes, np.array(values)
-
-
-WEIGHTS = [0.0004 * (1 << bit) * (1 + 0.01 * bit) for bit in range(6)]
 
 
 def test_gain_word_recovers_bit_weights():
