@@ -756,3 +756,20 @@ joined the bench's exclusions, each group with its reason, and the row
 reads 53.2 mV at worst (ss), as before the repairs. The current-limit
 mirrors and sense copies and the detector's current sources XMDU and XMDN
 stay checked.
+
+26. Model bandwidth with the gain trim
+--------------------------------------
+
+With the gain trim in the part, the row model_bandwidth failed at ff,
+ff_lv and ss_cold_lv_rclow (``signoff sim signoff/recalsense.toml model``,
+extracted core, gain trim from its schematic). The model read 10.8 %,
+11.1 % and 10.8 % below the transistors there, and 9.7 % and 9.0 % at tt
+and ss. Its network ended R2 directly on VOUT and VREF and had no series
+resistor, while in the part each far end of R2 reaches its pin through
+about 7 kΩ of trim path at mid-scale, with picofarads of switch and piece
+capacitance at the path's nodes and at the pin. That capacitance lags the
+feedback and loads VOUT, which peaks the closed loop. The model now
+carries both paths and both series resistors, fitted from the gain-trim
+block at the run's corner over gain codes 0, 32 and 63 (doc/model.rst,
+section 5), and the bandwidth is also compared at codes 0 and 63. The
+worst error of the five corners is 2.76 % (ff_lv) in the same command.
