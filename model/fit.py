@@ -222,8 +222,8 @@ def fit_path(frequency, codes, top=PATH_TOP):
     resistances from the end to the middle and from the middle to the pin,
     and a map from each of PATH_KEYS to a complex sweep at frequency. Points
     up to top are used. The residual of each code is its worst point,
-    relative to the pin's drive for a voltage and to the end's impedance
-    for a transimpedance.
+    relative to the pin's drive for a voltage, to the reading itself for
+    the pin's current and to the end's impedance for a transimpedance.
     """
     frequency = _finite("frequency", frequency).astype(float)
     if frequency.size < 10 or np.any(frequency <= 0) or not codes:

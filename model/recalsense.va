@@ -31,7 +31,7 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
     // Each path runs from R2's far end (FBC to VOUT, REFC to VREF) through
     // its coarse piece to its middle node and through its fine piece to the
     // pin. Both resistances are taken at gain code 0, and the word's coarse
-    // and fine bits lengthen them. R2 is what is left of ratio0 (r1 + rx).
+    // and fine bits lengthen them. R2 is what ratio0 (r1 + rx) leaves.
     (*type="instance"*) parameter real rx              = 350      from (0:inf);  // series resistor at VSP and at VSN (Ohm)
     (*type="instance"*) parameter real cx              = 0.05e-12 from [0:inf);  // its capacitance at the core side (F)
     (*type="instance"*) parameter real rcoarse_out     = 900      from (0:inf);  // FBC to the middle node (Ohm)
@@ -40,7 +40,7 @@ module recalsense(vdd, vss, vsp, vsn, vref, vout, en,
     (*type="instance"*) parameter real cmiddle_out     = 2.5e-12  from [0:inf);  // middle node to VSS (F)
     (*type="instance"*) parameter real cend_pin_out    = 0.8e-12  from [0:inf);  // FBC to VOUT (F)
     (*type="instance"*) parameter real cmiddle_pin_out = 2e-12    from [0:inf);  // middle node to VOUT (F)
-    (*type="instance"*) parameter real cpin_out        = 5e-12    from [0:inf);  // VOUT to VSS, the switches' gates and wells (F)
+    (*type="instance"*) parameter real cpin_out        = 5e-12    from [0:inf);  // VOUT to VSS, the block's own (F)
     (*type="instance"*) parameter real rcoarse_ref     = 900      from (0:inf);  // REFC to the middle node (Ohm)
     (*type="instance"*) parameter real rfine_ref       = 900      from (0:inf);  // middle node to VREF (Ohm)
     (*type="instance"*) parameter real cend_ref        = 1e-12    from [0:inf);  // REFC to VSS (F)
