@@ -40,9 +40,9 @@ STAMP := git describe --always --dirty --abbrev=12
 
 # SIGNOFF OPEN (pending rows only) exits 0, FAIL and ERROR do not. The
 # planted faults share the jobs evenly, and the start-up fault, whose broken
-# bias oscillates through the 1 ms ramps, is the longest; twice the cores
-# lets it run four corners at a time.
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# bias oscillates through the 1 ms ramps, is the longest; three times the
+# cores lets it run four corners at a time beside the five other faults.
+SIGNOFF_JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
 
 signoff:
 	@mkdir -p build/signoff
