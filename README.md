@@ -59,16 +59,18 @@ schematics. `signoff run signoff/core.toml` judges the drawn core alone:
 Magic's and KLayout's DRC, the netgen LVS match, the extraction and the
 core's loop phase margin at tt, ss and ff (SIGNOFF PASS).
 
-Five planted faults, each a patch in tests/faults/, are caught by these
+Six planted faults, each a patch in tests/faults/, are caught by these
 runs. In signoff/recalsense.toml the trim DAC's MSB steered to the wrong
 folding node fails dac_dnl (128 LSB), and the same patch fails
 model_trim_yield through the model's fitted trim weights (54.8 % to 56.9 %
 against 99 %). Each Miller capacitor drawn as one of its four MIM units
 fails phase_margin on the extraction (37.3° at ff_lv), and the bias
 start-up sense device's gate tied off fails startup_fast (VOUT never
-settles; the figure is the 56 µs window, a lower bound). In signoff/core.toml
-one INP finger of the common-centroid pair wired to FOLDN in the layout
-script fails lvs.
+settles; the figure is the 56 µs window, a lower bound). The gain trim's
+coarse piece 4, which the MSB selects at codes 32 to 39, cut to the length
+of piece 0 on the VREF side only, so that the MSB reaches one half of the
+network, fails gain_trim_dnl (32 LSB). In signoff/core.toml one INP finger of the common-centroid pair
+wired to FOLDN in the layout script fails lvs.
 
 Two longer records run outside CI. The 300-sample record at tt
 (doc/mismatch.rst, `make mismatch`) held every sampled row with no sample
