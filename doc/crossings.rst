@@ -117,3 +117,31 @@ The tightest DAC sample is sample 10 at ff_cold_hv, 0.32 LSB. The
 tightest saturation margins are MB (XMB1) at ff_cold_hv, 54.1 mV
 at the top of the range, and the tail reference XMR at ss_cold_lv_rclow,
 53.9 mV at the bottom.
+
+4. Gain trim
+------------
+
+The gain trim is a new block, so its shortest benches and the benches that
+its paths touch were run once at the three crossings outside CI:
+``signoff sim signoff/crossings/recalsense_crossings.toml gainstep gaincode
+loop noise --corner ff_hot_lv_rchigh,ff_cold_hv,ss_hot_hv -j 4`` at 4427eb5
+(extracted core, gain trim from schematic). Every row held. The table below
+gives the figures, worst over GTRIM codes 0, 32 and 63 where the bench
+runs them.
+
+================  =========  ========  =========  ===========  =========  ==========  ==============
+Crossing          Reach (%)  Step (%)  DNL (LSB)  Linear. (%)  BW (kHz)   PM (deg)    Noise (nV/√Hz)
+================  =========  ========  =========  ===========  =========  ==========  ==============
+ff_hot_lv_rchigh  1.23       0.0397    0.134      0.0015       534        72.4        37.9
+ff_cold_hv        1.25       0.0397    0.135      0.0014       712        72.0        30.6
+ss_hot_hv         1.27       0.0402    0.135      0.0020       721        71.0        35.2
+================  =========  ========  =========  ===========  =========  ==========  ==============
+
+The DNL is the worst of the ten mismatch samples. The lowest bandwidth is
+again at ff_hot_lv_rchigh, now at GTRIM code 0. The capacitance of the
+paths peaks the loop slightly (doc/failures.rst, item 26), so the bandwidth
+rises with the code and the phase margin falls by about 1.3° from code 32
+to code 63. The noise at 100 kHz rose from
+37.7 to 37.9 nV/√Hz at ff_hot_lv_rchigh, from the 0.35 kΩ series resistors
+at the sense pins. The linearity was read at all three common modes in
+this run; CI reads it at VSN = 0.3 V and VSP = VDD.
