@@ -398,7 +398,7 @@ what was done with each are listed below.
    * - G2
      - The switches and pieces put 1 pF to 2.4 pF on FB behind up to 12 kΩ at code 63, 15 ns to 37 ns of delay in the feedback path, 2.7° to 6.7° of phase at 0.5 MHz, and the eight fine switches add 1 pF to 2.2 pF to VOUT.
      - serious
-     - The PMOS wells are tied to VOUT and VREF, which moves their junctions off the path. The loop bench runs at GTRIM 0, 32 and 63 at its five common modes, and bandwidth, phase margin and their spread are judged at all three. The peaking was seen: at tt the bandwidth at code 32 is 736 kHz against 680 kHz with the paths shorted, and the phase margin 72.7° against 75.2°. The model carries the paths, fitted from the block (doc/failures.rst, item 26).
+     - The PMOS wells are tied to VOUT and VREF, which moves their junctions off the path. The loop bench runs at GTRIM 0, 32 and 63 at its five common modes, and bandwidth, phase margin and their spread are judged at all three. The peaking was seen: at tt the bandwidth at code 32 is 736 kHz against 680 kHz with the paths shorted, and the phase margin 72.7° against 75.2° (``signoff sim signoff/recalsense.toml loop --corner tt`` at 5f51263, and the same on a copy of the loop deck with the block replaced by four shorts, not kept). The model carries the paths, fitted from the block (doc/failures.rst, item 26).
      - loop (bandwidth, phase_margin, bw_cm_variation) at every corner, core.toml, model (model_bandwidth, also at codes 0 and 63)
    * - G3
      - The tester's source resistance shifts the measured gain by 0.005 % per ohm in each leg, the 80 mV difference must be known to 4 µV, and one wide-band reading has 0.67 mV rms of noise at VOUT, 0.06 % on a two-point gain.
