@@ -7,9 +7,6 @@ above.sp   Sense pins above the supply
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * 50 mV across the shunt, VSP from VDD to VDD + 0.2 V, code 64
 VDD  vdd  0 {vdd}

@@ -7,9 +7,6 @@ cmstep.sp   Shunt common-mode step, 0.35 V to VDD and back
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * 50 mV across the shunt throughout. VSP rises from 0.35 V to VDD in 1 us
 * at 20 us and falls back in 1 us at 60 us.

@@ -7,9 +7,6 @@ dac.sp   Input-referred offset against trim code
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * Inputs shorted at 1.65 V. Each code is set on the pins and the offset is
 * read as (VOUT - VREF) / 20 at the pins.

@@ -7,7 +7,6 @@ dacconv trim DAC converter stability and settling
 * source that holds FOLDP, flipping it between 2.2 uA and 7.1 uA each step
 * about the right 4.6 uA at code 100 (ss), and the settling read fails.
 .option method=gear
-.options klu
 
 * ---------------------------------------------------------------- supplies
 vdut   vddd   0      {vdd}

@@ -7,9 +7,6 @@ function.sp   Whole front end from enable, two input steps
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * Shunt at 1.65 V. The sense input steps from 10 mV to 60 mV at 60 us and to
 * 90 mV at 100 us; EN rises at 2 us with code 64 on the trim pins.

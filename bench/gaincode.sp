@@ -7,9 +7,6 @@ gaincode.sp   Gain against the gain-trim code
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * The offset word sits at mid-scale. Each gain code is set on the pins. The
 * gain at a code is read against the output at no input at code 32, because

@@ -5,9 +5,6 @@ gainstep.sp   Gain-trim paths against code, block alone
 
 .include ip/wireload.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * Each path carries the feedback current of its half, 7 uA, the most it
 * carries, through an R2 of twenty network units at the same corner. The

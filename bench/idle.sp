@@ -7,9 +7,6 @@ idle.sp   Quiescent supply current at VOUT = VREF
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * Inputs shorted at 1.65 V and code 64, so VOUT sits near VREF. EN rises at
 * 1 us and the current is averaged once the output has settled.

@@ -9,9 +9,6 @@ loop.sp   Closed-loop bandwidth and loop gain
 .include ip/recalsense_gaintrim.spice
 .include ip/recalsense_core.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * The loop is broken between VOUT and the core's FB pin by a Middlebrook
 * probe: VPRB injects a series voltage, IPRB a shunt current into FB.

@@ -140,7 +140,6 @@ def deck_text(header, netlist, levels, vdd):
         f'.include "{header}"',
         f'.include "{netlist}"',
         *[f'.include "{level}"' for level in levels],
-        ".options klu",
         "",
         "* supply, sense pins, reference, enable, trim code 64 and gain code 32",
         f"VDD  vdd  0 {vdd}",

@@ -6,9 +6,6 @@ ota_ac.sp   Open-loop gain of the amplifier over common mode
 .include ip/wireload.spice
 .include ip/recalsense_core.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * The network closes the loop at DC through LFB, which holds VOUT at 1.5 V
 * (50 mV across the shunt), and CFB grounds R2a's end for AC, so the sweep

@@ -7,9 +7,6 @@ pins.sp   Enable and trim pins at their specified input levels
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- levels
 .param vih = {0.7*vdd}
 .param vil = {0.3*vdd}

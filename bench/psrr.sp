@@ -7,9 +7,6 @@ psrr.sp   Supply rejection of the front end
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * The AC source sits on VDD alone. EN and TRIM6 are tied to VDD through
 * their 1 kOhm, as a driver on the same supply would hold them, so they

@@ -7,9 +7,6 @@ short.sp   Output current into a shorted VOUT
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * Trimmed to code 64. VOUT is shorted through 1 Ohm to VSS (RLOW) or to VDD
 * (RHIGH). The unused one is parked at 1 TOhm.

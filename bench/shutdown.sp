@@ -7,9 +7,6 @@ shutdown.sp   Pin currents and VOUT with EN low
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- levels
 .param vih = {0.7*vdd}
 .param vil = {0.3*vdd}

@@ -7,9 +7,6 @@ startup.sp   Start-up, wake-up and recovery at three common modes
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * EN and TRIM6 are tied to the supply through 1 kOhm, as in the application,
 * so the word is code 64. 50 mV across the shunt puts VOUT at 1.5 V once the

@@ -7,9 +7,6 @@ swing.sp   Output swing against the shunt voltage
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * VSP - VSN ramps from 0 to 170 mV over 2 ms after a 20 us hold, slow
 * enough for VOUT to follow within a millivolt. EN and TRIM6 are tied to

@@ -7,9 +7,6 @@ transfer.sp   DC transfer over shunt common mode
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * The shunt is at the top of VSP. At the bottom of the range VSN is held at
 * 0.3 V, the lowest legal pin voltage.

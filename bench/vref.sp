@@ -7,9 +7,6 @@ vref.sp   VREF pin current, its source resistance and trim scaling
 .include ip/recalsense_core.spice
 .include ip/recalsense.spice
 
-* KLU solves each operating point about a quarter faster here
-.options klu
-
 * --------------------------------------------------------------- sources
 * VCM sets VSP and VSH holds VSN 50 mV below it. VIP, VIN and the VREF
 * source read the pin currents. VCM ramps from 0.35 V to VDD over 10 ms

@@ -50,7 +50,6 @@ def deck_text(title, header, netlist, levels, shunt=False):
         f'.include "{header}"',
         f'.include "{netlist}"',
         *[f'.include "{level}"' for level in levels],
-        ".options klu",
         "",
         *inputs,
         f"vrefsrc  ref_src  0       dc {REFERENCE}",
