@@ -773,3 +773,45 @@ carries both paths and both series resistors, fitted from the gain-trim
 block at the run's corner over gain codes 0, 32 and 63 (doc/model.rst,
 section 5), and the bandwidth is also compared at codes 0 and 63. The
 worst error of the five corners is 2.76 % (ff_lv) in the same command.
+
+27. CI time with the gain trim
+------------------------------
+
+With the gain trim in, ``.ci/run`` on a clean clone with an empty HOME
+took 40.4 minutes at 8d601e4 (sign-off rows 1445 s, planted faults 870 s,
+238 CPU-minutes), against about 19 minutes before and the 20 minutes that
+this work aims at. Every run passed. Two causes were measured on a deck of
+three operating points of the whole front end at tt
+(``ngspice -b`` on a copy of the gaincode bench's run deck, not kept):
+
+- ngspice needs dynamic gmin stepping at nearly every operating point of
+  the whole front end, also at the points of a DC sweep, which start from
+  the previous solution. The core alone with ideal bias voltages does the
+  same. Raising itl1 to 1000, tighter or looser tolerances, rshunt, gmin,
+  gminfactor and noopiter changed nothing but the time.
+- The gain trim adds 236 devices, and the whole front end's three points
+  took 4.41 s against 2.65 s with the block replaced by four resistors.
+  Its decoder and pin inverters alone took 1.47 s of the difference, the
+  gates and pieces 0.56 s. Every bench that holds the whole front end
+  slowed by about the same share.
+
+Attempts:
+
+1. The CMRR sweeps at the gain word's ends left the span bench, which runs
+   at every corner, for a bench of their own at tt (the row
+   cmrr_trim_span_gain), the untrimmed part's CMRR sweep went to the coarse
+   0.2 V step of the reported figures, the gain-code linearity is read at
+   the two ends of the common mode only, and the gain-trim bench reads the
+   four extremes and not also its own point. Its saving was not measured
+   apart from attempt 2.
+2. ``make signoff`` passes three times the cores, so that the start-up
+   fault keeps four corners at a time beside the five other faults. The
+   run of attempt 1 and 2 is the 40.4-minute run above.
+3. KLU in every deck and tester deck but the noise decks solved the three
+   points at tt in 1.22 s against 1.65 s with identical results, but the
+   loop bench's operating point at ss in signoff/core.toml then failed,
+   including ngspice's transient fallback (``.ci/run`` at 76de2c6 stopped
+   with ERROR after 7.5 minutes). It was reverted.
+
+The CI time stays in signoff/pending. A leaner decoder, or a start of the
+operating point that needs no gmin stepping, is the next step.
