@@ -24,16 +24,19 @@ ss_hot_hv         ss       85         3.6          typical
 The benches are startup (bias cell and tail loop start-up and wake-up at
 three shunt common modes, start-up devices released), ota_ac (amplifier),
 loop, noise, short, cmstep and transfer (front end), cmrr_span (trim at the
-ends of its span), dac and dacconv (trim DAC) and margins (every saturated
-device). The dac bench runs its ten fixed-seed mismatch samples at each
-crossing. The run is ``make crossings``, that is ``signoff sim
+ends of its span), dac and dacconv (trim DAC), margins (every saturated
+device), and gainstep and gaincode (gain trim). The dac and gainstep
+benches run their ten fixed-seed mismatch samples at each crossing. The run
+is ``make crossings``, that is ``signoff sim
 signoff/crossings/recalsense_crossings.toml startup ota_ac loop noise short
-cmstep transfer cmrr_span dac dacconv margins --corner <the four> -j 7``.
+cmstep transfer cmrr_span dac dacconv margins gainstep gaincode --corner
+<the four> -j 7``.
 It was run three times on the schematic with junction areas and the
 wire-load estimate (before MNT was widened, after it, and on the final
 circuit), then on the drawn core's extraction, before and after the layout
-changes of doc/failures.rst item 20, and last after the repairs of the
-start-up, the output and the trim inputs. Section 3 gives the last run.
+changes of doc/failures.rst item 20, after the repairs of the start-up,
+the output and the trim inputs, and last with the gain trim. Section 3
+gives the last run.
 
 2. What the first run found
 ---------------------------
@@ -50,63 +53,73 @@ signoff/recalsense.toml, so that CI judges every row at it.
 ----------
 
 The table gives the figures of the last run, ``make crossings`` at commit
-595dbba80af6, on the circuit with the tail loop's start-up detector, the
-output current limit and the gated trim inputs. Every bench that holds the
-core simulates its extraction (capacitance only), with the bias cell and
-the trim DAC from their schematics. dac_conv_pm and dac_conv_settle come
-from the trim DAC alone, on its schematic. Where a row has mismatch samples
-the worst sample is given. The start-up rows are the worst of the shunt
-common modes VSN = 0.3 V, VSP = 1.65 V and VSP = VDD, and the noise rows
-the worst of those and of trim codes 0, 64 and 127. The run took 7 minutes
-on seven cores.
+a02ad3ad763c, on the circuit with the gain trim, the tail loop's start-up
+detector, the output current limit and the gated trim inputs. Every bench
+that holds the core simulates its extraction (capacitance only), with the
+bias cell, the trim DAC and the gain trim from their schematics.
+dac_conv_pm and dac_conv_settle come from the trim DAC alone, on its
+schematic, and the gain trim's step and DNL from the gain trim with twenty
+network units in each half. Where a row has mismatch samples the worst
+sample is given. The start-up rows are the worst of the shunt common modes
+VSN = 0.3 V, VSP = 1.65 V and VSP = VDD, the noise rows the worst of those,
+of trim codes 0, 64 and 127 and of GTRIM codes 0 and 63, and the loop rows
+the worst of GTRIM codes 0, 32 and 63. The run took 16 minutes on seven
+cores.
 
-=========================  =============  ================  ================  ==========  ==========
-Row                        Limit          ss_cold_lv_rclow  ff_hot_lv_rchigh  ff_cold_hv  ss_hot_hv
-=========================  =============  ================  ================  ==========  ==========
-transfer_gain (%)          ≤ 1            0.021             0.061             0.025       0.036
-ugf_cm_variation (%)       ≤ 15           5.62              3.46              3.93        4.17
-trim_span (mV)             ≥ 10           12.6              12.2              12.9        12.2
-bandwidth (kHz)            ≥ 400          926               508               674         679
-phase_margin (deg)         ≥ 55           74.4              76.0              75.7        75.0
-noise_100k (nV/√Hz)        ≤ 40           27.8              37.7              30.4        35.0
-noise_1k (nV/√Hz)          ≤ 150          53.5              66.4              57.1        63.2
-startup_fast (µs)          ≤ 50           3.27              4.82              4.04        3.94
-startup_slow (µs)          ≤ 50           0                 0                 0           0
-dac_dnl (LSB)              ≤ 0.5          0.29              0.23              0.32        0.20
-cmrr_trim_span (dB)        ≥ 70           77.7              81.0              80.6        83.5
-dac_conv_pm (deg)          ≥ 55           86.8              87.2              87.1        87.0
-dac_conv_settle (µs)       ≤ 25           11.5              14.2              12.7        13.0
-en_wakeup (µs)             ≤ 50           4.24              5.44              4.28        4.53
-en_pulse (µs)              ≤ 50           6.27              7.46              6.24        6.54
-supply_step (µs)           ≤ 50           1.23              1.57              1.38        1.38
-power_down (µA)            ≤ 1            0.035             0.13              0.19        0.22
-startup_released (nA)      ≤ 10           < 0.001           0.0039            < 0.001     0.0011
-bw_cm_variation (%)        ≤ 15           5.59              3.33              3.75        4.03
-cm_step (mV)               ≤ 25           19.5              23.5              **28.8**    23.7
-sat_margin (mV)            ≥ 50           53.9              69.1              54.1        83.0
-output_short_source (mA)   ≤ 5            2.57              2.34              2.02        2.73
-output_short_sink (mA)     ≤ 5            1.53              1.46              1.24        1.80
-=========================  =============  ================  ================  ==========  ==========
+========================  ======  ================  ================  ==========  =========
+Row                       Limit   ss_cold_lv_rclow  ff_hot_lv_rchigh  ff_cold_hv  ss_hot_hv
+========================  ======  ================  ================  ==========  =========
+transfer_gain (%)         ≤ 1     0.0319            0.00618           0.022       0.0225
+ugf_cm_variation (%)      ≤ 15    5.64              3.47              3.93        4.18
+trim_span (mV)            ≥ 10    12.7              12.3              12.9        12.2
+bandwidth (kHz)           ≥ 400   986               534               712         721
+phase_margin (deg)        ≥ 55    70.3              72.4              72          71
+noise_100k (nV/√Hz)       ≤ 40    27.9              37.9              30.6        35.2
+noise_1k (nV/√Hz)         ≤ 150   53.6              66.5              57.2        63.3
+startup_fast (µs)         ≤ 50    3.27              4.86              3.97        3.95
+startup_slow (µs)         ≤ 50    0                 0                 0           0
+dac_dnl (LSB)             ≤ 0.5   0.298             0.227             0.321       0.202
+cmrr_trim_span (dB)       ≥ 70    77.6              80.9              80.6        83.5
+dac_conv_pm (deg)         ≥ 55    86.8              87.2              87.1        87
+dac_conv_settle (µs)      ≤ 25    11.5              14.2              12.7        13
+en_wakeup (µs)            ≤ 50    4.18              5.46              4.27        4.55
+en_pulse (µs)             ≤ 50    6.18              7.46              6.21        6.59
+supply_step (µs)          ≤ 50    1.23              1.52              1.38        1.32
+power_down (µA)           ≤ 1     0.0355            0.134             0.19        0.219
+startup_released (nA)     ≤ 10    < 0.001           0.0039            < 0.001     0.00114
+bw_cm_variation (%)       ≤ 15    6.05              3.81              4.12        4.2
+cm_step (mV)              ≤ 25    19.9              24.8              **29.4**    24.6
+sat_margin (mV)           ≥ 50    53.9              69.1              54.1        83
+output_short_source (mA)  ≤ 5     2.57              2.34              2.02        2.73
+output_short_sink (mA)    ≤ 5     1.53              1.46              1.24        1.8
+gain_trim_span (%)        ≥ 1     1.26              1.23              1.25        1.27
+gain_trim_step (%)        ≤ 0.05  0.0402            0.0397            0.0397      0.0402
+gain_trim_dnl (LSB)       ≤ 0.5   0.136             0.134             0.135       0.135
+gain_linearity (%)        ≤ 0.01  0.00235           0.00146           0.00141     0.00196
+========================  ======  ================  ================  ==========  =========
 
-cm_step is missed at ff_cold_hv. The previous run, before the start-up
-detector and the current limit were drawn, read 27.7 mV there, and the
-schematic with the wire-load estimate 15.3 mV. The extracted capacitance
-of the tail loop's nodes, gbr above all, slows the loop while the common
-mode slews (doc/failures.rst, item 20, with nine layout attempts), and the
-layout review measured INP coupling 7.08 fF to gbr against INN's 0.30 fF.
-The row holds at the five CI corners, 21.9 mV at worst, and the
+cm_step is missed at ff_cold_hv, 29.4 mV. The run at 595dbba, before the
+gain trim, read 28.8 mV there, the one before the start-up detector and the
+current limit were drawn 27.7 mV, and the schematic with the wire-load
+estimate 15.3 mV. The extracted capacitance of the tail loop's nodes, gbr
+above all, slows the loop while the common mode slews (doc/failures.rst,
+item 20, with nine layout attempts), and the layout review measured INP
+coupling 7.08 fF to gbr against INN's 0.30 fF. The gain trim's paths add
+their capacitance at the far ends of R2, and ff_hot_lv_rchigh went from
+23.5 mV to 24.8 mV. The row holds at the five CI corners, and the
 crossing's miss stands in signoff/pending as crossing_cm_step until the
 core is redrawn with mirrored input routing.
 
-The noise at 100 kHz is highest at ff_hot_lv_rchigh, 37.7 nV/√Hz at trim
-code 0 or 127, where the high resistor corner raises the network's own
-noise; the datasheet's headline takes this figure. The design targets of
+The noise at 100 kHz is highest at ff_hot_lv_rchigh, 37.9 nV/√Hz at trim
+code 127 (37.8 nV/√Hz at code 0), where the high resistor corner raises the
+network's own noise; the datasheet's headline takes this figure. The gain
+word moves it by less than 0.02 nV/√Hz from code 0 to 63. The design targets of
 the tail loop, read from the same run: the spread of gm1 (gm1_spread_pct,
 \|A\|·f at 600 kHz over the five core common modes of ota_ac) is 3.40 %, 1.85 %, 2.77 % and 1.98 %,
 against a target of 3 %, and the spread of the front end's bandwidth over
 the shunt common mode is the bw_cm_variation row above, against a target
-of 5 %. Both targets are missed at ss_cold_lv_rclow, by 0.4 and 0.6
-points. There the pair runs coldest at its largest current, nearest strong
+of 5 %. Both targets are missed at ss_cold_lv_rclow, by 0.4 and 1.05
+points, the second now the worst of the three GTRIM codes. There the pair runs coldest at its largest current, nearest strong
 inversion, where the loop's weak-inversion law holds least;
 doc/failures.rst (items 9 and 16) gives the attempts.
 
@@ -121,27 +134,14 @@ at the top of the range, and the tail reference XMR at ss_cold_lv_rclow,
 4. Gain trim
 ------------
 
-The gain trim is a new block, so its shortest benches and the benches that
-its paths touch were run once at the three crossings outside CI:
-``signoff sim signoff/crossings/recalsense_crossings.toml gainstep gaincode
-loop noise --corner ff_hot_lv_rchigh,ff_cold_hv,ss_hot_hv -j 4`` at 4427eb5
-(extracted core, gain trim from schematic). Every row held. The table below
-gives the figures, worst over GTRIM codes 0, 32 and 63 where the bench
-runs them.
-
-================  =========  ========  =========  ===========  =========  ==========  ==============
-Crossing          Reach (%)  Step (%)  DNL (LSB)  Linear. (%)  BW (kHz)   PM (deg)    Noise (nV/√Hz)
-================  =========  ========  =========  ===========  =========  ==========  ==============
-ff_hot_lv_rchigh  1.23       0.0397    0.134      0.0015       534        72.4        37.9
-ff_cold_hv        1.25       0.0397    0.135      0.0014       712        72.0        30.6
-ss_hot_hv         1.27       0.0402    0.135      0.0020       721        71.0        35.2
-================  =========  ========  =========  ===========  =========  ==========  ==============
-
-The DNL is the worst of the ten mismatch samples. The lowest bandwidth is
-again at ff_hot_lv_rchigh, now at GTRIM code 0. The capacitance of the
+The gain trim's rows are in the table of section 3. Before that run, its
+benches and the loop and noise benches were run once at the three other
+crossings, ``signoff sim signoff/crossings/recalsense_crossings.toml
+gainstep gaincode loop noise --corner ff_hot_lv_rchigh,ff_cold_hv,ss_hot_hv
+-j 4`` at 4427eb5, with the same figures and the linearity read at all
+three common modes (0.0020 % at worst, ss_hot_hv). The capacitance of the
 paths peaks the loop slightly (doc/failures.rst, item 26), so the bandwidth
 rises with the code and the phase margin falls by about 1.3° from code 32
-to code 63. The noise at 100 kHz rose from
-37.7 to 37.9 nV/√Hz at ff_hot_lv_rchigh, from the 0.35 kΩ series resistors
-at the sense pins. The linearity was read at all three common modes in
-this run; CI reads it at VSN = 0.3 V and VSP = VDD.
+to code 63. The noise at 100 kHz rose from 37.7 to 37.9 nV/√Hz at
+ff_hot_lv_rchigh, mostly from the 0.35 kΩ series resistors at the sense
+pins.
