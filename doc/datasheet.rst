@@ -23,11 +23,14 @@ gain, so that a module tester can set the gain, or the gain times the
 user's shunt, to within 0.05 % after the offset trim.
 
 - Gain of 20, error below 0.1 % over the common-mode range
-- −3 dB bandwidth of 507 kHz or more, phase margin of 73° or more
-- Bandwidth moving by less than 6 % over the common mode
+- Gain-ratio trim of ±1.2 % in steps of 0.04 %, gain within 0.022 % of 20
+  after trim in each of 10 transistor-level mismatch samples
+- −3 dB bandwidth of 534 kHz or more, phase margin of 69° or more, at
+  every gain-trim code
+- Bandwidth moving by less than 6.1 % over the common mode
 - Input offset after trim within 0.25 mV in each of the 310 transistor-level
   mismatch samples run
-- Input noise of 37.7 nV/√Hz or less at 100 kHz, difference resistors
+- Input noise of 37.9 nV/√Hz or less at 100 kHz, difference resistors
   included, at every common mode and trim code
 - Start-up, wake-up from EN and recovery from a 0.3 V supply step within
   8 µs at every shunt common mode
@@ -164,17 +167,16 @@ row whose figure is itself a statistic over the samples.
 
 Every figure comes from the run ``make signoff`` (``signoff run
 signoff/recalsense.toml``) of ``.ci/run`` on a clean clone of commit
-7e67929099bb (SIGNOFF PASS, all 30 rows met, the four planted faults
-caught), and from ``make crossings`` at commit 595dbba80af6. The circuits
-are the same at both commits. In the crossings run the start-up bench
-still moved the top common mode's pins inside the EN pulse's window, which
-left the figures at tt and ff unchanged when the two were compared. Where a crossing is worse than every CI corner, the
-worst value and its place come from the crossings; cm_step at ff_cold_hv
-is the one row that a crossing misses, and it stays in signoff/pending.
+754df5145580 with an empty HOME (SIGNOFF PASS, 36 of 36 items of the
+specification met, the five planted faults of this configuration caught), and from ``make crossings`` at commit a02ad3ad763c.
+The circuits are the same at both commits. Where a crossing is worse than
+every CI corner, the worst value and its place come from the crossings;
+cm_step at ff_cold_hv is the one row that a crossing misses, and it stays
+in signoff/pending.
 The source "extracted core" means that the core was simulated from the
-extraction of its layout (capacitance only), with the bias cell and the
-trim DAC from their schematics with junction areas and the wire-load
-estimate of ip/wireload.spice. The two converter rows simulate the trim
+extraction of its layout (capacitance only), with the bias cell, the trim
+DAC and the gain trim from their schematics with junction areas and the
+wire-load estimate of ip/wireload.spice. The two converter rows simulate the trim
 DAC's schematic alone, and the model rows compare the Verilog-A model with
 the transistors (section 8). Rows marked "reported" carry no limit and gate
 nothing, and their worst column gives their spread over the five CI
@@ -190,11 +192,12 @@ after one trim at 27 °C and 3.3 V with the inputs shorted at 1.65 V. The
 300-sample record of doc/mismatch.rst (``make mismatch``, extracted core, tt)
 widens the mismatch figures: trimmed offset at worst 0.205 mV, untrimmed
 offset 0.70 mV sigma, DAC DNL at worst 0.38 LSB and DC CMRR at worst
-77.9 dB. That record was made before the repairs of this revision (the
-start-up detector, the output current limit and the gated trim inputs),
-which do not touch the input pair, the network or the DAC's sinks. The
-crossings of the ranges (doc/crossings.rst) hold every row except cm_step
-at ff, −40 °C and 3.6 V, which reads 28.8 mV against 25 mV.
+77.9 dB. That record was made before the start-up detector, the output
+current limit, the gated trim inputs and the gain trim, which do not touch
+the input pair, the network's units or the DAC's sinks; the gain trim adds
+its own paths and series resistors, whose mismatch the record does not
+hold. The crossings of the ranges (doc/crossings.rst) hold every row except
+cm_step at ff, −40 °C and 3.6 V, which reads 29.4 mV against 25 mV.
 
 5. Trim procedure
 -----------------
@@ -318,12 +321,22 @@ ratio has a spread of 0.064 % one sigma from the kit's mismatch of its
 units (model/fit.py, ratio_sigma), so a part 3σ off keeps a reach of about
 1.04 % on one side.
 
+After one trim at 27 °C and 3.3 V, the gain of each of 10 fixed-seed
+mismatch samples stays within 0.022 % of 20 at −40 °C and 85 °C and at
+3.0 V and 3.6 V (row gain_trimmed, transistors at tt with the offset
+trimmed first, in the sign-off run of section 4). The model runs both trims
+on 1000 draws with a shunt within ±1 % and seeded tester noise on every
+reading, and sets the gain times the shunt to 20 times its nominal value:
+every draw lands within 0.05 % and 0.5 mV at the four extremes at every
+corner, the worst at 0.042 % (ff and ff_lv, doc/model.rst).
+
 6. Typical curves
 -----------------
 
 Each figure is written by ``make plots`` (bench/plots.py) on the extracted
 core and names its run and commit in its footer. The closed-loop gain, the
-noise and the output swing come from the sign-off run of section 4 at tt.
+noise and the output swing come from the sign-off run of section 4 at tt,
+and the gain against the gain-trim code from the same run at every corner.
 The two trim figures come from the 300-sample record and the sign-off run
 of the previous revision, and were not drawn again.
 
@@ -343,6 +356,13 @@ of the previous revision, and were not drawn again.
    VOUT against VSP − VSN at VDD = 3.0 V and 3.6 V with VSN = 0.3 V, tt,
    20 pF ‖ 10 kΩ, beyond the specified output range into overload. Bench
    swing of the sign-off run.
+
+.. figure:: figures/gain_code.png
+
+   Gain against GTRIM code, in percent of the gain at code 32, at the five
+   CI corners: R2 with its trim path, mean of the two halves, each path at
+   7 µA (bench gainstep of the sign-off run, gain trim from schematic). The
+   grey band is the ±1 % that gain_trim_span asks.
 
 .. figure:: figures/offset_temperature.png
 
@@ -380,7 +400,8 @@ the gain trim are not drawn.
 --------------------
 
 model/recalsense.va is a Verilog-A model of the front end for OpenVAF and
-ngspice, with the same pins. It carries the difference network, gm1 against
+ngspice, with the same pins. It carries the difference network with the
+gain trim's paths and the gain word, gm1 against
 the core common mode, the two-stage amplifier with its Miller
 compensation, the offset against the trim code with each bit's own weight,
 the temperature and supply laws of the offset and of the trim step, and
@@ -393,22 +414,26 @@ under the same sources and load. The table below gives its figures in the
 sign-off run of section 4, with the seeded tester noise of section 5 on
 every trim reading.
 
-================  ===========  ===========  =====  ==========  ==========  =============  =============
-Corner            BW trans.    BW model     Error  Yield 0.5   Yield 0.25  Noise 1 kHz    Noise 100 kHz
-                  (kHz)        (kHz)        (%)    mV (%)      mV (%)      trans./model   trans./model
-================  ===========  ===========  =====  ==========  ==========  =============  =============
-tt                680.4        673.8        2.13   100         100         54.23 / 54.25  29.62 / 29.65
-ss                520.4        516.8        2.19   100         100         49.94 / 49.95  27.44 / 27.46
-ff                913.7        896.4        2.53   100         100         56.50 / 56.52  30.41 / 30.44
-ff_lv             905.6        894.9        2.82   100         100         56.38 / 56.40  30.42 / 30.45
-ss_cold_lv_rclow  925.9        915.6        2.78   100         100         45.72 / 45.74  23.73 / 23.75
-================  ===========  ===========  =====  ==========  ==========  =============  =============
+================  =========  ========  =====  =========  ==========  ==========  =============  =============
+Corner            BW trans.  BW model  Error  Yield 0.5  Yield 0.25  Yield gain  Noise 1 kHz    Noise 100 kHz
+                  (kHz)      (kHz)     (%)    mV (%)     mV (%)      (%)         trans./model   trans./model
+================  =========  ========  =====  =========  ==========  ==========  =============  =============
+tt                736.1      730.6     1.86   100        100         100         54.34 / 54.36  29.83 / 29.85
+ss                558.0      555.4     1.93   100        100         100         50.04 / 50.05  27.63 / 27.65
+ff                997.3      977.7     2.39   100        100         100         56.61 / 56.63  30.62 / 30.65
+ff_lv             987.5      976.7     2.76   100        100         100         56.49 / 56.51  30.63 / 30.66
+ss_cold_lv_rclow  1008.3     1000.9    2.39   100        100         100         45.81 / 45.82  23.89 / 23.91
+================  =========  ========  =====  =========  ==========  ==========  =============  =============
 
-The bandwidths are the worst of five shunt common modes, and the error the
-largest of the five. The yields count the draws, of 1000, whose trimmed
-offset stays within 0.5 mV or 0.25 mV at −40 °C and 85 °C and at 3.0 V and
-3.6 V, with every rejected part counted as failed; no draw was rejected,
-and the worst accepted draw reads 0.243 mV (ff_lv). The noise is in nV/√Hz at the
+The bandwidths are the worst of five shunt common modes at GTRIM code 32,
+and the error the largest of the five and of codes 0 and 63 at 1.65 V. The
+offset yields count the draws, of 1000, whose trimmed offset stays within
+0.5 mV or 0.25 mV at −40 °C and 85 °C and at 3.0 V and 3.6 V, with every
+rejected part counted as failed; no draw was rejected, and the worst
+accepted draw reads 0.243 mV (ff_lv). The gain yield counts the draws that,
+with a shunt within ±1 % trimmed after the offset, also hold the gain
+times the shunt within 0.05 % of its target at the same four points; the
+worst reads 0.042 % (ff). The noise is in nV/√Hz at the
 worst common mode. The row model_bandwidth (10 %) and the project row
 model_trim_yield (99 %) hold at every corner, and the planted fault
 dac_msb_swap_model, the trim DAC's MSB steered to the wrong folding node,

@@ -806,7 +806,8 @@ Attempts:
    apart from attempt 2.
 2. ``make signoff`` passes three times the cores, so that the start-up
    fault keeps four corners at a time beside the five other faults. The
-   run of attempt 1 and 2 is the 40.4-minute run above.
+   run of attempts 1 and 2 is the 40.4-minute run above, and the final
+   run at 754df51 took the same, 40.4 minutes (rows 1458 s, faults 860 s).
 3. KLU in every deck and tester deck but the noise decks solved the three
    points at tt in 1.22 s against 1.65 s with identical results, but the
    loop bench's operating point at ss in signoff/core.toml then failed,

@@ -50,9 +50,10 @@ and the project's own rows at the corners tt, ss, ff, ff_lv and
 ss_cold_lv_rclow, with 10 fixed-seed mismatch samples at tt where a row has
 them. Every bench that holds the amplifier core simulates its extraction
 (capacitance only), with the bias cell, the trim DAC and the gain trim
-from their schematics. The last run gave SIGNOFF PASS, with all 30 rows met, and
-printed the stretch rows and 15 reported figures without a limit (PSRR,
-VREF, swing, sense pins above VDD, shutdown); its figures are in section 4
+from their schematics. The last run gave SIGNOFF PASS, with all 36 items of the
+specification met, and printed the stretch rows and 16 reported figures
+without a limit (PSRR, VREF, swing, sense pins above VDD, shutdown, the gain
+trim's switch share); its figures are in section 4
 of the datasheet. signoff's own messages say "on
 the schematic" for these rows, because three of the four blocks are
 schematics. `signoff run signoff/core.toml` judges the drawn core alone:
@@ -61,10 +62,10 @@ core's loop phase margin at tt, ss and ff (SIGNOFF PASS).
 
 Six planted faults, each a patch in tests/faults/, are caught by these
 runs. In signoff/recalsense.toml the trim DAC's MSB steered to the wrong
-folding node fails dac_dnl (128 LSB), and the same patch fails
+folding node fails dac_dnl (130 LSB), and the same patch fails
 model_trim_yield through the model's fitted trim weights (54.8 % to 56.9 %
 against 99 %). Each Miller capacitor drawn as one of its four MIM units
-fails phase_margin on the extraction (37.3° at ff_lv), and the bias
+fails phase_margin on the extraction (25.9° at ff_lv), and the bias
 start-up sense device's gate tied off fails startup_fast (VOUT never
 settles; the figure is the 56 µs window, a lower bound). The gain trim's
 coarse piece 4, which the MSB selects at codes 32 to 39, cut to the length
@@ -138,12 +139,13 @@ Every bench at the typical corner, with its table:
     make table
 
 The tests, the layout, the model and the sign-off of every configuration in
-signoff/, as CI runs them (about 19 minutes on eight cores):
+signoff/, as CI runs them (40 minutes on eight cores at 754df5145580,
+against the 20 minutes aimed at; signoff/pending, ci_time):
 
     make check
 
 The shortest bench of each block at the four crossings of the ranges, about
-seven minutes on seven cores, outside CI:
+16 minutes on seven cores, outside CI:
 
     make crossings
 
