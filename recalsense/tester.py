@@ -101,19 +101,18 @@ class Tester:
         self.session.set_temperature(celsius)
         self.set_supply(volts)
 
-    def apply(self, code):
-        if not 0 <= code < (1 << BITS):
-            raise BenchError(f"trim code {code} out of range")
-        for bit in range(BITS):
+    def drive(self, sources, bits, code, word):
+        if not 0 <= code < (1 << bits):
+            raise BenchError(f"{word} code {code} out of range")
+        for bit in range(bits):
             level = self.supply if code >> bit & 1 else 0.0
-            self.session.alter(f"vtrim{bit}", level)
+            self.session.alter(f"{sources}{bit}", level)
+
+    def apply(self, code):
+        self.drive("vtrim", BITS, code, "trim")
 
     def apply_gain(self, code):
-        if not 0 <= code < (1 << GAIN_BITS):
-            raise BenchError(f"gain trim code {code} out of range")
-        for bit in range(GAIN_BITS):
-            level = self.supply if code >> bit & 1 else 0.0
-            self.session.alter(f"vgtrim{bit}", level)
+        self.drive("vgtrim", GAIN_BITS, code, "gain trim")
         self.gain_code = code
 
     def measure(self, code, label=None):

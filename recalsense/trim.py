@@ -81,6 +81,40 @@ def checked_read(measure, code):
     return check_measurement(value, f"code {code}")
 
 
+def memoised(measure):
+    """read(code) through measure, each code read once, with the readings and their order."""
+    measurements, order = {}, []
+
+    def read(code):
+        if code not in measurements:
+            measurements[code] = checked_read(measure, code)
+            order.append(code)
+        return measurements[code]
+
+    return read, measurements, order
+
+
+def search_code(read, bits, below, distance):
+    """Code set from the MSB down, then the closer of it and its upper neighbour.
+
+    A bit is kept while below(read(code)) holds. distance turns a reading
+    into its signed distance from the target; the smaller magnitude wins,
+    the lower code on a tie. Returns the code and its distance.
+    """
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if below(read(trial)):
+            code = trial
+
+    searched = distance(read(code))
+    if code < (1 << bits) - 1:
+        above = distance(read(code + 1))
+        if abs(above) < abs(searched):
+            code, searched = code + 1, above
+    return code, searched
+
+
 def successive_approximation(measure, reread=None):
     """Set TRIM[6:0] from the MSB down with the inputs shorted, then check the code found.
 
@@ -94,28 +128,10 @@ def successive_approximation(measure, reread=None):
     OFFSET_LIMIT.
     """
     reread = measure if reread is None else reread
-    measurements = {}
-    order = []
+    read, measurements, order = memoised(measure)
 
-    def read(code):
-        if code not in measurements:
-            measurements[code] = checked_read(measure, code)
-            order.append(code)
-        return measurements[code]
-
-    # Binary search
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | (1 << bit)
-        if read(trial) < 0:
-            code = trial
-
-    # Neighbour compare
-    searched = read(code)
-    if code < CODE_MAX:
-        above = read(code + 1)
-        if abs(above) < abs(searched):
-            code, searched = code + 1, above
+    # Binary search and neighbour compare
+    code, searched = search_code(read, BITS, lambda error: error < 0, lambda error: error)
 
     # Check reads
     rereads = tuple(checked_read(reread, code) for _ in range(REREADS))
@@ -230,14 +246,7 @@ def gain_search(measure, target=GAIN, reread=None, bracket=False):
     """
     target = check_positive(target, "gain target")
     reread = measure if reread is None else reread
-    measurements = {}
-    order = []
-
-    def read(code):
-        if code not in measurements:
-            measurements[code] = checked_read(measure, code)
-            order.append(code)
-        return measurements[code]
+    read, measurements, order = memoised(measure)
 
     def relative(gain):
         return gain / target - 1
@@ -257,19 +266,8 @@ def gain_search(measure, target=GAIN, reread=None, bracket=False):
             raise TrimReject(f"target above the trim span, {top * 100:+.4f} % at code {GAIN_CODE_MAX}",
                              GAIN_CODE_MAX, measurements, ())
 
-    # Binary search
-    code = 0
-    for bit in reversed(range(GAIN_BITS)):
-        trial = code | (1 << bit)
-        if read(trial) < target:
-            code = trial
-
-    # Neighbour compare
-    searched = relative(read(code))
-    if code < GAIN_CODE_MAX:
-        above = relative(read(code + 1))
-        if abs(above) < abs(searched):
-            code, searched = code + 1, above
+    # Binary search and neighbour compare
+    code, searched = search_code(read, GAIN_BITS, lambda gain: gain < target, relative)
 
     # Check reads
     rereads = tuple(checked_read(reread, code) for _ in range(REREADS))
