@@ -27,7 +27,8 @@ MIRROR   = {**MIRRORED, **{second: first for first, second in MIRRORED.items()}}
 # extraction ever keep their schematic names
 NETWORK = re.compile(r"^(xnet[_./][pn])([ab])(\d+)$")
 
-# Magic's own node names end in '#'; signoff renames them net_<x>_<y>
+# Magic names an unlabelled node after its position and ends the name with
+# '#'. The netlist that signoff writes carries such nodes as net_<x>_<y>.
 EXTRACTOR = re.compile(r"^.*#$|^net(_n?\d+)+$")
 
 # Pairs from the layout review: figure label, net, neighbour, mirrored net and neighbour
@@ -80,7 +81,7 @@ def value(text):
         raise AsymmetryError(f"capacitance {text!r} is not a number")
     number = float(match.group(1)) * SCALE.get(match.group(2), 1.0)
     if not math.isfinite(number) or number < 0:
-        raise AsymmetryError(f"capacitance {text!r} is not a finite positive value")
+        raise AsymmetryError(f"capacitance {text!r} is not a finite value of zero or more")
     return number
 
 
@@ -119,8 +120,7 @@ def cell_lines(text, cell=CELL):
 
 def couplings(text, cell=CELL):
     """Capacitance between each two nets of the cell, in farads, parallel capacitors summed."""
-    total = {}
-    count = 0
+    total, count = {}, 0
     for line in cell_lines(text, cell):
         words = line.lower().split()
         if not words[0].startswith("c"):
