@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep short trim margins model psrr vref swing above shutdown gaincode gainstep gaintrim
 
-.PHONY: check test layout layout-picture model signoff table pair-char crossings mismatch draws plots
+.PHONY: check test layout layout-picture model signoff table pair-char crossings mismatch draws plots mim-unit
 
 # ---------------------------------------------------------------- CI
 
@@ -61,6 +61,18 @@ table: layout model
 
 pair-char:
 	$(PYTHON) bench/pair_char.py
+
+# ---------------------------------------------------------------- MIM double count
+
+MIM_SIZES := 21.635 19.35 15
+
+# Lone MIM units of the core's sizes: the kit model's capacitance and the
+# plate-to-plate capacitor that Magic's extraction adds
+mim-unit:
+	rm -rf build/mim/units && mkdir -p build/mim/units
+	cd build/mim/units && MIM_SIZES="$(MIM_SIZES)" magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/mim_unit.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/mim_effect.py unit build/mim/units $(MIM_SIZES) || { tail -20 build/mim/units/magic.log; exit 1; }
 
 # ---------------------------------------------------------------- long runs
 
