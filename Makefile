@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function transfer ota_ac noise dac dacconv cmrr cmrr_span loop idle startup pins cmstep short trim margins model psrr vref swing above shutdown gaincode gainstep gaintrim
 
-.PHONY: check test layout layout-picture model signoff table pair-char crossings mismatch draws plots mim-unit
+.PHONY: check test layout layout-picture model signoff table pair-char crossings mismatch draws plots mim-unit mim-effect
 
 # ---------------------------------------------------------------- CI
 
@@ -65,6 +65,8 @@ pair-char:
 # ---------------------------------------------------------------- MIM double count
 
 MIM_SIZES := 21.635 19.35 15
+MIM_LOOP  := tt
+MIM_STEP  := ff_cold_hv
 
 # Lone MIM units of the core's sizes: the kit model's capacitance and the
 # plate-to-plate capacitor that Magic's extraction adds
@@ -73,6 +75,28 @@ mim-unit:
 	cd build/mim/units && MIM_SIZES="$(MIM_SIZES)" magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../../layout/mim_unit.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON) layout/mim_effect.py unit build/mim/units $(MIM_SIZES) || { tail -20 build/mim/units/magic.log; exit 1; }
+
+# Loop at tt and cmstep at ff_cold_hv on the extracted core, as extracted and
+# with the measured extra taken off each MIM pair. A missed row does not stop
+# the target, but a figure missing from any run fails the table.
+mim-effect: mim-unit layout model
+	rm -rf build/mim/extracted build/mim/corrected build/mim/config
+	$(SIGNOFF) extract signoff/core.toml recalsense_core
+	$(PYTHON) layout/mim_effect.py strip build/extracted/recalsense_core.spice build/mim/units/units.csv \
+	  build/mim/recalsense_core.spice
+	$(PYTHON) layout/mim_effect.py config build/mim/recalsense_core.spice build/mim/config
+	$(SIGNOFF) sim signoff/recalsense.toml loop --corner $(MIM_LOOP) --out build/mim/extracted/loop \
+	  > build/mim/extracted_loop.log 2>&1 & \
+	$(SIGNOFF) sim signoff/crossings/recalsense_crossings.toml cmstep --corner $(MIM_STEP) --out build/mim/extracted/cmstep \
+	  > build/mim/extracted_cmstep.log 2>&1 & \
+	wait
+	$(SIGNOFF) sim build/mim/config/recalsense.toml loop --corner $(MIM_LOOP) --out build/mim/corrected/loop \
+	  > build/mim/corrected_loop.log 2>&1 & \
+	$(SIGNOFF) sim build/mim/config/recalsense_crossings.toml cmstep --corner $(MIM_STEP) --out build/mim/corrected/cmstep \
+	  > build/mim/corrected_cmstep.log 2>&1 & \
+	wait
+	$(PYTHON) layout/mim_effect.py table build/mim/extracted build/mim/corrected \
+	  --loop-corner $(MIM_LOOP) --cmstep-corner $(MIM_STEP)
 
 # ---------------------------------------------------------------- long runs
 
