@@ -20,7 +20,7 @@ PAIRS = (("inp", "inn"), ("foldp", "foldn"))
 
 # ---------------------------------------------------------------- mirror map
 
-MIRRORED = {"inp": "inn", "foldp": "foldn", "vsp": "vsn", "vref": "fb"}
+MIRRORED = {"inp": "inn", "foldp": "foldn", "vsp": "vsn", "vref": "fb", "xota_ga": "xota_xm"}
 MIRROR   = {**MIRRORED, **{second: first for first, second in MIRRORED.items()}}
 
 # Network strings pa/pb (R1a, R1b) and na/nb (R2a, R2b), should the
@@ -58,6 +58,7 @@ class Comparison:
     second: tuple
     first_farads: float
     second_farads: float
+    gated: bool = True
 
     @property
     def ratio(self):
@@ -153,6 +154,20 @@ def mirror(net):
     return net
 
 
+def gated(other):
+    """A neighbour whose swing the asymmetry turns into an input error.
+
+    A net that is its own mirror (a supply, a loop node, a bias or logic net)
+    reaches both sides with one swing, and so do the two pairs themselves. A
+    mirrored neighbour outside them (the network's ends and inner nodes, the
+    cascodes' drains) is the other side's own node, whose coupling only
+    compares like with like; it is reported but does not gate.
+    """
+    if other == UNNAMED:
+        return False
+    return mirror(other) == other or other in {net for pair in PAIRS for net in pair}
+
+
 def nets(capacitance):
     return set().union(*capacitance) if capacitance else set()
 
@@ -205,7 +220,8 @@ def compare(capacitance):
                 continue
             seen.add(key)
             rows.append(Comparison((first, other), (second, mirror(other)),
-                                   first_near.get(other, 0.0), second_near.get(mirror(other), 0.0)))
+                                   first_near.get(other, 0.0), second_near.get(mirror(other), 0.0),
+                                   gated(other)))
     return rows
 
 
@@ -245,18 +261,23 @@ def table_line(row):
 def report(capacitance):
     rows = compare(capacitance)
     review = reviewed(capacitance)
-    worst_row = worst(rows)
-    outside = sorted((row for row in rows if not row.within), key=lambda row: -row.ratio)
+    judged = [row for row in rows if row.gated] + [row for _, _, row in review]
+    mirrored = [row for row in rows if not row.gated]
+    worst_row = worst(judged)
+    worst_mirrored = worst(mirrored)
 
     header = f"  {'net-neighbour':<28} {'fF':>10}   {'mirror':<28} {'fF':>10}   {'ratio':>8}  status"
     lines = ["layout review pairs", header]
     lines += [table_line(row) for _, _, row in review]
-    lines += ["", f"outside bounds, {len(outside)} of {len(rows)} compared", header]
-    lines += [table_line(row) for row in outside] or ["  none"]
+    for title, group in (("judged", judged), ("mirrored neighbours, reported", mirrored)):
+        outside = sorted((row for row in group if not row.within), key=lambda row: -row.ratio)
+        lines += ["", f"{title}: outside bounds, {len(outside)} of {len(group)} compared", header]
+        lines += [table_line(row) for row in outside] or ["  none"]
     lines += ["", f"worst {side(worst_row.first)} against {side(worst_row.second)}, "
                   f"{worst_row.ratio:.3f} of its bound", ""]
 
     lines.append(f"asymmetry_worst = {worst_row.ratio:.6g}")
+    lines.append(f"asymmetry_mirrored_worst = {worst_mirrored.ratio:.6g}")
     for first_label, second_label, row in review:
         lines.append(f"asymmetry_{first_label}_ff = {row.first_farads / FEMTO:.6g}")
         lines.append(f"asymmetry_{second_label}_ff = {row.second_farads / FEMTO:.6g}")

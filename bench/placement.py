@@ -17,6 +17,11 @@ except ImportError:
 
 DEFAULT_GDS = "build/layout/recalsense_core.gds"
 
+# Bounds of --check; a layout outside them exits with its own status, so a
+# caught fault is told apart from a check that could not run
+MAX_SPLIT = 0.2
+OUTSIDE   = 3
+
 
 def fingers(prefix, letters):
     return [prefix + letter for letter in letters]
@@ -42,6 +47,10 @@ GROUPS = [
 ]
 
 DUMMY_PREFIX = "D"
+
+# Devices of a row keep 2 um apart; a wider space ends a run, so the loop's
+# own resistor array, 6 um beyond the network's end dummy, starts a run of its own
+RUN_GAP = 4.0
 
 # Magic writes the instance name as GDS property 61, and names each generated
 # cell after its device with a random six-character suffix.
@@ -152,14 +161,17 @@ def overlaps_in_y(first, second):
 
 
 def run_of(instances, member):
-    """The unbroken left-to-right run of the member's family in its row."""
+    """The left-to-right run of the member's family in its row, unbroken by another device or a wide space."""
     row = sorted((other for other in instances if overlaps_in_y(other, member)),
                  key=lambda other: (other.box[0] + other.box[2], other.index))
     position = row.index(member)
     first = last = position
-    while first > 0 and row[first - 1].family == member.family:
+    def joined(left, right):
+        return left.family == right.family and right.box[0] - left.box[2] <= RUN_GAP
+
+    while first > 0 and joined(row[first - 1], row[first]):
         first -= 1
-    while last < len(row) - 1 and row[last + 1].family == member.family:
+    while last < len(row) - 1 and joined(row[last], row[last + 1]):
         last += 1
     return row[first:last + 1]
 
@@ -221,13 +233,19 @@ def judge(path, groups=GROUPS, out=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="centroids and end dummies of the core's matched groups")
     parser.add_argument("gds", nargs="?", default=DEFAULT_GDS, help=f"layout to check (default {DEFAULT_GDS})")
+    parser.add_argument("--check", action="store_true",
+                        help=f"exit {OUTSIDE} when a split exceeds {MAX_SPLIT} um or a run end is no dummy")
     args = parser.parse_args(argv)
     try:
-        judge(args.gds)
+        worst, missing = judge(args.gds)
     except PlacementError as error:
         for line in str(error).splitlines():
             print(f"placement: {line}", file=sys.stderr)
         return 1
+    if args.check and (worst > MAX_SPLIT or missing > 0):
+        print(f"placement: centroid split {worst:.3f} um (at most {MAX_SPLIT}), "
+              f"{missing} run ends without a dummy (none allowed)", file=sys.stderr)
+        return OUTSIDE
     return 0
 
 

@@ -182,7 +182,7 @@ proc tap_strip {kind x0 x1 y} {
 
 # ---------------------------------------------------------------- wiring
 
-set track_pitch [um 1.2]
+set track_pitch [um 0.8]
 set wire_width  [um 0.4]
 
 proc width_of {net} {
@@ -195,18 +195,22 @@ proc width_of {net} {
 
 # Packs the track intervals of one channel into levels, left edge first.
 # Each interval is {net x0 x1}; returns {net level} pairs and the level count.
-# A net in isolated keeps the levels either side of it empty along its span,
-# and never takes level 0, which lies next to the supply tracks.
-proc pack {intervals {isolated {}}} {
+# A net in isolated keeps radius levels either side of it empty along its
+# span, and never takes a level nearer the supply tracks than that.
+proc pack {intervals {isolated {}} {radius 1}} {
     set levels {}
     set placed {}
     foreach item [lsort -integer -index 1 $intervals] {
         lassign $item net x0 x1
         set alone [expr {[lsearch $isolated $net] >= 0}]
-        set level [expr {$alone ? 1 : 0}]
+        set level [expr {$alone ? $radius : 0}]
         while 1 {
+            set around {}
+            for {set k [expr {$alone ? -$radius : 0}]} {$k <= ($alone ? $radius : 0)} {incr k} {
+                lappend around [expr {$level + $k}]
+            }
             set free 1
-            foreach used [expr {$alone ? [list [expr {$level - 1}] $level [expr {$level + 1}]] : $level}] {
+            foreach used $around {
                 if {$used < [llength $levels] && [lindex $levels $used] + [um 1.2] > $x0} {
                     set free 0
                 }
@@ -214,14 +218,28 @@ proc pack {intervals {isolated {}}} {
             if {$free} break
             incr level
         }
-        set top [expr {$alone ? $level + 1 : $level}]
-        while {[llength $levels] <= $top} {
+        while {[llength $levels] <= [lindex $around end]} {
             lappend levels -1000000000
         }
-        foreach used [expr {$alone ? [list [expr {$level - 1}] $level $top] : $level}] {
+        foreach used $around {
             lset levels $used [expr {max([lindex $levels $used], $x1)}]
         }
         lappend placed [list $net $level]
     }
     return [list $placed [llength $levels]]
+}
+
+# Metal3 down to metal2 at one point
+proc via23 {x y} {
+    via_box $x $y [um 0.28]
+    sky130::via2_draw
+}
+
+# A stub or spine on metal3 meets a track on its own layer
+proc via_to {layer x y} {
+    if {$layer eq "metal2"} {
+        via23 $x $y
+    } else {
+        via34 $x $y
+    }
 }

@@ -66,12 +66,15 @@ def test_known_figures():
     result = run(CASES / "asym_known.spice")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert set(values) == {"asymmetry_worst", *KNOWN}
+    assert set(values) == {"asymmetry_worst", "asymmetry_mirrored_worst", *KNOWN}
     for name, expected in KNOWN.items():
         assert values[name] == pytest.approx(expected, rel=1e-6), name
 
     # INN-rga 17.5 fF against INP-rga 0.4 fF, bound 1.75 fF
     assert values["asymmetry_worst"] == pytest.approx(17.1 / 1.75, rel=1e-6)
+
+    # INP-VREF 2 fF against INN-FB 2.1 fF, under the 0.5 fF floor
+    assert values["asymmetry_mirrored_worst"] == pytest.approx(0.2, rel=1e-6)
 
 
 def test_signoff_netlist_from_environment():
@@ -88,7 +91,7 @@ def test_table_before_figures():
     review = [line.split()[0] for line in lines[:first_figure] if line.startswith("  ")][1:6]
     assert review == ["INP-XOTA_GBR", "INN-XOTA_RGA", "INP-VSS", "FOLDP-VDD", "FOLDP-INN"]
 
-    outside = lines[lines.index(next(line for line in lines if line.startswith("outside"))) + 2:first_figure]
+    outside = lines[lines.index(next(line for line in lines if line.startswith("judged"))) + 2:first_figure]
     assert any(line.split()[:1] == ["INP-XOTA_RGA"] for line in outside)
     assert not any("VREF" in line for line in outside)
 
@@ -136,7 +139,27 @@ def test_mirror_map():
 
     # Without the map, inp-VREF 2 fF would meet inn-VREF 0 fF at 4 times its bound.
     values = figures(run(CASES / "asym_mirror.spice").stdout)
-    assert values["asymmetry_worst"] == pytest.approx(0.4, rel=1e-6)
+    assert values["asymmetry_mirrored_worst"] == pytest.approx(0.4, rel=1e-6)
+    # Only the totals, 23 fF against 23.2 fF, still differ among the judged rows
+    assert values["asymmetry_worst"] == pytest.approx(0.2 / 2.32, rel=1e-6)
+
+
+def test_mirrored_neighbours_reported_not_judged():
+    assert asymmetry.mirror("xota_ga") == "xota_xm" and asymmetry.mirror("xota_xm") == "xota_ga"
+    assert not asymmetry.gated("vref") and not asymmetry.gated(asymmetry.UNNAMED)
+    assert asymmetry.gated("xota_gbr") and asymmetry.gated("vss") and asymmetry.gated("inn")
+
+    # FOLDP-ga 4.5 fF against FOLDN-xm 5.0 fF is 1.0 of its bound, and a
+    # gbr pair 1 fF apart is 2.0; each lands in its own figure.
+    text = (CASES / "asym_mirror.spice").read_text().replace(".ends", "C90 FOLDP xota_ga 4.5f\n"
+            "C91 FOLDN xota_xm 5.0f\nC92 FOLDP xota_gbr 1.5f\nC93 FOLDN xota_gbr 0.5f\n.ends")
+    capacitance = asymmetry.couplings(text)
+    rows = asymmetry.compare(capacitance)
+    cascode = row(rows, ("foldp", "xota_ga"), ("foldn", "xota_xm"))
+    assert not cascode.gated and cascode.ratio == pytest.approx(1.0)
+    values = figures(asymmetry.report(capacitance))
+    assert values["asymmetry_worst"] == pytest.approx(2.0, rel=1e-6)
+    assert values["asymmetry_mirrored_worst"] == pytest.approx(1.0, rel=1e-6)
 
 
 # ---------------------------------------------------------------- bound and worst

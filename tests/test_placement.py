@@ -129,6 +129,38 @@ def test_run_without_an_end_dummy_is_counted(tmp_path, change):
     assert result["placement_end_dummies_missing"] == 1
 
 
+@pytest.mark.parametrize("space, missing", [(6.0, 0), (3.0, 1)])
+def test_wide_space_ends_a_run(tmp_path, space, missing):
+    instances = symmetric()
+    family, x, y = instances["DR2"]
+    extra = [("XRL", (family, x + WIDTH + space, y))]
+    result = figures(write_gds(tmp_path / "core.gds", instances, extra=extra))
+    assert result["placement_end_dummies_missing"] == missing
+
+
+# ---------------------------------------------------------------- bounds
+
+def test_check_passes_a_symmetric_core(tmp_path):
+    assert placement.main(["--check", str(write_gds(tmp_path / "core.gds", symmetric()))]) == 0
+
+
+@pytest.mark.parametrize("shift, status", [(0.3, placement.OUTSIDE), (0.1, 0)])
+def test_check_bounds_the_split(tmp_path, shift, status):
+    # Both B fingers of the folding sources move, so the split is the shift
+    instances = symmetric()
+    instances["XMF2A"][1] += shift
+    instances["XMF2B"][1] += shift
+    assert placement.main(["--check", str(write_gds(tmp_path / "core.gds", instances))]) == status
+
+
+def test_check_counts_a_missing_dummy(tmp_path):
+    instances = symmetric()
+    rename(instances, "DA2", "XMSPARE")
+    path = write_gds(tmp_path / "core.gds", instances)
+    assert placement.main([str(path)]) == 0
+    assert placement.main(["--check", str(path)]) == placement.OUTSIDE
+
+
 # ---------------------------------------------------------------- failures
 
 def test_missing_instance_fails(tmp_path, capsys):
