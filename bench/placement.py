@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# placement.py   Centroids and end dummies of the matched groups
+# placement.py   Centroids, end dummies and wiring of matched groups
 # ----------------------------------------------------------------------------
 
 import argparse
 import math
+import os
 import re
+import shutil
+import subprocess
 import sys
+import tempfile
 from collections import namedtuple
 from pathlib import Path
 
@@ -37,7 +41,7 @@ def units(prefix, count):
 # dummies of the group's own device family
 GROUPS = [
     ("native_pair",      fingers("XM1", "ABCDEFGH"),           fingers("XM2", "ABCDEFGH"), True),
-    ("folding_sources",  ["XMF1A", "XMF1B"],                   ["XMF2A", "XMF2B"],         True),
+    ("folding_sources",  fingers("XMF1", "ABCD"),              fingers("XMF2", "ABCD"),    True),
     ("folding_cascodes", ["XMC1A", "XMC1B"],                   ["XMC2A", "XMC2B"],         False),
     ("nmos_mirror",      ["XMN11A", "XMN11B"],                 ["XMN12A", "XMN12B"],       False),
     ("nmos_cascodes",    ["XMN9A", "XMN9B"],                   ["XMN10A", "XMN10B"],       False),
@@ -113,6 +117,114 @@ def read_instances(path):
     return instances
 
 
+# ---------------------------------------------------------------- wiring
+
+# The names are the script's own, so each is checked against the drawn
+# wiring: Magic extracts the GDS with every generated cell kept as an
+# instance, and each instance's terminals give its nets in the top cell.
+TOP = "recalsense_core"
+MAGIC_TIMEOUT = 600
+EXTRACT = """gds readonly true
+gds read {gds}
+load {top}
+select top cell
+extract all
+ext2spice hierarchy on
+ext2spice scale off
+ext2spice cthresh infinite
+ext2spice subcircuit top on
+ext2spice -o wiring.spice
+quit -noprompt
+"""
+
+
+def instance_nets(text, top=TOP):
+    """Nets of each instance of the top subcircuit of a hierarchical netlist."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise PlacementError("netlist continuation with nothing to continue")
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    nets, inside, found = {}, False, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == top
+            found |= inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            if len(words) < 3:
+                raise PlacementError(f"instance line not understood: {line!r}")
+            # Magic writes the instance XM1A as XXM1A
+            nets[words[0][1:]] = frozenset(words[1:-1])
+    if not found:
+        raise PlacementError(f"the extracted netlist has no subcircuit {top}")
+    if not nets:
+        raise PlacementError(f"subcircuit {top} of the extracted netlist has no instances")
+    return nets
+
+
+def extract_wiring(gds):
+    """Nets of each instance, from Magic's extraction of the GDS."""
+    magic = shutil.which("magic")
+    if magic is None:
+        raise PlacementError("magic is not installed")
+    rc = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rc.is_file():
+        raise PlacementError(f"no Magic setup at {rc} (is PDK_ROOT set?)")
+    with tempfile.TemporaryDirectory() as folder:
+        script = Path(folder) / "wiring.tcl"
+        script.write_text(EXTRACT.format(gds=Path(gds).resolve(), top=TOP))
+        try:
+            subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=folder,
+                           stdin=subprocess.DEVNULL, capture_output=True, timeout=MAGIC_TIMEOUT, check=False)
+        except subprocess.TimeoutExpired:
+            raise PlacementError(f"Magic's extraction of {gds} took over {MAGIC_TIMEOUT} s") from None
+        netlist = Path(folder) / "wiring.spice"
+        if not netlist.is_file():
+            raise PlacementError(f"Magic wrote no netlist for {gds}")
+        return instance_nets(netlist.read_text())
+
+
+def wiring_errors(nets, by_name, groups):
+    """Lines naming each group whose drawn wiring disagrees with its names.
+
+    Every transistor of a side must reach one set of nets, and the two
+    sides different sets. The resistor units of the two sides must share
+    no net but the substrate, since each side is its own strings.
+    """
+    errors = []
+    for group, side_a, side_b, _ in groups:
+        missing = [name for name in side_a + side_b if name not in nets]
+        if missing:
+            raise PlacementError(f"group {group}: the extraction has no instance {', '.join(missing)}")
+        if "res_" in by_name[side_a[0]].family:
+            # The substrate reaches every unit and is left out
+            body = frozenset.intersection(*(nets[name] for name in side_a + side_b))
+            shared = (set().union(*(nets[name] for name in side_a))
+                      & set().union(*(nets[name] for name in side_b))) - body
+            if shared:
+                errors.append(f"group {group}: both sides reach {', '.join(sorted(shared))}")
+            continue
+        sets = []
+        for side in (side_a, side_b):
+            kinds = {nets[name] for name in side}
+            if len(kinds) > 1:
+                odd = [name for name in side if nets[name] != nets[side[0]]]
+                errors.append(f"group {group}: {', '.join(odd)} wired unlike {side[0]}")
+            sets.append(nets[side[0]])
+        if sets[0] == sets[1]:
+            errors.append(f"group {group}: both sides reach the same nets")
+    return errors
+
+
 # ---------------------------------------------------------------- centroids
 
 def area(box):
@@ -127,6 +239,13 @@ def centroid(boxes):
     x = sum(area(box) * (box[0] + box[2]) / 2 for box in boxes) / total
     y = sum(area(box) * (box[1] + box[3]) / 2 for box in boxes) / total
     return x, y
+
+
+def spread(boxes, centre):
+    """Area-weighted RMS distance of the box centres from a point."""
+    total = sum(area(box) for box in boxes)
+    return math.sqrt(sum(area(box) * ((box[0] + box[2]) / 2 - centre[0]) ** 2
+                         + area(box) * ((box[1] + box[3]) / 2 - centre[1]) ** 2 for box in boxes) / total)
 
 
 def members(by_name, group, names):
@@ -201,20 +320,31 @@ def run_ends(instances, by_name, groups):
 
 # ---------------------------------------------------------------- report
 
-def judge(path, groups=GROUPS, out=None):
-    """Print the table and the two figures, and return them."""
+def judge(path, groups=GROUPS, out=None, nets=None):
+    """Print the tables and the three figures, and return them.
+
+    nets maps each instance to its nets; by default they come from
+    Magic's extraction of the same GDS.
+    """
     out = out or sys.stdout
     instances = read_instances(path)
     by_name = {instance.name: instance for instance in instances if instance.name is not None}
     check_names(by_name, groups)
+    if nets is None:
+        nets = extract_wiring(path)
 
-    print(f"{'group':<18} {'side A x, y (um)':>20} {'side B x, y (um)':>20} {'split (um)':>11}", file=out)
+    # The spread, each side's RMS distance from its own centroid, is printed
+    # for the reader; a pattern with one side always outside shows in it.
+    print(f"{'group':<18} {'side A x, y (um)':>20} {'side B x, y (um)':>20} {'split (um)':>11}"
+          f" {'spread A, B (um)':>18}", file=out)
     worst = 0.0
     for group, side_a, side_b, _ in groups:
         first, second, distance = centroid_split(by_name, group, side_a, side_b)
         worst = max(worst, distance)
-        print(f"{group:<18} {first[0]:9.3f}, {first[1]:8.3f} {second[0]:9.3f}, {second[1]:8.3f} {distance:11.3f}",
-              file=out)
+        spread_a = spread([by_name[name].box for name in side_a], first)
+        spread_b = spread([by_name[name].box for name in side_b], second)
+        print(f"{group:<18} {first[0]:9.3f}, {first[1]:8.3f} {second[0]:9.3f}, {second[1]:8.3f} {distance:11.3f}"
+              f" {spread_a:8.2f}, {spread_b:8.2f}", file=out)
 
     missing = 0
     print(f"{'run end':<31} {'instance':<10} {'family':<32} verdict", file=out)
@@ -225,26 +355,40 @@ def judge(path, groups=GROUPS, out=None):
         print(f"{where:<31} {end.name or '(unnamed)':<10} {end.family:<32} {'dummy' if dummy else 'NOT A DUMMY'}",
               file=out)
 
+    errors = wiring_errors(nets, by_name, groups)
+    for line in errors:
+        print(f"wiring: {line}", file=out)
+
     print(f"placement_centroid_um = {worst:.3f}", file=out)
     print(f"placement_end_dummies_missing = {missing}", file=out)
-    return worst, missing
+    print(f"placement_wiring_errors = {len(errors)}", file=out)
+    return worst, missing, len(errors)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="centroids and end dummies of the core's matched groups")
+    parser = argparse.ArgumentParser(description="centroids, end dummies and wiring of the core's matched groups")
     parser.add_argument("gds", nargs="?", default=DEFAULT_GDS, help=f"layout to check (default {DEFAULT_GDS})")
     parser.add_argument("--check", action="store_true",
-                        help=f"exit {OUTSIDE} when a split exceeds {MAX_SPLIT} um or a run end is no dummy")
+                        help=f"exit {OUTSIDE} when a split exceeds {MAX_SPLIT} um, a run end is no dummy "
+                             "or a group's wiring disagrees with its names")
+    parser.add_argument("--wiring", metavar="NETLIST",
+                        help="hierarchical netlist of the same layout, in place of Magic's extraction")
     args = parser.parse_args(argv)
     try:
-        worst, missing = judge(args.gds)
+        nets = None
+        if args.wiring:
+            try:
+                nets = instance_nets(Path(args.wiring).read_text())
+            except (OSError, UnicodeDecodeError) as error:
+                raise PlacementError(f"cannot read {args.wiring}: {error}") from None
+        worst, missing, errors = judge(args.gds, nets=nets)
     except PlacementError as error:
         for line in str(error).splitlines():
             print(f"placement: {line}", file=sys.stderr)
         return 1
-    if args.check and (worst > MAX_SPLIT or missing > 0):
+    if args.check and (worst > MAX_SPLIT or missing > 0 or errors > 0):
         print(f"placement: centroid split {worst:.3f} um (at most {MAX_SPLIT}), "
-              f"{missing} run ends without a dummy (none allowed)", file=sys.stderr)
+              f"{missing} run ends without a dummy and {errors} wiring errors (none allowed)", file=sys.stderr)
         return OUTSIDE
     return 0
 

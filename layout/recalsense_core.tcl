@@ -229,26 +229,29 @@ lappend rows [list {axis XM2E XM2H} [list \
         [list DB4  $nvt $dummy_n {VSS VSS VSS}] \
         [list XMTB2 $nhv [concat $tail_finger nf 8] {tail gt VSS}] ]] ]]
 
-# Folding sources A B B A about the cascodes, which are A B B A themselves
+# Folding sources A B B A | B A A B about the cascodes, so both sides have
+# one centroid and one spread; the cascodes are A B B A
 lappend rows [list {axis DF1 DF2} [list \
     [list p [list \
         [list DF1   $phv [concat $fold_finger nf 1] {VDD VDD VDD}] \
-        [list XMF1A $phv [concat $fold_finger nf 10] {FOLDP PB VDD}] \
-        [list XMF2A $phv [concat $fold_finger nf 10] {FOLDN PB VDD}] \
+        [list XMF1A $phv [concat $fold_finger nf 5] {FOLDP PB VDD}] \
+        [list XMF2A $phv [concat $fold_finger nf 5] {FOLDN PB VDD}] \
+        [list XMF2B $phv [concat $fold_finger nf 5] {FOLDN PB VDD}] \
+        [list XMF1B $phv [concat $fold_finger nf 5] {FOLDP PB VDD}] \
         [list XMC1A $phv {w 15 l 1 nf 2} {ga PC FOLDP}] \
         [list XMC2A $phv {w 15 l 1 nf 2} {xm PC FOLDN}] \
         [list XMC2B $phv {w 15 l 1 nf 2} {xm PC FOLDN}] \
         [list XMC1B $phv {w 15 l 1 nf 2} {ga PC FOLDP}] \
-        [list XMF2B $phv [concat $fold_finger nf 10] {FOLDN PB VDD}] \
-        [list XMF1B $phv [concat $fold_finger nf 10] {FOLDP PB VDD}] \
+        [list XMF2C $phv [concat $fold_finger nf 5] {FOLDN PB VDD}] \
+        [list XMF1C $phv [concat $fold_finger nf 5] {FOLDP PB VDD}] \
+        [list XMF1D $phv [concat $fold_finger nf 5] {FOLDP PB VDD}] \
+        [list XMF2D $phv [concat $fold_finger nf 5] {FOLDN PB VDD}] \
         [list DF2   $phv [concat $fold_finger nf 1] {VDD VDD VDD}] ]] ]]
 
 # Cascode mirror interleaved about its middle, class-AB stacks and current
 # limit either side, then the output PMOS with its sense copy and clamp
 lappend rows [list {axis DN1 DN2} [list \
     [list n [list \
-        [list XMS1  $nhv {w 25 l 4 nf 4} {vbp NB VSS}] \
-        [list XLNR  $nhv {w 25 l 4 nf 4} {nlimit NB VSS}] \
         [list XMD3  $nhv {w 2.5 l 0.5 nf 1} {nd1 nd1 VSS}] \
         [list XMD4  $nhv {w 2 l 1 nf 1} {vbn vbn nd1}] \
         [list XPVN  $nhv {w 1 l 0.5 nf 1} {vbn ENB VSS}] \
@@ -262,6 +265,8 @@ lappend rows [list {axis DN1 DN2} [list \
         [list XLPD  $nhv {w 14 l 1 nf 1} {psense psense VSS}] \
         [list XLPM  $nhv {w 2 l 1 nf 1} {plimit psense VSS}] \
         [list XPLA  $nhv {w 1 l 0.5 nf 1} {psense ENB VSS}] \
+        [list XMS1  $nhv {w 25 l 4 nf 4} {vbp NB VSS}] \
+        [list XLNR  $nhv {w 25 l 4 nf 4} {nlimit NB VSS}] \
         [list DN1   $nhv {w 20 l 4 nf 1} {VSS VSS VSS}] \
         [list XMN9A  $nhv {w 10 l 1 nf 1} {xm NC ym}] \
         [list XMN11A $nhv {w 20 l 4 nf 1} {ym xm VSS}] \
@@ -393,12 +398,12 @@ set left_columns {}
 foreach net [list VSS {*}[join [lmap net $left_nets {list $net VSS}]]] {
     lappend left_columns $net
 }
-set left_width [expr {[llength $left_columns] * $track_pitch + [um 3.0]}]
+set left_width [expr {([llength $left_columns] - 1) * $track_pitch + [um 2.0]}]
 set left_x [dict create]
 set shield_x {}
 set c 0
 foreach net $left_columns {
-    set x [expr {$left_width - [um 2.0] - $c * $track_pitch}]
+    set x [expr {$left_width - [um 1.0] - $c * $track_pitch}]
     if {$net eq "VSS"} {
         lappend shield_x $x
     } else {
