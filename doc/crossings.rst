@@ -35,8 +35,8 @@ It was run three times on the schematic with junction areas and the
 wire-load estimate (before MNT was widened, after it, and on the final
 circuit), then on the drawn core's extraction, before and after the layout
 changes of doc/failures.rst item 20, after the repairs of the start-up,
-the output and the trim inputs, and last with the gain trim. Section 3
-gives the last run.
+the output and the trim inputs, with the gain trim, and last on the
+redrawn core. Section 3 gives the last run.
 
 2. What the first run found
 ---------------------------
@@ -53,83 +53,76 @@ signoff/recalsense.toml, so that CI judges every row at it.
 ----------
 
 The table gives the figures of the last run, ``make crossings`` at commit
-a02ad3ad763c, on the circuit with the gain trim, the tail loop's start-up
-detector, the output current limit and the gated trim inputs. Every bench
-that holds the core simulates its extraction (capacitance only), with the
-bias cell, the trim DAC and the gain trim from their schematics.
-dac_conv_pm and dac_conv_settle come from the trim DAC alone, on its
-schematic, and the gain trim's step and DNL from the gain trim with twenty
-network units in each half. Where a row has mismatch samples the worst
-sample is given. The start-up rows are the worst of the shunt common modes
-VSN = 0.3 V, VSP = 1.65 V and VSP = VDD, the noise rows the worst of those,
-of trim codes 0, 64 and 127 and of GTRIM codes 0 and 63, and the loop rows
-the worst of GTRIM codes 0, 32 and 63. The run took 16 minutes on seven
-cores.
+a9e6ada0292a, on the redrawn core (doc/layout.rst). Every bench that holds
+the core simulates its extraction (capacitance only), with the bias cell,
+the trim DAC and the gain trim from their schematics. dac_conv_pm and
+dac_conv_settle come from the trim DAC alone, on its schematic, and the
+gain trim's step and DNL from the gain trim with twenty network units in
+each half. Where a row has mismatch samples the worst sample is given. The
+start-up rows are the worst of the shunt common modes VSN = 0.3 V,
+VSP = 1.65 V and VSP = VDD, the noise rows the worst of those, of trim
+codes 0, 64 and 127 and of GTRIM codes 0 and 63, and the loop rows the
+worst of GTRIM codes 0, 32 and 63. The run took 10 minutes on six cores.
 
-========================  ======  ================  ================  ==========  =========
-Row                       Limit   ss_cold_lv_rclow  ff_hot_lv_rchigh  ff_cold_hv  ss_hot_hv
-========================  ======  ================  ================  ==========  =========
-transfer_gain (%)         ≤ 1     0.0319            0.00618           0.022       0.0225
-ugf_cm_variation (%)      ≤ 15    5.64              3.47              3.93        4.18
-trim_span (mV)            ≥ 10    12.7              12.3              12.9        12.2
-bandwidth (kHz)           ≥ 400   986               534               712         721
-phase_margin (deg)        ≥ 55    70.3              72.4              72          71
-noise_100k (nV/√Hz)       ≤ 40    27.9              37.9              30.6        35.2
-noise_1k (nV/√Hz)         ≤ 150   53.6              66.5              57.2        63.3
-startup_fast (µs)         ≤ 50    3.27              4.86              3.97        3.95
-startup_slow (µs)         ≤ 50    0                 0                 0           0
-dac_dnl (LSB)             ≤ 0.5   0.298             0.227             0.321       0.202
-cmrr_trim_span (dB)       ≥ 70    77.6              80.9              80.6        83.5
-dac_conv_pm (deg)         ≥ 55    86.8              87.2              87.1        87
-dac_conv_settle (µs)      ≤ 25    11.5              14.2              12.7        13
-en_wakeup (µs)            ≤ 50    4.18              5.46              4.27        4.55
-en_pulse (µs)             ≤ 50    6.18              7.46              6.21        6.59
-supply_step (µs)          ≤ 50    1.23              1.52              1.38        1.32
-power_down (µA)           ≤ 1     0.0355            0.134             0.19        0.219
-startup_released (nA)     ≤ 10    < 0.001           0.0039            < 0.001     0.00114
-bw_cm_variation (%)       ≤ 15    6.05              3.81              4.12        4.2
-cm_step (mV)              ≤ 25    19.9              24.8              **29.4**    24.6
-sat_margin (mV)           ≥ 50    53.9              69.1              54.1        83
-output_short_source (mA)  ≤ 5     2.57              2.34              2.02        2.73
-output_short_sink (mA)    ≤ 5     1.53              1.46              1.24        1.8
-gain_trim_span (%)        ≥ 1     1.26              1.23              1.25        1.27
-gain_trim_step (%)        ≤ 0.05  0.0402            0.0397            0.0397      0.0402
-gain_trim_dnl (LSB)       ≤ 0.5   0.136             0.134             0.135       0.135
-gain_linearity (%)        ≤ 0.01  0.00235           0.00146           0.00141     0.00196
-========================  ======  ================  ================  ==========  =========
+==========================  =======  ================  ================  ==========  =========
+Row                         Limit    ss_cold_lv_rclow  ff_hot_lv_rchigh  ff_cold_hv  ss_hot_hv
+==========================  =======  ================  ================  ==========  =========
+transfer_gain (%)           ≤ 1      0.0318            0.00702           0.022       0.0214
+ugf_cm_variation (%)        ≤ 15     5.12              3.11              3.31        3.76
+trim_span (mV)              ≥ 10     12.7              12.2              12.8        12.3
+bandwidth (kHz)             ≥ 400    977               533               711         715
+phase_margin (deg)          ≥ 55     70.8              72.8              72.4        71.6
+noise_100k (nV/√Hz)         ≤ 40     27.9              37.9              30.5        35.2
+noise_1k (nV/√Hz)           ≤ 150    53.6              66.3              57          63.3
+startup_fast (µs)           ≤ 50     3.28              4.78              3.83        3.93
+startup_slow (µs)           ≤ 50     0                 0                 0           0
+dac_dnl (LSB)               ≤ 0.5    0.299             0.228             0.322       0.203
+cmrr_trim_span (dB)         ≥ 70     77.6              80.9              80.7        83.5
+dac_conv_pm (deg)           ≥ 55     86.8              87.2              87.1        87
+dac_conv_settle (µs)        ≤ 25     11.5              14.2              12.7        13
+en_wakeup (µs)              ≤ 50     3.94              5.34              4.1         4.48
+en_pulse (µs)               ≤ 50     5.9               7.34              6.16        6.46
+supply_step (µs)            ≤ 50     1.23              1.52              1.38        1.38
+power_down (µA)             ≤ 1      0.0357            0.134             0.19        0.22
+startup_released (nA)       ≤ 10     < 0.001           0.0039            < 0.001     0.00114
+bw_cm_variation (%)         ≤ 15     5.95              3.76              4.11        4.11
+cm_step (mV)                ≤ 25     21.4              18.7              22.9        17.5
+sat_margin (mV)             ≥ 50     53.9              69.7              54.1        83
+output_short_source (mA)    ≤ 5      2.57              2.34              2.03        2.73
+output_short_sink (mA)      ≤ 5      1.53              1.46              1.24        1.8
+gain_trim_span (%)          ≥ 1      1.26              1.23              1.25        1.27
+gain_trim_step (%)          ≤ 0.05   0.0402            0.0397            0.0397      0.0402
+gain_trim_dnl (LSB)         ≤ 0.5    0.136             0.134             0.135       0.135
+gain_linearity (%)          ≤ 0.01   0.00242           0.00157           0.00148     0.00202
+==========================  =======  ================  ================  ==========  =========
 
-cm_step is missed at ff_cold_hv, 29.4 mV. The run at 595dbba, before the
-gain trim, read 28.8 mV there, the one before the start-up detector and the
-current limit were drawn 27.7 mV, and the schematic with the wire-load
-estimate 15.3 mV. The extracted capacitance of the tail loop's nodes, gbr
-above all, slows the loop while the common mode slews (doc/failures.rst,
-item 20, with nine layout attempts), and the layout review measured INP
-coupling 7.08 fF to gbr against INN's 0.30 fF. The gain trim's paths add
-their capacitance at the far ends of R2, and ff_hot_lv_rchigh went from
-23.5 mV to 24.8 mV. The row holds at the five CI corners, and the
-crossing's miss stands in signoff/pending as crossing_cm_step until the
-core is redrawn with mirrored input routing.
+Every row holds at every crossing. cm_step, missed on the previous core
+with 29.4 mV at ff_cold_hv (run at a02ad3ad763c), reads 22.9 mV there.
+The redrawn core keeps the tail loop's nodes away from the inputs, which
+no longer couple to gbr (7.08 fF on INP before), and holds gbr's wiring to
+48 fF (65 fF before); crossing_cm_step left signoff/pending
+(doc/failures.rst, item 28).
 
-The noise at 100 kHz is highest at ff_hot_lv_rchigh, 37.9 nV/√Hz at trim
-code 127 (37.8 nV/√Hz at code 0), where the high resistor corner raises the
-network's own noise; the datasheet's headline takes this figure. The gain
-word moves it by less than 0.02 nV/√Hz from code 0 to 63. The design targets of
-the tail loop, read from the same run: the spread of gm1 (gm1_spread_pct,
-\|A\|·f at 600 kHz over the five core common modes of ota_ac) is 3.40 %, 1.85 %, 2.77 % and 1.98 %,
-against a target of 3 %, and the spread of the front end's bandwidth over
-the shunt common mode is the bw_cm_variation row above, against a target
-of 5 %. Both targets are missed at ss_cold_lv_rclow, by 0.4 and 1.05
-points, the second now the worst of the three GTRIM codes. There the pair runs coldest at its largest current, nearest strong
-inversion, where the loop's weak-inversion law holds least;
-doc/failures.rst (items 9 and 16) gives the attempts.
+The noise at 100 kHz is highest at ff_hot_lv_rchigh, 37.9 nV/√Hz, where
+the high resistor corner raises the network's own noise; the datasheet's
+headline takes this figure. The design targets of the tail loop, read
+from the same run: the spread of gm1 (gm1_spread_pct, \|A\|·f at 600 kHz
+over the five core common modes of ota_ac) is 3.40 %, 1.83 %, 2.76 % and
+1.97 %, against a target of 3 %, and the spread of the front end's
+bandwidth over the shunt common mode is the bw_cm_variation row above,
+against a target of 5 %. Both targets are missed at ss_cold_lv_rclow, by
+0.4 and 0.95 points, the second the worst of the three GTRIM codes. There
+the pair runs coldest at its largest current, nearest strong inversion,
+where the loop's weak-inversion law holds least; doc/failures.rst (items
+9 and 16) gives the attempts.
 
 The lowest bandwidth is at ff_hot_lv_rchigh, where the high resistor corner
 lowers gm1 = 16·ln 16/R and the high capacitor corner raises the Miller
 capacitors; the highest is at ss_cold_lv_rclow for the opposite reasons.
-The tightest DAC sample is sample 10 at ff_cold_hv, 0.32 LSB. The
-tightest saturation margins are MB (XMB1) at ff_cold_hv, 54.1 mV
-at the top of the range, and the tail reference XMR at ss_cold_lv_rclow,
-53.9 mV at the bottom.
+The tightest DAC sample is at ff_cold_hv, 0.32 LSB. The tightest
+saturation margins are the tail reference XMR at ss_cold_lv_rclow,
+53.9 mV at the bottom of the range, and MB (XMB1) at ff_cold_hv, 54.1 mV
+at the top.
 
 4. Gain trim
 ------------

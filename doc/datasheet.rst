@@ -383,12 +383,18 @@ of the previous revision, and were not drawn again.
 
 The core, the amplifier with its difference network, is drawn by
 layout/recalsense_core.tcl in Magic with the kit's device generators and
-measures 444 µm by 641 µm (0.285 mm²). It holds 304 transistors, 6 of
-them dummies, 80 res_high_po units, 2 of them dummies, and 13 MIM units.
-It passes Magic's and KLayout's DRC and the netgen LVS match
-(``signoff run signoff/core.toml``, SIGNOFF PASS). doc/layout.rst describes
-the floorplan and the matching patterns. The bias cell, the trim DAC and
-the gain trim are not drawn.
+measures 257 µm by 464 µm (0.119 mm², ``make layout``). The extraction
+holds 336 transistors, 24 of them dummies, 80 res_high_po units, 2 of them
+dummies, and 13 MIM units. It passes Magic's and KLayout's DRC and the
+netgen LVS match (``signoff run signoff/core.toml``, SIGNOFF PASS). The
+native pair, the tail with its reference, the folding sources and
+cascodes, the cascode mirror and the network's resistors are common
+centroid, which ``make placement`` checks on the GDS. The inputs and the
+folding nodes are routed as mirrored, shielded pairs, and their
+extracted couplings to every supply, loop, bias and logic net agree within
+0.5 fF or 10 %. doc/layout.rst describes the floorplan, the wiring and the
+matching patterns, and the size of Magic's double count of the MIM
+capacitors. The bias cell, the trim DAC and the gain trim are not drawn.
 
 .. figure:: figures/recalsense_core.png
    :width: 60 %

@@ -264,8 +264,8 @@ After every row passed on the extracted core, the part as it ships was
 reviewed again, by reading its netlists, layout script, model and trim
 routine and with benches that power it up, trim it and load it as a module
 tester and an integrator would. The findings are listed below with the run
-that now covers each. SR3 and SR5 to SR7 concern the model and the drawn
-core, which later work redraws, and they stay open here.
+that now covers each. SR3 concerns the model's large signal and stays open
+here. SR5 to SR7 were repaired by the redrawn core of section 9.
 
 .. list-table::
    :header-rows: 1
@@ -299,18 +299,18 @@ core, which later work redraws, and they stay open here.
    * - SR5
      - INP couples 7.08 fF to gbr against INN's 0.30 fF, which moves cm_step at ff_cold_hv by 3 mV.
      - major
-     - Open. The core is redrawn with mirrored, shielded input routing in later work.
-     - make crossings (crossing_cm_step in signoff/pending)
+     - The core is redrawn with INP/INN and FOLDP/FOLDN as mirrored pairs between VSS shields, the tail loop apart from the inputs (section 9, L1).
+     - input_asymmetry in signoff/core.toml, make crossings (cm_step 22.9 mV at ff_cold_hv)
    * - SR6
      - LVS cannot see placement, and the folded-cascode pairs are not common-centroid.
      - major
-     - Open, with the redrawn core.
-     - none yet
+     - The matched groups are common centroid, and a placement check reads the GDS, with a planted swap that must fail it (section 9, L2 and L4).
+     - make placement, tests/faults/layout_centroid_swap.patch
    * - SR7
      - Magic counts each MIM unit's plate capacitance twice.
      - minor
-     - Open, with the redrawn core.
-     - none yet
+     - Sized on lone units and on the core, stated in doc/layout.rst section 5, and every row is met with it in place (section 9, L5).
+     - make mim-unit, make mim-effect
    * - SR8
      - VOUT shorted to VSS sourced 31.2 mA to 36.7 mA, and shorted to VDD sank 16.4 mA to 17.5 mA.
      - serious
@@ -450,3 +450,109 @@ The reviewer found sound the placement of every switch away from
 common-mode nodes, the common-mode rejection at both end codes, the series
 resistor's noise (37.7 to 37.9 nV/√Hz), the supply dependence of the
 switches, the noise at the end codes, power-down and the pin currents.
+
+9. Review of the redrawn core
+-----------------------------
+
+The core was redrawn from the cases that a layout review measured on the
+extraction of the signed-off core. Those cases, L1 to L5, are listed first
+with the run that covers each. The redrawn layout was then given, as a
+written proposal, to a reader who had only the specification and tried to
+break it by reading. Its cases, LR1 to LR12, follow with what was done
+with each. Figures marked as estimates are the reader's or this section's
+hand calculations, not runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 32 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - INP couples 7.08 fF to gbr against INN's 0.30 fF and INN 17.5 fF to rga against INP's 0.39 fF; FOLDP 51.1 fF to VDD against FOLDN's 29.3 fF. Equalising INP to gbr alone brought cm_step at ff_cold_hv from 27.7 mV to 24.7 mV.
+     - major
+     - INP/INN and FOLDP/FOLDN run as mirrored pairs between VSS shields, innermost in every channel, with their spines on the left between shield columns. The tail loop fills the lower half of the core, its R beside its natives. Every coupling of the pairs to a net that is its own mirror agrees within 0.5 fF or 10 % (worst 0.66 of the bound). cm_step at ff_cold_hv reads 22.9 mV.
+     - input_asymmetry in signoff/core.toml, make crossings (cm_step)
+   * - L2
+     - MF1 and MF2 had centroids 88 µm apart, MC1 and MC2 183 µm, MN11 and MN12 18 µm, MLA and MLD 77 µm, and the tail's reference had other fingers than the tail (4 × 21.875 µm against 14 × 25 µm).
+     - major
+     - Every matched group is drawn in one finger geometry and common centroid (doc/layout.rst section 3): MF as A B B A about the cascodes and B A A B, the cascodes, the NMOS mirror, the tail with MR in the middle of both pair rows, MNT with MNS, the loop's sinks. MLA's 17 units leave its centroid 4.4 µm from MLD's.
+     - make placement (every split 0.000 µm)
+   * - L3
+     - The core took 0.267 mm² for 0.047 mm² of devices, and INP and INN carried 820 µm of metal4 each.
+     - major
+     - Tracks at 0.8 µm pitch on metal4 and metal2, supply tracks over the tap rails, spines sharing columns (doc/failures.rst item 28). The core is 257.15 µm by 464.32 µm, 0.1194 mm².
+     - goal on recalsense_core.area_um2 in signoff/core.toml (at most 120000 µm²)
+   * - L4
+     - Swapping XM2B and XM1B in the script kept DRC, LVS and every row passing while the pair's centroids split by 1.86 µm.
+     - major
+     - make placement reads the GDS and holds every group's centroids within 0.2 µm and its runs to end in dummies, and checks each name against the extracted wiring (LR3). The planted swap must fail it.
+     - make placement, tests/faults/layout_centroid_swap.patch (1.862 µm)
+   * - L5
+     - Magic counts each MIM unit's plate capacitance twice, 41.8 fF on a 21.635 µm unit.
+     - minor
+     - Sized on lone units and on the core and stated in doc/layout.rst section 5: 489 fF in the core, which lowers the extracted bandwidth by about 6 % and the common-mode step by 0.7 mV. Every row holds with it in place, so none stands pending.
+     - make mim-unit, make mim-effect
+   * - LR1
+     - A native dummy at VGS = 0 conducts, about 1 µA each (estimate), and where it shares diffusion with the tail or a folding node it moves the pair's current or offset.
+     - note
+     - Not so here. Each dummy is a generator cell of its own, 2 µm from its neighbours, and shares no diffusion. Its every terminal is on VSS (VDD for the PMOS dummies), so it carries no current. The extraction holds 24 such transistors, all four terminals on one net.
+     - lvs (dummies dropped), signoff extract
+   * - LR2
+     - With one tap rail a row, the far end of a 25 µm finger lies about 26.5 µm from a tap, beyond the 15 µm latch-up rule.
+     - note
+     - Every transistor row has a tap rail under and over it and is tied in every gap between devices, so a 25 µm finger is at most 13.5 µm from a tap. Magic's LU.2 rule failed the 40 µm MNT fingers of a first cut (doc/failures.rst item 28) and passes now.
+     - drc (Magic's full rules)
+   * - LR3
+     - The placement check reads instance names, so a finger named XM1B but wired as an INN device passes LVS (netgen merges the parallel fingers) and the check, while the real centroids split by about 1 µm (estimate).
+     - serious
+     - make placement extracts the GDS with Magic, each generated cell kept as an instance, and requires every transistor of a side to reach one set of nets, the two sides different sets, and the network's two sides no net in common but the substrate. A second planted case trades the nets of XM1B and XM2B in place; LVS matches and the centroids agree, and the check fails it with 2 wiring errors.
+     - make placement, tests/faults/layout_name_swap.patch
+   * - LR4
+     - Equal centroids pass a pattern where one side always takes the outer places, which a bowl-shaped gradient or a parabolic supply drop unbalances; the reader estimated 50 µV at the input from the folding sources' supply drop.
+     - major
+     - The folding sources were redrawn as A B B A | cascodes | B A A B, which gives both sides one spread (64.55 µm). make placement prints each side's spread for every group. The others stay: the cascodes (7.84 against 2.61 µm) reach the input through their own gain, the NMOS mirror (13.45 against 6.87 µm) sits where no current flows along its supply track but its own, and the network's second moments differ by 7 % (735 and 683 pitch² for R2a and R2b), so a sheet-resistance bowl of 0.1 % at the array's ends moves R2a against R2b by about 0.004 % (estimate), against the 0.66 % that takes CMRR to 70 dB.
+     - make placement (spreads), trim, cmrr
+   * - LR5
+     - The asymmetry row gates couplings to static nets and only prints those to the network's ends and inner nodes, which carry the common mode, and to FB, which carries the output.
+     - major
+     - The static nets stay gated, since supply and bias noise and the loop's nodes on a common-mode step reach the inputs through them. The mirrored neighbours are printed in the stretch row mirrored_asymmetry, 1.78 of the bound at worst (INP and INN to the network's inner nodes, 4.38 and 3.49 fF; INP to VSP 0.24 fF against INN to VSN 0.92 fF). At the common-mode step's 2.7 V/µs, 0.9 fF into the 19 kΩ input node is about 46 µV at the input (estimate). The loop and cmstep benches simulate these couplings on the extraction.
+     - mirrored_asymmetry (stretch), loop, cmstep at every corner and crossing
+   * - LR6
+     - The trim DAC has no place in the floorplan, so its switches and bit lines on FOLDP and FOLDN are in neither check nor the extraction.
+     - major
+     - Open. The trim DAC is a schematic leaf with junction areas and the wire-load estimate of ip/wireload.spice until the macro is drawn.
+     - dac, loop (schematic DAC)
+   * - LR7
+     - VOUT runs on 0.4 µm tracks; if FB were joined at the output device, the track would cost gain, and a short's current may exceed the metal's current rating.
+     - major
+     - FB is a port of its own, the far end of R2a, for a Kelvin joint at the pad (case G10). The track's width for the short's current (2.73 mA at worst, output_short_source) is open with the macro's output strap.
+     - short (output_short_source), not yet covered for the metal
+   * - LR8
+     - The MIM plates use the same metals as the spines and tracks, and the plates' nodes are not stated.
+     - note
+     - Every spine lies outside the rows and every track in a channel, and DRC and LVS pass. The bottom plates are on VOUT, VSS and VDD, the top plates on ga, gb, vc and pg, as in the schematic. Start-up under 1 µs and 1 ms ramps is simulated on the extraction.
+     - drc, lvs, startup at every corner and crossing
+   * - LR9
+     - Gates reached only from outside the core (ENT, ENB, NB, PB, PC, NC) hang on long metal4 and metal3 before their drivers join, an antenna ratio of about 2000 against 400 (estimate).
+     - major
+     - Open. signoff runs no antenna rules; the macro is to tie these pins low in the metal stack or add the kit's diodes.
+     - not yet covered
+   * - LR10
+     - The output devices have no guard rings, 6 µm from NMOS and two rows from the native pair; an excursion of VOUT beyond a rail injects carriers near the folding nodes.
+     - major
+     - Magic's latch-up rules pass with taps under, over and between every device. Guard rings at the output pin belong to the macro's pad.
+     - drc (LU rules), not yet covered at the pin
+   * - LR11
+     - MLT, MLN and MLC sit alone in row 0, away from MLD, and MR faces the edge of the native region.
+     - minor
+     - They stay, for the area. They set the loop's sinks and clamp, not gm1, which the loop holds through MLA and MLD. The kit's models carry no well-proximity terms, so no run can show the shift.
+     - loop (bw_cm_variation), ota_ac (gm1 spread)
+   * - LR12
+     - Chip-level fill lands unevenly in the core's free space and changes couplings after sign-off.
+     - minor
+     - Open, with the macro, which is to block fill over the pair rows, the network and the left-hand spines.
+     - not yet covered

@@ -816,3 +816,64 @@ Attempts:
 
 The CI time stays in signoff/pending. A leaner decoder, or a start of the
 operating point that needs no gmin stepping, is the next step.
+
+28. Redrawn core: area, tap distance and the common-mode step
+-------------------------------------------------------------
+
+The core was redrawn from the layout review's cases (doc/layout.rst). Its
+first cut, with the floorplan of doc/layout.rst and the previous router
+(one metal4 level a track at 1.2 µm pitch, 3 µm supply tracks 2.2 µm off
+the rows, one right-hand column a spine), measured 313 µm by 601 µm
+(0.188 mm²) against the 0.12 mm² goal. The channels, not the devices, took
+the height: nearly every net in a channel runs out to a spine, so each
+takes a level of its own. The steps, each from ``make layout``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Change
+     - Area (mm²)
+   * - 1
+     - tracks at 0.8 µm pitch
+     - 0.163
+   * - 2
+     - MNT in two rows of 20 µm fingers (below), tracks from 1 µm off the rows
+     - 0.155
+   * - 3
+     - odd levels on metal2 under the metal4 tracks
+     - 0.145
+   * - 4
+     - spines with channels that do not overlap share a column, MLT, MLN and MLC moved beside the loop capacitors
+     - 0.136
+   * - 5
+     - supply tracks of 1.5 µm laid over the tap rails, row 9 balanced about the axis, spines 2 µm from the rows
+     - 0.118
+   * - 6
+     - the mirrored pairs innermost, VSP/VSN and VREF/FB as pairs too
+     - 0.1199
+   * - 7
+     - the folding sources as A B B A | B A A B, the left-hand shield columns 1 µm nearer the edge
+     - 0.1194
+
+The first DRC of step 1 failed LU.2 in 22 places: MNT drawn as 40 µm
+fingers (to keep one row) left the middle of each finger more than 15 µm
+from the tap rails. It went back to 20 µm fingers in two rows, its
+reference MNS split between them. Step 5 failed m3.6 where a supply stub
+lands on the track over its own tap, with no length left, and m3.3cd where
+the 3 µm supply spine came within 0.4 µm of the last signal column. Each
+stub now keeps 0.7 µm of metal3 and the supply spines start a pitch
+further out. The NMOS cascode mirror drawn as A B B A | B A A B in 10 µm
+fingers, for equal spreads as well as centroids, widened its row by 26 µm
+and the core to 0.129 mm², and even with the stack's two NB sinks moved to
+the MNT rows it stayed at 0.126 mm²; it went back to A B B A (doc/design_review.rst,
+case LR4).
+
+The common-mode step at ff_cold_hv, missed on the previous core with
+29.4 mV (item 20, nine attempts there), is the tenth attempt, and it holds:
+``make crossings`` at a9e6ada reads 22.9 mV at ff_cold_hv and 21.4 mV at
+ss_cold_lv_rclow against 25 mV, and ``signoff sim ... cmstep --corner tt``
+16.1 mV at tt (22.7 mV before). The inputs no longer couple to the loop's
+nodes (INP to gbr 0 fF, was 7.08 fF), the loop's devices and its R sit
+together, which cut gbr's wiring from 65 fF to 48 fF, and the inputs'
+total capacitance fell by 33 fF to 34 fF a side. crossing_cm_step left signoff/pending.

@@ -9,20 +9,21 @@ drawn by layout/recalsense_core.tcl, a Magic script that places the kit's
 generated devices in rows and wires them with explicit paths. ``make
 layout`` runs it through layout/build.tcl and writes
 build/layout/recalsense_core.gds and .mag, which are not committed. The
-cell is 444.18 µm by 640.74 µm (0.285 mm², Magic's bounding box of the
-run of ``make layout``). It holds 304 transistors (six of them dummies), 80
-res_high_po units (two of them dummies) and 13 MIM units. The output
-current limit and the tail loop's starved-state detector added 29
-transistors to the rows that already held their neighbours. The
-comparison of section 4 was extracted before they were added.
+script prints the cell's size: 257.15 µm by 464.32 µm, 0.1194 mm² (run of
+``make layout`` at a9e6ada). signoff/core.toml holds it to 0.12 mm² with a
+goal on the area that its LVS reports. The extraction holds 336 transistors
+(24 of them dummies), 80 res_high_po units (2 of them dummies) and 13 MIM
+units. The previous core was 444 µm by 641 µm (0.285 mm²).
 
 .. image:: figures/recalsense_core.png
-   :width: 60 %
+   :width: 50 %
 
 The rows, from the bottom, are listed below with their extent in the cell
 as ``make layout`` prints it. A row aligned on the axis has its matched
-devices centred on the core's vertical axis at x = 167.1 µm. A row aligned
-right ends beside the spines, which keeps the tail loop's wiring short.
+devices centred on the core's vertical axis at x = 121.2 µm. A row aligned
+right ends beside the right-hand spines, which keeps the tail loop's
+wiring short. The tail loop fills the lower half and the signal path the
+upper half, so that the loop's nodes stay away from the inputs.
 
 .. list-table::
    :header-rows: 1
@@ -33,91 +34,90 @@ right ends beside the spines, which keeps the tail loop's wiring short.
      - x (µm)
      - y (µm)
    * - 0
-     - resistor array: R1a, R1b, R2a, R2b, the loop's R, two dummies
-     - axis
-     - 91.2 to 243.3
-     - 16.3 to 107.8
+     - MIM: MW's gate capacitor (four units) and the loop's pg capacitor; start-up PMOS; the loop mirror's single outputs MLT, MLN, MLC
+     - right
+     - 8.4 to 234.0
+     - 10.4 to 30.2
    * - 1
-     - native pair, first row, with MXA and MXB
-     - axis
-     - 127.2 to 206.9
-     - 134.7 to 160.2
-   * - 2
-     - native pair, second row, with MA and MB1
-     - axis
-     - 127.2 to 206.9
-     - 184.7 to 210.3
-   * - 3
-     - MK1, MW, the detector replica MDR, the loop's sinks MNR, MNB, MNC, start-up MSS, MSX, MSL, MSN, lok's sink MDN
+     - loop mirror: MRI, MLA, MLD, MLA, MRI between dummies
      - right
-     - 184.2 to 379.8
-     - 251.8 to 277.4
+     - 18.5 to 234.0
+     - 42.6 to 59.4
+   * - 2, 3
+     - loop sink MNT in four halves, each row with half of its reference MNS in the middle
+     - right
+     - 30.5 to 234.0
+     - 66.4 to 114.5
    * - 4
-     - the loop's PMOS mirror MLA, MLD, MLN, MLT, MLC, MRI, start-up, the detector's MDU and MDP
+     - start-up NMOS, the loop's sinks MNC, MNR, MNB interleaved, the loop natives MDR, MW, MK1, MA, MB1
      - right
-     - 79.5 to 379.7
-     - 311.5 to 328.3
+     - 16.7 to 234.0
+     - 129.4 to 155.0
    * - 5
-     - tail MTA, MR, MTB
+     - resistor network, 74 units, and the loop's R, 6 units in a guard ring
      - axis
-     - 96.0 to 238.2
-     - 354.0 to 379.5
-   * - 6
-     - loop sink MNT in two halves either side of MNS
+     - 51.5 to 209.1
+     - 169.2 to 260.6
+   * - 6, 7
+     - native pair, MXA and MXB, tail MTA and MTB, tail reference MR
      - axis
-     - 0.0 to 337.2
-     - 398.0 to 422.6
-   * - 7
-     - NMOS cascode mirror MN9 to MN12, class-AB stack, MN with its current-limit copy and clamp, switches
-     - axis
-     - 124.4 to 239.2
-     - 454.3 to 479.9
+     - 35.7 to 206.6
+     - 283.6 to 349.8
    * - 8
      - folding sources MF1, MF2 and cascodes MC1, MC2
      - axis
-     - 73.1 to 261.0
-     - 509.2 to 532.0
+     - 8.4 to 234.0
+     - 364.8 to 387.6
    * - 9
-     - output device MP with its current-limit copy and clamp, class-AB stack, switches
-     - right
-     - 306.2 to 379.8
-     - 561.3 to 587.1
-   * - 10
-     - MIM: Miller units, MW's gate capacitor, the loop's pg capacitor
+     - NMOS cascode mirror MN9 to MN12, class-AB stacks, MN and the current limit; output PMOS MP, its sense copy and clamp
      - axis
-     - 66.0 to 379.8
-     - 620.2 to 642.2
+     - 14.4 to 233.5
+     - 401.7 to 427.5
+   * - 10
+     - Miller capacitors, four units each
+     - axis
+     - 20.2 to 222.2
+     - 443.1 to 465.1
+
+The loop's R sits at the right end of row 5, 6 µm from the network's end
+dummy. Its string starts at the bottom, so rx, rga and gbr land in the
+channel over row 4, next to MA, MB1 and MNB, which keeps gbr short.
 
 2. Wiring
 ---------
 
 Every device is generated without a guard ring, with its gate contacts on
-top. Each source and drain contact drops on metal3 to a 0.4 µm metal4 track
-in the channel under its row, and each gate rises from a metal1 bar over
-its contacts to a track in the channel over the row. A net that reaches
-more than one channel is joined by a metal3 spine in a column on the right,
-29 columns at 1.2 µm pitch. The tail loop's nodes take the columns nearest
-the rows, and gbr, the foot of the loop's R, has an empty column and an
-empty track level on either side (doc/failures.rst, item 20). Tracks are packed left edge first, on a 1.2 µm
-pitch, after the supply tracks. Rows of n-type devices have a substrate tap
-strip under and over them, rows of p-type devices an n-well tap strip in a
-common n-well, and every tap strip is tied to its supply track in each gap
-between devices. The resistor array keeps its generator's guard ring, tied
-to VSS every eight units.
+top. Each source and drain contact drops on metal3 to a 0.4 µm track in the
+channel under its row, and each gate rises from a metal1 bar over its
+contacts to a track in the channel over the row. Tracks lie at a 0.8 µm
+pitch. Even levels are metal4 and odd levels metal2 under them, so a
+channel holds two tracks in each slot. VDD and VSS run first, as 1.5 µm
+metal4 tracks laid over each row's tap rails, which they tie wherever
+they cross. A net that reaches more than one channel is joined by a metal3
+spine.
 
-VDD and VSS run as 3 µm metal4 tracks in every channel and 6 µm metal3
-spines. The supply current is 0.44 mA at most (pin_levels_idd, ff), and a
-spine of 600 µm at 0.047 Ω per square (metal3) drops 2.2 mV from end to
-end with all of it. The pins sit at the spines' top ends, the output stage
-and the folding sources draw their current three rows below, and the
-saturation margins of section 4 come from the extracted core, in which
-this drop is not simulated (capacitance only). The mirrors of the tail and the
-loop (MTA, MR and MTB, MNT and MNS, MN9 to MN12) each share a row and its
-supply track, so the drop between their devices is a small part of this.
+The inputs and folding nodes (INP, INN, FOLDP, FOLDN) have their spines on
+the left-hand side, each between two VSS shield columns. Every other spine
+is on the right, and spines whose channels do not overlap share a column:
+30 nets take 17 columns. gbr keeps the columns either side of its own
+empty over its reach, and two levels either side of its tracks. VDD and
+VSS have 3 µm metal3 spines outermost on the right.
 
-Every port is labelled on its metal in the top cell: on the spine's top
-end where there is one, otherwise on its track. FB is its own net, the far
-end of R2a, which the top level joins to VOUT.
+The mirrored pairs INP/INN, FOLDP/FOLDN, VSP/VSN and VREF/FB take the
+innermost levels of every channel that they share, right after the
+supply, as shield, first net, shield, second net, shield, all on metal4
+with VSS shields. Every other net's stub therefore crosses both nets of a
+pair, so the pair sees its neighbours alike. The lower pair row takes INP
+nearer its devices, the upper INN, which balances the two over the quad.
+VSP, VSN, VREF and FB are ports without spines, labelled on their tracks
+in the channel over the network.
+
+The whole supply current is 0.44 mA at most (pin_levels_idd, ff), and a
+1.5 µm track of 230 µm at 0.047 Ω per square (metal4) drops about 3 mV
+with all of it. The extraction is capacitance only, so this drop is not
+simulated. The mirrors of the tail (MTA, MR, MTB), the folding sources and
+the cascode mirror are common-centroid along their rows, so a linear drop
+along a supply track cancels between their two sides.
 
 3. Matching
 -----------
@@ -125,29 +125,59 @@ end of R2a, which the top level joins to VOUT.
 The native pair is a common centroid over two rows, each letter a
 schematic finger of w = 100 µm drawn as four 25 µm fingers. A stands for
 an INP device (M1, drain FOLDP) and B for an INN device (M2, drain FOLDN).
-The table shows both rows in the orientation in which they are drawn.
+The table shows both rows from left to right.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Order, left to right
-   * - 1
-     - D, MXA, A B B A A B B A, MXB, D
-   * - 2
-     - D, MA, B A A B B A A B, MB1, D
+   * - 6
+     - MTA, D, MXA, A B B A, D, MR, D, A B B A, MXB, D, MTB
+   * - 7
+     - MTA, D, DX, B A A B, D, MR, D, B A A B, DX, D, MTB
 
-Each side has its centroid at the centre of the eight columns and between
-the two rows. The tail-reference natives MXA and MXB and the constant-gm
-replicas MA and MB1 are natives of the same finger, in the same rows and
-orientation. The dummies D are single 25 µm native fingers with every
-terminal on VSS. They give the outer pair fingers the same neighbours as
-the inner ones, in poly, diffusion and the native implant, and LVS drops
-them. Row 3 has two more around MK1 and MW.
+D is a one-finger native dummy and DX a native dummy of MXA's size, every
+terminal on VSS, which LVS drops. A native dummy ends every run of natives,
+so each pair finger has natives on both sides. The tail halves (MTA, MTB,
+each 8 fingers of 21.875/4 in each row) flank the rows, and the tail
+reference MR (2 fingers in each row) sits in the middle, so the tail and its
+reference share one finger geometry and one centroid. The tail has 32
+fingers for the schematic's 700 µm, the reference 4 for its 87.5 µm.
 
-The 80 res_high_po units are one generator call, w = 1.41 µm, l =
-85.63 µm, at 1.89 µm pitch. The order along the array is below; a and b
-are the two resistors of a pair, L the tail loop's R, D a dummy.
+The other matched groups are drawn in one finger geometry a group, each
+side's centroid on the axis:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Row
+     - Order
+   * - folding sources MF1, MF2 (22/4, four blocks of 5 fingers each) and cascodes MC1, MC2 (15/1)
+     - 8
+     - D, MF1 MF2 MF2 MF1, MC1 MC2 MC2 MC1, MF2 MF1 MF1 MF2, D
+   * - NMOS mirror MN11, MN12 (20/4) and cascodes MN9, MN10 (10/1)
+     - 9
+     - D, MN9, MN11, MN12, MN10, MN10, MN12, MN11, MN9, D
+   * - loop mirror MLA (17 units), MLD, MRI (4 units), all 16/8
+     - 1
+     - D, MRI, MLA (8), MLD, MLA (9), MRI, D
+   * - loop sink MNT (36 units) and its reference MNS (2 units), 20/10
+     - 2, 3
+     - MNT (9), MNS, MNT (9) in each row
+   * - loop sinks MNC, MNR, MNB, 20/20
+     - 4
+     - MNC, MNR, MNB, MNB, MNR, MNC
+
+MLA's 17 units cannot share a centre with MLD's one, so MLA's centroid lies
+half a unit (4.4 µm) from MLD's. MNT's fingers are 20 µm, where 40 µm
+fingers would have left diffusion more than 15 µm from a tap (LU.2).
+
+The 74 network units are one generator cell each, w = 1.41 µm, l =
+85.63 µm, at the generator's 1.89 µm array pitch, with substrate tap rails
+above and below. The order along the array is below; a and b are the two
+resistors of a pair, D a dummy.
 
 .. list-table::
    :header-rows: 1
@@ -170,179 +200,263 @@ are the two resistors of a pair, L the tail loop's R, D a dummy.
    * - 54 to 73
      - b a, ten times
      - R2a, R2b
-   * - 74 to 79
-     - L, six units
-     - the loop's R (rx to gbr)
-   * - 80
+   * - 74
      - D
      - dummy, both ends on VSS
 
 Each pattern is mirrored about the network's centre, so R1a and R1b have
 the same centroid, and so have R2a and R2b. R1a and R1b are four strings of
-four units and R2a and R2b strings of 20, turned at the unit ends so that
-every pin of the network lands on the bottom side. The dummies keep the
-outer units' poly etch equal to the inner ones'.
+four units, R2a and R2b strings of 20, turned at the unit ends so that
+every pin of the network lands in the channel over it. The Miller
+capacitors are four units each, interleaved as XCC1A, XCC2A, XCC1B, XCC2B,
+XCC2C, XCC1C, XCC2D, XCC1D, with the top plate on the gate side (ga, gb),
+as in the schematic.
 
-The matched pairs of the folded cascode are mirrored about the axis: MC1,
-MF1 | MF2, MC2 in row 8 and MN11, MN9 | MN10, MN12 in row 7, each pair in
-the same orientation. The tail halves MTA and MTB flank their reference MR,
-and the halves of MNT flank MNS. The class-AB stacks sit in the rows of
-the devices whose density they copy, in the same orientation: MD1 and MD2
-beside MP and MFP in row 9, and MD3 and MD4 in row 7 on the other side of
-the cascode mirror from MN and MFN. The Miller capacitors are four units
-each, interleaved as XCC1A, XCC2A, XCC1B, XCC2B, XCC2C, XCC1C, XCC2D,
-XCC1D, with the top plate on the gate side (ga, gb), as in the schematic;
-the top plates of MW's capacitor and the loop's capacitor are on vc and pg.
+The folding sources' A B B A | B A A B gives both sides one spread as
+well as one centroid, so a bowl-shaped gradient or a parabolic supply drop
+along the row moves them alike.
 
-4. Extracted figures
---------------------
+LVS cannot see any of this, so ``make placement`` reads the GDS, where
+Magic writes each instance's name as GDS property 61, and checks it
+(bench/placement.py). For each group below, each side's centroid is the
+area-weighted mean of its instances' bounding-box centres, and the two
+must lie within 0.2 µm. The runs of natives around the pair, the folding
+sources' run and the network must end in dummies of their own family.
+The names are the script's own, so the check also extracts the GDS with
+Magic, each generated cell kept as an instance, and requires every
+transistor of a side to reach one set of nets, the two sides different
+sets, and the network's two sides no net in common but the substrate. It
+prints each side's spread, its RMS distance from its own centroid, for
+the reader. The run of ``make placement`` at a9e6ada gave 0.000 µm for every
+group, no run end without a dummy and no wiring error. It then draws two
+copies of the script with a planted fault each and must fail both:
+tests/faults/layout_centroid_swap.patch swaps XM2B and XM1B in the lower
+pair row (split 1.862 µm), and tests/faults/layout_name_swap.patch trades
+their nets in place, which LVS matches and the names hide (2 wiring
+errors).
 
-Every row of signoff/recalsense.toml that involves the core is simulated
-on its extraction by Magic, capacitance only: 622 wiring capacitors, 0.3 pF
-to 0.6 pF on the input, folding and output nodes. The table compares the
-run ``signoff run signoff/recalsense.toml`` (extracted core, bias cell and
-trim DAC from the schematic) with ``signoff sim signoff/recalsense.toml
-loop ota_ac noise cmrr_span cmstep margins cmrr startup --schematic`` at the
-same corners (schematic, without wire loads in the core, whose estimate
-left the schematic when the core was drawn). CMRR of the trimmed part is
-the worst of ten mismatch samples at tt.
+The spreads (µm, side A and side B) of that run are below. The pair,
+the folding sources and the network's halves have equal or nearly equal
+spreads. The cascodes and the NMOS mirror keep one side outside the other,
+which doc/design_review.rst (case LR4) weighs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Spread A
+     - Spread B
+   * - native pair
+     - 32.45
+     - 32.45
+   * - folding sources
+     - 64.55
+     - 64.55
+   * - folding cascodes
+     - 7.84
+     - 2.61
+   * - NMOS mirror
+     - 13.45
+     - 6.87
+   * - NMOS cascodes
+     - 18.53
+     - 1.79
+   * - tail against MR
+     - 71.10
+     - 20.29
+   * - network R1
+     - 18.25
+     - 16.61
+   * - network R2
+     - 51.25
+     - 49.40
+
+The groups of the check are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Side A
+     - Side B
+   * - native pair
+     - XM1A to XM1H
+     - XM2A to XM2H
+   * - folding sources
+     - XMF1A to XMF1D
+     - XMF2A to XMF2D
+   * - folding cascodes
+     - XMC1A, XMC1B
+     - XMC2A, XMC2B
+   * - NMOS mirror
+     - XMN11A, XMN11B
+     - XMN12A, XMN12B
+   * - NMOS cascodes
+     - XMN9A, XMN9B
+     - XMN10A, XMN10B
+   * - tail
+     - XMTA1, XMTA2, XMTB1, XMTB2
+     - XMRA, XMRB
+   * - network R1
+     - XR1A_1 to XR1A_16
+     - XR1B_1 to XR1B_16
+   * - network R2
+     - XR2A_1 to XR2A_20
+     - XR2B_1 to XR2B_20
+
+4. Input symmetry
+-----------------
+
+bench/asymmetry.py reads the extracted netlist and compares, for each net
+X, C(INP, X) with C(INN, X′) and C(FOLDP, X) with C(FOLDN, X′), where X′ is
+X's mirror (INP and INN, FOLDP and FOLDN, VSP and VSN, VREF and FB, ga and
+xm) and every other net is its own. A pair is within bounds when the two
+differ by at most 0.5 fF or 10 % of the larger. The row input_asymmetry of
+signoff/core.toml holds the worst ratio to that bound at 1, over the
+totals, the pairs that the layout review measured and every neighbour
+that is its own mirror: a supply, a loop node, a bias or logic net, whose
+one swing reaches both sides. Couplings to mirrored neighbours outside the
+pairs (the network's ends and inner nodes, the cascodes' drains) compare
+each side's own nodes, turn no common swing into an input error, and are
+reported in the stretch row mirrored_asymmetry. The table compares the
+extraction of the previous core (fd1cbe3) with the redrawn one (a9e6ada),
+from ``python3 bench/asymmetry.py build/extracted/recalsense_core.spice``
+after ``signoff extract signoff/core.toml recalsense_core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling (fF)
+     - Previous core
+     - Redrawn core
+   * - INP to gbr, INN to gbr
+     - 7.08, 0.30
+     - 0, 0
+   * - INN to rga, INP to rga
+     - 17.5, 0.39
+     - 0, 0
+   * - INP to VSS, INN to VSS
+     - 77.0, 71.3
+     - 132.2, 136.7
+   * - FOLDP to VDD, FOLDN to VDD
+     - 51.1, 29.3
+     - 35.6, 35.7
+   * - FOLDP to INN, FOLDN to INP
+     - 6.69, 0.16
+     - 0.105, 0.103
+   * - INP total, INN total
+     - 275.5, 280.5
+     - 242.2, 246.5
+   * - FOLDP total, FOLDN total
+     - 370.7, 350.1
+     - 310.9, 320.4
+   * - input_asymmetry, worst ratio to the bound
+     - 9.85 (FOLDP to ENT)
+     - 0.66 (FOLDP to VSS)
+   * - mirrored_asymmetry, worst ratio to the bound
+     -
+     - 1.78 (INP and INN to the network's inner nodes, 4.38 and 3.49)
+
+The shields raise the inputs' capacitance to VSS, but the loop's nodes no
+longer reach them and the total falls by 33 fF on INP and 34 fF on INN. The three
+reported pairs outside the bound come from the interleaved network, where
+an INN head neighbours a VSP head (0.92 fF against INP to VSN's 0.24 fF)
+and the strings' inner nodes cross each input's stubs a different number
+of times, and from the cascodes, where FOLDP to ga is 4.53 fF and FOLDN to
+xm 5.15 fF.
+
+5. MIM capacitance counted twice
+--------------------------------
+
+Magic's extraction counts part of every MIM capacitor twice. Its metal4
+over metal3 overlap rule is applied through the top plate, so it adds a
+capacitor between the two plates beside the device, whose model already
+holds the whole plate capacitance. ``make mim-unit`` draws one generator
+unit of each size in a cell of its own (layout/mim_unit.tcl), extracts it
+with the commands of ``signoff extract`` and compares it with the kit's
+model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit (µm)
+     - Model (fF)
+     - Extra between the plates (fF)
+     - Share
+   * - 21.635
+     - 949.2
+     - 41.76
+     - 4.40 %
+   * - 19.35
+     - 760.5
+     - 33.61
+     - 4.42 %
+   * - 15
+     - 459.0
+     - 20.56
+     - 4.48 %
+
+In the core the double count comes to 489.1 fF: 167.1 fF between ga and
+VOUT and the same between gb and VOUT, 134.5 fF between vc and VSS and
+20.6 fF between pg and VDD. ``make mim-effect`` writes a copy of the
+extracted netlist with these amounts taken off (layout/mim_effect.py) and
+runs the loop bench at tt and the cmstep bench at ff_cold_hv on both.
+
+The table gives the figures of ``make mim-effect`` at a9e6ada (extracted
+layout, with the bias cell, the trim DAC and the gain trim of the
+schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Corner
+     - As extracted
+     - Without the double count
+   * - bandwidth (kHz)
      - tt
-     - ss
-     - ff
-     - ff_lv
-     - ss_cold_lv_rclow
-   * - bandwidth (kHz), schematic
-     - 646
-     - 499
-     - 858
-     - 851
-     - 877
-   * - bandwidth (kHz), extracted
-     - 681
-     - 521
-     - 915
-     - 906
-     - 927
-   * - phase margin (deg), schematic
-     - 79.1
-     - 80.1
-     - 78.0
-     - 77.9
-     - 78.6
-   * - phase margin (deg), extracted
-     - 75.2
-     - 76.7
-     - 73.7
-     - 73.7
-     - 74.4
-   * - UGF spread over CM (%), schematic
-     - 4.11
-     - 4.86
-     - 2.99
-     - 3.18
-     - 5.41
-   * - UGF spread over CM (%), extracted
-     - 4.66
-     - 5.46
-     - 3.32
-     - 3.52
-     - 5.42
-   * - bandwidth spread over CM (%), schematic
-     - 3.74
-     - 4.56
-     - 2.78
-     - 3.31
-     - 5.04
-   * - bandwidth spread over CM (%), extracted
-     - 4.31
-     - 5.24
-     - 2.73
-     - 3.24
-     - 5.62
-   * - noise at 100 kHz (nV/√Hz), schematic
-     - 29.6
-     - 27.5
-     - 30.4
-     - 30.4
-     - 23.7
-   * - noise at 100 kHz (nV/√Hz), extracted
-     - 29.6
-     - 27.4
-     - 30.4
-     - 30.4
-     - 23.7
-   * - CMRR at ±10 mV of trim (dB), schematic
-     - 81.7
-     - 77.8
-     - 83.3
-     - 80.5
-     - 77.6
-   * - CMRR at ±10 mV of trim (dB), extracted
-     - 81.6
-     - 77.7
-     - 83.5
-     - 80.5
-     - 77.7
-   * - CMRR trimmed, 10 samples (dB), schematic
-     - 81.6
-     -
-     -
-     -
-     -
-   * - CMRR trimmed, 10 samples (dB), extracted
-     - 87.2
-     -
-     -
-     -
-     -
-   * - common-mode step (mV), schematic
-     - 12.9
-     - 16.8
-     - 10.6
-     - 9.3
-     - 17.4
-   * - common-mode step (mV), extracted
-     - 21.2
-     - 18.1
-     - 18.5
-     - 16.4
-     - 19.3
+     - 717
+     - 762
+   * - phase margin (deg)
+     - tt
+     - 71.9
+     - 71.1
+   * - cm_step (mV)
+     - ff_cold_hv
+     - 22.9
+     - 23.6
 
-The wiring adds about 0.3 pF to each input node and to each folding node.
-It lowers the amplifier's open-loop unity-gain frequency by 5 % (9.57 MHz
-against 10.13 MHz at tt, ota_ac) and costs about 4° of phase margin, and
-the lower margin lifts the closed loop's −3 dB point by 5 %. The spreads
-over the common mode grow by up to 0.6 points, and the bandwidth's spread
-misses its 5 % design target at ss and ss_cold_lv_rclow (signoff/pending).
-Noise and the CMRR at the ends of the trim span do not move. The trimmed
-CMRR differs by sample because each drawn finger of the pair is a device
-with its own mismatch draw; both runs hold the 70 dB row. The common-mode
-step grows most, through the capacitance of the tail loop's nodes, and
-holds its 25 mV row at every corner above but not at the crossing
-ff_cold_hv (doc/failures.rst, item 20).
+The double count loads each Miller node with 4.4 % more capacitance than
+the part has, so the extraction reads the bandwidth about 6 % low and the
+phase margin 0.8° high. The common-mode step reads 0.7 mV low; without the
+double count it is 23.6 mV, still within its 25 mV row.
 
-The saturation margins are read on the extracted devices too: the margins
-bench matches each extracted transistor to its schematic device by its
-model and nets, turns the readings of those drawn with drain and source
-swapped, and judges the six dummies as layout dummies. The smallest is
-53.3 mV, the folding source MF1 at ss with VOUT at 0.55 V (54.0 mV on the
-schematic).
+Every row of signoff/recalsense.toml and signoff/core.toml is judged on the
+extraction as it is, with the double count in place, and every row holds
+with it. No row fails through it.
 
-5. Checks
+6. Extracted figures
+--------------------
+
+Every row of signoff/recalsense.toml that involves the core is simulated
+on its extraction by Magic, capacitance only, with the bias cell, the trim
+DAC and the gain trim from their schematics. The table gives the worst of
+each row over the five CI corners and the four crossings, for the
+previous core (``.ci/run`` at 754df5145580 and ``make crossings`` at
+a02ad3ad763c) and the redrawn one (``.ci/run`` at CI_COMMIT and ``make
+crossings`` at a9e6ada), with the corner where it occurs.
+
+EXTRACTED_TABLE
+
+7. Checks
 ---------
 
 ``signoff run signoff/core.toml`` runs the kit's KLayout DRC deck and
 Magic's full rules on the GDS (no error), the netgen match against the
 core's schematic (ip/recalsense_core.spice with the ota and the network),
-the extraction, and one row on the core: its loop phase margin, 73.7° at
-ff against 55°, with the bias cell and trim DAC of the schematic. The
-planted fault layout_pair_swap wires the drain of one INP finger (XM1B) to
-FOLDN in the script, and lvs fails on it. Magic reports 55 warnings while
-it writes the GDS, all of the kind "parent and child disagree on CIF" for
-the thick-oxide layer (hvi) where a row's tap strip meets a device; the
-written GDS passes both DRC decks.
+the extraction, the core's loop phase margin at tt, ss and ff with the
+bias cell and trim DAC of the schematic, the input_asymmetry row and the
+area goal. The planted fault layout_pair_swap wires the drain of one INP
+finger (XM1B) to FOLDN in the script, and lvs fails on it. signoff takes no
+bench that reads a GDS alone, so the placement check and its two planted
+faults run in ``make placement``, which ``make check`` calls.

@@ -57,11 +57,12 @@ trim's switch share); its figures are in section 4
 of the datasheet. signoff's own messages say "on
 the schematic" for these rows, because three of the four blocks are
 schematics. `signoff run signoff/core.toml` judges the drawn core alone:
-Magic's and KLayout's DRC, the netgen LVS match, the extraction and the
-core's loop phase margin at tt, ss and ff (SIGNOFF PASS).
+Magic's and KLayout's DRC, the netgen LVS match, the extraction, the
+core's loop phase margin at tt, ss and ff, the inputs' extracted
+asymmetry and the core's area (SIGNOFF PASS).
 
-Six planted faults, each a patch in tests/faults/, are caught by these
-runs. In signoff/recalsense.toml the trim DAC's MSB steered to the wrong
+Seven planted faults, each a patch in tests/faults/, are caught by these
+runs and by `make placement`. In signoff/recalsense.toml the trim DAC's MSB steered to the wrong
 folding node fails dac_dnl (130 LSB), and the same patch fails
 model_trim_yield through the model's fitted trim weights (54.8 % to 56.9 %
 against 99 %). Each Miller capacitor drawn as one of its four MIM units
@@ -71,13 +72,16 @@ settles; the figure is the 56 µs window, a lower bound). The gain trim's
 coarse piece 4, which the MSB selects at codes 32 to 39, cut to the length
 of piece 0 on the VREF side only, so that the MSB reaches one half of the
 network, fails gain_trim_dnl (32 LSB). In signoff/core.toml one INP finger of the common-centroid pair
-wired to FOLDN in the layout script fails lvs.
+wired to FOLDN in the layout script fails lvs. Two fingers of the pair
+swapped in the script, or trading their nets in place, pass DRC and LVS,
+and `make placement`, which `make check` runs, fails them (a centroid
+split of 1.86 µm, and two fingers wired unlike their names).
 
 Two longer records run outside CI. The 300-sample record at tt
 (doc/mismatch.rst, `make mismatch`) held every sampled row with no sample
 outside its limit. The crossings of the ranges (doc/crossings.rst, `make
-crossings`) miss one row, cm_step at ff, −40 °C, 3.6 V (28.8 mV against
-25 mV). Everything that is not met or not built yet is listed, with its
+crossings`) hold every row, cm_step at ff, −40 °C, 3.6 V with 22.9 mV
+against 25 mV. Everything that is not met or not built yet is listed, with its
 reason, in signoff/pending, which CI prints.
 
 ### Design targets
@@ -103,11 +107,14 @@ lists both.
 ## 3. Layout
 
 The core, the amplifier with its difference network, is drawn by the Magic
-script layout/recalsense_core.tcl with the kit's device generators, 444 µm
-by 641 µm. The native pair is a common centroid over two rows with a dummy
-at each end of each row, the 80 resistor units are one generator call with
-R1a and R1b interdigitated at the centre and R2a and R2b around them, and
-the matched pairs of the folded cascode are mirrored about the core's axis
+script layout/recalsense_core.tcl with the kit's device generators, 257 µm
+by 464 µm (0.119 mm²). The tail loop fills its lower half and the signal
+path its upper half. The native pair is a common centroid over two rows
+with the tail and its reference, and the folding sources and cascodes, the
+cascode mirror and the network's resistors are common centroid too. INP,
+INN, FOLDP and FOLDN are routed as mirrored pairs between VSS shields.
+`make placement` checks the centroids on the GDS, and the row
+input_asymmetry of signoff/core.toml the inputs' extracted couplings
 (doc/layout.rst). The picture is generated from the GDS by layout/render.py
 (`make layout-picture`).
 
@@ -119,20 +126,31 @@ The tools come with the machine: ngspice 45 and Magic with the SKY130 kit
 under PDK_ROOT, Netgen and KLayout, which signoff runs for LVS and DRC,
 OpenVAF, which compiles the model, and `signoff`, the project's sign-off
 command. Python 3 with numpy, scipy and pytest runs the scripts and tests,
-and matplotlib draws the datasheet's curves; the layout picture needs the
-KLayout Python module ($PYTHON_EXE). Only the verdict SIGNOFF PASS on the
+matplotlib draws the datasheet's curves, and the KLayout Python module
+reads the GDS for the placement check and the layout picture. Only the verdict SIGNOFF PASS on the
 last line of `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list.
 
 The Python packages, from PyPI:
 
-    python3 -m pip install numpy scipy pytest matplotlib
+    python3 -m pip install numpy scipy pytest matplotlib klayout
 
 The core's GDS, in build/layout (not committed), and the compiled model,
 build/model/recalsense.osdi:
 
     make layout
     make model
+
+The centroids of the drawn core's matched groups, and the same check on a
+copy with two pair fingers swapped, which it must fail:
+
+    make placement
+
+Magic's double count of the MIM capacitors, from lone units, and its
+effect on the loop and the common-mode step (doc/layout.rst):
+
+    make mim-unit
+    make mim-effect
 
 Every bench at the typical corner, with its table:
 
@@ -145,7 +163,7 @@ against the 20 minutes aimed at; signoff/pending, ci_time):
     make check
 
 The shortest bench of each block at the four crossings of the ranges, about
-16 minutes on seven cores, outside CI:
+10 minutes on six cores at a9e6ada, outside CI:
 
     make crossings
 
