@@ -23,11 +23,11 @@ gain, so that a module tester can set the gain, or the gain times the
 user's shunt, to within 0.05 % after the offset trim.
 
 - Gain of 20, error below 0.1 % over the common-mode range
-- Gain-ratio trim of ±1.2 % in steps of 0.04 %, gain within 0.022 % of 20
+- Gain-ratio trim of ±1.2 % in steps of 0.04 %, gain within 0.026 % of 20
   after trim in each of 10 transistor-level mismatch samples
-- −3 dB bandwidth of 534 kHz or more, phase margin of 69° or more, at
+- −3 dB bandwidth of 532 kHz or more, phase margin of 70° or more, at
   every gain-trim code
-- Bandwidth moving by less than 6.1 % over the common mode
+- Bandwidth moving by less than 6.0 % over the common mode
 - Input offset after trim within 0.25 mV in each of the 310 transistor-level
   mismatch samples run
 - Input noise of 37.9 nV/√Hz or less at 100 kHz, difference resistors
@@ -167,12 +167,11 @@ row whose figure is itself a statistic over the samples.
 
 Every figure comes from the run ``make signoff`` (``signoff run
 signoff/recalsense.toml``) of ``.ci/run`` on a clean clone of commit
-754df5145580 with an empty HOME (SIGNOFF PASS, 36 of 36 items of the
-specification met, the five planted faults of this configuration caught), and from ``make crossings`` at commit a02ad3ad763c.
-The circuits are the same at both commits. Where a crossing is worse than
-every CI corner, the worst value and its place come from the crossings;
-cm_step at ff_cold_hv is the one row that a crossing misses, and it stays
-in signoff/pending.
+89c25acad0e7 with an empty HOME (36 of 36 items of the specification
+met), and from ``make crossings`` at commit a9e6ada0292a. The circuits and
+the layout are the same at both commits. Where a crossing is worse than
+every CI corner, the worst value and its place come from the crossings,
+and every row holds at every crossing.
 The source "extracted core" means that the core was simulated from the
 extraction of its layout (capacitance only), with the bias cell, the trim
 DAC and the gain trim from their schematics with junction areas and the
@@ -196,8 +195,10 @@ offset 0.70 mV sigma, DAC DNL at worst 0.38 LSB and DC CMRR at worst
 current limit, the gated trim inputs and the gain trim, which do not touch
 the input pair, the network's units or the DAC's sinks; the gain trim adds
 its own paths and series resistors, whose mismatch the record does not
-hold. The crossings of the ranges (doc/crossings.rst) hold every row except
-cm_step at ff, −40 °C and 3.6 V, which reads 29.4 mV against 25 mV.
+hold. It was also made before the core was redrawn with other finger
+counts, so the extracted core's mismatch draws differ from it. The
+crossings of the ranges (doc/crossings.rst) hold every row, cm_step at
+ff, −40 °C and 3.6 V with 22.9 mV against 25 mV.
 
 5. Trim procedure
 -----------------

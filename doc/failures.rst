@@ -817,6 +817,23 @@ Attempts:
 The CI time stays in signoff/pending. A leaner decoder, or a start of the
 operating point that needs no gmin stepping, is the next step.
 
+A closer look at the operating point, on copies of the transfer bench's
+run deck at tt (``ngspice -b`` with ``rusage``, not kept), found where the
+time goes. Each operating point of the whole front end takes about 1000
+Newton iterations, 6058 for the deck's six, against 4 to 7 for a lone
+transistor of each kind. A DC sweep that moves VSP by 1 mV from a solved
+point needs gmin stepping again, which gets stuck near a gmin of 1e-7 S.
+Tolerances, pivoting, KLU, rshunt and the solver options change nothing.
+A .nodeset of every node at the solution brings the point to 7
+iterations, and one of the tail loop's nodes with the mirror's and the
+output gates' to 48, but a set taken at one common mode helps no other
+point of the deck (5000 iterations in all). The core alone with ideal bias
+does the same, and so does the core with its tail loop, start-up,
+current limit and power-down switches removed, the tail's gate held, the
+network ideal and the native model swapped, so the cause lies in the
+folded cascode with its class-AB output under the network's feedback. Its
+diagnosis is the next step for the CI time.
+
 28. Redrawn core: area, tap distance and the common-mode step
 -------------------------------------------------------------
 
@@ -872,8 +889,8 @@ case LR4).
 The common-mode step at ff_cold_hv, missed on the previous core with
 29.4 mV (item 20, nine attempts there), is the tenth attempt, and it holds:
 ``make crossings`` at a9e6ada reads 22.9 mV at ff_cold_hv and 21.4 mV at
-ss_cold_lv_rclow against 25 mV, and ``signoff sim ... cmstep --corner tt``
-16.1 mV at tt (22.7 mV before). The inputs no longer couple to the loop's
+ss_cold_lv_rclow against 25 mV, and the sign-off of ``.ci/run`` at 89c25ac
+16.2 mV at tt (22.7 mV before). The inputs no longer couple to the loop's
 nodes (INP to gbr 0 fF, was 7.08 fF), the loop's devices and its R sit
 together, which cut gbr's wiring from 65 fF to 48 fF, and the inputs'
 total capacitance fell by 33 fF to 34 fF a side. crossing_cm_step left signoff/pending.

@@ -440,13 +440,90 @@ with it. No row fails through it.
 
 Every row of signoff/recalsense.toml that involves the core is simulated
 on its extraction by Magic, capacitance only, with the bias cell, the trim
-DAC and the gain trim from their schematics. The table gives the worst of
-each row over the five CI corners and the four crossings, for the
-previous core (``.ci/run`` at 754df5145580 and ``make crossings`` at
-a02ad3ad763c) and the redrawn one (``.ci/run`` at CI_COMMIT and ``make
-crossings`` at a9e6ada), with the corner where it occurs.
+DAC and the gain trim from their schematics. The table gives each row at
+tt and at its worst over the five CI corners and the four crossings, for
+the previous core (``.ci/run`` at 754df5145580 and ``make crossings`` at
+a02ad3ad763c) and the redrawn one (the sign-off of ``.ci/run`` at 89c25ac
+and ``make crossings`` at a9e6ada), with the corner of the worst.
 
-EXTRACTED_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Previous core, tt
+     - Previous core, worst
+     - Redrawn core, tt
+     - Redrawn core, worst
+   * - bandwidth (kHz)
+     - ≥ 400
+     - 721
+     - 534.2 (ff_hot_lv_rchigh)
+     - 717.3
+     - 532.6 (ff_hot_lv_rchigh)
+   * - phase_margin (deg)
+     - ≥ 55
+     - 71.33
+     - 69.53 (ff_lv)
+     - 71.85
+     - 70.08 (ff_lv)
+   * - bw_cm_variation (%)
+     - ≤ 15
+     - 4.562
+     - 6.048 (ss_cold_lv_rclow)
+     - 4.507
+     - 5.949 (ss_cold_lv_rclow)
+   * - ugf_cm_variation (%)
+     - ≤ 15
+     - 4.656
+     - 5.64 (ss_cold_lv_rclow)
+     - 4.068
+     - 5.122 (ss_cold_lv_rclow)
+   * - noise_100k (nV/√Hz)
+     - ≤ 40
+     - 32.81
+     - 37.89 (ff_hot_lv_rchigh)
+     - 32.79
+     - 37.86 (ff_hot_lv_rchigh)
+   * - cmrr_trim_span (dB)
+     - ≥ 70
+     - 81.61
+     - 77.64 (ss_cold_lv_rclow)
+     - 81.61
+     - 77.64 (ss_cold_lv_rclow)
+   * - cm_step (mV)
+     - ≤ 25
+     - 22.68
+     - 29.37 (ff_cold_hv)
+     - 16.15
+     - 22.93 (ff_cold_hv)
+   * - sat_margin (mV)
+     - ≥ 50
+     - 70.27
+     - 53.24 (ss)
+     - 70.28
+     - 53.87 (ss_cold_lv_rclow)
+   * - transfer_gain (%)
+     - ≤ 1
+     - 0.02267
+     - 0.03194 (ss_cold_lv_rclow)
+     - 0.0221
+     - 0.03183 (ss_cold_lv_rclow)
+   * - startup_fast (µs)
+     - ≤ 50
+     - 3.918
+     - 4.858 (ff_hot_lv_rchigh)
+     - 3.838
+     - 4.782 (ff_hot_lv_rchigh)
+
+The redrawn core changes the rows little except where its wiring was the
+cause: the common-mode step falls from 22.7 mV to 16.2 mV at
+tt and from 29.4 mV to 22.9 mV at its worst crossing, and the amplifier's
+unity-gain spread over the common mode from 5.6 % to 5.1 %. The bandwidth
+falls by 0.5 % and the phase margin rises by 0.5°. The trimmed rows that
+draw mismatch samples (cmrr_dc, offset_trimmed, gain_trimmed) change by
+sample, because the redrawn groups have other finger counts and each
+finger is a device with its own draw; each holds its row.
 
 7. Checks
 ---------

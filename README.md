@@ -92,17 +92,17 @@ the common mode. Its targets, read in the same run, are below.
 
 | Target                                              | Goal  | tt   | ss   | ff   | ff_lv | ss_cold_lv_rclow |
 |-----------------------------------------------------|-------|------|------|------|-------|------------------|
-| gm1 spread, core CM 0.3 V to VDD − 0.1 V, %          | ≤ 3   | 2.27 | 3.46 | 2.67 | 2.21  | 3.40             |
-| bandwidth spread, shunt CM 0.3 V to VDD, %           | ≤ 5   | 4.32 | 5.23 | 2.71 | 3.22  | 5.59             |
+| gm1 spread, core CM 0.3 V to VDD − 0.1 V, %          | ≤ 3   | 2.27 | 3.46 | 2.66 | 2.20  | 3.40             |
+| bandwidth spread, shunt CM 0.3 V to VDD, %           | ≤ 5   | 4.51 | 5.54 | 2.95 | 3.50  | 5.95             |
 
 gm1 is read as |A|·f at 600 kHz over the five core common modes of ota_ac
 (gm1_spread_pct), the bandwidth spread as bw_spread_pct of loop, both on
-the extracted core in the run above. The gm1 target is missed by 0.4 points
-at ss and at ss_cold_lv_rclow, and the bandwidth target by 0.23 and 0.59
-points there; on the schematic the bandwidth spread was 4.62 % and 5.01 %.
+the extracted core of the redrawn layout (the sign-off of `.ci/run` at
+89c25ac), the bandwidth spread as the worst of GTRIM codes 0, 32 and 63.
+The gm1 target is missed by 0.46 and 0.40 points at ss and at
+ss_cold_lv_rclow, and the bandwidth target by 0.54 and 0.95 points there.
 doc/failures.rst (items 9 and 16) records the attempts and the reasons,
-doc/layout.rst the move from schematic to extraction, and signoff/pending
-lists both.
+and signoff/pending lists both.
 
 ## 3. Layout
 
