@@ -167,8 +167,9 @@ row whose figure is itself a statistic over the samples.
 
 Every figure comes from the run ``make signoff`` (``signoff run
 signoff/recalsense.toml``) of ``.ci/run`` on a clean clone of commit
-89c25acad0e7 with an empty HOME (36 of 36 items of the specification
-met), and from ``make crossings`` at commit a9e6ada0292a. The circuits and
+6af3470a5897 with an empty HOME (SIGNOFF PASS, 36 of 36 items of the
+specification met, the five planted faults of this configuration caught),
+and from ``make crossings`` at commit a9e6ada0292a. The circuits and
 the layout are the same at both commits. Where a crossing is worse than
 every CI corner, the worst value and its place come from the crossings,
 and every row holds at every crossing.

@@ -834,6 +834,13 @@ network ideal and the native model swapped, so the cause lies in the
 folded cascode with its class-AB output under the network's feedback. Its
 diagnosis is the next step for the CI time.
 
+With the core redrawn (item 28), ``.ci/run`` on a clean clone at 6af3470
+took 50.6 minutes (rows 1732 s against 1458 s, planted faults 1133 s
+against 860 s, and ``make placement``'s three Magic extractions in about a
+minute). The redrawn core's extraction holds 336 transistors and 791
+capacitors against 304 and 622, as its mirrors are now split into more
+fingers and its network into one cell a unit.
+
 28. Redrawn core: area, tap distance and the common-mode step
 -------------------------------------------------------------
 
@@ -889,7 +896,7 @@ case LR4).
 The common-mode step at ff_cold_hv, missed on the previous core with
 29.4 mV (item 20, nine attempts there), is the tenth attempt, and it holds:
 ``make crossings`` at a9e6ada reads 22.9 mV at ff_cold_hv and 21.4 mV at
-ss_cold_lv_rclow against 25 mV, and the sign-off of ``.ci/run`` at 89c25ac
+ss_cold_lv_rclow against 25 mV, and the sign-off of ``.ci/run`` at 6af3470
 16.2 mV at tt (22.7 mV before). The inputs no longer couple to the loop's
 nodes (INP to gbr 0 fF, was 7.08 fF), the loop's devices and its R sit
 together, which cut gbr's wiring from 65 fF to 48 fF, and the inputs'

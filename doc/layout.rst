@@ -443,7 +443,7 @@ on its extraction by Magic, capacitance only, with the bias cell, the trim
 DAC and the gain trim from their schematics. The table gives each row at
 tt and at its worst over the five CI corners and the four crossings, for
 the previous core (``.ci/run`` at 754df5145580 and ``make crossings`` at
-a02ad3ad763c) and the redrawn one (the sign-off of ``.ci/run`` at 89c25ac
+a02ad3ad763c) and the redrawn one (the sign-off of ``.ci/run`` at 6af3470
 and ``make crossings`` at a9e6ada), with the corner of the worst.
 
 .. list-table::

@@ -27,18 +27,19 @@ With the core drawn, the core in the deck is its extraction, whose
 transistors are numbered fingers. The bench names each after the schematic
 device with the same model and nets (recalsense.saturation.schematic_names),
 turns vds of a finger drawn with drain and source swapped, and reports the
-six dummies, whose terminals are all on VSS, as layout dummies. A finger
-with no schematic match fails the bench. The run ``signoff run
-signoff/recalsense.toml`` on the extracted core gives these smallest
+dummies, whose terminals are all on one rail (24 in the redrawn core), as
+layout dummies. A finger
+with no schematic match fails the bench. The sign-off of ``.ci/run`` at
+6af3470, on the extraction of the redrawn core, gives these smallest
 margins:
 
 ================  ==========  =============================  ==================
 Corner            Margin      Device                         Point
 ================  ==========  =============================  ==================
 tt                70.3 mV     MB1                            cm3.20_out1.50
-ss                53.3 mV     MF1                            cm1.65_out0.55
+ss                54.7 mV     MF1                            cm1.65_out0.55
 ff                80.2 mV     MA                             cm0.30_out1.50
-ff_lv             71.7 mV     MK1                            cm2.90_out1.50
+ff_lv             71.4 mV     MK1                            cm2.90_out1.50
 ss_cold_lv_rclow  53.9 mV     MR                             cm0.30_out1.50
 ================  ==========  =============================  ==================
 

@@ -4,10 +4,10 @@
 
 # Run from build/layout by `make layout`. Devices are placed in rows from the
 # tables below, a row being one or more segments of one kind. Every source and
-# drain contact drops on metal3 to a metal4 track in the channel under its
-# row, and every gate rises to a track in the channel over it. A net that
-# reaches more than one channel is joined by a metal3 spine: the inputs and
-# folding nodes on the left-hand side, every other net on the right.
+# drain contact drops on metal3 to a track (metal4 or metal2) in the channel
+# under its row, and every gate rises to a track in the channel over it. A
+# net that reaches more than one channel is joined by a metal3 spine: the
+# inputs and folding nodes on the left-hand side, every other net on the right.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here draw.tcl]

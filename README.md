@@ -98,7 +98,7 @@ the common mode. Its targets, read in the same run, are below.
 gm1 is read as |A|·f at 600 kHz over the five core common modes of ota_ac
 (gm1_spread_pct), the bandwidth spread as bw_spread_pct of loop, both on
 the extracted core of the redrawn layout (the sign-off of `.ci/run` at
-89c25ac), the bandwidth spread as the worst of GTRIM codes 0, 32 and 63.
+6af3470), the bandwidth spread as the worst of GTRIM codes 0, 32 and 63.
 The gm1 target is missed by 0.46 and 0.40 points at ss and at
 ss_cold_lv_rclow, and the bandwidth target by 0.54 and 0.95 points there.
 doc/failures.rst (items 9 and 16) records the attempts and the reasons,
@@ -157,7 +157,7 @@ Every bench at the typical corner, with its table:
     make table
 
 The tests, the layout, the model and the sign-off of every configuration in
-signoff/, as CI runs them (40 minutes on eight cores at 754df5145580,
+signoff/, as CI runs them (51 minutes on eight cores at 6af3470a5897,
 against the 20 minutes aimed at; signoff/pending, ci_time):
 
     make check
