@@ -871,7 +871,7 @@ takes a level of its own. The steps, each from ``make layout``:
      - spines with channels that do not overlap share a column, MLT, MLN and MLC moved beside the loop capacitors
      - 0.136
    * - 5
-     - supply tracks of 1.5 µm laid over the tap rails, row 9 balanced about the axis, spines 2 µm from the rows
+     - supply tracks of 1.5 µm laid over the tap rails, 3 µm supply spines, row 9 balanced about the axis, spines 2 µm from the rows
      - 0.118
    * - 6
      - the mirrored pairs innermost, VSP/VSN and VREF/FB as pairs too
@@ -883,11 +883,11 @@ takes a level of its own. The steps, each from ``make layout``:
 The first DRC of step 1 failed LU.2 in 22 places: MNT drawn as 40 µm
 fingers (to keep one row) left the middle of each finger more than 15 µm
 from the tap rails. It went back to 20 µm fingers in two rows, its
-reference MNS split between them. Step 5 failed m3.6 where a supply stub
-lands on the track over its own tap, with no length left, and m3.3cd where
-the 3 µm supply spine came within 0.4 µm of the last signal column. Each
-stub now keeps 0.7 µm of metal3 and the supply spines start a pitch
-further out. The NMOS cascode mirror drawn as A B B A | B A A B in 10 µm
+reference MNS split between them. Step 4 failed m3.3cd where the 4 µm
+supply spine came within 0.4 µm of the last signal column, and step 5
+failed m3.6 where a supply stub lands on the track over its own tap, with
+no length left. The supply spines now start a pitch further out, and each
+stub keeps 0.7 µm of metal3. The NMOS cascode mirror drawn as A B B A | B A A B in 10 µm
 fingers, for equal spreads as well as centroids, widened its row by 26 µm
 and the core to 0.129 mm², and even with the stack's two NB sinks moved to
 the MNT rows it stayed at 0.126 mm²; it went back to A B B A (doc/design_review.rst,

@@ -112,8 +112,8 @@ nearer its devices, the upper INN, which balances the two over the quad.
 VSP, VSN, VREF and FB are ports without spines, labelled on their tracks
 in the channel over the network.
 
-The whole supply current is 0.44 mA at most (pin_levels_idd, ff), and a
-1.5 µm track of 230 µm at 0.047 Ω per square (metal4) drops about 3 mV
+The whole supply current is 0.46 mA at most (pin_levels_idd, ff), and a
+1.5 µm track of 230 µm at 0.047 Ω per square (metal4) drops about 3.3 mV
 with all of it. The extraction is capacitance only, so this drop is not
 simulated. The mirrors of the tail (MTA, MR, MTB), the folding sources and
 the cascode mirror are common-centroid along their rows, so a linear drop
@@ -317,8 +317,10 @@ totals, the pairs that the layout review measured and every neighbour
 that is its own mirror: a supply, a loop node, a bias or logic net, whose
 one swing reaches both sides. Couplings to mirrored neighbours outside the
 pairs (the network's ends and inner nodes, the cascodes' drains) compare
-each side's own nodes, turn no common swing into an input error, and are
-reported in the stretch row mirrored_asymmetry. The table compares the
+each side's own nodes and are reported in the stretch row
+mirrored_asymmetry. The network's nodes do carry the common mode, and the
+loop and cmstep benches simulate their couplings on the extraction
+(doc/design_review.rst, case LR5). The table compares the
 extraction of the previous core (fd1cbe3) with the redrawn one (a9e6ada),
 from ``python3 bench/asymmetry.py build/extracted/recalsense_core.spice``
 after ``signoff extract signoff/core.toml recalsense_core``.
@@ -532,8 +534,8 @@ finger is a device with its own draw; each holds its row.
 Magic's full rules on the GDS (no error), the netgen match against the
 core's schematic (ip/recalsense_core.spice with the ota and the network),
 the extraction, the core's loop phase margin at tt, ss and ff with the
-bias cell and trim DAC of the schematic, the input_asymmetry row and the
-area goal. The planted fault layout_pair_swap wires the drain of one INP
+bias cell, trim DAC and gain trim of the schematic, the input_asymmetry
+row, the stretch row mirrored_asymmetry and the area goal. The planted fault layout_pair_swap wires the drain of one INP
 finger (XM1B) to FOLDN in the script, and lvs fails on it. signoff takes no
 bench that reads a GDS alone, so the placement check and its two planted
 faults run in ``make placement``, which ``make check`` calls.

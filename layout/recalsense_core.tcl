@@ -15,8 +15,8 @@ source [file join $here draw.tcl]
 load recalsense_core
 cellname delete (UNNAMED)
 
-# The whole supply current is 0.44 mA at most, which drops about 3 mV along
-# a 1.5 um track across the core
+# The whole supply current is 0.46 mA at most, which drops about 3.3 mV
+# along a 1.5 um track across the core
 set power_nets  [dict create VSS [um 1.5] VDD [um 1.5]]
 set power_spine [um 3.0]
 
