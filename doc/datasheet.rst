@@ -330,7 +330,7 @@ trimmed first, in the sign-off run of section 4). The model runs both trims
 on 1000 draws with a shunt within ±1 % and seeded tester noise on every
 reading, and sets the gain times the shunt to 20 times its nominal value:
 every draw lands within 0.05 % and 0.5 mV at the four extremes at every
-corner, the worst at 0.042 % (ff and ff_lv, doc/model.rst).
+corner, the worst at 0.043 % (ff_lv, section 8).
 
 6. Typical curves
 -----------------
@@ -426,11 +426,11 @@ every trim reading.
 Corner            BW trans.  BW model  Error  Yield 0.5  Yield 0.25  Yield gain  Noise 1 kHz    Noise 100 kHz
                   (kHz)      (kHz)     (%)    mV (%)     mV (%)      (%)         trans./model   trans./model
 ================  =========  ========  =====  =========  ==========  ==========  =============  =============
-tt                736.1      730.6     1.86   100        100         100         54.34 / 54.36  29.83 / 29.85
-ss                558.0      555.4     1.93   100        100         100         50.04 / 50.05  27.63 / 27.65
-ff                997.3      977.7     2.39   100        100         100         56.61 / 56.63  30.62 / 30.65
-ff_lv             987.5      976.7     2.76   100        100         100         56.49 / 56.51  30.63 / 30.66
-ss_cold_lv_rclow  1008.3     1000.9    2.39   100        100         100         45.81 / 45.82  23.89 / 23.91
+tt                732.3      732.8     1.17   100        100         100         54.25 / 54.26  29.82 / 29.84
+ss                554.6      555.6     1.29   100        100         100         49.98 / 49.99  27.62 / 27.64
+ff                992.2      982.7     1.55   100        100         100         56.49 / 56.51  30.61 / 30.64
+ff_lv             982.8      981.9     1.83   100        100         100         56.37 / 56.39  30.62 / 30.64
+ss_cold_lv_rclow  1001       1002      1.51   100        100         100         45.75 / 45.77  23.89 / 23.91
 ================  =========  ========  =====  =========  ==========  ==========  =============  =============
 
 The bandwidths are the worst of five shunt common modes at GTRIM code 32,
@@ -438,14 +438,14 @@ and the error the largest of the five and of codes 0 and 63 at 1.65 V. The
 offset yields count the draws, of 1000, whose trimmed offset stays within
 0.5 mV or 0.25 mV at −40 °C and 85 °C and at 3.0 V and 3.6 V, with every
 rejected part counted as failed; no draw was rejected, and the worst
-accepted draw reads 0.243 mV (ff_lv). The gain yield counts the draws that,
+accepted draw reads 0.239 mV (ff_lv). The gain yield counts the draws that,
 with a shunt within ±1 % trimmed after the offset, also hold the gain
 times the shunt within 0.05 % of its target at the same four points; the
-worst reads 0.042 % (ff). The noise is in nV/√Hz at the
+worst reads 0.043 % (ff_lv). The noise is in nV/√Hz at the
 worst common mode. The row model_bandwidth (10 %) and the project row
 model_trim_yield (99 %) hold at every corner, and the planted fault
 dac_msb_swap_model, the trim DAC's MSB steered to the wrong folding node,
-brings the model's yield down to 54.8 % to 56.9 % at the five corners in
+brings the model's yield down to 54.6 % to 56.6 % at the five corners in
 the same run, most of the lost draws rejected as beyond the trim span.
 
 The model's noise is fitted to the transistors' spectrum, so its

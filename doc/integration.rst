@@ -31,9 +31,9 @@ within its last digit except the output swing of section 4, which the
 current limit lowered and which is given from that run. The tables were
 not made again after the gain trim was added, whose 0.35 kΩ series
 resistors and paths lengthen each half of the network by 1.7 % (from the
-netlists) and lower the pin currents by as much; the reported rows
-in the datasheet's characteristics (``.ci/run`` at 754df5145580) give the
-current part's worst and spread. The corners are those of the datasheet,
+netlists) and lower the pin currents by as much, nor after the core was
+redrawn; the reported rows in the datasheet's characteristics (``.ci/run``
+at 6af3470a5897) give the current part's worst and spread. The corners are those of the datasheet,
 and the column ss_rcl is ss_cold_lv_rclow. Currents are positive into the
 pin.
 

@@ -340,3 +340,9 @@ five corners (doc/failures.rst, item 25), because the paths' capacitance
 lags the feedback and loads VOUT, which peaks the closed loop. The row
 model_bandwidth (10 %) now holds at every corner with the worst error
 2.76 % (ff_lv).
+
+The runs of this section were made on the core before it was redrawn
+(doc/layout.rst). On the redrawn core, the sign-off of ``.ci/run`` at
+6af3470 gives the bandwidths of the datasheet's section 8, with the worst
+error 1.83 % (ff_lv), every offset and gain yield at 100 %, and the worst
+gain error of the draws 0.043 % (ff_lv).

@@ -64,9 +64,9 @@ asymmetry and the core's area (SIGNOFF PASS).
 Seven planted faults, each a patch in tests/faults/, are caught by these
 runs and by `make placement`. In signoff/recalsense.toml the trim DAC's MSB steered to the wrong
 folding node fails dac_dnl (130 LSB), and the same patch fails
-model_trim_yield through the model's fitted trim weights (54.8 % to 56.9 %
+model_trim_yield through the model's fitted trim weights (54.6 % to 56.6 %
 against 99 %). Each Miller capacitor drawn as one of its four MIM units
-fails phase_margin on the extraction (25.9° at ff_lv), and the bias
+fails phase_margin on the extraction (26.5° at ff_lv), and the bias
 start-up sense device's gate tied off fails startup_fast (VOUT never
 settles; the figure is the 56 µs window, a lower bound). The gain trim's
 coarse piece 4, which the MSB selects at codes 32 to 39, cut to the length
