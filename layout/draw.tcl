@@ -39,6 +39,12 @@ proc via34 {x y} {
     sky130::via3_draw
 }
 
+# A label on a 0.2 um square of the given layer, centred on x y
+proc label_at {name x y layer} {
+    box values [expr {$x - [um 0.1]}] [expr {$y - [um 0.1]}] [expr {$x + [um 0.1]}] [expr {$y + [um 0.1]}]
+    label $name c $layer
+}
+
 # Local interconnect to metal1 over a tap or a ring
 proc mcon {x y} {
     via_box $x $y [um 0.17]

@@ -20,19 +20,13 @@ foreach size $sizes {
     load ${name}_drawn
     set geom [place XC sky130_fd_pr__cap_mim_m3_1 0 0 w $size l $size]
 
-    lassign [dict get $geom top] x0 y0 x1 y1
-    set x [expr {($x0 + $x1) / 2}]
-    set y [expr {($y0 + $y1) / 2}]
-    box values [expr {$x - [um 0.1]}] [expr {$y - [um 0.1]}] [expr {$x + [um 0.1]}] [expr {$y + [um 0.1]}]
-    label top c metal4
-    port top make 1
-
-    lassign [dict get $geom bottom] x0 y0 x1 y1
-    set x [expr {($x0 + $x1) / 2}]
-    set y [expr {($y0 + $y1) / 2}]
-    box values [expr {$x - [um 0.1]}] [expr {$y - [um 0.1]}] [expr {$x + [um 0.1]}] [expr {$y + [um 0.1]}]
-    label bottom c metal3
-    port bottom make 2
+    set index 1
+    foreach {plate layer} {top metal4 bottom metal3} {
+        lassign [dict get $geom $plate] x0 y0 x1 y1
+        label_at $plate [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] $layer
+        port $plate make $index
+        incr index
+    }
 
     # Flat GDS, as signoff hands the core to its extraction
     select top cell

@@ -873,19 +873,14 @@ set index 1
 foreach net $ports {
     if {[dict exists $spine_span $net]} {
         lassign [dict get $spine_span $net] y0 y1
-        set x [dict get $spine_x $net]
-        box values [expr {$x - [um 0.1]}] [expr {$y1 - [um 0.1]}] [expr {$x + [um 0.1]}] [expr {$y1 + [um 0.1]}]
-        label $net c metal3
+        label_at $net [dict get $spine_x $net] $y1 metal3
     } else {
         set found 0
         dict for {channel placed} $levels {
             if {[dict exists $placed $net]} {
                 lassign $channel r side
                 lassign [dict get $placed $net] offset x0 x1 layer
-                set ty [track_y $r $side $offset]
-                set x $x0
-                box values [expr {$x - [um 0.1]}] [expr {$ty - [um 0.1]}] [expr {$x + [um 0.1]}] [expr {$ty + [um 0.1]}]
-                label $net c $layer
+                label_at $net $x0 [track_y $r $side $offset] $layer
                 set found 1
                 break
             }
