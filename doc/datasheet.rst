@@ -32,8 +32,9 @@ user's shunt, to within 0.05 % after the offset trim.
   mismatch samples run
 - Input noise of 37.9 nV/√Hz or less at 100 kHz, difference resistors
   included, at every common mode and trim code
-- Start-up, wake-up from EN and recovery from a 0.3 V supply step within
-  8 µs at every shunt common mode
+- Start-up and wake-up from EN at every shunt common mode, and recovery
+  from a 0.3 V supply step in 1 µs with VSP at VDD, within 8 µs to 10 mV
+  of the final output
 - Output current limited to 3.1 mA into a short
 - Supply current of 317 µA at 27 °C, below 1 µA with EN low
 
@@ -197,9 +198,18 @@ current limit, the gated trim inputs and the gain trim, which do not touch
 the input pair, the network's units or the DAC's sinks; the gain trim adds
 its own paths and series resistors, whose mismatch the record does not
 hold. It was also made before the core was redrawn with other finger
-counts, so the extracted core's mismatch draws differ from it. The
-crossings of the ranges (doc/crossings.rst) hold every row, cm_step at
-ff, −40 °C and 3.6 V with 22.9 mV against 25 mV.
+counts, so the extracted core's mismatch draws differ from it.
+
+The crossings of the ranges (doc/crossings.rst) hold every row, cm_step at
+ff, −40 °C and 3.6 V with 22.9 mV against 25 mV. That row steps the shunt
+common mode from 0.35 V to VDD and back with 1 µs edges. Faster edges can
+upset VOUT by more than 25 mV.
+
+Rows startup_fast, startup_slow, en_wakeup, en_pulse and supply_step give
+the time until VOUT stays within 10 mV of its final value. It is counted
+from the end of the supply ramp, from EN rising, from the start of the
+EN-low pulse and from the start of the supply step. Settling to 2 mV, 0.1 %
+of the output span, can take longer than 8 µs.
 
 5. Trim procedure
 -----------------
@@ -324,7 +334,7 @@ units (model/fit.py, ratio_sigma), so a part 3σ off keeps a reach of about
 1.04 % on one side.
 
 After one trim at 27 °C and 3.3 V, the gain of each of 10 fixed-seed
-mismatch samples stays within 0.022 % of 20 at −40 °C and 85 °C and at
+mismatch samples stays within 0.0253 % of 20 at −40 °C and 85 °C and at
 3.0 V and 3.6 V (row gain_trimmed, transistors at tt with the offset
 trimmed first, in the sign-off run of section 4). The model runs both trims
 on 1000 draws with a shunt within ±1 % and seeded tester noise on every

@@ -331,6 +331,11 @@ here. SR5 to SR7 were repaired by the redrawn core of section 9.
      - minor
      - The datasheet gives the curve and the absolute range of the sense pins.
      - above, doc/integration.rst
+   * - SR12
+     - The datasheet gave settling times and the common-mode step without their 10 mV band and 1 µs edges, and section 5.3 a trimmed gain below its row's worst.
+     - minor
+     - Band, edges and the row's figure stated.
+     - bench/characteristics.py, datasheet
 
 The start-up repair of SR1 changes the loop's start-up, so it was reviewed
 by reading before it was built, against the specification and the proposal
